@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""Checks the pattern bench's waveforms against its operation table."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+BITS = 8
+PORTS = ("a", "b")
+# DOUT is sampled this long before the port's next clock edge.
+STROBE_LEAD_S = 0.1e-9
+
+
+class InputError(Exception):
+    pass
+
+
+# TABLE
+
+def read_table(path):
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})")
+    if not lines or lines[0].strip() != "squent-pattern 1":
+        raise InputError(f"{path} line 1: expected 'squent-pattern 1'")
+    header = {}
+    for number in (2, 3):
+        fields = lines[number - 1].split() if len(lines) >= number else []
+        if len(fields) != 2:
+            raise InputError(f"{path} line {number}: expected a key and a value")
+        header[fields[0]] = fields[1]
+    try:
+        count = int(header["cycles"])
+        float(header["period_ns"])
+    except (KeyError, ValueError):
+        raise InputError(f"{path} lines 2-3: expected period_ns and cycles")
+    cycles = []
+    for number, line in enumerate(lines[3:], start=4):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 4 or fields[0] != str(len(cycles) + 1):
+            raise InputError(f"{path} line {number}: expected 'index op_a op_b flags' in order")
+        ops = [parse_op(field, path, number) for field in fields[1:3]]
+        flags = set() if fields[3] == "-" else set(fields[3].split(","))
+        cycles.append((ops, flags))
+    if len(cycles) != count:
+        raise InputError(f"{path}: {len(cycles)} cycles listed, header says {count}")
+    return cycles
+
+
+def parse_op(field, path, number):
+    if field == "-":
+        return None
+    match = re.fullmatch(r"R(\d+)", field)
+    if match and int(match.group(1)) < 32:
+        return ("R", int(match.group(1)))
+    match = re.fullmatch(r"W(\d+)=([0-9A-Fa-f]{2})", field)
+    if match and int(match.group(1)) < 32:
+        return ("W", int(match.group(1)), int(match.group(2), 16))
+    raise InputError(f"{path} line {number}: bad operation '{field}'")
+
+
+# WAVEFORMS
+
+def read_waves(path):
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})")
+    with handle:
+        names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in handle.readline().split()]
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(names):
+                raise InputError(f"{path} line {number}: {len(fields)} fields, header has {len(names)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise InputError(f"{path} line {number}: a field is not a number")
+    if not names or names[0] != "time":
+        raise InputError(f"{path} line 1: expected a header starting with 'time'")
+    if len(rows) < 10:
+        raise InputError(f"{path}: only {len(rows)} data rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise InputError(f"{path}: time does not increase")
+    needed = ["vdd"] + [f"{p}_clk" for p in PORTS]
+    for p in PORTS:
+        needed += [f"{p}_dout{b}" for b in range(BITS)]
+        needed += [f"xdut.xport_{p}.sae"]
+        needed += [f"xdut.xport_{p}.sa_{side}{b}" for side in "tc" for b in range(BITS)]
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise InputError(f"{path} line 1: missing {', '.join(missing[:4])}")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def crossings(time, wave, level, rising):
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# CHECK
+
+def check(table, waves, out):
+    time = waves["time"]
+    vdd = float(np.max(waves["vdd"]))
+    half = vdd / 2
+    edges = {p: crossings(time, waves[f"{p}_clk"], half, True) for p in PORTS}
+    for p in PORTS:
+        if len(edges[p]) != len(table):
+            raise InputError(f"port {p.upper()} clock has {len(edges[p])} rising edges, table has {len(table)} cycles")
+
+    memory = {}
+    last_read = {p: None for p in PORTS}
+    errors = 0
+    bits_checked = 0
+    worst_access = {p: None for p in PORTS}
+    worst_dv = None
+    dv_complete = True
+
+    for k, (ops, flags) in enumerate(table):
+        writes = {}
+        for index, p in enumerate(PORTS):
+            op = ops[index]
+            start = edges[p][k]
+            end = edges[p][k + 1] if k + 1 < len(table) else time[-1] + STROBE_LEAD_S
+            strobe = end - STROBE_LEAD_S
+            if op is None:
+                continue
+            if op[0] == "R":
+                expected = memory.get(op[1])
+                other = ops[1 - index]
+                if other and other[0] == "W" and other[1] == op[1]:
+                    expected = None
+                observed = [int(np.interp(strobe, time, waves[f"{p}_dout{b}"]) > half) for b in range(BITS)]
+                if expected is None:
+                    continue
+                for b in range(BITS):
+                    want = (expected >> b) & 1
+                    bits_checked += 1
+                    if observed[b] != want:
+                        errors += 1
+                        out.append(f"error: port {p.upper()} cycle {k + 1} read {op[1]} bit {b} "
+                                   f"at {strobe * 1e9:.2f} ns reads {observed[b]}, expected {want}")
+                        continue
+                    previous = last_read[p]
+                    if previous is None or ((previous >> b) & 1) == want:
+                        continue
+                    edge = crossings(time, waves[f"{p}_dout{b}"], half, bool(want))
+                    edge = edge[(edge > start) & (edge < end)]
+                    if len(edge) == 0:
+                        errors += 1
+                        out.append(f"error: port {p.upper()} cycle {k + 1} bit {b} has no DOUT edge "
+                                   f"between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+                        continue
+                    access = edge[0] - start
+                    if worst_access[p] is None or access > worst_access[p]:
+                        worst_access[p] = access
+                last_read[p] = expected
+                if "same_row" in flags:
+                    sae = crossings(time, waves[f"xdut.xport_{p}.sae"], half, True)
+                    sae = sae[(sae > start) & (sae < end)]
+                    if len(sae) == 0:
+                        errors += 1
+                        dv_complete = False
+                        out.append(f"error: port {p.upper()} cycle {k + 1} has no SAE edge")
+                        continue
+                    for b in range(BITS):
+                        sign = 1 if (expected >> b) & 1 else -1
+                        dv = sign * (np.interp(sae[0], time, waves[f"xdut.xport_{p}.sa_t{b}"])
+                                     - np.interp(sae[0], time, waves[f"xdut.xport_{p}.sa_c{b}"]))
+                        if worst_dv is None or dv < worst_dv:
+                            worst_dv = dv
+            else:
+                held = last_read[p]
+                if held is not None:
+                    for b in range(BITS):
+                        level = int(np.interp(strobe, time, waves[f"{p}_dout{b}"]) > half)
+                        if level != (held >> b) & 1:
+                            errors += 1
+                            out.append(f"error: port {p.upper()} cycle {k + 1} write changed DOUT bit {b} "
+                                       f"at {strobe * 1e9:.2f} ns")
+                writes[op[1]] = op[2]
+        for index, p in enumerate(PORTS):
+            op = ops[index]
+            other = ops[1 - index]
+            if op and other and op[1] == other[1] and "W" in (op[0], other[0]):
+                writes[op[1]] = None
+        memory.update(writes)
+
+    out.append(f"errors = {errors}")
+    out.append(f"bits_checked = {bits_checked}")
+    for p in PORTS:
+        if worst_access[p] is not None:
+            out.append(f"t_clk_dout_{p}_ns = {worst_access[p] * 1e9:.4f}")
+    found = [value for value in worst_access.values() if value is not None]
+    if len(found) == len(PORTS):
+        out.append(f"t_clk_dout_ns = {max(found) * 1e9:.4f}")
+    if worst_dv is not None and dv_complete:
+        out.append(f"dv_sae_mv = {worst_dv * 1e3:.2f}")
+    return errors
+
+
+def main(argv):
+    waves_path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pattern_waves.txt")
+    table_path = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "pattern_table.txt")
+    out = []
+    try:
+        check(read_table(table_path), read_waves(waves_path), out)
+    except InputError as error:
+        print(f"pattern_post: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,21 @@
+* Squent 8T dual-port bitcell
+.subckt sq_cell8t a_bl a_blb b_bl b_blb a_wl b_wl vdd vss
+
+* STORAGE PAIR
+* Pull-up at minimum width so that either port can write against it.
+xpu_t  q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xpu_c  qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+* Pull-down carries both ports' read current when a row is read on both
+* ports, so it is sized against two access devices for RSNM (ratio 1.5 each).
+xpd_t  q  qb vss vss sg13_lv_nmos w=0.90u l=0.13u
+xpd_c  qb q  vss vss sg13_lv_nmos w=0.90u l=0.13u
+
+* PORT A ACCESS
+* 0.3 um keeps the read-current spread near 6% (Avt 3.9 mV um).
+xa_t   a_bl  a_wl q  vss sg13_lv_nmos w=0.30u l=0.13u
+xa_c   a_blb a_wl qb vss sg13_lv_nmos w=0.30u l=0.13u
+
+* PORT B ACCESS
+xb_t   b_bl  b_wl q  vss sg13_lv_nmos w=0.30u l=0.13u
+xb_c   b_blb b_wl qb vss sg13_lv_nmos w=0.30u l=0.13u
+.ends sq_cell8t

@@ -1,0 +1,107 @@
+* Squent port control, kit standard cells only
+.subckt sq_ctrl clk en we addr0 addr1 addr2 addr3 addr4
++ din0 din1 din2 din3 din4 din5 din6 din7
++ row_a0 row_a0_b row_a1 row_a1_b row_b0 row_b0_b row_b1 row_b1_b
++ wl_enable replica_select_b rbl
++ read_b0 read_b1 write0 write1 write_enable
++ data0 data1 data2 data3 data4 data5 data6 data7
++ precharge_b sa_precharge_b sae rwl
++ sa_t0 sa_t1 sa_t2 sa_t3 sa_t4 sa_t5 sa_t6 sa_t7
++ sa_c0 sa_c1 sa_c2 sa_c3 sa_c4 sa_c5 sa_c6 sa_c7
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss
+
+* ADDRESS AND MODE REGISTERS
+* Registers load on every rising edge. Nothing downstream acts unless busy
+* is set, so an idle cycle only reloads them.
+xreg_sel  select1 select0 clk addr0 vdd vdd vss sg13g2_dfrbp_1
+xreg_a1   row_a0 row_a0_b clk addr1 vdd vdd vss sg13g2_dfrbp_1
+xreg_a2   row_a1 row_a1_b clk addr2 vdd vdd vss sg13g2_dfrbp_1
+xreg_a3   row_b0 row_b0_b clk addr3 vdd vdd vss sg13g2_dfrbp_1
+xreg_a4   row_b1 row_b1_b clk addr4 vdd vdd vss sg13g2_dfrbp_1
+xreg_we   write_mode read_mode clk we vdd vdd vss sg13g2_dfrbp_1
+
+* DATA REGISTERS
+xreg_d0   data0 clk din0 vdd vdd vss sg13g2_dfrbpq_1
+xreg_d1   data1 clk din1 vdd vdd vss sg13g2_dfrbpq_1
+xreg_d2   data2 clk din2 vdd vdd vss sg13g2_dfrbpq_1
+xreg_d3   data3 clk din3 vdd vdd vss sg13g2_dfrbpq_1
+xreg_d4   data4 clk din4 vdd vdd vss sg13g2_dfrbpq_1
+xreg_d5   data5 clk din5 vdd vdd vss sg13g2_dfrbpq_1
+xreg_d6   data6 clk din6 vdd vdd vss sg13g2_dfrbpq_1
+xreg_d7   data7 clk din7 vdd vdd vss sg13g2_dfrbpq_1
+
+* BUSY AND WORDLINE ENABLE
+* Busy is held in reset while the replica has tripped, and released only
+* once the replica bitline is precharged again.
+xbusy     busy clk en trip_b vdd vss sg13g2_dfrbpq_1
+xdelay    busy_delayed busy vdd vss sg13g2_dlygate4sd1_1
+xenable   wl_enable busy busy_delayed vdd vss sg13g2_and2_2
+
+* REPLICA WORDLINE
+* Same kit NAND3 as the predecoder's, enable on the top input, so the
+* replica wordline leaves at the same time as a row's.
+xrep_nand replica_select_b wl_enable vdd vdd vdd vss sg13g2_nand3_1
+
+* REPLICA TRIP
+xtrip     trip rbl vdd vss sg13g2_inv_1
+xtrip_b   trip_b trip vdd vss sg13g2_inv_1
+
+* ISOLATION
+* The read pass of the selected half is on only in a read, until the trip.
+* In a write both halves stay isolated, so write data never reaches the
+* amplifier or DOUT.
+xrd0      read_on0 select0 read_mode trip_b vdd vss sg13g2_and3_2
+xrd1      read_on1 select1 read_mode trip_b vdd vss sg13g2_and3_2
+xrd0_drv  read_b0 read_on0 vdd vss sg13g2_inv_4
+xrd1_drv  read_b1 read_on1 vdd vss sg13g2_inv_4
+
+* SENSE ENABLE
+* Taken after both isolation lines are high, so the latch fires only once
+* it is cut from the bitlines. Reads only.
+xsae_and  sae_early trip read_mode read_b0 read_b1 vdd vss sg13g2_and4_1
+xsae_drv  sae sae_early vdd vss sg13g2_buf_4
+
+* AMPLIFIER PRECHARGE
+* Off from busy until the trip clears, so it bridges the gap between busy
+* reset and SAE. On through every write.
+xsap_gate sa_precharge_on busy trip read_mode vdd vss sg13g2_o21ai_1
+xsap_drv  sa_precharge_b sa_precharge_on vdd vss sg13g2_inv_4
+
+* BITLINE PRECHARGE
+* Waits for the replica wordline, a copy of the slowest row, to fall.
+xpre_gate precharge_off busy rwl vdd vss sg13g2_or2_1
+xpre_drv  precharge_b precharge_off vdd vss sg13g2_buf_8
+
+* WRITE
+xwr_and   write_pulse wl_enable write_mode vdd vss sg13g2_and2_1
+xwr_drv   write_enable write_pulse vdd vss sg13g2_buf_4
+xwr0      write0 wl_enable write_mode select0 vdd vss sg13g2_and3_2
+xwr1      write1 wl_enable write_mode select1 vdd vss sg13g2_and3_2
+
+* DOUT LATCHES
+* Set by whichever amplifier node falls, held while both are high.
+xq0   q0 sa_c0 qb0 vdd vss sg13g2_nand2_1
+xqb0  qb0 sa_t0 q0 vdd vss sg13g2_nand2_1
+xout0 dout0 q0 vdd vss sg13g2_buf_2
+xq1   q1 sa_c1 qb1 vdd vss sg13g2_nand2_1
+xqb1  qb1 sa_t1 q1 vdd vss sg13g2_nand2_1
+xout1 dout1 q1 vdd vss sg13g2_buf_2
+xq2   q2 sa_c2 qb2 vdd vss sg13g2_nand2_1
+xqb2  qb2 sa_t2 q2 vdd vss sg13g2_nand2_1
+xout2 dout2 q2 vdd vss sg13g2_buf_2
+xq3   q3 sa_c3 qb3 vdd vss sg13g2_nand2_1
+xqb3  qb3 sa_t3 q3 vdd vss sg13g2_nand2_1
+xout3 dout3 q3 vdd vss sg13g2_buf_2
+xq4   q4 sa_c4 qb4 vdd vss sg13g2_nand2_1
+xqb4  qb4 sa_t4 q4 vdd vss sg13g2_nand2_1
+xout4 dout4 q4 vdd vss sg13g2_buf_2
+xq5   q5 sa_c5 qb5 vdd vss sg13g2_nand2_1
+xqb5  qb5 sa_t5 q5 vdd vss sg13g2_nand2_1
+xout5 dout5 q5 vdd vss sg13g2_buf_2
+xq6   q6 sa_c6 qb6 vdd vss sg13g2_nand2_1
+xqb6  qb6 sa_t6 q6 vdd vss sg13g2_nand2_1
+xout6 dout6 q6 vdd vss sg13g2_buf_2
+xq7   q7 sa_c7 qb7 vdd vss sg13g2_nand2_1
+xqb7  qb7 sa_t7 q7 vdd vss sg13g2_nand2_1
+xout7 dout7 q7 vdd vss sg13g2_buf_2
+.ends sq_ctrl

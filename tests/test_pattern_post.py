@@ -1,0 +1,136 @@
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+POST = ROOT / "benches" / "pattern_post.py"
+TABLE = ROOT / "tests" / "cases" / "pattern_table_small.txt"
+VDD = 1.2
+STEP = 10e-12
+EDGES_A = [10e-9, 30e-9, 50e-9, 70e-9]
+EDGES_B = [10e-9, 30e-9, 50.5e-9, 70e-9]
+
+
+def step(time, at, low, high):
+    """A 50 ps ramp from low to high starting at 'at'."""
+    return low + (high - low) * np.clip((time - at) / 50e-12, 0, 1)
+
+
+def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
+          stuck_a_bit=None, write_glitch=False, drop=None, garble=False):
+    time = np.arange(0, 90e-9, STEP)
+    columns = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    for port, edges in (("a", EDGES_A), ("b", EDGES_B)):
+        clock = np.zeros_like(time)
+        for t in edges:
+            clock += step(time, t, 0, VDD) - step(time, t + 10e-9, 0, VDD)
+        columns[f"v({port}_clk)"] = clock
+    for b in range(8):
+        # A reads FF in cycle 2 and 00 in cycle 3; B reads 00 and then FF
+        a = step(time, EDGES_A[1] + 2e-9, 0, VDD) - step(time, EDGES_A[2] + access_a, 0, VDD)
+        if stuck_a_bit == b:
+            a = np.zeros_like(time)
+        if write_glitch and b == 0:
+            a = a + step(time, EDGES_A[3] + 2e-9, 0, VDD)
+        columns[f"v(a_dout{b})"] = a
+        columns[f"v(b_dout{b})"] = step(time, EDGES_B[2] + access_b, 0, VDD)
+    for port, edges, dv, first, second in (("a", EDGES_A, dv_a, 1, -1), ("b", EDGES_B, dv_b, -1, 1)):
+        sae = np.zeros_like(time)
+        for t in edges[1:3]:
+            sae += step(time, t + 1.5e-9, 0, VDD) - step(time, t + 3e-9, 0, VDD)
+        columns[f"v(xdut.xport_{port}.sae)"] = sae
+        # Differential sign follows the data read in each cycle.
+        sign = np.where(time < edges[2], first, second)
+        for b in range(8):
+            columns[f"v(xdut.xport_{port}.sa_t{b})"] = VDD - 0.2 + sign * dv / 2
+            columns[f"v(xdut.xport_{port}.sa_c{b})"] = VDD - 0.2 - sign * dv / 2
+    if drop:
+        del columns[drop]
+    names = list(columns)
+    data = np.column_stack([columns[n] for n in names])
+    path = tmp_path / "pattern_waves.txt"
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{x:.7e}" for x in row) + "\n")
+        if garble:
+            handle.write(" ".join(["1.0"] * (len(names) - 1)) + " abc\n")
+    return path
+
+
+def run(path, table=TABLE):
+    result = subprocess.run([sys.executable, str(POST), str(path), str(table)],
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return result, figures
+
+
+def test_known_access_and_differential(tmp_path):
+    result, figures = run(waves(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["errors"] == 0
+    assert figures["bits_checked"] == 32
+    assert figures["t_clk_dout_a_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["t_clk_dout_b_ns"] == pytest.approx(4.0, abs=0.01)
+    assert figures["t_clk_dout_ns"] == pytest.approx(4.0, abs=0.01)
+    assert figures["dv_sae_mv"] == pytest.approx(95.0, abs=0.1)
+
+
+def test_worst_is_the_same_in_both_orders(tmp_path):
+    _, first = run(waves(tmp_path, access_a=4e-9, access_b=3e-9, dv_a=0.095, dv_b=0.120))
+    _, second = run(waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095))
+    assert first["t_clk_dout_ns"] == pytest.approx(second["t_clk_dout_ns"], abs=0.01)
+    assert first["dv_sae_mv"] == pytest.approx(second["dv_sae_mv"], abs=0.1)
+
+
+def test_wrong_sign_differential_reads_negative(tmp_path):
+    _, figures = run(waves(tmp_path, dv_a=-0.120))
+    assert figures["dv_sae_mv"] == pytest.approx(-120.0, abs=0.1)
+
+
+def test_stuck_bit_counts_a_read_error_and_a_missing_edge(tmp_path):
+    result, figures = run(waves(tmp_path, stuck_a_bit=3))
+    assert figures["errors"] == 2
+    assert "has no DOUT edge" in result.stdout
+    assert "reads 0, expected 1" in result.stdout
+
+
+def test_write_that_changes_dout_is_an_error(tmp_path):
+    result, figures = run(waves(tmp_path, write_glitch=True))
+    assert figures["errors"] == 1
+    assert "write changed DOUT bit 0" in result.stdout
+
+
+@pytest.mark.parametrize("options", [{"drop": "v(b_dout4)"}, {"drop": "v(xdut.xport_a.sae)"}, {"garble": True}])
+def test_garbled_waves_fail(tmp_path, options):
+    result, figures = run(waves(tmp_path, **options))
+    assert result.returncode != 0
+    assert "pattern_post:" in result.stderr
+    assert not figures
+
+
+def test_missing_waves_fail(tmp_path):
+    result, _ = run(tmp_path / "none.txt")
+    assert result.returncode != 0
+
+
+def test_table_with_wrong_cycle_count_fails(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text(TABLE.read_text().replace("cycles 4", "cycles 5"))
+    result, _ = run(waves(tmp_path), table)
+    assert result.returncode != 0
+
+
+def test_clock_with_missing_edge_fails(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text(TABLE.read_text().replace("cycles 4", "cycles 5") + "5 R0 R0 -\n")
+    result, _ = run(waves(tmp_path), table)
+    assert result.returncode != 0
+    assert "rising edges" in result.stderr

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 BITS = 8
+ROWS = 16
 PORTS = ("a", "b")
 # DOUT is sampled this long before the port's next clock edge.
 STROBE_LEAD_S = 0.1e-9
@@ -96,6 +97,8 @@ def read_waves(path):
         needed += [f"{p}_dout{b}" for b in range(BITS)]
         needed += [f"xdut.xport_{p}.sae"]
         needed += [f"xdut.xport_{p}.sa_{side}{b}" for side in "tc" for b in range(BITS)]
+        needed += [f"xdut.xport_{p}.read_b{h}" for h in range(2)] + [f"xdut.xport_{p}.precharge_b"]
+        needed += [f"xdut.{p}_wl{r}" for r in range(ROWS)]
     missing = [name for name in needed if name not in names]
     if missing:
         raise InputError(f"{path} line 1: missing {', '.join(missing[:4])}")
@@ -128,6 +131,8 @@ def check(table, waves, out):
     worst_access = {p: None for p in PORTS}
     worst_dv = None
     dv_complete = True
+    isolation_margin = None
+    precharge_margin = None
 
     for k, (ops, flags) in enumerate(table):
         writes = {}
@@ -138,6 +143,21 @@ def check(table, waves, out):
             strobe = end - STROBE_LEAD_S
             if op is None:
                 continue
+            # Order of events: the selected row closes before bitline
+            # precharge starts, and in a read the isolation line of the
+            # selected half is high before SAE rises.
+            wordline = waves[f"xdut.{p}_wl{op[1] >> 1}"]
+            closes = crossings(time, wordline, 0.1 * vdd, False)
+            closes = closes[(closes > start) & (closes < end)]
+            precharge = crossings(time, waves[f"xdut.xport_{p}.precharge_b"], half, False)
+            precharge = precharge[(precharge > start) & (precharge < end)]
+            if len(closes) == 0 or len(precharge) == 0:
+                errors += 1
+                out.append(f"error: port {p.upper()} cycle {k + 1} has no wordline pulse or precharge edge")
+            else:
+                margin = precharge[0] - closes[0]
+                if precharge_margin is None or margin < precharge_margin:
+                    precharge_margin = margin
             if op[0] == "R":
                 expected = memory.get(op[1])
                 other = ops[1 - index]
@@ -168,14 +188,20 @@ def check(table, waves, out):
                     if worst_access[p] is None or access > worst_access[p]:
                         worst_access[p] = access
                 last_read[p] = expected
-                if "same_row" in flags:
-                    sae = crossings(time, waves[f"xdut.xport_{p}.sae"], half, True)
-                    sae = sae[(sae > start) & (sae < end)]
-                    if len(sae) == 0:
-                        errors += 1
+                sae = crossings(time, waves[f"xdut.xport_{p}.sae"], half, True)
+                sae = sae[(sae > start) & (sae < end)]
+                isolated = crossings(time, waves[f"xdut.xport_{p}.read_b{op[1] & 1}"], half, True)
+                isolated = isolated[(isolated > start) & (isolated < end)]
+                if len(sae) == 0 or len(isolated) == 0:
+                    errors += 1
+                    out.append(f"error: port {p.upper()} cycle {k + 1} has no SAE or isolation edge")
+                    if "same_row" in flags:
                         dv_complete = False
-                        out.append(f"error: port {p.upper()} cycle {k + 1} has no SAE edge")
-                        continue
+                    continue
+                margin = sae[0] - isolated[0]
+                if isolation_margin is None or margin < isolation_margin:
+                    isolation_margin = margin
+                if "same_row" in flags:
                     for b in range(BITS):
                         sign = 1 if (expected >> b) & 1 else -1
                         dv = sign * (np.interp(sae[0], time, waves[f"xdut.xport_{p}.sa_t{b}"])
@@ -209,6 +235,10 @@ def check(table, waves, out):
         out.append(f"t_clk_dout_ns = {max(found) * 1e9:.4f}")
     if worst_dv is not None and dv_complete:
         out.append(f"dv_sae_mv = {worst_dv * 1e3:.2f}")
+    if isolation_margin is not None:
+        out.append(f"isolation_to_sae_ps = {isolation_margin * 1e12:.1f}")
+    if precharge_margin is not None:
+        out.append(f"wordline_to_precharge_ps = {precharge_margin * 1e12:.1f}")
     return errors
 
 

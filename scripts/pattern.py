@@ -138,6 +138,30 @@ def harness(title, cycles):
         for b in range(8):
             lines.append(f"x{p}_load{b} {p}_load{b} {p}_dout{b} vdd_bench 0 sg13g2_buf_1")
             lines.append(f"c{p}_load{b} {p}_dout{b} 0 5f")
+    lines += power_up_seeds()
+    return lines
+
+
+def power_up_seeds():
+    """Initial conditions that stand in for the mismatch picking each latch's power-up state.
+
+    Identical symmetric cells otherwise balance at their metastable point
+    through the supply ramp, and ngspice stops there with 'timestep too
+    small'. The transient starts from all nodes at 0 V with the supply at
+    0 V (uic), and these 10 mV nudge each latch one way, in a fixed pattern.
+    """
+    lines = ["", "* POWER-UP SEEDS", "* 10 mV on one node of each latch stands in for mismatch. The transient runs with uic."]
+    seeds = []
+    for r in range(16):
+        for c in range(16):
+            node = "q" if (r * 7 + c * 3) % 5 < 2 else "qb"
+            seeds.append(f"v(xdut.xarray.xcell_{r}_{c}.{node})=10m")
+    for p in "ab":
+        for b in range(8):
+            node = "q" if b % 2 else "qb"
+            seeds.append(f"v(xdut.xport_{p}.xctrl.{node}{b})=10m")
+    for i in range(0, len(seeds), 6):
+        lines.append(".ic " + " ".join(seeds[i:i + 6]))
     return lines
 
 
@@ -151,10 +175,13 @@ def deck():
         saved.append(f"v(xdut.xport_{p}.sae)")
         saved += [f"v(xdut.xport_{p}.sa_t{b})" for b in range(8)]
         saved += [f"v(xdut.xport_{p}.sa_c{b})" for b in range(8)]
+        saved += [f"v(xdut.xport_{p}.read_b{h})" for h in range(2)]
+        saved.append(f"v(xdut.xport_{p}.precharge_b)")
+        saved += [f"v(xdut.{p}_wl{r})" for r in range(16)]
     wordlines = [f"xdut.{p}_wl{r}" for p in "ab" for r in range(16)] + ["xdut.a_rwl", "xdut.b_rwl"]
     lines += [
         "",
-        f".tran 1n {stop:.1f}n",
+        f".tran 0.2n {stop:.1f}n uic",
         "",
         ".control",
         "set num_threads=1",
@@ -197,7 +224,7 @@ def standby():
     lines = harness("Squent standby bench, macro idle with clocks stopped", [])
     lines += [
         "",
-        f".tran 1n {settle_ns:.0f}n",
+        f".tran 0.2n {settle_ns:.0f}n uic",
         "",
         ".control",
         "set num_threads=1",

@@ -19,8 +19,12 @@ def step(time, at, low, high):
     return low + (high - low) * np.clip((time - at) / 50e-12, 0, 1)
 
 
+TABLE_OPS = {"a": [0, 1, 0, 5], "b": [1, 0, 1, 6]}
+
+
 def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
-          stuck_a_bit=None, write_glitch=False, drop=None, garble=False):
+          stuck_a_bit=None, write_glitch=False, drop=None, garble=False,
+          isolation_a=100e-12, isolation_b=100e-12, precharge_a=180e-12, precharge_b=180e-12):
     time = np.arange(0, 90e-9, STEP)
     columns = {"time": time, "v(vdd)": np.full_like(time, VDD)}
     for port, edges in (("a", EDGES_A), ("b", EDGES_B)):
@@ -47,6 +51,25 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
         for b in range(8):
             columns[f"v(xdut.xport_{port}.sa_t{b})"] = VDD - 0.2 + sign * dv / 2
             columns[f"v(xdut.xport_{port}.sa_c{b})"] = VDD - 0.2 - sign * dv / 2
+    # SAE rises 1.5 ns after each edge; the selected half's isolation line
+    # rises 'isolation' earlier. The accessed row is open from 1.0 to 2.0 ns
+    # and bitline precharge returns 'precharge' after it closes.
+    for port, edges, isolation, gap in (("a", EDGES_A, isolation_a, precharge_a),
+                                        ("b", EDGES_B, isolation_b, precharge_b)):
+        read_b = [np.full_like(time, VDD), np.full_like(time, VDD)]
+        precharge = np.zeros_like(time)
+        lines = [np.zeros_like(time) for _ in range(16)]
+        for k, t in enumerate(edges):
+            address = TABLE_OPS[port][k]
+            half = address & 1
+            read_b[half] -= step(time, t + 0.2e-9, 0, VDD) - step(time, t + 1.5e-9 - isolation, 0, VDD)
+            lines[address >> 1] += step(time, t + 1.0e-9, 0, VDD) - step(time, t + 2.0e-9, 0, VDD)
+            precharge += step(time, t + 0.5e-9, 0, VDD) - step(time, t + 2.0e-9 + gap, 0, VDD)
+        columns[f"v(xdut.xport_{port}.read_b0)"] = read_b[0]
+        columns[f"v(xdut.xport_{port}.read_b1)"] = read_b[1]
+        columns[f"v(xdut.xport_{port}.precharge_b)"] = precharge
+        for r in range(16):
+            columns[f"v(xdut.{port}_wl{r})"] = lines[r]
     if drop:
         del columns[drop]
     names = list(columns)
@@ -83,6 +106,29 @@ def test_known_access_and_differential(tmp_path):
     assert figures["dv_sae_mv"] == pytest.approx(95.0, abs=0.1)
 
 
+def test_known_event_order_margins(tmp_path):
+    _, figures = run(waves(tmp_path, isolation_a=100e-12, isolation_b=60e-12,
+                           precharge_a=180e-12, precharge_b=300e-12))
+    assert figures["isolation_to_sae_ps"] == pytest.approx(60.0, abs=1.0)
+    # The wordline is timed at 10% falling, 45 ps into its 50 ps ramp, and
+    # precharge at 50%, 25 ps into its ramp.
+    assert figures["wordline_to_precharge_ps"] == pytest.approx(160.0, abs=1.0)
+
+
+def test_event_order_worst_in_both_orders(tmp_path):
+    _, first = run(waves(tmp_path, isolation_a=60e-12, isolation_b=100e-12,
+                         precharge_a=300e-12, precharge_b=180e-12))
+    _, second = run(waves(tmp_path, isolation_a=100e-12, isolation_b=60e-12,
+                          precharge_a=180e-12, precharge_b=300e-12))
+    assert first["isolation_to_sae_ps"] == pytest.approx(second["isolation_to_sae_ps"], abs=1.0)
+    assert first["wordline_to_precharge_ps"] == pytest.approx(second["wordline_to_precharge_ps"], abs=1.0)
+
+
+def test_sae_before_isolation_reads_negative(tmp_path):
+    _, figures = run(waves(tmp_path, isolation_a=-200e-12))
+    assert figures["isolation_to_sae_ps"] == pytest.approx(-200.0, abs=1.0)
+
+
 def test_worst_is_the_same_in_both_orders(tmp_path):
     _, first = run(waves(tmp_path, access_a=4e-9, access_b=3e-9, dv_a=0.095, dv_b=0.120))
     _, second = run(waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095))
@@ -108,7 +154,8 @@ def test_write_that_changes_dout_is_an_error(tmp_path):
     assert "write changed DOUT bit 0" in result.stdout
 
 
-@pytest.mark.parametrize("options", [{"drop": "v(b_dout4)"}, {"drop": "v(xdut.xport_a.sae)"}, {"garble": True}])
+@pytest.mark.parametrize("options", [{"drop": "v(b_dout4)"}, {"drop": "v(xdut.xport_a.sae)"},
+                                     {"drop": "v(xdut.xport_b.precharge_b)"}, {"garble": True}])
 def test_garbled_waves_fail(tmp_path, options):
     result, figures = run(waves(tmp_path, **options))
     assert result.returncode != 0

@@ -1,0 +1,92 @@
+# Squent
+
+Squent is a 32-word by 8-bit true dual-port SRAM macro on IHP SG13G2. Both ports read and write at 50 MHz from 0.9 to 1.32 V and from -40 to 125 C. Each port times its own read with a replica bitline, and the replica cells are dual-port cells whose pull-downs are shared between the ports exactly as in the array, so a row read on both ports and its replica slow down together.
+
+The macro is hand-written SPICE on the kit's low-voltage MOS devices, with the control built from sg13g2_stdcell transistor netlists. Every figure below comes from the schematic with estimated wire loads. The array is not drawn yet.
+
+## Block diagram
+
+```
+            A_WL[15:0]                                B_WL[15:0]
+ A port  +-----------+  +--------------------------+  +-----------+  B port
+ ctrl -->| row dec A |->| 16 x 16 8T cells  | rep  |<-| row dec B |<-- ctrl
+         +-----------+  | (sq_array)        | col  |  +-----------+
+                        +--------------------------+
+            A_BL/BLB[15:0], A_RBL  |  | B_BL/BLB[15:0], B_RBL
+         +------------------------------+ +------------------------------+
+         | A: precharge, 2:1 mux, 8 SA, | | B: precharge, 2:1 mux, 8 SA, |
+         |    8 write drivers, ctrl     | |    8 write drivers, ctrl     |
+         +------------------------------+ +------------------------------+
+              A_DIN A_DOUT A_ADDR             B_DIN B_DOUT B_ADDR
+```
+
+ADDR[4:1] selects the row and ADDR[0] the mux half. Bit b of a word lives in column 2b + ADDR[0].
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | One supply for array and periphery, 0.9 to 1.32 V |
+| A_CLK, B_CLK | in | Port clocks, rising edge, independent |
+| A_EN, B_EN | in | Access this cycle |
+| A_WE, B_WE | in | 1 write, 0 read |
+| A_ADDR[4:0], B_ADDR[4:0] | in | Row in [4:1], mux half in [0] |
+| A_DIN[7:0], B_DIN[7:0] | in | Write data |
+| A_DOUT[7:0], B_DOUT[7:0] | out | Read data, held until the next read of that port |
+
+A write does not change DOUT. DOUT is unknown from power-up to the first read. A read and a write of one address on the two ports in overlapping cycles return undefined data.
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| File | Block |
+|---|---|
+| circuit/sq_cell8t.sp | 8T dual-port bitcell |
+| circuit/sq_cellrep.sp | Replica cell, complement node on vdd |
+| circuit/sq_repcol.sp | Replica column, 6 cells on, 10 off |
+| circuit/sq_array.sp | 16 x 16 cells and the replica column (generated) |
+| circuit/sq_array_wires.sp | Estimated bitline and wordline wire loads with side coupling (generated) |
+| circuit/sq_predec.sp | 2-to-4 NAND3 predecoder with the wordline enable |
+| circuit/sq_wldrv.sp | Row NOR2 and wordline driver |
+| circuit/sq_precharge.sp | Bitline precharge and equalizer |
+| circuit/sq_colmux.sp | PMOS read pass (isolation) and NMOS write pass of one column |
+| circuit/sq_sense.sp | Latch sense amplifier with its own precharge |
+| circuit/sq_wdrv.sp | Write driver of one bit |
+| circuit/sq_ctrl.sp | Registers, self-timed cycle, SAE, precharge control and DOUT latches, kit cells only |
+| circuit/sq_port.sp | One port's periphery (generated) |
+| circuit/sq_dpram32x8.sp | The macro (generated) |
+
+scripts/netlist.py types out the regular netlists and scripts/pattern.py the pattern and standby decks. `make netlists` regenerates them and fails if the committed copies differ.
+
+## Benches
+
+| Bench | Deck | What it prints |
+|---|---|---|
+| pattern | benches/pattern.sp, checked by benches/pattern_post.py | errors, bits_checked, wl_idle_mv, t_clk_dout_ns, dv_sae_mv, idd_ua, isolation_to_sae_ps, wordline_to_precharge_ps |
+| zscore | benches/zscore.sp, then benches/zscore_post.sh with model/sq_stats_pkg.sv | z and the moments of each port |
+| rsnm | benches/rsnm.sp, then benches/rsnm_post.py | snm_mv |
+| standby | benches/standby.sp | idd_ua |
+
+The pattern bench ramps the supply with the clocks low and then runs 19 cycles at 50 MHz on both ports. The cycle list is in scripts/pattern.py and in benches/pattern_table.txt.
+
+## Sign-off
+
+The project needs `signoff`, the project's sign-off tool, installed on the machine. It runs every bench at the corners and holds each figure to the specification's locked limits in signoff/squent.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of the specification not built yet.
+
+## Use
+
+On a fresh machine of this kind, from a clone:
+
+```
+make pattern      # the macro's pattern at typical, through signoff sim
+make check        # the project's own tests, then signoff run on signoff/squent.toml, then the open items
+```
+
+`make bench BENCH=zscore CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs the Python packages in requirements.txt and runs `make check`.
+
+## CPU time
+
+CPU_TABLE

@@ -24,7 +24,7 @@ First review
      - SAE could fire before the isolation was off, and the wordline stayed open into precharge.
      - critical
      - One chain from the replica trip: isolation lines high, SAE from the far ends of both isolation lines (sg13g2_and4_1), busy reset. The wordline enable is busy AND delayed busy. Bitline precharge waits for the replica wordline, a copy of the slowest row, to fall.
-     - pattern dv_sae_mv and errors at every corner. The waveform order check at ss_cold and ff_cold is not recorded yet.
+     - pattern dv_sae_mv and errors at every corner. The pattern bench also prints the order margins. In the schematic run of the whole configuration, the selected isolation line rose 781 ps (ss_cold) and 161 ps (ff_cold) before SAE, and the accessed row closed 520 ps (ss_cold) and 107 ps (ff_cold) before bitline precharge began. Table below.
    * - R3
      - A write swings a bitline beside the other port's floating read bitline.
      - major
@@ -80,6 +80,33 @@ First review
      - major
      - The rsnm_mean row holds the mean of the same samples at 0 mV or more.
      - rsnm and rsnm_mean rows, and the fault pulldown_at_access_width.
+
+Event order in the pattern bench
+--------------------------------
+
+Smallest margin over all accesses of both ports, from the schematic run of the whole configuration (`signoff run signoff/squent.toml`, pattern bench). A negative value would mean the order is broken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Isolation high to SAE (ps)
+     - Row closed to precharge (ps)
+   * - tt
+     - 239
+     - 161
+   * - ss_cold
+     - 781
+     - 520
+   * - ss_hot
+     - 645
+     - 413
+   * - ff_cold
+     - 161
+     - 107
+   * - ff_hot
+     - 180
+     - 116
 
 Second review
 -------------

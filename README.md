@@ -38,7 +38,23 @@ A write does not change DOUT. DOUT is unknown from power-up to the first read. A
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads, from `signoff run signoff/squent.toml` on this repository (the pattern, rsnm and standby benches; the zscore row is from the zscore bench runs named in doc/notes/zscore-deck.md). The limits are the specification's.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read bits compared | at least 128 | 216 | 216 | 216 | 216 | 216 |
+| Clock to DOUT (ns) | at most 8 at 0.9 V | 1.68 | 5.43 | 4.40 | 1.11 | 1.23 |
+| dV at SAE, same-row reads (mV) | at least 90 | 299 | 201 | 208 | 327 | 270 |
+| Idle wordline peak (mV) | at most 50 | 0.0002 | 0.00004 | 0.001 | 0.0002 | 0.02 |
+| Supply current, both ports reading (uA) | at most 350 at tt | 193 | 135 | 139 | 220 | 247 |
+| RSNM mean / sigma, 50 samples | at least 5 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 |
+| RSNM mean (mV) | at least 0 | 211 | 195 | 166 | 219 | 138 |
+| Standby current (uA), stretch | at most 5 at ff_hot | | | | | 11.0 (missed) |
+
+The largest dV over the smallest is 1.63, against the stretch bound of 2.0. Clock to DOUT is judged at the slow corners only. Supply current is judged at tt only and the others are printed for reference.
+
+Open items are listed in signoff/pending and printed by CI. The array is not drawn yet, so the rows that the specification judges with the array extracted (pattern and access) hold on the schematic only.
 
 ## Blocks
 

@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 GENERATED := circuit/sq_array.sp circuit/sq_array_wires.sp circuit/sq_port.sp circuit/sq_dpram32x8.sp \
-             benches/pattern.sp benches/pattern_table.txt benches/standby.sp
+             benches/pattern.sp benches/pattern_table.txt benches/standby.sp benches/zscore.sp
 
 .PHONY: all netlists lock test pattern bench check signoff pending clean
 
@@ -14,6 +14,7 @@ all: netlists
 netlists:
 	$(PYTHON) scripts/netlist.py circuit
 	$(PYTHON) scripts/pattern.py
+	$(PYTHON) scripts/zscore_deck.py
 	git diff --exit-code -- $(GENERATED)
 
 lock:

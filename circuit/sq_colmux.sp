@@ -9,7 +9,7 @@ xread_t  bl  read_b sa_t vdd sg13_lv_pmos w=1.00u l=0.13u
 xread_c  blb read_b sa_c vdd sg13_lv_pmos w=1.00u l=0.13u
 
 * WRITE PASS
-* In series with the driver's NAND stack. 1 um pulls a 22 fF line below the
+* In series with the driver's NAND stack. 1 um pulls a 30 fF line below the
 * cell's trip point well inside the shortest wordline pulse.
 xwrite_t bl  write write_bl  vss sg13_lv_nmos w=1.00u l=0.13u
 xwrite_c blb write write_blb vss sg13_lv_nmos w=1.00u l=0.13u

@@ -69,7 +69,7 @@ First review
      - Minimum access devices give a 14% read-current spread.
      - major
      - Access devices are 0.30 um wide.
-     - zscore z at all five corners.
+     - zscore z at all five corners. sigma_dV reached 13% of the mean at ss_cold, above the 10% budget, and z = 6.86 there is under the design target of 7 but above the limit of 5.0.
    * - R12
      - Every line of the 4 ns access budget was short.
      - major
@@ -129,4 +129,4 @@ Second review
      - The zscore bench measured tracked reads only, so an allowed skewed read could miss 5.0 while the row passed.
      - major
      - zscore takes each cell's read current with both wordlines high and each port's window with only that port's replica wordline high, and reports the worse port.
-     - zscore z at all five corners.
+     - zscore z at all five corners. In the schematic run of the whole configuration the worse port gave z = 6.86 at ss_cold and 9.21 at ss_hot, seed 1. Port B was the worse port in both.

@@ -38,7 +38,7 @@ A write does not change DOUT. DOUT is unknown from power-up to the first read. A
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, from `signoff run signoff/squent.toml` on this repository (the pattern, rsnm and standby benches; the zscore row is from the zscore bench runs named in doc/notes/zscore-deck.md). The limits are the specification's.
+All figures come from the schematic with estimated wire loads, from one `signoff run signoff/squent.toml` of this repository on a clean clone through `.ci/run`. The limits are the specification's.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -48,11 +48,12 @@ All figures come from the schematic with estimated wire loads, from `signoff run
 | dV at SAE, same-row reads (mV) | at least 90 | 299 | 201 | 208 | 327 | 270 |
 | Idle wordline peak (mV) | at most 50 | 0.0002 | 0.00004 | 0.001 | 0.0002 | 0.02 |
 | Supply current, both ports reading (uA) | at most 350 at tt | 193 | 135 | 139 | 220 | 247 |
+| Read z-score, worse port and seed | at least 5.0 | 16.6 | 6.86 | 9.21 | 19.5 | 21.9 |
 | RSNM mean / sigma, 50 samples | at least 5 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 |
 | RSNM mean (mV) | at least 0 | 211 | 195 | 166 | 219 | 138 |
 | Standby current (uA), stretch | at most 5 at ff_hot | | | | | 11.0 (missed) |
 
-The largest dV over the smallest is 1.63, against the stretch bound of 2.0. Clock to DOUT is judged at the slow corners only. Supply current is judged at tt only and the others are printed for reference.
+The largest dV over the smallest is 1.63, against the stretch bound of 2.0. The z-score takes its moments from 24 copies each of cell current, sensing window and amplifier offset per run, two seeds per corner. Its window runs to SAE, so its mean dV (0.94 to 1.49 V) is far above the 201 to 327 mV that the pattern measures at the amplifier, and z rests on the relative spreads (doc/notes/zscore-deck.md, signoff/pending). Clock to DOUT is judged at the slow corners only. Supply current is judged at tt only and the others are printed for reference.
 
 Open items are listed in signoff/pending and printed by CI. The array is not drawn yet, so the rows that the specification judges with the array extracted (pattern and access) hold on the schematic only.
 
@@ -75,7 +76,7 @@ Open items are listed in signoff/pending and printed by CI. The array is not dra
 | circuit/sq_port.sp | One port's periphery (generated) |
 | circuit/sq_dpram32x8.sp | The macro (generated) |
 
-scripts/netlist.py types out the regular netlists and scripts/pattern.py the pattern and standby decks. `make netlists` regenerates them and fails if the committed copies differ.
+scripts/netlist.py types out the regular netlists, scripts/pattern.py the pattern and standby decks, and scripts/zscore_deck.py the zscore deck. `make netlists` regenerates them and fails if the committed copies differ.
 
 ## Benches
 
@@ -105,4 +106,13 @@ make check        # the project's own tests, then signoff run on signoff/squent.
 
 ## CPU time
 
-CPU_TABLE
+Wall time of each run in the `.ci/run` run on this 8-core machine, where up to 16 runs shared the cores, so a figure can be up to twice the run's own CPU time. Run alone, the pattern took 8.5 CPU minutes at tt.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pattern, one run (min) | 11.8 | 11.3 | 10.5 | 11.9 | 10.8 |
+| zscore, seeds 1 and 2 (min) | 5.9, 6.0 | 7.1, 7.5 | 6.3, 6.5 | 5.0, 5.0 | 4.9, 4.7 |
+| rsnm, 50 samples (min) | 0.54 | 0.51 | 0.54 | 0.51 | 0.49 |
+| standby (min) | | | | | 1.9 |
+
+The pattern stays within its budget of 14 core-minutes a corner. The zscore runs take about 4 to 6 CPU minutes each against a budget of 2.5, so its ten runs and the ten of its fault come to about twice the 25 core-minutes planned. The whole run stays under 180 core-minutes.

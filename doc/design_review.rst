@@ -44,7 +44,7 @@ First review
      - The planted replica fault could not fail a row, and the zscore copies could not hold the array.
      - critical
      - sq_repcol is its own subcircuit, used by sq_array and by the zscore copies. The circuit fault that moves the model is a sense amplifier latch NMOS at twice its partner's width.
-     - faults check, entry sense_latch_nmos_doubled against spec:read_z.
+     - faults check, entry sense_latch_nmos_doubled against spec:read_z. It is not caught: the fault moves the offset by 28 to 58 mV in the schematic, and z stays above 5.0. It stands in signoff/pending as a listed miss.
    * - R7
      - Measurements on reads with no DOUT edge would void the run.
      - major
@@ -79,7 +79,7 @@ First review
      - A closed lobe with small spread would pass the sigma/mean row.
      - major
      - The rsnm_mean row holds the mean of the same samples at 0 mV or more.
-     - rsnm and rsnm_mean rows, and the fault pulldown_at_access_width.
+     - rsnm and rsnm_mean rows, and the fault pulldown_at_access_width, which the rsnm row catches at ff_hot only (4.6 sigma against 5).
 
 Event order in the pattern bench
 --------------------------------

@@ -115,4 +115,4 @@ Wall time of each run in the `.ci/run` run on this 8-core machine, where up to 1
 | rsnm, 50 samples (min) | 0.54 | 0.51 | 0.54 | 0.51 | 0.49 |
 | standby (min) | | | | | 1.9 |
 
-The pattern stays within its budget of 14 core-minutes a corner. The zscore runs take about 4 to 6 CPU minutes each against a budget of 2.5, so its ten runs and the ten of its fault come to about twice the 25 core-minutes planned. The whole run stays under 180 core-minutes.
+The pattern stays within its budget of 14 core-minutes a corner. The zscore runs take about 4 to 6 CPU minutes each against a budget of 2.5, so its ten runs and the ten of its fault come to about twice the 25 core-minutes planned. The whole `.ci/run` took 30 minutes of wall time and 138 core-minutes, under the 180 planned.

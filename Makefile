@@ -6,9 +6,13 @@ PYTHON ?= python3
 GENERATED := circuit/sq_array.sp circuit/sq_array_wires.sp circuit/sq_port.sp circuit/sq_dpram32x8.sp \
              benches/pattern.sp benches/pattern_table.txt benches/standby.sp benches/zscore.sp
 
-.PHONY: all netlists lock test pattern bench check signoff pending clean
+.PHONY: all setup netlists lock test pattern bench check signoff pending clean
 
 all: netlists
+
+# SET-UP
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # NETLISTS
 netlists:
@@ -25,7 +29,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ONE BENCH AT ONE CORNER
-pattern:
+pattern: setup
 	signoff sim $(CONFIG) pattern --corner tt
 
 bench:
@@ -39,7 +43,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: netlists test
+check: setup netlists test
 	signoff run $(CONFIG); status=$$?; echo; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

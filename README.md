@@ -95,14 +95,14 @@ The project needs `signoff`, the project's sign-off tool, installed on the machi
 
 ## Use
 
-On a fresh machine of this kind, from a clone:
+On a fresh machine of this kind, from a clone, each of these installs the Python packages of requirements.txt first:
 
 ```
 make pattern      # the macro's pattern at typical, through signoff sim
 make check        # the project's own tests, then signoff run on signoff/squent.toml, then the open items
 ```
 
-`make bench BENCH=zscore CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs the Python packages in requirements.txt and runs `make check`.
+`make bench BENCH=zscore CORNER=ss_cold` runs one bench at one corner. `.ci/run` checks that the tools and the kit are there and runs `make check`.
 
 ## CPU time
 

@@ -10,7 +10,7 @@ dV = (C_rbl/C_bl)(V_trip/N) + I_cell t_sae / C_bl
 
 where the first term is the bitline swing while the replica falls to the trip point of its kit inverter, and the second is the swing from the trip until the read pass turns off. The replica bitline carries the bitline's load (precharge, an open read pass onto a dummy amplifier node, the off pass of the other half, and the same wire), so C_rbl is close to C_bl.
 
-Cell read current, both wordlines high and the cell holding 0 toward the bitline, from a DC operating point of sq_cell8t at each corner:
+Cell read current, both wordlines high and the cell holding 0 toward the bitline, from a DC operating point of the schematic sq_cell8t at each corner, nominal models:
 
 | Corner | I_cell per port (uA) | Off cell leakage (pA) |
 |---|---|---|

@@ -46,7 +46,7 @@ A transient that stops before 2.4 ns, or makes no plot, suppresses the offset fi
 
 ## Results
 
-Each run is one ngspice process on one core with 12 bisection runs and one resolve run. CPU time is from the process, with two runs sharing the machine.
+The figures come from benches/sense_offset.sp on the schematic. Each run is one ngspice process on one core with 12 bisection runs and one resolve run. CPU time is from the process, with two runs sharing the machine.
 
 | Corner | Seed | Mean (mV) | Sigma (mV) | Resolve (ps) | Winner min (% vdd) | CPU (s) |
 |---|---|---|---|---|---|---|

@@ -105,6 +105,17 @@ def read_waves(path):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
+def node(waves, name):
+    """A saved node by its schematic name. An extracted array names its inner
+    nets x1_n where the schematic has x1.n, so that spelling is taken too."""
+    if name in waves:
+        return waves[name]
+    flat = re.sub(r"^(xdut\.xarray\.[^.]+)\.", r"\1_", name)
+    if flat in waves:
+        return waves[flat]
+    raise InputError(f"waves: missing {name}")
+
+
 def crossings(time, wave, level, rising):
     above = wave > level
     index = np.nonzero(above[1:] != above[:-1])[0]
@@ -115,7 +126,10 @@ def crossings(time, wave, level, rising):
 
 # CHECK
 
-def check(table, waves, out):
+def check(table, waves, out, record=None):
+    """Counts errors and appends figures to out. record, when given, takes
+    (cycle, port, dv) for every same-row read: the smallest signed
+    differential over its bits, in volts."""
     time = waves["time"]
     vdd = float(np.max(waves["vdd"]))
     half = vdd / 2
@@ -133,6 +147,8 @@ def check(table, waves, out):
     dv_complete = True
     isolation_margin = None
     precharge_margin = None
+    write_ratio = None
+    release_ratio = None
 
     for k, (ops, flags) in enumerate(table):
         writes = {}
@@ -201,13 +217,23 @@ def check(table, waves, out):
                 margin = sae[0] - isolated[0]
                 if isolation_margin is None or margin < isolation_margin:
                     isolation_margin = margin
+                ratio = release_over_resolve(time, waves, p, expected, sae[0], end, vdd, k, out)
+                if ratio is None:
+                    errors += 1
+                elif release_ratio is None or ratio < release_ratio:
+                    release_ratio = ratio
                 if "same_row" in flags:
+                    read_worst = None
                     for b in range(BITS):
                         sign = 1 if (expected >> b) & 1 else -1
                         dv = sign * (np.interp(sae[0], time, waves[f"xdut.xport_{p}.sa_t{b}"])
                                      - np.interp(sae[0], time, waves[f"xdut.xport_{p}.sa_c{b}"]))
-                        if worst_dv is None or dv < worst_dv:
-                            worst_dv = dv
+                        if read_worst is None or dv < read_worst:
+                            read_worst = dv
+                    if worst_dv is None or read_worst < worst_dv:
+                        worst_dv = read_worst
+                    if record is not None:
+                        record.append((k + 1, p, read_worst))
             else:
                 held = last_read[p]
                 if held is not None:
@@ -218,6 +244,21 @@ def check(table, waves, out):
                             out.append(f"error: port {p.upper()} cycle {k + 1} write changed DOUT bit {b} "
                                        f"at {strobe * 1e9:.2f} ns")
                 writes[op[1]] = op[2]
+                other = ops[1 - index]
+                if other and other[0] == "W" and other[1] == op[1]:
+                    continue
+                old = memory.get(op[1])
+                if old is None:
+                    continue
+                for b in range(BITS):
+                    if (old >> b) & 1 == (op[2] >> b) & 1:
+                        continue
+                    ratio = overlap_over_flip(time, waves, p, op[1], b, (op[2] >> b) & 1,
+                                              start, end, vdd, k, out)
+                    if ratio is None:
+                        errors += 1
+                    elif write_ratio is None or ratio < write_ratio:
+                        write_ratio = ratio
         for index, p in enumerate(PORTS):
             op = ops[index]
             other = ops[1 - index]
@@ -239,7 +280,66 @@ def check(table, waves, out):
         out.append(f"isolation_to_sae_ps = {isolation_margin * 1e12:.1f}")
     if precharge_margin is not None:
         out.append(f"wordline_to_precharge_ps = {precharge_margin * 1e12:.1f}")
+    if write_ratio is not None:
+        out.append(f"write_overlap_ratio = {write_ratio:.3f}")
+    if release_ratio is not None:
+        out.append(f"release_ratio = {release_ratio:.3f}")
     return errors
+
+
+# WRITE OVERLAP
+# The write lasts while the wordline is open and the written line is driven
+# low. It must exceed three times the cell's flip time, counted from the
+# wordline's rise to the crossing of the cell's two nodes.
+
+def overlap_over_flip(time, waves, p, address, bit, value, start, end, vdd, k, out):
+    half = vdd / 2
+    row, column = address >> 1, 2 * bit + (address & 1)
+    wordline = node(waves, f"xdut.{p}_wl{row}")
+    driven = node(waves, f"xdut.{p}_{'blb' if value else 'bl'}{column}")
+    cell = f"xdut.xarray.xcell_{row}_{column}"
+    difference = node(waves, f"{cell}.q") - node(waves, f"{cell}.qb")
+    opens = inside(crossings(time, wordline, half, True), start, end)
+    closes = inside(crossings(time, wordline, half, False), start, end)
+    falls = inside(crossings(time, driven, half, False), start, end)
+    flips = inside(crossings(time, difference, 0.0, bool(value)), start, end)
+    if not (len(opens) and len(closes) and len(falls)):
+        out.append(f"error: port {p.upper()} cycle {k + 1} write of bit {bit} has no wordline or bitline edge")
+        return None
+    if not len(flips):
+        out.append(f"error: port {p.upper()} cycle {k + 1} cell {row},{column} never flips")
+        return None
+    flip = flips[0] - opens[0]
+    overlap = closes[0] - max(opens[0], falls[0])
+    if flip <= 0:
+        out.append(f"error: port {p.upper()} cycle {k + 1} cell {row},{column} flips before its wordline opens")
+        return None
+    return overlap / (3 * flip)
+
+
+# SAE TO RELEASE
+# The busy flop's reset is released when trip_b rises again. By then the
+# amplifier must have resolved three times over: its falling node below 10%
+# of the supply.
+
+def release_over_resolve(time, waves, p, expected, sae, end, vdd, k, out):
+    resolved = sae
+    for b in range(BITS):
+        falling = "c" if (expected >> b) & 1 else "t"
+        low = inside(crossings(time, waves[f"xdut.xport_{p}.sa_{falling}{b}"], 0.1 * vdd, False), sae, end)
+        if not len(low):
+            out.append(f"error: port {p.upper()} cycle {k + 1} amplifier {b} does not resolve")
+            return None
+        resolved = max(resolved, low[0])
+    release = inside(crossings(time, node(waves, f"xdut.xport_{p}.xctrl.trip_b"), vdd / 2, True), sae, end)
+    if not len(release):
+        out.append(f"error: port {p.upper()} cycle {k + 1} busy is never released")
+        return None
+    return (release[0] - sae) / (3 * (resolved - sae))
+
+
+def inside(edges, start, end):
+    return edges[(edges > start) & (edges < end)]
 
 
 def main(argv):

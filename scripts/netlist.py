@@ -142,6 +142,17 @@ def port():
     out.append("xmux_replica rbl vdd replica_sa vdd vss vdd vdd vss vdd vss sq_colmux")
     out.append("xmux_replica_off vdd vdd replica_sa vdd vdd vdd vdd vss vdd vss sq_colmux")
     out.append("xsense_replica replica_sa vdd vss vdd vdd vss sq_sense")
+    out.append("")
+    across = WIRE_FF_PER_UM * (COLUMNS + 1) * CELL_WIDTH
+    along = WIRE_FF_PER_UM * ROWS * CELL_HEIGHT
+    out.append(f"* CONTROL WIRES, {across:.1f} fF across the columns and {along:.1f} fF along the rows")
+    for net in ("read_b0", "read_b1", "sae", "precharge_b", "sa_precharge_b", "write_enable", "write0", "write1"):
+        out.append(f"cw_{net} {net} vss {across:.2f}f")
+    for net in [f"pa{i}_b" for i in range(4)] + [f"pb{i}_b" for i in range(4)]:
+        out.append(f"cw_{net} {net} vss {along:.2f}f")
+    out.append("* The replica select line is short but carries a predecode line's load,")
+    out.append("* so the replica wordline still leaves with a row's.")
+    out.append(f"cw_replica_select_b replica_select_b vss {along:.2f}f")
     out += [".ends sq_port", ""]
     return "\n".join(out)
 

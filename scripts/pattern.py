@@ -2,6 +2,10 @@
 """Types out the pattern bench deck and its operation table from the cycle list below."""
 
 import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import netlist  # noqa: E402
 
 PERIOD_NS = 20.0
 RAMP_NS = 10.0
@@ -12,6 +16,9 @@ EDGE_PS = 100
 # the column coupling reads.
 REPLICA_SKEW_NS = 0.8
 WRITER_LAG_NS = 0.3
+# The replica time at the fast corners, where a 0.8 ns lead leaves no
+# overlap between the two ports' wordlines.
+SHORT_SKEW_NS = 0.25
 
 # CYCLES
 # (port A op, port B op, A clock offset ns, B clock offset ns, flags)
@@ -28,8 +35,12 @@ CYCLES = [
     (("R", 0), ("W", 1, 0x00), 0, 0, ""),
     (("W", 31, 0xFF), ("R", 30), 0, 0, ""),
     (("W", 31, 0xFF), ("R", 1), WRITER_LAG_NS, 0, ""),
+    (("W", 31, 0xFF), ("R", 1), 0, 0, ""),
     (("W", 12, 0x35), ("W", 0, 0xFF), 0, 0, ""),
     (("W", 30, 0x00), ("R", 0), WRITER_LAG_NS, 0, ""),
+    (("W", 30, 0x00), ("R", 0), 0, 0, ""),
+    (("R", 0), ("R", 0), 0, SHORT_SKEW_NS, "same_row"),
+    (("R", 1), ("R", 1), SHORT_SKEW_NS, 0, "same_row"),
     (("R", 1), ("R", 31), 0, 0, ""),
     (("R", 0), ("R", 30), 0, 0, "idd"),
     (("R", 30), ("R", 0), 0, 0, "idd"),
@@ -84,7 +95,7 @@ def port_inputs(port, cycles):
             **{f"din{b}": data[b] for b in range(8)}}
 
 
-def harness(title, cycles):
+def harness(title, cycles, split_array=False):
     lines = [
         title,
         HEADER,
@@ -106,7 +117,8 @@ def harness(title, cycles):
         ".include ../circuit/sq_dpram32x8.sp",
         ".param vdd=1.2",
         "* KLU runs this 4,500-device transient about 2.5 times faster than Sparse.",
-        ".option method=gear reltol=1e-3 klu",
+        "* reltol 5e-4: at 1e-3 a cell flip in a write stopped on timestep too small.",
+        ".option method=gear reltol=5e-4 klu",
         "",
         "* SUPPLIES",
         "* The macro and the bench drivers ramp together from separate sources,",
@@ -116,12 +128,12 @@ def harness(title, cycles):
         "",
         "* MACRO",
     ]
-    pins = ["vdd 0"]
+    pins = ["vdd_array vss_array vdd 0"] if split_array else ["vdd 0"]
     for p in "ab":
         pins.append(f"{p}_clk {p}_en {p}_we " + " ".join(f"{p}_addr{b}" for b in range(5)) + " "
                     + " ".join(f"{p}_din{b}" for b in range(8)) + " "
                     + " ".join(f"{p}_dout{b}" for b in range(8)))
-    words = ("xdut " + " ".join(pins) + " sq_dpram32x8").split()
+    words = ("xdut " + " ".join(pins) + (" sq_dpram32x8_split" if split_array else " sq_dpram32x8")).split()
     line = words[0]
     for word in words[1:]:
         if len(line) + len(word) > 98:
@@ -165,10 +177,10 @@ def power_up_seeds():
     return lines
 
 
-def deck():
-    stop = cycle_start(len(CYCLES)) + 2.0
-    lines = harness("Squent pattern bench, both ports at 50 MHz", CYCLES)
-    idd = [k for k, c in enumerate(CYCLES) if "idd" in c[4]]
+def deck(cycles=CYCLES, title="Squent pattern bench, both ports at 50 MHz"):
+    stop = cycle_start(len(cycles)) + 2.0
+    lines = harness(title, cycles)
+    idd = [k for k, c in enumerate(cycles) if "idd" in c[4]] or [0, len(cycles) - 1]
     saved = ["v(vdd)", "v(a_clk)", "v(b_clk)"]
     for p in "ab":
         saved += [f"v({p}_dout{b})" for b in range(8)]
@@ -178,6 +190,11 @@ def deck():
         saved += [f"v(xdut.xport_{p}.read_b{h})" for h in range(2)]
         saved.append(f"v(xdut.xport_{p}.precharge_b)")
         saved += [f"v(xdut.{p}_wl{r})" for r in range(16)]
+        saved.append(f"v(xdut.xport_{p}.xctrl.trip_b)")
+    # Cells and bitlines of every written row and column, for the write overlap
+    written = sorted({op[1] >> 1 for c in cycles for op in c[:2] if op and op[0] == "W"})
+    saved += [f"v(xdut.xarray.xcell_{r}_{c}.{n})" for r in written for c in range(16) for n in ("q", "qb")]
+    saved += [f"v(xdut.{p}_{line}{c})" for p in "ab" for line in ("bl", "blb") for c in range(16)]
     wordlines = [f"xdut.{p}_wl{r}" for p in "ab" for r in range(16)] + ["xdut.a_rwl", "xdut.b_rwl"]
     lines += [
         "",
@@ -219,21 +236,43 @@ def deck():
     return "\n".join(lines)
 
 
+def split_macro():
+    """The macro with the array on supply pins of its own."""
+    text = netlist.top().replace(".subckt sq_dpram32x8 vdd vss", ".subckt sq_dpram32x8_split vdd_array vss_array vdd vss")
+    text = text.replace("xarray vdd vss", "xarray vdd_array vss_array")
+    text = text.replace(".ends sq_dpram32x8", ".ends sq_dpram32x8_split")
+    return text.replace(netlist.HEADER, "").strip().splitlines()
+
+
 def standby():
     settle_ns, window_ns = 300.0, 50.0
-    lines = harness("Squent standby bench, macro idle with clocks stopped", [])
+    lines = harness("Squent standby bench, macro idle with clocks stopped", [], split_array=True)
     lines += [
+        "",
+        "* ARRAY SUPPLY",
+        "* Everything the array draws, from its own supply and through the",
+        "* precharged bitlines, leaves by its own ground source.",
+        f"varray vdd_array 0 pwl 0 0 {RAMP_NS}n {{vdd}}",
+        "vreturn vss_array 0 0",
+        "",
+        *split_macro(),
         "",
         f".tran 0.2n {settle_ns:.0f}n uic",
         "",
         ".control",
         "set num_threads=1",
-        "save i(vmacro)",
+        "save i(vmacro) i(varray) i(vreturn)",
         "run",
         "* Idle current from the transient, after the supply ramp has settled",
-        f"meas tran idd_avg avg i(vmacro) from={settle_ns - window_ns:.0f}n to={settle_ns:.0f}n",
-        "let idd_ua = -idd_avg*1e6",
+        f"meas tran array_avg avg i(vreturn) from={settle_ns - window_ns:.0f}n to={settle_ns:.0f}n",
+        f"meas tran supply_avg avg i(varray) from={settle_ns - window_ns:.0f}n to={settle_ns:.0f}n",
+        f"meas tran macro_avg avg i(vmacro) from={settle_ns - window_ns:.0f}n to={settle_ns:.0f}n",
+        "let idd_ua = array_avg*1e6",
+        "let array_supply_ua = -supply_avg*1e6",
+        "let macro_idd_ua = -(macro_avg + supply_avg)*1e6",
         'echo "idd_ua = $&idd_ua"',
+        'echo "array_supply_ua = $&array_supply_ua"',
+        'echo "macro_idd_ua = $&macro_idd_ua"',
         ".endc",
         ".end",
         "",
@@ -241,9 +280,9 @@ def standby():
     return "\n".join(lines)
 
 
-def table():
-    lines = ["squent-pattern 1", f"period_ns {PERIOD_NS}", f"cycles {len(CYCLES)}"]
-    for k, (a, b, _, _, flags) in enumerate(CYCLES):
+def table(cycles=CYCLES):
+    lines = ["squent-pattern 1", f"period_ns {PERIOD_NS}", f"cycles {len(cycles)}"]
+    for k, (a, b, _, _, flags) in enumerate(cycles):
         fields = [str(k + 1)]
         for op in (a, b):
             if op is None:

@@ -19,12 +19,16 @@ def step(time, at, low, high):
     return low + (high - low) * np.clip((time - at) / 50e-12, 0, 1)
 
 
-TABLE_OPS = {"a": [0, 1, 0, 5], "b": [1, 0, 1, 6]}
+TABLE_OPS = {"a": [0, 1, 0, 1], "b": [1, 0, 1, 0]}
+SAE_DELAY = 1.5e-9
 
 
 def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
           stuck_a_bit=None, write_glitch=False, drop=None, garble=False,
-          isolation_a=100e-12, isolation_b=100e-12, precharge_a=180e-12, precharge_b=180e-12):
+          isolation_a=100e-12, isolation_b=100e-12, precharge_a=180e-12, precharge_b=180e-12,
+          flip_a=200e-12, flip_b=200e-12, bitline_a=-200e-12, bitline_b=-200e-12, stuck_cell=None,
+          resolve_a=100e-12, resolve_b=100e-12, release_a=600e-12, release_b=600e-12,
+          unresolved_a=False):
     time = np.arange(0, 90e-9, STEP)
     columns = {"time": time, "v(vdd)": np.full_like(time, VDD)}
     for port, edges in (("a", EDGES_A), ("b", EDGES_B)):
@@ -48,9 +52,23 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
         columns[f"v(xdut.xport_{port}.sae)"] = sae
         # Differential sign follows the data read in each cycle.
         sign = np.where(time < edges[2], first, second)
+        # After SAE the node on the side of the data falls, reaching 10% of
+        # the supply 'resolve' after SAE crosses half supply, and SAE falling
+        # precharges it again.
+        resolve = resolve_a if port == "a" else resolve_b
+        fall = np.zeros_like(time)
+        for t in edges[1:3]:
+            crossing = t + SAE_DELAY + 25e-12
+            level = VDD - 0.2 - abs(dv) / 2
+            # The fall starts 20 ps after the crossing, clear of the sample
+            # at which the differential is read.
+            span = (resolve - 20e-12) * level / (level - 0.1 * VDD)
+            if port == "a" and unresolved_a:
+                span = 1e-6
+            fall += level * np.clip((time - crossing - 20e-12) / span, 0, 1) * (time < t + 3e-9)
         for b in range(8):
-            columns[f"v(xdut.xport_{port}.sa_t{b})"] = VDD - 0.2 + sign * dv / 2
-            columns[f"v(xdut.xport_{port}.sa_c{b})"] = VDD - 0.2 - sign * dv / 2
+            columns[f"v(xdut.xport_{port}.sa_t{b})"] = VDD - 0.2 + sign * dv / 2 - fall * (sign < 0)
+            columns[f"v(xdut.xport_{port}.sa_c{b})"] = VDD - 0.2 - sign * dv / 2 - fall * (sign > 0)
     # SAE rises 1.5 ns after each edge; the selected half's isolation line
     # rises 'isolation' earlier. The accessed row is open from 1.0 to 2.0 ns
     # and bitline precharge returns 'precharge' after it closes.
@@ -65,11 +83,38 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
             read_b[half] -= step(time, t + 0.2e-9, 0, VDD) - step(time, t + 1.5e-9 - isolation, 0, VDD)
             lines[address >> 1] += step(time, t + 1.0e-9, 0, VDD) - step(time, t + 2.0e-9, 0, VDD)
             precharge += step(time, t + 0.5e-9, 0, VDD) - step(time, t + 2.0e-9 + gap, 0, VDD)
+        # trip_b falls before SAE and rises again 'release' after SAE crosses half supply
+        release = release_a if port == "a" else release_b
+        trip = np.full_like(time, VDD)
+        for t in edges[1:3]:
+            trip -= step(time, t + 1.3e-9, 0, VDD) - step(time, t + SAE_DELAY + 25e-12 + release - 25e-12, 0, VDD)
+        columns[f"v(xdut.xport_{port}.xctrl.trip_b)"] = trip
         columns[f"v(xdut.xport_{port}.read_b0)"] = read_b[0]
         columns[f"v(xdut.xport_{port}.read_b1)"] = read_b[1]
         columns[f"v(xdut.xport_{port}.precharge_b)"] = precharge
         for r in range(16):
             columns[f"v(xdut.{port}_wl{r})"] = lines[r]
+    # Cycle 4 writes row 0: A writes 00 into half 1 (held FF) and B writes FF
+    # into half 0 (held 00). Each driven line falls 'bitline' after the
+    # wordline starts to rise, and each cell crosses 'flip' after the
+    # wordline crosses half supply.
+    for port, edges, flip, lead, value, half in (("a", EDGES_A, flip_a, bitline_a, 0, 1),
+                                                 ("b", EDGES_B, flip_b, bitline_b, 1, 0)):
+        t = edges[3]
+        for c in range(16):
+            high_line = step(time, 0, VDD, VDD)
+            driven = VDD - step(time, t + 1.0e-9 + lead, 0, VDD) + step(time, t + 2.2e-9, 0, VDD)
+            written = c % 2 == half
+            columns[f"v(xdut.{port}_bl{c})"] = driven if written and value == 0 else high_line
+            columns[f"v(xdut.{port}_blb{c})"] = driven if written and value == 1 else high_line
+            if written:
+                before = VDD * (1 - value)
+                cross = t + 1.0e-9 + 25e-12 + flip
+                q = before + (VDD * value - before) * np.clip((time - cross + 25e-12) / 50e-12, 0, 1)
+                if stuck_cell == (port, c):
+                    q = np.full_like(time, before)
+                columns[f"v(xdut.xarray.xcell_0_{c}.q)"] = q
+                columns[f"v(xdut.xarray.xcell_0_{c}.qb)"] = VDD - q
     if drop:
         del columns[drop]
     names = list(columns)
@@ -104,6 +149,62 @@ def test_known_access_and_differential(tmp_path):
     assert figures["t_clk_dout_b_ns"] == pytest.approx(4.0, abs=0.01)
     assert figures["t_clk_dout_ns"] == pytest.approx(4.0, abs=0.01)
     assert figures["dv_sae_mv"] == pytest.approx(95.0, abs=0.1)
+
+
+def test_record_has_each_same_row_read(tmp_path):
+    sys.path.insert(0, str(POST.parent))
+    import pattern_post
+    out, record = [], []
+    path = waves(tmp_path, dv_a=0.120, dv_b=0.095)
+    pattern_post.check(pattern_post.read_table(str(TABLE)), pattern_post.read_waves(str(path)), out, record)
+    found = {(cycle, port): dv for cycle, port, dv in record}
+    assert sorted(found) == [(2, "a"), (2, "b"), (3, "a"), (3, "b")]
+    assert found[(2, "a")] == pytest.approx(0.120, abs=1e-4)
+    assert found[(3, "b")] == pytest.approx(0.095, abs=1e-4)
+
+
+def test_known_write_overlap(tmp_path):
+    # Wordline open from 1.0 to 2.0 ns, line driven from 0.8 ns, flip 200 ps
+    _, figures = run(waves(tmp_path))
+    assert figures["errors"] == 0
+    assert figures["write_overlap_ratio"] == pytest.approx(1.0e-9 / 600e-12, rel=0.01)
+
+
+def test_late_bitline_shortens_the_overlap(tmp_path):
+    # Driven line crosses half supply 300 ps after the wordline
+    _, figures = run(waves(tmp_path, bitline_a=300e-12))
+    assert figures["write_overlap_ratio"] == pytest.approx(0.7e-9 / 600e-12, rel=0.01)
+
+
+def test_write_overlap_worst_in_both_orders(tmp_path):
+    _, first = run(waves(tmp_path, flip_a=400e-12, flip_b=200e-12))
+    _, second = run(waves(tmp_path, flip_a=200e-12, flip_b=400e-12))
+    assert first["write_overlap_ratio"] == pytest.approx(1.0e-9 / 1.2e-9, rel=0.01)
+    assert second["write_overlap_ratio"] == pytest.approx(first["write_overlap_ratio"], rel=0.01)
+
+
+def test_cell_that_never_flips_is_an_error(tmp_path):
+    result, figures = run(waves(tmp_path, stuck_cell=("b", 4)))
+    assert figures["errors"] == 1
+    assert "cell 0,4 never flips" in result.stdout
+
+
+def test_known_release_ratio(tmp_path):
+    _, figures = run(waves(tmp_path, resolve_a=100e-12, release_a=600e-12, resolve_b=100e-12, release_b=900e-12))
+    assert figures["release_ratio"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_release_ratio_worst_in_both_orders(tmp_path):
+    _, first = run(waves(tmp_path, resolve_a=200e-12, resolve_b=100e-12))
+    _, second = run(waves(tmp_path, resolve_a=100e-12, resolve_b=200e-12))
+    assert first["release_ratio"] == pytest.approx(1.0, rel=0.02)
+    assert second["release_ratio"] == pytest.approx(first["release_ratio"], rel=0.02)
+
+
+def test_unresolved_amplifier_is_an_error(tmp_path):
+    result, figures = run(waves(tmp_path, unresolved_a=True))
+    assert figures["errors"] == 2
+    assert "does not resolve" in result.stdout
 
 
 def test_known_event_order_margins(tmp_path):
@@ -155,7 +256,9 @@ def test_write_that_changes_dout_is_an_error(tmp_path):
 
 
 @pytest.mark.parametrize("options", [{"drop": "v(b_dout4)"}, {"drop": "v(xdut.xport_a.sae)"},
-                                     {"drop": "v(xdut.xport_b.precharge_b)"}, {"garble": True}])
+                                     {"drop": "v(xdut.xport_b.precharge_b)"}, {"garble": True},
+                                     {"drop": "v(xdut.xport_a.xctrl.trip_b)"},
+                                     {"drop": "v(xdut.xarray.xcell_0_3.qb)"}, {"drop": "v(xdut.b_blb6)"}])
 def test_garbled_waves_fail(tmp_path, options):
     result, figures = run(waves(tmp_path, **options))
     assert result.returncode != 0

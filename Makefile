@@ -6,7 +6,7 @@ PYTHON ?= python3
 GENERATED := circuit/sq_array.sp circuit/sq_array_wires.sp circuit/sq_port.sp circuit/sq_dpram32x8.sp \
              benches/pattern.sp benches/pattern_table.txt benches/standby.sp benches/zscore.sp
 
-.PHONY: all setup netlists lock test pattern bench check signoff pending clean
+.PHONY: all setup netlists lock test pattern bench check signoff pending clean rules skew mismatch
 
 all: netlists
 
@@ -35,16 +35,59 @@ pattern: setup
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# OWN RULE MEASURES ON THE DRAWN ARRAY
+rules: layout
+	$(PYTHON) scripts/rules.py build/gds/sq_array.gds
+
 # WHOLE CHECK
+# Both configurations run at once, each into its own log, printed in order.
+CONFIGS := signoff/squent.toml signoff/squent_array.toml
+
 signoff:
-	signoff run $(CONFIG)
+	mkdir -p build/logs
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: setup netlists test
-	signoff run $(CONFIG); status=$$?; echo; $(MAKE) --no-print-directory pending; exit $$status
+check: setup netlists test rules
+	$(MAKE) --no-print-directory signoff; status=$$?; echo; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build spec .pytest_cache tests/__pycache__
+
+# OUTSIDE CI
+# Port B's clock from -1.5 to +1.5 ns of port A's at every corner, one run a
+# corner. About 30 CPU minutes a corner. Results go to build/sweeps/skew.
+skew:
+	$(PYTHON) scripts/skew_sweep.py --jobs 2
+
+# The pattern with mismatch, three fixed seeds at each of two corners.
+mismatch:
+	signoff sim $(CONFIG) pattern --corner ss_cold --samples 3
+	signoff sim $(CONFIG) pattern --corner ff_hot --samples 3
+
+# Two simulations at a time, about half an hour. Results go to build/crossings.
+.PHONY: crossings
+crossings:
+	$(PYTHON) scripts/column_deck.py
+	git diff --exit-code -- benches/write_column.sp benches/read_column.sp
+	$(PYTHON) scripts/crossings.py all
+
+# LAYOUT
+# The drawn array and its pictures, from klayout's Python module
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+.PHONY: layout plots
+
+layout:
+	$(KLAYOUT_PYTHON) layout/sq_array.py
+
+plots: layout
+	$(KLAYOUT_PYTHON) layout/plot.py

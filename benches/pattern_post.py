@@ -318,20 +318,20 @@ def overlap_over_flip(time, waves, p, address, bit, value, start, end, vdd, k, o
 
 
 # SAE TO RELEASE
-# The busy flop's reset is released when trip_b rises again. By then the
-# amplifier must have resolved three times over: its falling node below 10%
-# of the supply.
+# The busy flop's reset is released when busy_reset_b rises again. By then the
+# amplifier must have resolved three times over. It has resolved when its
+# falling node crosses half supply, where the DOUT latch's NAND switches.
 
 def release_over_resolve(time, waves, p, expected, sae, end, vdd, k, out):
     resolved = sae
     for b in range(BITS):
         falling = "c" if (expected >> b) & 1 else "t"
-        low = inside(crossings(time, waves[f"xdut.xport_{p}.sa_{falling}{b}"], 0.1 * vdd, False), sae, end)
+        low = inside(crossings(time, waves[f"xdut.xport_{p}.sa_{falling}{b}"], 0.5 * vdd, False), sae, end)
         if not len(low):
             out.append(f"error: port {p.upper()} cycle {k + 1} amplifier {b} does not resolve")
             return None
         resolved = max(resolved, low[0])
-    release = inside(crossings(time, node(waves, f"xdut.xport_{p}.xctrl.trip_b"), vdd / 2, True), sae, end)
+    release = inside(crossings(time, node(waves, f"xdut.xport_{p}.xctrl.busy_reset_b"), vdd / 2, True), sae, end)
     if not len(release):
         out.append(f"error: port {p.upper()} cycle {k + 1} busy is never released")
         return None

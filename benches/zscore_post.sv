@@ -3,7 +3,8 @@ module zscore_post;
   import sq_stats_pkg::*;
 
   localparam string MAGIC   = "squent-zscore-mc";
-  localparam string VERSION = "1";
+  localparam string VERSION = "2";
+  localparam int    COPIES_LINE = 5;
 
   // Accumulator slots, in the order of the record fields after the index
   localparam int R_A   = 0;
@@ -25,6 +26,7 @@ module zscore_post;
   string fields[$];
 
   real   cbl;
+  real   lag[2];
   int    copies;
   int    records;
   bit    header_done;
@@ -145,6 +147,10 @@ module zscore_post;
 
   // HEADER
 
+  function automatic string lag_name(input int port);
+    return port == 0 ? "lag_a_s" : "lag_b_s";
+  endfunction
+
   task automatic read_header(input int at_line);
     real value;
 
@@ -158,7 +164,13 @@ module zscore_post;
           fail(at_line, "expected 'cbl_f' and the bitline capacitance in farads");
         read_positive(at_line, "cbl_f", fields[1], cbl);
       end
-      3: begin
+      3, 4: begin
+        if (fields.size() != 2 || fields[0] != lag_name(at_line - 3))
+          fail(at_line, $sformatf("expected '%s' and the read column's lag in seconds",
+                                  lag_name(at_line - 3)));
+        read_number(at_line, lag_name(at_line - 3), fields[1], lag[at_line - 3]);
+      end
+      COPIES_LINE: begin
         if (fields.size() != 2 || fields[0] != "copies")
           fail(at_line, "expected 'copies' and the number of copies");
         if (!is_integer(fields[1]))
@@ -190,14 +202,19 @@ module zscore_post;
     read_positive(at_line, "ia_b", fields[2], current_b);
     read_positive(at_line, "t_a", fields[3], window_a);
     read_positive(at_line, "t_b", fields[4], window_b);
+    // The amplifier receives the window less the read column's lag
+    if (!(window_a > lag[0]))
+      fail(at_line, $sformatf("t_a %s is not longer than lag_a_s", fields[3]));
+    if (!(window_b > lag[1]))
+      fail(at_line, $sformatf("t_b %s is not longer than lag_b_s", fields[4]));
     read_number(at_line, "vos_a", fields[5], offset_a);
     read_number(at_line, "vos_b", fields[6], offset_b);
 
     records++;
     accumulate(R_A, current_a / cbl, records);
     accumulate(R_B, current_b / cbl, records);
-    accumulate(T_A, window_a, records);
-    accumulate(T_B, window_b, records);
+    accumulate(T_A, window_a - lag[0], records);
+    accumulate(T_B, window_b - lag[1], records);
     accumulate(VOS_A, offset_a, records);
     accumulate(VOS_B, offset_b, records);
   endtask
@@ -261,11 +278,11 @@ module zscore_post;
     mu_dv = dv_mean(mean[r], mean[t]);
     sigma_dv = $sqrt(dv_variance(mean[r], sample_sigma(r), mean[t], sample_sigma(t)));
     if (sigma_dv == 0.0 && sample_sigma(vos) == 0.0)
-      fail(3, $sformatf("all %0d copies of port %s are equal, so the file carries no mismatch",
+      fail(COPIES_LINE, $sformatf("all %0d copies of port %s are equal, so the file carries no mismatch",
                         copies, port));
     z = zscore(mu_dv, sigma_dv, mean[vos], sample_sigma(vos));
     if (z != z || z > 1.0e30 || z < -1.0e30)
-      fail(3, $sformatf("z-score of port %s is not finite", port));
+      fail(COPIES_LINE, $sformatf("z-score of port %s is not finite", port));
   endtask
 
   // MAIN

@@ -32,8 +32,14 @@ xreg_d7   data7 clk din7 vdd vdd vss sg13g2_dfrbpq_1
 
 * BUSY AND WORDLINE ENABLE
 * Busy is held in reset while the replica has tripped, and released only
-* once the replica bitline is precharged again.
-xbusy     busy clk en trip_b vdd vss sg13g2_dfrbpq_1
+* once the replica bitline is precharged again. A read resets it at the
+* trip. A write waits two delay cells longer, because the replica time
+* alone held the wordline for only 1.2 flip times at sf, 0.9 V, -40 C, and
+* under one in a quarter of the mismatch samples there.
+xtrip_mid trip_mid trip vdd vss sg13g2_dlygate4sd3_1
+xtrip_late trip_late trip_mid vdd vss sg13g2_dlygate4sd3_1
+xreset    busy_reset_b read_mode trip_late trip vdd vss sg13g2_o21ai_1
+xbusy     busy clk en busy_reset_b vdd vss sg13g2_dfrbpq_1
 xdelay    busy_delayed busy vdd vss sg13g2_dlygate4sd1_1
 xenable   wl_enable busy busy_delayed vdd vss sg13g2_and2_2
 

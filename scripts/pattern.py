@@ -190,7 +190,7 @@ def deck(cycles=CYCLES, title="Squent pattern bench, both ports at 50 MHz"):
         saved += [f"v(xdut.xport_{p}.read_b{h})" for h in range(2)]
         saved.append(f"v(xdut.xport_{p}.precharge_b)")
         saved += [f"v(xdut.{p}_wl{r})" for r in range(16)]
-        saved.append(f"v(xdut.xport_{p}.xctrl.trip_b)")
+        saved.append(f"v(xdut.xport_{p}.xctrl.busy_reset_b)")
     # Cells and bitlines of every written row and column, for the write overlap
     written = sorted({op[1] >> 1 for c in cycles for op in c[:2] if op and op[0] == "W"})
     saved += [f"v(xdut.xarray.xcell_{r}_{c}.{n})" for r in written for c in range(16) for n in ("q", "qb")]

@@ -16,7 +16,15 @@ lib, vdd, temp = {"tt": ("mos_tt", "1.2", None), "ss_cold": ("mos_ss", "0.9", -4
                   "ff_cold": ("mos_ff", "1.32", -40), "ff_hot": ("mos_ff", "1.32", 125)}[a.corner]
 mm = "" if a.nominal else "_mismatch"
 GROUP = 8
-DA, DB = 4, 3
+DECISIONS = 7
+WINDOW_DECISION = 2
+STEP_PS = 20
+PRECHARGE_PS = 150
+SETTLE_PS = 700
+RANGE = 0.15
+ROWS = 16
+CONTROL_WIRE = "12.24f"
+PREDECODE_WIRE = "6.40f"
 
 
 def wrap(prefix, items, width=100):
@@ -82,9 +90,17 @@ s += f""".option method=gear reltol=1e-3 klu noinit
 * SENSING WINDOW PATH
 * Mirrors sq_ctrl's replica path cell for cell, with the select and read
 * inputs at vdd and the unselected half's isolation line (read_b1) at vdd,
-* where it stays through a read. The replica wordline driver and the
-* replica bitline load are those of sq_port.
-.subckt zscore_window_path enable precharge_off rwl rbl sae vdd vdd_bench vss
+* where it stays through a read. The replica wordline driver, the replica
+* bitline load and the control and predecode wires are those of sq_port.
+"""
+
+
+def window_path(name, column):
+    ports = "enable precharge_off rwl rbl read_b sae"
+    if column:
+        ports += " bl blb wl sa_t sa_c"
+    others = GROUP - 1 if column else GROUP
+    out = f""".subckt {name} {ports} vdd vdd_bench vss
 
 * BENCH DRIVERS
 xenable_buf wl_enable enable vdd_bench vss sg13g2_buf_2
@@ -93,6 +109,7 @@ xprecharge_buf precharge_b precharge_off vdd_bench vss sg13g2_buf_2
 * REPLICA WORDLINE
 xrep_nand replica_select_b wl_enable vdd vdd vdd vss sg13g2_nand3_1
 xrow_replica replica_select_b vss rwl vdd vss sq_wldrv
+cw_replica_select replica_select_b vss {PREDECODE_WIRE}
 
 * REPLICA BITLINE LOAD
 xprecharge_replica rbl rbl precharge_b vdd sq_precharge
@@ -106,35 +123,68 @@ xtrip_b   trip_b trip vdd vss sg13g2_inv_1
 
 * ISOLATION
 xrd0      read_on0 vdd vdd trip_b vdd vss sg13g2_and3_2
-xrd0_drv  read_b0 read_on0 vdd vss sg13g2_inv_4
+xrd0_drv  read_b read_on0 vdd vss sg13g2_inv_4
+cw_read_b read_b vss {CONTROL_WIRE}
 
 * SENSE ENABLE
-xsae_and  sae_early trip vdd read_b0 vdd vdd vss sg13g2_and4_1
+xsae_and  sae_early trip vdd read_b vdd vdd vss sg13g2_and4_1
 xsae_drv  sae sae_early vdd vss sg13g2_buf_4
+cw_sae    sae vss {CONTROL_WIRE}
 
-* READ PASS LOAD ON THE ISOLATION LINE
+* OTHER COLUMNS ON ISOLATION AND SAE
+* The read pass gates of the other columns and the tails of the other
+* amplifiers, each group lumped into one device of its total width, as
+* sq_repcol does for its wordline. Their bitlines and nodes stay at vdd.
+xload_read vdd read_b vdd vdd sg13_lv_pmos w={2 * others:.2f}u l=0.13u
+xload_tail vss sae vss vss sg13_lv_nmos w={0.7 * others:.2f}u l=0.13u
 """
-for i in range(GROUP):
-    s += f"xmux{i} vdd vdd sa_t{i} sa_c{i} read_b0 vdd vdd vss vdd vss sq_colmux\n"
-s += "\n* AMPLIFIER LOAD ON SAE\n"
-for i in range(GROUP):
-    s += f"xsense{i} sa_t{i} sa_c{i} sae vdd vdd vss sq_sense\n"
-s += """
+    if column:
+        out += f"""
+* ROW WORDLINE
+* The row takes the replica's gates from the same enable. The other rows
+* sharing the predecode line load it with their NOR inputs and its wire.
+xrow_nand row_select_b wl_enable vdd vdd vdd vss sg13g2_nand3_1
+xrow      row_select_b vss wl vdd vss sq_wldrv
+cw_predecode row_select_b vss {PREDECODE_WIRE}
+xload_nor_p vdd row_select_b vdd vdd sg13_lv_pmos w=3.36u l=0.13u
+xload_nor_n vss row_select_b vss vss sg13_lv_nmos w=1.26u l=0.13u
+
+* COLUMN PERIPHERY
+* The amplifier nodes carry the offset bench's load, and the precharge of
+* the amplifier stays off through the read.
+xprecharge bl blb precharge_b vdd sq_precharge
+xmux       bl blb sa_t sa_c read_b vdd vdd vss vdd vss sq_colmux
+xmux_idle  vdd vdd sa_t sa_c vdd vdd vdd vss vdd vss sq_colmux
+xsense     sa_t sa_c sae vdd vdd vss sq_sense
+xnand_t    out_t sa_t vdd vdd vss sg13g2_nand2_1
+xnand_c    out_c sa_c vdd vdd vss sg13g2_nand2_1
+cwire_t    sa_t vss 3f
+cwire_c    sa_c vss 3f
+"""
+    out += """
 * STARTING POINT
 * Newton needs the stack and amplifier nodes as well. Without them the
 * operating point can fall back to gmin stepping, which drops the cell
 * nodesets.
 .nodeset v(wl_enable)=0 v(precharge_b)=0 v(replica_select_b)={vdd} v(rwl)=0 v(rbl)={vdd}
-.nodeset v(trip)=0 v(trip_b)={vdd} v(read_on0)={vdd} v(read_b0)=0 v(sae_early)=0 v(sae)=0
+.nodeset v(trip)=0 v(trip_b)={vdd} v(read_on0)={vdd} v(read_b)=0 v(sae_early)=0 v(sae)=0
 .nodeset v(xrow_replica.row)=0 v(xrow_replica.row_b)={vdd} v(xrow_replica.nor_m)={0.15*vdd}
 .nodeset v(xrd0.net1)=0 v(xrd0.net2)=0 v(xrd0.net3)=0
 .nodeset v(xsae_and.net1)={vdd} v(xsae_and.net15)={0.18*vdd} v(xsae_and.net16)={0.18*vdd}
 .nodeset v(xsae_and.net17)=0 v(replica_sa)={vdd}
 """
-s += wrap(".nodeset", [f"v(sa_{x}{i})={{vdd}}" for x in "tc" for i in range(GROUP)])
-s += """.ends zscore_window_path
+    if column:
+        out += """.nodeset v(row_select_b)={vdd} v(wl)=0 v(xrow.row)=0 v(xrow.row_b)={vdd} v(xrow.nor_m)={0.15*vdd}
+.nodeset v(bl)={vdd} v(blb)={vdd} v(sa_t)={vdd} v(sa_c)={vdd} v(out_t)=0 v(out_c)=0
+"""
+    out += f".ends {name}\n\n"
+    return out
 
-* ONE REPLICA COLUMN, BOTH PORTS
+
+s += window_path("zscore_window_path", False)
+s += window_path("zscore_column_path", True)
+
+s += """* ONE REPLICA COLUMN, BOTH PORTS
 .subckt zscore_window_copy enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench vss
 xreplica a_rbl b_rbl a_rwl b_rwl vdd vss sq_repcol
 
@@ -145,19 +195,80 @@ cw_b_rbl b_rbl vss 8.40f
 cw_b_rwl b_rwl vss 11.52f
 
 * PORT PATHS
-xport_a enable_a precharge_off_a a_rwl a_rbl sae_a vdd vdd_bench vss zscore_window_path
-xport_b enable_b precharge_off_b b_rwl b_rbl sae_b vdd vdd_bench vss zscore_window_path
+xport_a enable_a precharge_off_a a_rwl a_rbl read_b_a sae_a vdd vdd_bench vss zscore_window_path
+xport_b enable_b precharge_off_b b_rwl b_rbl read_b_b sae_b vdd vdd_bench vss zscore_window_path
 .ends zscore_window_copy
+
+* READ COLUMN
+* One replica column with its two paths, as in a window copy, and one array
+* column read through them: row 0 holds 0 and the other rows alternate.
+* Each port's path reads the row through its own wordline, column mux and
+* amplifier. The bitline and amplifier differentials are observers.
+.subckt zscore_column_copy enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench vss
+xreplica a_rbl b_rbl a_rwl b_rwl vdd vss sq_repcol
+cw_a_rbl a_rbl vss 8.40f
+cw_a_rwl a_rwl vss 11.52f
+cw_b_rbl b_rbl vss 8.40f
+cw_b_rwl b_rwl vss 11.52f
+xport_a enable_a precharge_off_a a_rwl a_rbl read_b_a sae_a a_bl a_blb a_wl sa_t_a sa_c_a vdd vdd_bench vss
++ zscore_column_path
+xport_b enable_b precharge_off_b b_rwl b_rbl read_b_b sae_b b_bl b_blb b_wl sa_t_b sa_c_b vdd vdd_bench vss
++ zscore_column_path
+
+* CELLS
+* Row 0 reads through zero-volt sources, which give its read current.
+vcell_a a_bl a_bl_cell 0
+vcell_b b_bl b_bl_cell 0
+xcell0 a_bl_cell a_blb b_bl_cell b_blb a_wl b_wl vdd vss sq_cell8t
+"""
+for r in range(1, ROWS):
+    s += f"xcell{r} a_bl a_blb b_bl b_blb vss vss vdd vss sq_cell8t\n"
+s += """
+* COLUMN 0 WIRES OF sq_array_wires
+* The neighbour's true line of port B and the array edge beside port A's
+* true line are taken to vss.
+cw_a_bl a_bl vss 6.40f
+cw_a_blb a_blb vss 6.40f
+cw_b_bl b_bl vss 6.40f
+cw_b_blb b_blb vss 6.40f
+ce_a_bl a_bl vss 2.00f
+cn_b_bl b_bl vss 2.00f
+cs_blb a_blb b_blb 1.00f
+cw_a_wl a_wl vss 11.52f
+cw_b_wl b_wl vss 11.52f
+cp_wl a_wl b_wl 1.00f
+
+* OTHER CELLS ON THE ROW
+* 30 access gates of 0.3 um on each wordline, lumped
+xload_a_wl vss a_wl vss vss sg13_lv_nmos w=9.00u l=0.13u
+xload_b_wl vss b_wl vss vss sg13_lv_nmos w=9.00u l=0.13u
+
+* DIFFERENTIALS
+* Row 0 holds 0, so the true lines fall.
+bbl_a bl_diff_a vss v=v(a_blb)-v(a_bl)
+bbl_b bl_diff_b vss v=v(b_blb)-v(b_bl)
+bsa_a sa_diff_a vss v=v(sa_c_a)-v(sa_t_a)
+bsa_b sa_diff_b vss v=v(sa_c_b)-v(sa_t_b)
+
+.nodeset v(xcell0.q)={0.12*vdd} v(xcell0.qb)={vdd}
+"""
+for r in range(1, ROWS):
+    low, high = ("q", "qb") if r % 2 == 0 else ("qb", "q")
+    s += f".nodeset v(xcell{r}.{low})={{0.12*vdd}} v(xcell{r}.{high})={{vdd}}\n"
+s += """.ends zscore_column_copy
 
 * OFFSET COPY
 * The load of the offset bench on each node: the read pass device, the idle
 * pass device of the other column, a DOUT NAND input with its other input
-* high and 3 fF of wire. The 20 fF bench bitline behind 2 kohm is left out
-* and the sources drive the pass devices directly, so a node settles within
-* 0.2 ns between decisions.
+* high and 3 fF of wire, and behind the pass device the bench bitline of
+* 20 fF fed through 2 kohm.
 .subckt zscore_offset_copy bit_t bit_c read_b sae sa_precharge_b vdd vss
-xpass_t sa_t read_b bit_t vdd sg13_lv_pmos w=1.0u l=0.13u
-xpass_c sa_c read_b bit_c vdd sg13_lv_pmos w=1.0u l=0.13u
+rsource_t bit_t line_t 1k
+rsource_c bit_c line_c 1k
+cline_t line_t vss 20f
+cline_c line_c vss 20f
+xpass_t sa_t read_b line_t vdd sg13_lv_pmos w=1.0u l=0.13u
+xpass_c sa_c read_b line_c vdd sg13_lv_pmos w=1.0u l=0.13u
 xidle_t sa_t vdd vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xidle_c sa_c vdd vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xnand_t out_t sa_t vdd vdd vss sg13g2_nand2_1
@@ -165,7 +276,8 @@ xnand_c out_c sa_c vdd vdd vss sg13g2_nand2_1
 cwire_t sa_t vss 3f
 cwire_c sa_c vss 3f
 xsense sa_t sa_c sae sa_precharge_b vdd vss sq_sense
-.nodeset v(sa_t)={vdd-0.06} v(sa_c)={vdd-0.06} v(out_t)=0 v(out_c)=0
+.nodeset v(sa_t)={vdd-0.06} v(sa_c)={vdd-0.06} v(line_t)={vdd-0.06} v(line_c)={vdd-0.06}
+.nodeset v(out_t)=0 v(out_c)=0
 .ends zscore_offset_copy
 
 * OFFSET DRIVERS
@@ -200,16 +312,17 @@ for k in range(1, K + 1):
           f".nodeset v(xc{k}.q)={{0.12*vdd}} v(xc{k}.qb)={{vdd}}\n")
 
 s += """
-* WINDOW COPIES
-* Port A's enable rises here. The control block moves the edge to port B
-* for the second transient and keeps the idle port precharged.
+* WINDOW COPIES AND READ COLUMN
+* Both ports read at once, so each replica cell and each read cell shares
+* its pull-down between the ports, as in a row read on both ports.
 venable_a enable_a 0 pwl 0 0 150p 0 250p {vdd}
-venable_b enable_b 0 pwl 0 0
+venable_b enable_b 0 pwl 0 0 150p 0 250p {vdd}
 vprecharge_a precharge_off_a 0 pwl 0 0 20p 0 120p {vdd}
-vprecharge_b precharge_off_b 0 pwl 0 0
+vprecharge_b precharge_off_b 0 pwl 0 0 20p 0 120p {vdd}
 """
 for k in range(1, K + 1):
     s += f"xwin{k} enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench 0 zscore_window_copy\n"
+s += "xcolumn enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench 0 zscore_column_copy\n"
 
 s += """
 * OFFSET COPIES
@@ -232,21 +345,21 @@ for n, (p, k) in enumerate(copies):
 s += """
 * PAUSE CONDITIONS
 * Observers only, each a two-input minimum, because one wide expression
-* costs more CPU time than the devices. sae_a_low and sae_b_low are the
-* lowest SAE of a port and sense_low the lowest offset SAE, over vdd.
+* costs more CPU time than the devices. isolated_a_low and isolated_b_low
+* are the lowest of a port's isolation lines and the read column's SAE, and
+* sense_low the lowest offset SAE, over vdd.
 * split_low is three times the smallest split of an offset copy over vdd,
 * so 0.45 means that every latch has split by 0.15 vdd.
 """
-s += min_tree("sae_a", [f"v(xwin{k}.sae_a)" for k in range(1, K + 1)], 1)
-s += min_tree("sae_b", [f"v(xwin{k}.sae_b)" for k in range(1, K + 1)], 1)
+for p in "ab":
+    s += min_tree(f"isolated_{p}", [f"v(xwin{k}.read_b_{p})" for k in range(1, K + 1)] + [f"v(xcolumn.sae_{p})"], 1)
 split = []
 for p, k in copies:
     s += f"bsplit_{p}{k} split_{p}{k} 0 v=abs(v(xoffset_{p}{k}.sa_t)-v(xoffset_{p}{k}.sa_c))\n"
     split.append(f"v(split_{p}{k})")
 s += min_tree("split", split, 3)
 s += min_tree("sense", [f"v(sae{g})" for g in range(1, groups + 1)], 1)
-s += "bdone_a done_a 0 v=min(v(sae_a_low), v(split_low)/0.75)\n"
-s += "bdone_b done_b 0 v=min(v(sae_b_low), v(split_low)/0.75)\n"
+s += "bdone done 0 v=min(min(v(isolated_a_low), v(isolated_b_low)), v(split_low)/0.75)\n"
 
 s += f"""
 .control
@@ -258,13 +371,21 @@ echo "incomplete run" > zscore_mc.txt
 setplot new
 set results = $curplot
 let copies = {K}
-let decisions = {DA + DB}
-let first_b = {DA + 1}
-let range = 0.1
+let decisions = {DECISIONS}
+let range = {RANGE}
 let ia_a = vector(copies)
 let ia_b = vector(copies)
 let t_a = vector(copies)
 let t_b = vector(copies)
+let lag = vector(2)
+let column_dv = vector(2)
+let column_fraction = vector(2)
+let column_window = vector(2)
+let column_read = vector(2)
+let unsettled_a = vector(copies)*0
+let unsettled_b = vector(copies)*0
+let drift_a = vector(copies)*0
+let drift_b = vector(copies)*0
 let lo_a = vector(copies)*0 - range
 let hi_a = vector(copies)*0 + range
 let lo_b = vector(copies)*0 - range
@@ -276,36 +397,27 @@ let hi_b = vector(copies)*0 + range
 * same way, and every decision checks that its nodes had settled.
 let slow = (1.2/vdd_cs)^4
 let slow = slow + (1 - slow)*(slow lt 1)
-let step = 20e-12*(1.2/vdd_cs)^2
-let stop_time = 24e-9
-let precharge_time = 150e-12*slow
-let settle_time = 500e-12*slow
+let step = {STEP_PS}e-12*(1.2/vdd_cs)^2
+let stop_time = 100e-9
+let precharge_time = {PRECHARGE_PS}e-12*slow
+let settle_time = {SETTLE_PS}e-12*slow
 let sense_gap = 60e-12
 let resolve_limit = 2e-9*slow
 let settle_error = 0
 
 * DECISIONS
-* Transient 1 reads port A and takes four offset decisions, transient 2
-* reads port B from the same replica columns and takes three. The first
-* decision of each transient starts from the operating point, with the
-* amplifier precharge off and the nodes at the bitline voltages. For each
-* further one the run pauses, the bitline sources move, and a new cycle is
-* laid after the pause: precharge, settle through the read pass, isolate,
-* sense.
+* One transient reads both ports' windows and takes every offset decision.
+* The first decision starts from the operating point, with the amplifier
+* precharge off and the nodes at the bitline voltages. For each further one
+* the run pauses, the bitline sources move, and a new cycle is laid after
+* the pause: SAE off and precharge with the read pass off, settle through
+* the read pass, isolate, sense. The windows are read at the pause of
+* decision {WINDOW_DECISION}, which waits for every isolation line.
 let d = 1
 while d <= decisions
   setplot $results
-  let opening = (d eq 1) + (d eq first_b)
-  let closing = (d eq first_b - 1) + (d eq decisions)
-  if d eq first_b
-    alter @venable_a[pwl] = [ 0 0 ]
-    alter @vprecharge_a[pwl] = [ 0 0 ]
-    alter @venable_b[pwl] = [ 0 0 150p 0 250p $&vdd_cs ]
-    alter @vprecharge_b[pwl] = [ 0 0 20p 0 120p $&vdd_cs ]
-    alter @vread_on[pwl] = [ 0 $&vdd_cs 20p $&vdd_cs 70p 0 ]
-    alter @vsense[pwl] = [ 0 0 200p 0 250p $&vdd_cs ]
-    alter @vprecharge_on[pwl] = [ 0 0 ]
-  end
+  let opening = d eq 1
+  let closing = d eq {WINDOW_DECISION}
   if opening
     let sense_time = 200e-12
   else
@@ -314,13 +426,14 @@ while d <= decisions
     let c1 = c0 + 50e-12
     let c2 = c1 + precharge_time
     let c3 = c2 + 50e-12
-    let c4 = c3 + settle_time
-    let c5 = c4 + 50e-12
-    let sense_time = c5 + sense_gap
-    let c6 = sense_time + 50e-12
-    alter @vread_on[pwl] = [ 0 0 $&c0 0 $&c1 $&vdd_cs $&c4 $&vdd_cs $&c5 0 ]
+    let c4 = c3 + 50e-12
+    let c5 = c4 + settle_time
+    let c6 = c5 + 50e-12
+    let sense_time = c6 + sense_gap
+    let c7 = sense_time + 50e-12
+    alter @vread_on[pwl] = [ 0 0 $&c0 0 $&c1 $&vdd_cs $&c5 $&vdd_cs $&c6 0 ]
     alter @vprecharge_on[pwl] = [ 0 0 $&c0 0 $&c1 $&vdd_cs $&c2 $&vdd_cs $&c3 0 ]
-    alter @vsense[pwl] = [ 0 $&vdd_cs $&c0 $&vdd_cs $&c1 0 $&sense_time 0 $&c6 $&vdd_cs ]
+    alter @vsense[pwl] = [ 0 $&vdd_cs $&c0 $&vdd_cs $&c1 0 $&sense_time 0 $&c7 $&vdd_cs ]
   end
 
 * PAUSE AND SAVES
@@ -328,11 +441,7 @@ while d <= decisions
 * vectors again after it.
   delete all
   if closing
-    if d eq decisions
-      stop when time > $&sense_time when v(done_b) > 0.6
-    else
-      stop when time > $&sense_time when v(done_a) > 0.6
-    end
+    stop when time > $&sense_time when v(done) > 0.6
   else
     if opening
       stop when v(sense_low) > 0.9 when v(split_low) > 0.45
@@ -343,17 +452,18 @@ while d <= decisions
     end
   end
   if opening
-    save v(sense_low) v(split_low) v(done_a) v(done_b)
+    save v(sense_low) v(split_low) v(done)
     let k = 1
     while k <= copies
       set kk = "$&k"
       save v(xoffset_a{{$kk}}.sa_t) v(xoffset_a{{$kk}}.sa_c) v(xoffset_b{{$kk}}.sa_t) v(xoffset_b{{$kk}}.sa_c)
-      if d eq 1
-        save v(xc{{$kk}}.q) i(va_bl{{$kk}}) i(vb_bl{{$kk}}) v(xwin{{$kk}}.a_rwl) v(xwin{{$kk}}.sae_a)
-      else
-        save v(xwin{{$kk}}.b_rwl) v(xwin{{$kk}}.sae_b)
-      end
+      save v(xc{{$kk}}.q) i(va_bl{{$kk}}) i(vb_bl{{$kk}})
+      save v(xwin{{$kk}}.a_rwl) v(xwin{{$kk}}.read_b_a) v(xwin{{$kk}}.b_rwl) v(xwin{{$kk}}.read_b_b)
       let k = k + 1
+    end
+    foreach port a b
+      save v(xcolumn.{{$port}}_rwl) v(xcolumn.read_b_{{$port}}) v(xcolumn.sae_{{$port}})
+      save v(xcolumn.bl_diff_{{$port}}) v(xcolumn.sa_diff_{{$port}}) i(v.xcolumn.vcell_{{$port}})
     end
     tran $&step $&stop_time
     set transient = $curplot
@@ -382,13 +492,15 @@ while d <= decisions
 * The split at the start of isolation must have stopped moving: its change
 * over the last third of the settling time is held under 1 mV plus 5% of
 * dv. The split itself differs from dv by the latch's own gain with the
-* tail off, as it does at the operating point. The first decision of a
-* transient starts settled.
+* tail off, as it does at the operating point. The first decision starts
+* settled. A copy that misses the limit is not stopped on. Its offset is
+* widened below by the largest change seen, so a strongly offset
+* amplifier is reported with its bound.
   let moved_a = vector(copies)*0
   let moved_b = vector(copies)*0
   if opening eq 0
-    let before = c4 - settle_time/3
-    set isolate_at = "$&c4"
+    let before = c5 - settle_time/3
+    set isolate_at = "$&c5"
     set before_at = "$&before"
     setplot $transient
     let count = {{$results}}.copies
@@ -424,16 +536,16 @@ while d <= decisions
     let moved_a = {{$transient}}.change_a
     let moved_b = {{$transient}}.change_b
   end
-  let worst = 2
-  let worst_b = 2
-  let worst = vecmax(abs(moved_a)/(1e-3 + 0.05*abs(lo_a + hi_a)/2))
-  let worst_b = vecmax(abs(moved_b)/(1e-3 + 0.05*abs(lo_b + hi_b)/2))
+  let ratio_a = abs(moved_a)/(1e-3 + 0.05*abs(lo_a + hi_a)/2)
+  let ratio_b = abs(moved_b)/(1e-3 + 0.05*abs(lo_b + hi_b)/2)
+  let unsettled_a = unsettled_a + (ratio_a gt 1)*(unsettled_a eq 0)
+  let unsettled_b = unsettled_b + (ratio_b gt 1)*(unsettled_b eq 0)
+  let drift_a = drift_a + (abs(moved_a) - drift_a)*(abs(moved_a) gt drift_a)
+  let drift_b = drift_b + (abs(moved_b) - drift_b)*(abs(moved_b) gt drift_b)
+  let worst = vecmax(ratio_a)
+  let worst_b = vecmax(ratio_b)
   let worst = worst + (worst_b - worst)*(worst_b gt worst)
   let settle_error = settle_error + (worst - settle_error)*(worst gt settle_error)
-  if worst > 1
-    echo "zscore: error: amplifier nodes still moving at decision $&d, $&worst of the limit"
-    quit 1
-  end
 
 * BISECTION STEP
 * The sign of v(sa_t) - v(sa_c) gives the decision, as in the offset bench.
@@ -469,7 +581,7 @@ while d <= decisions
   end
 
 * CELL READ CURRENT
-* Taken at the operating point of transient 1.
+* Taken at the operating point.
   if d eq 1
     let k = 1
     while k <= copies
@@ -488,45 +600,88 @@ while d <= decisions
   end
 
 * SENSING WINDOW
-* From the replica wordline at vdd/2 rising to SAE at vdd/2 rising
+* From the replica wordline at vdd/2 rising to the isolation line at vdd/2
+* rising, where the read pass turns off
   if closing
-    if d eq decisions
-      set port = b
-    else
-      set port = a
-    end
-    setplot $transient
-    let count = {{$results}}.copies
-    let half = vdd_cs/2
-    let missing = 0
-    let sensing = vector(count)
-    let k = 1
-    while k <= count
-      set kk = "$&k"
-      let i = k - 1
-      let rwl_cross = -1
-      let sae_cross = -1
-      meas tran rwl_cross when v(xwin{{$kk}}.{{$port}}_rwl)=$&half rise=1 > /dev/null
-      meas tran sae_cross when v(xwin{{$kk}}.sae_{{$port}})=$&half rise=1 > /dev/null
-      if rwl_cross < 0
-        echo "zscore: error: replica wordline of port $port, copy $kk, never crosses vdd/2"
-        let missing = missing + 1
-      end
-      if sae_cross < 0
-        echo "zscore: error: SAE of port $port, copy $kk, never crosses vdd/2"
-        let missing = missing + 1
-      end
-      let sensing[i] = sae_cross - rwl_cross
-      let k = k + 1
-    end
-    if missing > 0
-      quit 1
-    end
     setplot $results
-    if d eq decisions
-      let t_b = {{$transient}}.sensing
-    else
-      let t_a = {{$transient}}.sensing
+    let p = 0
+    foreach port a b
+      setplot $transient
+      let count = {{$results}}.copies
+      let half = vdd_cs/2
+      let missing = 0
+      let sensing = vector(count)
+      let k = 1
+      while k <= count
+        set kk = "$&k"
+        let i = k - 1
+        let rwl_cross = -1
+        let iso_cross = -1
+        meas tran rwl_cross when v(xwin{{$kk}}.{{$port}}_rwl)=$&half rise=1 > /dev/null
+        meas tran iso_cross when v(xwin{{$kk}}.read_b_{{$port}})=$&half rise=1 > /dev/null
+        if rwl_cross < 0
+          echo "zscore: error: replica wordline of port $port, copy $kk, never crosses vdd/2"
+          let missing = missing + 1
+        end
+        if iso_cross < 0
+          echo "zscore: error: isolation line of port $port, copy $kk, never crosses vdd/2"
+          let missing = missing + 1
+        end
+        let sensing[i] = iso_cross - rwl_cross
+        let k = k + 1
+      end
+
+* READ COLUMN
+* The differential that reaches the amplifier by SAE is dv_sa. At the
+* column's own peak read current the linear model needs dv_sa C_bl/I of
+* the window for it. The rest, the lag, counts the row wordline's delay
+* behind the replica's, its rise, the read pass lag and the pass turning
+* off, and the post program takes it off every copy's window. The bitline
+* speeds up as the pass turns off, so its own slope would overstate the
+* current.
+      let column_rwl = -1
+      let column_iso = -1
+      let column_sae = -1
+      meas tran column_rwl when v(xcolumn.{{$port}}_rwl)=$&half rise=1 > /dev/null
+      meas tran column_iso when v(xcolumn.read_b_{{$port}})=$&half rise=1 > /dev/null
+      meas tran column_sae when v(xcolumn.sae_{{$port}})=$&half rise=1 > /dev/null
+      if (column_rwl < 0) | (column_iso < 0) | (column_sae < 0)
+        echo "zscore: error: read column of port $port has no wordline, isolation or SAE edge"
+        let missing = missing + 1
+      else
+        set rwl_at = "$&column_rwl"
+        set iso_at = "$&column_iso"
+        set sae_at = "$&column_sae"
+        let bl_iso = 0
+        let sa_sae = -1
+        let column_current = -1
+        meas tran bl_iso find v(xcolumn.bl_diff_{{$port}}) at=$iso_at > /dev/null
+        meas tran sa_sae find v(xcolumn.sa_diff_{{$port}}) at=$sae_at > /dev/null
+        meas tran column_current max i(v.xcolumn.vcell_{{$port}}) from=$rwl_at to=$iso_at > /dev/null
+        if (column_current <= 0) | (sa_sae <= 0) | (bl_iso <= 0)
+          echo "zscore: error: read column of port $port reads $&sa_sae V at SAE with $&column_current A"
+          let missing = missing + 1
+        else
+          let column_lag = column_iso - column_rwl - sa_sae*cbl_cs/column_current
+          let column_share = sa_sae/bl_iso
+          let column_span = column_iso - column_rwl
+        end
+      end
+      if missing > 0
+        quit 1
+      end
+      setplot $results
+      let lag[p] = {{$transient}}.column_lag
+      let column_dv[p] = {{$transient}}.sa_sae
+      let column_fraction[p] = {{$transient}}.column_share
+      let column_window[p] = {{$transient}}.column_span
+      let column_read[p] = {{$transient}}.column_current
+      if p eq 0
+        let t_a = {{$transient}}.sensing
+      else
+        let t_b = {{$transient}}.sensing
+      end
+      let p = p + 1
     end
   end
   let d = d + 1
@@ -535,32 +690,33 @@ end
 * OFFSETS
 * vos is the differential v(bit_t) - v(bit_c) at which the amplifier turns,
 * positive when sa_t needs the higher voltage. A bound that never moved
-* means that the offset may lie outside the range.
+* puts the offset beyond the range, and the copy is written at that bound
+* and counted in vos_outside. An unsettled copy is moved away from zero by
+* its largest settling change and counted in vos_unsettled.
 setplot $results
+let edge = range*(1 - 0.5^(decisions + 1))
+let below_a = lo_a lt -edge
+let above_a = hi_a gt edge
+let below_b = lo_b lt -edge
+let above_b = hi_b gt edge
 let vos_a = (lo_a + hi_a)/2
 let vos_b = (lo_b + hi_b)/2
-let outside = 0
-let k = 1
-while k <= copies
-  set kk = "$&k"
-  let i = k - 1
-  if (lo_a[i] <= -range) | (hi_a[i] >= range)
-    echo "zscore: error: offset of port A, copy $kk, outside +-$&range V"
-    let outside = outside + 1
-  end
-  if (lo_b[i] <= -range) | (hi_b[i] >= range)
-    echo "zscore: error: offset of port B, copy $kk, outside +-$&range V"
-    let outside = outside + 1
-  end
-  let k = k + 1
-end
-if outside > 0
-  quit 1
-end
+let vos_a = vos_a*(1 - below_a - above_a) + range*(above_a - below_a)
+let vos_b = vos_b*(1 - below_b - above_b) + range*(above_b - below_b)
+let outside = mean(below_a + above_a + below_b + above_b)*copies
+let sign_a = 2*(vos_a ge 0) - 1
+let sign_b = 2*(vos_b ge 0) - 1
+let vos_a = vos_a + sign_a*drift_a*unsettled_a
+let vos_b = vos_b + sign_b*drift_b*unsettled_b
+let unsettled = mean(unsettled_a + unsettled_b)*copies
 
 * MONTE CARLO FILE
-echo "squent-zscore-mc 1" > zscore_mc.txt
+let lag_a = lag[0]
+let lag_b = lag[1]
+echo "squent-zscore-mc 2" > zscore_mc.txt
 echo "cbl_f $&cbl_cs" >> zscore_mc.txt
+echo "lag_a_s $&lag_a" >> zscore_mc.txt
+echo "lag_b_s $&lag_b" >> zscore_mc.txt
 echo "copies $&copies" >> zscore_mc.txt
 let k = 1
 while k <= copies
@@ -591,7 +747,19 @@ let vos_a_sigma_mv = sqrt(mean((vos_a - mean(vos_a))^2))*scale*1e3
 let vos_b_mean_mv = mean(vos_b)*1e3
 let vos_b_sigma_mv = sqrt(mean((vos_b - mean(vos_b))^2))*scale*1e3
 let cbl_ff = cbl_cs*1e15
+let lag_a_ps = lag[0]*1e12
+let lag_b_ps = lag[1]*1e12
+let column_dv_a_mv = column_dv[0]*1e3
+let column_dv_b_mv = column_dv[1]*1e3
+let column_share_a = column_fraction[0]
+let column_share_b = column_fraction[1]
+let column_window_a_ps = column_window[0]*1e12
+let column_window_b_ps = column_window[1]*1e12
+let column_current_a_ua = column_read[0]*1e6
+let column_current_b_ua = column_read[1]*1e6
 echo "copies = $&copies"
+echo "vos_outside = $&outside"
+echo "vos_unsettled = $&unsettled"
 echo "settle_worst = $&settle_error"
 echo "cbl_ff = $&cbl_ff"
 echo "ia_a_mean_ua = $&ia_a_mean_ua"
@@ -606,6 +774,16 @@ echo "vos_a_mean_mv = $&vos_a_mean_mv"
 echo "vos_a_sigma_mv = $&vos_a_sigma_mv"
 echo "vos_b_mean_mv = $&vos_b_mean_mv"
 echo "vos_b_sigma_mv = $&vos_b_sigma_mv"
+echo "lag_a_ps = $&lag_a_ps"
+echo "lag_b_ps = $&lag_b_ps"
+echo "column_dv_a_mv = $&column_dv_a_mv"
+echo "column_dv_b_mv = $&column_dv_b_mv"
+echo "column_share_a = $&column_share_a"
+echo "column_share_b = $&column_share_b"
+echo "column_window_a_ps = $&column_window_a_ps"
+echo "column_window_b_ps = $&column_window_b_ps"
+echo "column_current_a_ua = $&column_current_a_ua"
+echo "column_current_b_ua = $&column_current_b_ua"
 .endc
 .end
 """

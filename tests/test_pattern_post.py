@@ -52,9 +52,8 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
         columns[f"v(xdut.xport_{port}.sae)"] = sae
         # Differential sign follows the data read in each cycle.
         sign = np.where(time < edges[2], first, second)
-        # After SAE the node on the side of the data falls, reaching 10% of
-        # the supply 'resolve' after SAE crosses half supply, and SAE falling
-        # precharges it again.
+        # After SAE the node on the side of the data falls, reaching half
+        # supply 'resolve' after SAE does, and SAE falling precharges it again.
         resolve = resolve_a if port == "a" else resolve_b
         fall = np.zeros_like(time)
         for t in edges[1:3]:
@@ -62,7 +61,7 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
             level = VDD - 0.2 - abs(dv) / 2
             # The fall starts 20 ps after the crossing, clear of the sample
             # at which the differential is read.
-            span = (resolve - 20e-12) * level / (level - 0.1 * VDD)
+            span = (resolve - 20e-12) * level / (level - 0.5 * VDD)
             if port == "a" and unresolved_a:
                 span = 1e-6
             fall += level * np.clip((time - crossing - 20e-12) / span, 0, 1) * (time < t + 3e-9)
@@ -83,12 +82,12 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
             read_b[half] -= step(time, t + 0.2e-9, 0, VDD) - step(time, t + 1.5e-9 - isolation, 0, VDD)
             lines[address >> 1] += step(time, t + 1.0e-9, 0, VDD) - step(time, t + 2.0e-9, 0, VDD)
             precharge += step(time, t + 0.5e-9, 0, VDD) - step(time, t + 2.0e-9 + gap, 0, VDD)
-        # trip_b falls before SAE and rises again 'release' after SAE crosses half supply
+        # busy_reset_b falls before SAE and rises again 'release' after SAE crosses half supply
         release = release_a if port == "a" else release_b
         trip = np.full_like(time, VDD)
         for t in edges[1:3]:
             trip -= step(time, t + 1.3e-9, 0, VDD) - step(time, t + SAE_DELAY + 25e-12 + release - 25e-12, 0, VDD)
-        columns[f"v(xdut.xport_{port}.xctrl.trip_b)"] = trip
+        columns[f"v(xdut.xport_{port}.xctrl.busy_reset_b)"] = trip
         columns[f"v(xdut.xport_{port}.read_b0)"] = read_b[0]
         columns[f"v(xdut.xport_{port}.read_b1)"] = read_b[1]
         columns[f"v(xdut.xport_{port}.precharge_b)"] = precharge
@@ -257,7 +256,7 @@ def test_write_that_changes_dout_is_an_error(tmp_path):
 
 @pytest.mark.parametrize("options", [{"drop": "v(b_dout4)"}, {"drop": "v(xdut.xport_a.sae)"},
                                      {"drop": "v(xdut.xport_b.precharge_b)"}, {"garble": True},
-                                     {"drop": "v(xdut.xport_a.xctrl.trip_b)"},
+                                     {"drop": "v(xdut.xport_a.xctrl.busy_reset_b)"},
                                      {"drop": "v(xdut.xarray.xcell_0_3.qb)"}, {"drop": "v(xdut.b_blb6)"}])
 def test_garbled_waves_fail(tmp_path, options):
     result, figures = run(waves(tmp_path, **options))

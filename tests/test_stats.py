@@ -133,11 +133,17 @@ def test_dv_moments(tmp_path):
 # POST PROGRAM
 
 # Moments of tests/cases/zscore_hand.txt, worked from its four records with
-# C_bl 20 fF. Deviations are taken from the listed means.
+# C_bl 20 fF. The windows are written with the lag of their port, 20 ps on
+# A and 30 ps on B, and listed here without it. Deviations are taken from
+# the listed means.
+LAG_A = 20e-12
+LAG_B = 30e-12
+
+
 def hand_port_a():
     mu_r = 1.0e9                                        # 20, 24, 16, 20 uA
     var_r = (0.2e9 ** 2 + 0.2e9 ** 2) / 3
-    mu_t = 100e-12                                      # 100, 100, 110, 90 ps
+    mu_t = 100e-12                                      # 120, 120, 130, 110 ps
     var_t = (10e-12 ** 2 + 10e-12 ** 2) / 3
     mu_vos = 10e-3                                      # 10, 14, 6, 10 mV
     var_vos = (4e-3 ** 2 + 4e-3 ** 2) / 3
@@ -147,7 +153,7 @@ def hand_port_a():
 def hand_port_b():
     mu_r = 1.5e9                                        # 30, 33, 27, 30 uA
     var_r = (0.15e9 ** 2 + 0.15e9 ** 2) / 3
-    mu_t = 120e-12                                      # 120, 126, 114, 120 ps
+    mu_t = 120e-12                                      # 150, 156, 144, 150 ps
     var_t = (6e-12 ** 2 + 6e-12 ** 2) / 3
     mu_vos = -5e-3                                      # -5, -11, 1, -5 mV
     var_vos = (6e-3 ** 2 + 6e-3 ** 2) / 3
@@ -174,6 +180,8 @@ def assert_tolerance_catches_wrong_forms():
         "variance as sigma": (hand_z(mu_r, var_r ** 2, mu_t, var_t ** 2,
                                      mu_vos, var_vos ** 2), z_a),
         "signed offset": (hand_z(*hand_port_b(), signed_offset=True), z_b),
+        "lag ignored": (hand_z(mu_r, var_r, mu_t + LAG_A, var_t, mu_vos, var_vos), z_a),
+        "lag added": (hand_z(mu_r, var_r, mu_t + 2 * LAG_A, var_t, mu_vos, var_vos), z_a),
     }
     for name, (z, right) in wrong.items():
         assert abs(z / right - 1.0) > 100 * RELATIVE, name
@@ -214,8 +222,11 @@ def test_hand_file_moments_and_z():
 def test_worst_port_in_both_orders():
     original = (CASES / "zscore_hand.txt").read_text().splitlines()
     swapped = (CASES / "zscore_hand_swapped.txt").read_text().splitlines()
-    assert original[:3] == swapped[:3]
-    for line, mirror in zip(original[3:], swapped[3:], strict=True):
+    assert original[:2] == swapped[:2]
+    assert original[2].split()[1] == swapped[3].split()[1]
+    assert original[3].split()[1] == swapped[2].split()[1]
+    assert original[4] == swapped[4]
+    for line, mirror in zip(original[5:], swapped[5:], strict=True):
         index, ia_a, ia_b, t_a, t_b, vos_a, vos_b = line.split()
         assert mirror.split() == [index, ia_b, ia_a, t_b, t_a, vos_b, vos_a]
 
@@ -235,19 +246,22 @@ def test_worst_port_in_both_orders():
 # GARBLED INPUT
 
 @pytest.mark.parametrize("case, line, message", [
-    ("zscore_short.txt", 7, "file ends after 3 of 4 records"),
-    ("zscore_nonnumeric.txt", 5, "ia_b '33u' is not a number"),
-    ("zscore_missing_field.txt", 6, "record has 6 fields, expected 7"),
-    ("zscore_extra_field.txt", 7, "record has 8 fields, expected 7"),
-    ("zscore_bad_magic.txt", 1, "expected 'squent-zscore-mc 1'"),
-    ("zscore_bad_version.txt", 1, "expected 'squent-zscore-mc 1'"),
-    ("zscore_index_order.txt", 6, "record index '4', expected 3"),
-    ("zscore_extra_record.txt", 8, "more than 4 records"),
+    ("zscore_short.txt", 9, "file ends after 3 of 4 records"),
+    ("zscore_nonnumeric.txt", 7, "ia_b '33u' is not a number"),
+    ("zscore_missing_field.txt", 8, "record has 6 fields, expected 7"),
+    ("zscore_extra_field.txt", 9, "record has 8 fields, expected 7"),
+    ("zscore_bad_magic.txt", 1, "expected 'squent-zscore-mc 2'"),
+    ("zscore_bad_version.txt", 1, "expected 'squent-zscore-mc 2'"),
+    ("zscore_index_order.txt", 8, "record index '4', expected 3"),
+    ("zscore_extra_record.txt", 10, "more than 4 records"),
     ("zscore_zero_capacitance.txt", 2, "cbl_f 0 must be positive"),
-    ("zscore_negative_current.txt", 4, "ia_a -20e-6 must be positive"),
-    ("zscore_zero_window.txt", 7, "t_b 0 must be positive"),
-    ("zscore_one_copy.txt", 3, "copies 1 must be at least 2"),
+    ("zscore_negative_current.txt", 6, "ia_a -20e-6 must be positive"),
+    ("zscore_zero_window.txt", 9, "t_b 0 must be positive"),
+    ("zscore_one_copy.txt", 5, "copies 1 must be at least 2"),
     ("zscore_empty.txt", 1, "empty file"),
+    ("zscore_lag_missing.txt", 3, "expected 'lag_a_s' and the read column's lag in seconds"),
+    ("zscore_lag_nonnumeric.txt", 3, "lag_a_s '20ps' is not a number"),
+    ("zscore_window_within_lag.txt", 8, "t_b 25e-12 is not longer than lag_b_s"),
 ])
 def test_garbled_file_fails_with_its_line(case, line, message):
     path = CASES / case

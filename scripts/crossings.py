@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice"
+STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice"
+RUN_FOLDER = ROOT / "build" / "crossings"
+SIMULATIONS_AT_ONCE = 2
+SEEDS = range(1, 51)
+
+# CROSSINGS
+# Name, corner section, supply and temperature. ss_cold is no crossing. It
+# runs as the reference of the budgets that are stated there.
+CROSSINGS = {
+    "sf_cold": ("mos_sf", 0.9, -40),
+    "sf_hot": ("mos_sf", 0.9, 125),
+    "fs_cold": ("mos_fs", 0.9, -40),
+    "fs_hot": ("mos_fs", 0.9, 125),
+    "ff_low_hot": ("mos_ff", 0.9, 125),
+    "ss_high_cold": ("mos_ss", 1.32, -40),
+    "ss_cold": ("mos_ss", 0.9, -40),
+}
+MISMATCH_CROSSINGS = ("sf_cold", "sf_hot", "fs_cold", "fs_hot")
+
+# BENCHES
+# Deck, post program and the figures each run must print
+BENCHES = {
+    "rsnm": ("benches/rsnm.sp", "benches/rsnm_post.py",
+             ("snm_lobe_low_mv", "snm_lobe_high_mv", "snm_mv")),
+    "sense_offset": ("benches/sense_offset.sp", None,
+                     ("vos_mean_mv", "vos_sigma_mv", "vos_outside", "t_resolve_ps", "winner_min_pct")),
+    "write_column": ("benches/write_column.sp", None,
+                     ("write_flipped", "write_margin_ns", "overlap_ratio", "overlap_ns", "wl_pulse_ns",
+                      "replica_ns", "wl_rise_ps", "static_flipped")),
+    "read_column": ("benches/read_column.sp", None,
+                    ("dv_bl_mv", "dv_sa_mv", "read_right", "wl_to_isolation_ns", "isolation_to_sae_ps",
+                     "replica_ns", "clock_to_wl_ns", "wl_rise_ps")),
+    "wordline_driver": ("benches/wordline_driver.sp", None,
+                        ("wl_rise_ps", "wl_fall_ps", "enable_to_wl_ps")),
+}
+
+# Figures of the write runs with mismatch. The worst sample is the lowest.
+MISMATCH_FIGURES = ("write_margin_ns", "static_write_mv", "overlap_ratio", "flip_ns", "wl_pulse_ns")
+
+# BUDGETS
+# Figure, bench, bound and sense. A budget of the plan stated at ss_cold is
+# held at every crossing as well.
+BUDGETS = (
+    ("snm_mv", "rsnm", 0.0, "min"),
+    ("write_flipped", "write_column", 1.0, "min"),
+    ("write_margin_ns", "write_column", 0.0, "min"),
+    ("static_flipped", "write_column", 1.0, "min"),
+    ("overlap_ratio", "write_column", 1.0, "min"),
+    ("precharge_restore_ns", "write_column", 3.0, "max"),
+    ("dv_sa_mv", "read_column", 90.0, "min"),
+    ("read_right", "read_column", 1.0, "min"),
+    ("wl_rise_ps", "wordline_driver", 150.0, "max"),
+)
+
+# A write that never flips prints no flip time, a static sweep that never
+# flips the cell prints no trip, and a bitline that is never restored prints
+# its level at the end instead of a restore time.
+OPTIONAL_FIGURES = ("flip_ns", "static_write_mv", "precharge_restore_ns", "precharge_restored",
+                    "bitline_end_mv")
+
+FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class CrossingError(Exception):
+    pass
+
+
+# DECKS
+
+def crossing_deck(text, corner, vdd, temperature, seed=None):
+    section = f"{corner}_mismatch" if seed is not None else corner
+    lines = text.splitlines()
+    library = [i for i, line in enumerate(lines) if re.match(r"^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$", line)]
+    supply = [i for i, line in enumerate(lines) if re.match(r"^\.param\s+vdd\s*=\s*[0-9.]+\s*$", line)]
+    temperatures = [i for i, line in enumerate(lines) if re.match(r"^\.temp\s", line)]
+    if len(library) != 1:
+        raise CrossingError(f"deck has {len(library)} cornerMOSlv.lib lines, exactly one needed")
+    if len(supply) != 1:
+        raise CrossingError(f"deck has {len(supply)} '.param vdd' lines, exactly one needed")
+    if len(temperatures) > 1:
+        raise CrossingError(f"deck has {len(temperatures)} .temp lines")
+    lines[library[0]] = f".lib cornerMOSlv.lib {section}"
+    lines[supply[0]] = f".param vdd={vdd}"
+    added = [f".temp {temperature}"]
+    if seed is not None:
+        added.append(f".option seed={seed}")
+    if temperatures:
+        lines[temperatures[0]] = added.pop(0)
+    lines[supply[0] + 1:supply[0] + 1] = added
+    circuit = str(ROOT / "circuit") + "/"
+    lines = [line.replace("../circuit/", circuit) if line.startswith(".include") else line for line in lines]
+    return "\n".join(lines) + "\n"
+
+
+def spice_init():
+    osdi = MODELS / "osdi"
+    return "\n".join([
+        *(f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")),
+        f"setcs sourcepath = ( $sourcepath {MODELS / 'models'} {STDCELL} )",
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set norefvalue",
+        "",
+    ])
+
+
+# FIGURES
+
+def parse_figures(output, names):
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            raise CrossingError(f"figure {name} is not a number: '{field}'")
+        if not math.isfinite(value):
+            raise CrossingError(f"figure {name} is not finite: '{field}'")
+        if name in figures:
+            raise CrossingError(f"figure {name} printed twice")
+        figures[name] = value
+    return figures
+
+
+def read_run(bench, output):
+    names = BENCHES[bench][2]
+    figures = parse_figures(output, set(names) | set(OPTIONAL_FIGURES))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        messages = [line for line in output.splitlines() if re.match(r"^(column|wordline):", line)]
+        raise CrossingError(f"missing {', '.join(missing)}" + (f" ({'; '.join(messages)})" if messages else ""))
+    return figures
+
+
+# RUNS
+
+def run_one(job):
+    bench, crossing, seed = job["bench"], job["crossing"], job["seed"]
+    deck_path, post, _ = BENCHES[bench]
+    corner, vdd, temperature = CROSSINGS[crossing]
+    folder = RUN_FOLDER / (f"{bench}_{crossing}" + (f"_seed{seed}" if seed is not None else ""))
+    folder.mkdir(parents=True, exist_ok=True)
+    record = {"bench": bench, "crossing": crossing, "seed": seed, "corner": corner, "vdd": vdd,
+              "temperature": temperature, "figures": {}, "status": "failed", "reason": "", "cpu_s": 0.0}
+    try:
+        text = crossing_deck((ROOT / deck_path).read_text(), corner, vdd, temperature, seed)
+    except (OSError, CrossingError) as error:
+        record["reason"] = f"deck: {error}"
+        return record
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(spice_init())
+
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    record["cpu_s"] = round(usage.ru_utime + usage.ru_stime, 2)
+    output = (folder / "ngspice.log").read_text(errors="replace")
+    if process.returncode != 0:
+        record["reason"] = f"ngspice exit status {process.returncode}"
+        return record
+
+    if post is not None:
+        result = subprocess.run([sys.executable, str(ROOT / post), str(folder / "rsnm_curves.txt")],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            record["reason"] = f"post: {result.stderr.strip()}"
+            return record
+        output = result.stdout
+
+    try:
+        record["figures"] = read_run(bench, output)
+    except CrossingError as error:
+        record["reason"] = str(error)
+        return record
+    record["status"] = "ok"
+    return record
+
+
+# SUMMARY
+
+def statistics(samples, name):
+    values = [(seed, figures[name]) for seed, figures in samples if name in figures]
+    if len(values) < 2:
+        raise CrossingError(f"{name}: {len(values)} samples, at least 2 needed")
+    count = len(values)
+    mean = sum(value for _, value in values) / count
+    sigma = math.sqrt(sum((value - mean) ** 2 for _, value in values) / (count - 1))
+    worst_seed, worst = min(values, key=lambda item: (item[1], item[0]))
+    return {"count": count, "mean": mean, "sigma": sigma, "worst": worst, "worst_seed": worst_seed}
+
+
+def judge(bench, figures):
+    misses = []
+    for name, budget_bench, bound, sense in BUDGETS:
+        if budget_bench != bench:
+            continue
+        if name not in figures:
+            misses.append(f"{name} missing")
+        elif sense == "min" and figures[name] < bound:
+            misses.append(f"{name} {figures[name]:.4g} < {bound:g}")
+        elif sense == "max" and figures[name] > bound:
+            misses.append(f"{name} {figures[name]:.4g} > {bound:g}")
+    return misses
+
+
+def summary(records):
+    lines = ["# Crossing runs", "", "## Block crossings, nominal", ""]
+    nominal = [record for record in records if record["seed"] is None]
+    for bench in BENCHES:
+        rows = [record for record in nominal if record["bench"] == bench]
+        if not rows:
+            continue
+        names = list(BENCHES[bench][2])
+        if bench == "write_column":
+            names += ["static_write_mv", "flip_ns", "precharge_restore_ns"]
+        lines.append(f"### {bench}")
+        lines.append("")
+        lines.append("| Crossing | " + " | ".join(names) + " | CPU (s) | Misses |")
+        lines.append("|---" * (len(names) + 3) + "|")
+        for record in rows:
+            figures = record["figures"]
+            cells = [f"{figures[name]:.4g}" if name in figures else "-" for name in names]
+            if record["status"] == "ok":
+                misses = ", ".join(judge(bench, figures)) or "none"
+            else:
+                misses = f"run failed: {record['reason']}"
+            lines.append(f"| {record['crossing']} | " + " | ".join(cells) + f" | {record['cpu_s']:.1f} | {misses} |")
+        lines.append("")
+
+    mismatch = [record for record in records if record["seed"] is not None]
+    if mismatch:
+        lines += ["## Write margin with mismatch", ""]
+        lines.append("| Crossing | Figure | Samples | Mean | Sigma | Worst | Worst seed |")
+        lines.append("|---|---|---|---|---|---|---|")
+        for crossing in MISMATCH_CROSSINGS:
+            rows = [record for record in mismatch if record["crossing"] == crossing]
+            if not rows:
+                continue
+            samples = [(record["seed"], record["figures"]) for record in rows if record["status"] == "ok"]
+            for name in MISMATCH_FIGURES:
+                try:
+                    result = statistics(samples, name)
+                except CrossingError as error:
+                    lines.append(f"| {crossing} | {name} | - | - | - | - | {error} |")
+                    continue
+                lines.append(f"| {crossing} | {name} | {result['count']} | {result['mean']:.4g} | "
+                             f"{result['sigma']:.4g} | {result['worst']:.4g} | {result['worst_seed']} |")
+        lines.append("")
+        lines += ["| Crossing | Runs | Failed runs | Not flipped | Not flipped statically | Overlap ratio below 1 | "
+                  "CPU mean (s) |",
+                  "|---|---|---|---|---|---|---|"]
+        for crossing in MISMATCH_CROSSINGS:
+            rows = [record for record in mismatch if record["crossing"] == crossing]
+            if not rows:
+                continue
+            good = [record for record in rows if record["status"] == "ok"]
+            failed = [f"{record['seed']} ({record['reason']})" for record in rows if record["status"] != "ok"]
+            unflipped = [record["seed"] for record in good if record["figures"]["write_flipped"] < 1]
+            unwritable = [record["seed"] for record in good if record["figures"]["static_flipped"] < 1]
+            short = [record["seed"] for record in good if record["figures"]["overlap_ratio"] < 1]
+            cpu = sum(record["cpu_s"] for record in rows) / len(rows)
+            lines.append(f"| {crossing} | {len(rows)} | {len(failed)} {' '.join(failed)} | "
+                         f"{len(unflipped)} {' '.join(map(str, unflipped))} | "
+                         f"{len(unwritable)} {' '.join(map(str, unwritable))} | "
+                         f"{len(short)} {' '.join(map(str, short))} | {cpu:.1f} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def jobs(selection):
+    listed = []
+    if selection in ("all", "blocks"):
+        for crossing in CROSSINGS:
+            for bench in BENCHES:
+                listed.append({"bench": bench, "crossing": crossing, "seed": None})
+    if selection in ("all", "mismatch"):
+        for crossing in MISMATCH_CROSSINGS:
+            for seed in SEEDS:
+                listed.append({"bench": "write_column", "crossing": crossing, "seed": seed})
+    return listed
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Runs the block benches at the crossings outside CI.")
+    parser.add_argument("selection", nargs="?", default="all", choices=("all", "blocks", "mismatch"))
+    options = parser.parse_args(arguments)
+    if not (MODELS / "models" / "cornerMOSlv.lib").is_file():
+        print(f"crossings: kit models not found under {MODELS}", file=sys.stderr)
+        return 1
+
+    RUN_FOLDER.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
+        records = list(pool.map(run_one, jobs(options.selection)))
+
+    results = RUN_FOLDER / f"results_{options.selection}.json"
+    results.write_text(json.dumps(records, indent=1) + "\n")
+    text = summary(records)
+    (RUN_FOLDER / f"summary_{options.selection}.md").write_text(text + "\n")
+    print(text)
+    failed = [record for record in records if record["status"] != "ok"]
+    for record in failed:
+        print(f"crossings: {record['bench']} {record['crossing']} seed {record['seed']}: {record['reason']}",
+              file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

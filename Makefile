@@ -4,7 +4,8 @@ CORNER ?= tt
 PYTHON ?= python3
 
 GENERATED := circuit/sq_array.sp circuit/sq_array_wires.sp circuit/sq_port.sp circuit/sq_dpram32x8.sp \
-             benches/pattern.sp benches/pattern_table.txt benches/standby.sp benches/zscore.sp
+             benches/pattern.sp benches/pattern_table.txt benches/standby.sp benches/zscore.sp \
+             benches/array.sp benches/write_column.sp benches/read_column.sp
 
 .PHONY: all setup netlists lock test pattern bench check signoff pending clean rules skew mismatch
 
@@ -19,6 +20,8 @@ netlists:
 	$(PYTHON) scripts/netlist.py circuit
 	$(PYTHON) scripts/pattern.py
 	$(PYTHON) scripts/zscore_deck.py
+	$(PYTHON) scripts/array_deck.py
+	$(PYTHON) scripts/column_deck.py
 	git diff --exit-code -- $(GENERATED)
 
 lock:
@@ -76,9 +79,7 @@ mismatch:
 
 # Two simulations at a time, about half an hour. Results go to build/crossings.
 .PHONY: crossings
-crossings:
-	$(PYTHON) scripts/column_deck.py
-	git diff --exit-code -- benches/write_column.sp benches/read_column.sp
+crossings: netlists
 	$(PYTHON) scripts/crossings.py all
 
 # LAYOUT

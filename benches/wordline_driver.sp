@@ -32,8 +32,8 @@ xwr1 write1 wl_enable row_low row_low vdd 0 sg13g2_and3_2
 * PREDECODE
 xpredec_a row_low row_high row_low row_high wl_enable pa0_b pa1_b pa2_b pa3_b vdd 0 sq_predec
 xpredec_b row_low row_high row_low row_high wl_enable pb0_b pb1_b pb2_b pb3_b vdd 0 sq_predec
-cw_pa0_b pa0_b 0 6.40f
-cw_pb0_b pb0_b 0 6.40f
+cw_pa0_b pa0_b 0 12.26f
+cw_pb0_b pb0_b 0 12.26f
 
 * ROW 0 AND THE ROWS SHARING ITS PREDECODE LINES
 xrow0 pa0_b pb0_b wl0 vdd 0 sq_wldrv
@@ -68,8 +68,10 @@ xcell15 vdd vdd vdd vdd wl0 0 vdd 0 sq_cell8t
 .ic v(xcell12.q)=0 v(xcell13.qb)=0 v(xcell14.q)=0 v(xcell15.qb)=0
 
 * WIRES
-cw_wl0 wl0 0 11.52f
-cp_wl0 wl0 0 1.00f
+* Row 0 of the extracted sq_array with its stub. Port B's wordline, held
+* low by its driver, stands at ground behind the pair coupling.
+cw_wl0 wl0 0 5.04f
+cp_wl0 wl0 0 9.43f
 
 .control
 set num_threads=1

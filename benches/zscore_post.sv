@@ -3,8 +3,8 @@ module zscore_post;
   import sq_stats_pkg::*;
 
   localparam string MAGIC   = "squent-zscore-mc";
-  localparam string VERSION = "2";
-  localparam int    COPIES_LINE = 5;
+  localparam string VERSION = "3";
+  localparam int    COPIES_LINE = 8;
 
   // Accumulator slots, in the order of the record fields after the index
   localparam int R_A   = 0;
@@ -25,8 +25,9 @@ module zscore_post;
   string text;
   string fields[$];
 
-  real   cbl;
+  real   cbl[2];
   real   lag[2];
+  real   column_dv[2];
   int    copies;
   int    records;
   bit    header_done;
@@ -147,28 +148,36 @@ module zscore_post;
 
   // HEADER
 
-  function automatic string lag_name(input int port);
-    return port == 0 ? "lag_a_s" : "lag_b_s";
+  // Port A's figure on the first line of a pair, port B's on the second
+  function automatic string port_name(input string stem, input int port, input string unit);
+    return {stem, port == 0 ? "_a_" : "_b_", unit};
   endfunction
 
-  task automatic read_header(input int at_line);
-    real value;
+  task automatic expect_name(input int at_line, input string name, input string what);
+    if (fields.size() != 2 || fields[0] != name)
+      fail(at_line, $sformatf("expected '%s' and %s", name, what));
+  endtask
 
+  task automatic read_header(input int at_line);
     case (at_line)
       1: begin
         if (fields.size() != 2 || fields[0] != MAGIC || fields[1] != VERSION)
           fail(at_line, $sformatf("expected '%s %s'", MAGIC, VERSION));
       end
-      2: begin
-        if (fields.size() != 2 || fields[0] != "cbl_f")
-          fail(at_line, "expected 'cbl_f' and the bitline capacitance in farads");
-        read_positive(at_line, "cbl_f", fields[1], cbl);
+      2, 3: begin
+        expect_name(at_line, port_name("cbl", at_line - 2, "f"),
+                    "the read column's bitline capacitance in farads");
+        read_positive(at_line, fields[0], fields[1], cbl[at_line - 2]);
       end
-      3, 4: begin
-        if (fields.size() != 2 || fields[0] != lag_name(at_line - 3))
-          fail(at_line, $sformatf("expected '%s' and the read column's lag in seconds",
-                                  lag_name(at_line - 3)));
-        read_number(at_line, lag_name(at_line - 3), fields[1], lag[at_line - 3]);
+      4, 5: begin
+        expect_name(at_line, port_name("lag", at_line - 4, "s"),
+                    "the read column's lag in seconds");
+        read_number(at_line, fields[0], fields[1], lag[at_line - 4]);
+      end
+      6, 7: begin
+        expect_name(at_line, port_name("column_dv", at_line - 6, "v"),
+                    "the read column's differential at SAE in volts");
+        read_positive(at_line, fields[0], fields[1], column_dv[at_line - 6]);
       end
       COPIES_LINE: begin
         if (fields.size() != 2 || fields[0] != "copies")
@@ -211,8 +220,8 @@ module zscore_post;
     read_number(at_line, "vos_b", fields[6], offset_b);
 
     records++;
-    accumulate(R_A, current_a / cbl, records);
-    accumulate(R_B, current_b / cbl, records);
+    accumulate(R_A, current_a / cbl[0], records);
+    accumulate(R_B, current_b / cbl[1], records);
     accumulate(T_A, window_a - lag[0], records);
     accumulate(T_B, window_b - lag[1], records);
     accumulate(VOS_A, offset_a, records);
@@ -295,6 +304,8 @@ module zscore_post;
   real dv_mean_b;
   real dv_sigma_b;
   real worst_p_fail;
+  real dv_ratio_a;
+  real dv_ratio_b;
 
   initial begin
     if (!$value$plusargs("mc=%s", path)) begin
@@ -308,6 +319,9 @@ module zscore_post;
     port_margin("B", R_B, T_B, VOS_B, z_b, dv_mean_b, dv_sigma_b);
     z = (z_a < z_b) ? z_a : z_b;
     worst_p_fail = p_fail(z);
+    // The linear model's mean against the read column of the same run
+    dv_ratio_a = dv_mean_a / column_dv[0];
+    dv_ratio_b = dv_mean_b / column_dv[1];
 
     $display("z = %.10g", z);
     $display("z_a = %.10g", z_a);
@@ -316,6 +330,10 @@ module zscore_post;
     $display("dv_sigma_mv_a = %.10g", 1.0e3 * dv_sigma_a);
     $display("dv_mean_mv_b = %.10g", 1.0e3 * dv_mean_b);
     $display("dv_sigma_mv_b = %.10g", 1.0e3 * dv_sigma_b);
+    $display("column_dv_mv_a = %.10g", 1.0e3 * column_dv[0]);
+    $display("column_dv_mv_b = %.10g", 1.0e3 * column_dv[1]);
+    $display("dv_ratio_a = %.10g", dv_ratio_a);
+    $display("dv_ratio_b = %.10g", dv_ratio_b);
     $display("vos_mean_mv_a = %.10g", 1.0e3 * mean[VOS_A]);
     $display("vos_sigma_mv_a = %.10g", 1.0e3 * sample_sigma(VOS_A));
     $display("vos_mean_mv_b = %.10g", 1.0e3 * mean[VOS_B]);

@@ -34,8 +34,8 @@ xreg_d7   data7 clk din7 vdd vdd vss sg13g2_dfrbpq_1
 * Busy is held in reset while the replica has tripped, and released only
 * once the replica bitline is precharged again. A read resets it at the
 * trip. A write waits two delay cells longer, because the replica time
-* alone held the wordline for only 1.2 flip times at sf, 0.9 V, -40 C, and
-* under one in a quarter of the mismatch samples there.
+* alone held the wordline for only 3.5 flip times of the cell at sf, 0.9 V,
+* -40 C, and for fewer than 3 in 11 of 50 mismatch samples there.
 xtrip_mid trip_mid trip vdd vss sg13g2_dlygate4sd3_1
 xtrip_late trip_late trip_mid vdd vss sg13g2_dlygate4sd3_1
 xreset    busy_reset_b read_mode trip_late trip vdd vss sg13g2_o21ai_1

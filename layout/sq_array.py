@@ -24,12 +24,13 @@ REPLICA_ON = 6
 
 # Cell pitch and the outline of the cell's features, um. The cell is drawn
 # with port A on the left, port B on the right and its NWell at the top.
-WIDTH = 2.67
+# Mirrored columns put the same port's bitlines of two columns side by side,
+# which coupled 10.8 fF between them. EDGE on each side of the features
+# makes room for a vss shield on every column boundary.
+FEATURES = 2.67
+EDGE = 0.2
+WIDTH = FEATURES + 2 * EDGE
 HEIGHT = 3.53
-# Space between the last column and the replica column. It holds a vss
-# track that keeps the replica bitline's fast fall off column 15's bitline,
-# and the row wordlines end in it clear of the replica wordline stubs.
-REPLICA_GAP = 0.33
 # Well tie column between columns 7 and 8 (LU.a)
 MID_TAP = 0.6
 # Substrate tie rows below row 0, between rows 7 and 8, and above row 15
@@ -174,19 +175,23 @@ def draw_cell(name, replica=False, replica_on=False):
     via1(cell, 0.255, 1.72)
     square(cell, METAL1, 2.415, 2.17, 0.30)
     via1(cell, 2.415, 2.17)
-    if not replica:
-        rect(cell, METAL2, 0, 1.62, WIDTH, 1.82)
-        rect(cell, METAL2, 0, 2.07, WIDTH, 2.27)
-    elif replica_on:
+    if replica_on:
         rect(cell, METAL2, 0.11, 1.62, 0.94, 1.82)
         via2(cell, 0.795, 1.72)
         rect(cell, METAL2, 2.265, 1.93, 2.565, 2.41)
         via2(cell, 2.415, 2.17)
-    else:
+    elif replica:
         rect(cell, METAL2, 0.11, 1.62, 1.48, 1.82)
         via2(cell, 1.335, 1.72)
         rect(cell, METAL2, 1.19, 2.07, 2.56, 2.27)
         via2(cell, 1.335, 2.17)
+
+    # Shift inside the pitch
+    for index in layers.values():
+        cell.shapes(index).transform(db.Trans(um(EDGE), 0))
+    if not replica:
+        rect(cell, METAL2, 0, 1.62, WIDTH, 1.82)
+        rect(cell, METAL2, 0, 2.07, WIDTH, 2.27)
     return cell
 
 
@@ -207,7 +212,7 @@ def column_x(column):
 
 
 def cell_x(column, offset):
-    return column_x(column) + (WIDTH - offset if column % 2 else offset)
+    return column_x(column) + (WIDTH - EDGE - offset if column % 2 else EDGE + offset)
 
 
 def cell_y(row, offset):
@@ -223,7 +228,7 @@ for row in range(ROWS):
     for column in range(COLUMNS):
         place(top, bit_cell, column_x(column), row_y(row), column % 2 == 1, row % 2 == 1)
 
-x_replica = column_x(COLUMNS) + REPLICA_GAP
+x_replica = column_x(COLUMNS)
 for row in range(ROWS):
     place(top, replica_on if row < REPLICA_ON else replica_off, x_replica, row_y(row), False, row % 2 == 1)
 
@@ -251,14 +256,17 @@ label(top, METAL1_PIN, "vdd", x_left + 0.4, y_bottom, x_left + 1.0, y_bottom + 0
 # Tie rows below row 0, between rows 7 and 8 and above row 15 keep every
 # NMOS within 14 um of a tie (LU.b allows 20 um).
 tie_rows = (y_bottom, row_y(ROWS // 2) - TIE_HEIGHT, row_y(ROWS - 1) + HEIGHT)
-x_shield = x_replica - REPLICA_GAP / 2
+# Shields on the column boundaries, the one between columns 7 and 8 in the
+# middle of the well tie column
+shields = [column_x(column) for column in range(COLUMNS + 1) if column != COLUMNS // 2]
+shields.append(column_x(COLUMNS // 2) - MID_TAP / 2)
 vss_tracks = [cell_x(column, TRACKS["vss"]) for column in range(COLUMNS)]
-vss_tracks += [x_shield, x_replica + REPLICA_TRACKS["vss"]]
+vss_tracks += shields + [x_replica + EDGE + REPLICA_TRACKS["vss"]]
 for index, y in enumerate(tie_rows):
     x_end = x_replica + (7.5 if index == 0 else WIDTH - 0.1)
     rect(top, PSD, 0.07, y + 0.25, x_end + 0.03, y + 0.75)
     rect(top, ACTIV, 0.1, y + 0.28, x_end, y + 0.72)
-    rect(top, METAL1, 0.0, y + 0.3, x_end, y + 0.7)
+    rect(top, METAL1, -0.3, y + 0.3, x_end, y + 0.7)
     x = 0.3
     while x < x_end - 0.2:
         contact(top, x, y + 0.5)
@@ -271,7 +279,7 @@ label(top, METAL1_PIN, "vss", 0.0, y_bottom + 0.3, 0.4, y_bottom + 0.7)
 
 # REPLICA WORDLINE LOADS
 # Two 6 um NMOS under the replica column, gates across a shared vss strip.
-x = x_replica
+x = x_replica + EDGE
 rect(top, ACTIV, x + 1.1, y_bottom - 1.79, x + 7.1, y_bottom - 0.45)
 rect(top, GATPOLY, x + 0.645, y_bottom - 0.94, x + 7.28, y_bottom - 0.81)
 rect(top, GATPOLY, x + 0.645, y_bottom - 1.025, x + 0.945, y_bottom - 0.725)
@@ -299,9 +307,10 @@ for column in range(COLUMNS):
         rect(top, METAL3, x - 0.1, y1, x + 0.1, y_top)
         if name != "vss":
             label(top, METAL3_PIN, f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
-rect(top, METAL3, x_shield - 0.1, y_bottom + 0.2, x_shield + 0.1, y_top)
+for x in shields:
+    rect(top, METAL3, x - 0.1, y_bottom + 0.2, x + 0.1, y_top)
 for name, offset in REPLICA_TRACKS.items():
-    x = x_replica + offset
+    x = x_replica + EDGE + offset
     y1 = {"a_rwl": y_bottom - 1.02, "b_rwl": y_bottom - 1.845}.get(name, y_bottom + 0.2)
     rect(top, METAL3, x - 0.1, y1, x + 0.1, y_top)
     if name != "vss":

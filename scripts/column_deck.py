@@ -8,22 +8,23 @@ ROWS = 16
 COLUMNS = 16
 BITS = 8
 
-# WIRE ESTIMATES
-# Column 0 of sq_array_wires: its true line of port A faces the array edge,
-# its true line of port B faces column 1, and its complement lines face each
-# other across the shielding supply line.
-BITLINE_WIRE = "6.40f"
-EDGE_COUPLING = "2.00f"
-NEIGHBOUR_COUPLING = "2.00f"
-SHIELDED_COUPLING = "1.00f"
-WORDLINE_WIRE = "11.52f"
-WORDLINE_COUPLING = "1.00f"
-REPLICA_BITLINE_WIRE = "8.40f"
+# WIRE LOADS
+# Column 0 and row 0 of the extracted sq_array (build/extracted/sq_array.spice
+# from `signoff extract`), in fF, with the stubs of sq_array_wires outside the
+# array. Each port's true and complement lines run side by side and couple
+# 8.5 fF. The other couplings, all under 1 fF, go to ground.
+BITLINE_GROUND = {"a_bl": "12.26f", "a_blb": "9.04f", "b_bl": "9.41f", "b_blb": "12.87f"}
+PAIR_COUPLING = "8.52f"
+CROSS_PORT_COUPLING = "0.18f"
+WORDLINE_GROUND = {"a_wl0": "5.04f", "b_wl0": "5.69f"}
+WORDLINE_COUPLING = "9.43f"
+REPLICA_GROUND = {"a_rbl": "14.29f", "a_rwl": "10.14f", "b_rbl": "10.70f"}
+REPLICA_COUPLING = "8.31f"
 
 # Control lines across the columns and predecode lines along the rows, as
 # sq_port carries them
-CONTROL_WIRE = "12.24f"
-PREDECODE_WIRE = "6.40f"
+CONTROL_WIRE = "11.76f"
+PREDECODE_WIRE = "12.26f"
 AMPLIFIER_NODE_WIRE = "3f"
 
 # GATE LOADS
@@ -178,8 +179,9 @@ def deck(mode):
         "xrow_replica replica_select_b 0 a_rwl vdd 0 sq_wldrv",
         f"cw_replica_select_b replica_select_b 0 {PREDECODE_WIRE}",
         "xreplica a_rbl b_rbl a_rwl 0 vdd 0 sq_repcol",
-        f"cw_a_rbl a_rbl 0 {REPLICA_BITLINE_WIRE}",
-        f"cw_a_rwl a_rwl 0 {WORDLINE_WIRE}",
+        f"cw_a_rbl a_rbl 0 {REPLICA_GROUND['a_rbl']}",
+        f"cw_a_rwl a_rwl 0 {REPLICA_GROUND['a_rwl']}",
+        f"cp_a_replica a_rbl a_rwl {REPLICA_COUPLING}",
         "xprecharge_replica a_rbl a_rbl precharge_b vdd sq_precharge",
         "xmux_replica a_rbl vdd replica_sa vdd 0 vdd vdd 0 vdd 0 sq_colmux",
         "xmux_replica_off vdd vdd replica_sa vdd vdd vdd vdd 0 vdd 0 sq_colmux",
@@ -229,7 +231,7 @@ def deck(mode):
         f"cw_b_sa_t b_sa_t 0 {AMPLIFIER_NODE_WIRE}",
         f"cw_b_sa_c b_sa_c 0 {AMPLIFIER_NODE_WIRE}",
         "xb_replica_precharge b_rbl b_rbl b_precharge_b vdd sq_precharge",
-        f"cw_b_rbl b_rbl 0 {REPLICA_BITLINE_WIRE}",
+        f"cw_b_rbl b_rbl 0 {REPLICA_GROUND['b_rbl']}",
     ])
     lines.append("")
 
@@ -242,15 +244,11 @@ def deck(mode):
 
     lines.append("* COLUMN AND ROW WIRES")
     add([
-        f"cw_a_bl a_bl 0 {BITLINE_WIRE}",
-        f"cw_a_blb a_blb 0 {BITLINE_WIRE}",
-        f"cw_b_bl b_bl 0 {BITLINE_WIRE}",
-        f"cw_b_blb b_blb 0 {BITLINE_WIRE}",
-        f"ce_a_bl a_bl 0 {EDGE_COUPLING}",
-        f"cn_b_bl b_bl 0 {NEIGHBOUR_COUPLING}",
-        f"cs_blb a_blb b_blb {SHIELDED_COUPLING}",
-        f"cw_a_wl0 a_wl0 0 {WORDLINE_WIRE}",
-        f"cw_b_wl0 b_wl0 0 {WORDLINE_WIRE}",
+        *(f"cw_{line} {line} 0 {value}" for line, value in BITLINE_GROUND.items()),
+        f"cp_a a_bl a_blb {PAIR_COUPLING}",
+        f"cp_b b_bl b_blb {PAIR_COUPLING}",
+        f"cx_port a_blb b_bl {CROSS_PORT_COUPLING}",
+        *(f"cw_{line} {line} 0 {value}" for line, value in WORDLINE_GROUND.items()),
         f"cp_wl0 a_wl0 b_wl0 {WORDLINE_COUPLING}",
     ])
     lines.append("")

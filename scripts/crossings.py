@@ -48,12 +48,29 @@ BENCHES = {
                         ("wl_rise_ps", "wl_fall_ps", "enable_to_wl_ps")),
 }
 
-# Figures of the write runs with mismatch. The worst sample is the lowest.
-MISMATCH_FIGURES = ("write_margin_ns", "static_write_mv", "overlap_ratio", "flip_ns", "wl_pulse_ns")
+# Figures of the write runs with mismatch, the sense in which a sample is
+# worse, and the bound that the mean, moved five sigma that way, is held to.
+# Fifty seeds reach about 2.3 sigma, so the five-sigma value is an
+# extrapolation of a normal spread.
+MISMATCH_FIGURES = (
+    ("write_margin_ns", "min", 0.0),
+    ("static_write_mv", "min", 0.0),
+    ("overlap_ratio", "min", 1.0),
+    ("flip_ns", "max", None),
+    ("wl_pulse_ns", "min", None),
+)
+EXTRAPOLATION_SIGMAS = 5.0
+
+# The nominal offset run has no mismatch and prints only the bisection's
+# resolution, so the offset bench also runs once with mismatch. Its sigma
+# over the 32 copies is held to 8% of the read column's dV at that crossing.
+OFFSET_SEED = 1
+OFFSET_SHARE_OF_DV = 0.08
 
 # BUDGETS
 # Figure, bench, bound and sense. A budget of the plan stated at ss_cold is
-# held at every crossing as well.
+# held at every crossing as well. The wordline rise is also held in the
+# column benches, where the other port holds the row open.
 BUDGETS = (
     ("snm_mv", "rsnm", 0.0, "min"),
     ("write_flipped", "write_column", 1.0, "min"),
@@ -64,6 +81,8 @@ BUDGETS = (
     ("dv_sa_mv", "read_column", 90.0, "min"),
     ("read_right", "read_column", 1.0, "min"),
     ("wl_rise_ps", "wordline_driver", 150.0, "max"),
+    ("wl_rise_ps", "write_column", 150.0, "max"),
+    ("wl_rise_ps", "read_column", 150.0, "max"),
 )
 
 # A write that never flips prints no flip time, a static sweep that never
@@ -197,15 +216,20 @@ def run_one(job):
 
 # SUMMARY
 
-def statistics(samples, name):
+def statistics(samples, name, sense="min"):
+    if sense not in ("min", "max"):
+        raise CrossingError(f"{name}: unknown sense '{sense}'")
     values = [(seed, figures[name]) for seed, figures in samples if name in figures]
+    missing = [seed for seed, figures in samples if name not in figures]
     if len(values) < 2:
         raise CrossingError(f"{name}: {len(values)} samples, at least 2 needed")
     count = len(values)
     mean = sum(value for _, value in values) / count
     sigma = math.sqrt(sum((value - mean) ** 2 for _, value in values) / (count - 1))
-    worst_seed, worst = min(values, key=lambda item: (item[1], item[0]))
-    return {"count": count, "mean": mean, "sigma": sigma, "worst": worst, "worst_seed": worst_seed}
+    direction = -1.0 if sense == "min" else 1.0
+    worst_seed, worst = min(values, key=lambda item: (-direction * item[1], item[0]))
+    return {"count": count, "mean": mean, "sigma": sigma, "worst": worst, "worst_seed": worst_seed,
+            "extrapolated": mean + direction * EXTRAPOLATION_SIGMAS * sigma, "missing": missing}
 
 
 def judge(bench, figures):
@@ -219,6 +243,30 @@ def judge(bench, figures):
             misses.append(f"{name} {figures[name]:.4g} < {bound:g}")
         elif sense == "max" and figures[name] > bound:
             misses.append(f"{name} {figures[name]:.4g} > {bound:g}")
+    return misses
+
+
+def extrapolation_misses(result, sense, bound):
+    misses = []
+    if result["missing"]:
+        misses.append(f"no figure in seeds {' '.join(map(str, result['missing']))}")
+    if bound is None:
+        return misses
+    if sense == "min" and result["extrapolated"] < bound:
+        misses.append(f"{result['extrapolated']:.4g} < {bound:g}")
+    elif sense == "max" and result["extrapolated"] > bound:
+        misses.append(f"{result['extrapolated']:.4g} > {bound:g}")
+    return misses
+
+
+def offset_misses(offset, read):
+    misses = []
+    if read["dv_sa_mv"] <= 0:
+        misses.append(f"dv_sa_mv {read['dv_sa_mv']:.4g} <= 0")
+    elif offset["vos_sigma_mv"] > OFFSET_SHARE_OF_DV * read["dv_sa_mv"]:
+        misses.append(f"vos_sigma_mv {offset['vos_sigma_mv']:.4g} > {OFFSET_SHARE_OF_DV:g} x {read['dv_sa_mv']:.4g}")
+    if offset["vos_outside"] > 0:
+        misses.append(f"{offset['vos_outside']:g} copies beyond the bisection range")
     return misses
 
 
@@ -246,24 +294,52 @@ def summary(records):
             lines.append(f"| {record['crossing']} | " + " | ".join(cells) + f" | {record['cpu_s']:.1f} | {misses} |")
         lines.append("")
 
-    mismatch = [record for record in records if record["seed"] is not None]
+    offsets = [record for record in records if record["seed"] is not None and record["bench"] == "sense_offset"]
+    if offsets:
+        lines += ["## Amplifier offset with mismatch", ""]
+        lines.append("| Crossing | Seed | vos_mean_mv | vos_sigma_mv | vos_outside | t_resolve_ps | dv_sa_mv | "
+                     "Sigma over dV (%) | Misses |")
+        lines.append("|---" * 9 + "|")
+        for record in offsets:
+            figures = record["figures"]
+            cells = [f"{figures[name]:.4g}" if name in figures else "-"
+                     for name in ("vos_mean_mv", "vos_sigma_mv", "vos_outside", "t_resolve_ps")]
+            reads = [other for other in records if other["bench"] == "read_column" and other["seed"] is None
+                     and other["crossing"] == record["crossing"] and other["status"] == "ok"]
+            share = "-"
+            if record["status"] != "ok":
+                misses = [f"run failed: {record['reason']}"]
+            elif not reads:
+                misses = ["no read_column run"]
+            else:
+                misses = offset_misses(figures, reads[0]["figures"])
+                share = f"{100 * figures['vos_sigma_mv'] / reads[0]['figures']['dv_sa_mv']:.3g}"
+            dv = f"{reads[0]['figures']['dv_sa_mv']:.4g}" if reads else "-"
+            lines.append(f"| {record['crossing']} | {record['seed']} | " + " | ".join(cells) +
+                         f" | {dv} | {share} | {', '.join(misses) or 'none'} |")
+        lines.append("")
+
+    mismatch = [record for record in records if record["seed"] is not None and record["bench"] == "write_column"]
     if mismatch:
         lines += ["## Write margin with mismatch", ""]
-        lines.append("| Crossing | Figure | Samples | Mean | Sigma | Worst | Worst seed |")
-        lines.append("|---|---|---|---|---|---|---|")
+        lines.append(f"| Crossing | Figure | Samples | Mean | Sigma | Worst | Worst seed | "
+                     f"Mean {EXTRAPOLATION_SIGMAS:g} sigma toward worse | Bound | Misses |")
+        lines.append("|---" * 10 + "|")
         for crossing in MISMATCH_CROSSINGS:
             rows = [record for record in mismatch if record["crossing"] == crossing]
             if not rows:
                 continue
             samples = [(record["seed"], record["figures"]) for record in rows if record["status"] == "ok"]
-            for name in MISMATCH_FIGURES:
+            for name, sense, bound in MISMATCH_FIGURES:
                 try:
-                    result = statistics(samples, name)
+                    result = statistics(samples, name, sense)
                 except CrossingError as error:
-                    lines.append(f"| {crossing} | {name} | - | - | - | - | {error} |")
+                    lines.append(f"| {crossing} | {name} | - | - | - | - | - | - | - | {error} |")
                     continue
                 lines.append(f"| {crossing} | {name} | {result['count']} | {result['mean']:.4g} | "
-                             f"{result['sigma']:.4g} | {result['worst']:.4g} | {result['worst_seed']} |")
+                             f"{result['sigma']:.4g} | {result['worst']:.4g} | {result['worst_seed']} | "
+                             f"{result['extrapolated']:.4g} | {'-' if bound is None else f'{bound:g}'} | "
+                             f"{', '.join(extrapolation_misses(result, sense, bound)) or 'none'} |")
         lines.append("")
         lines += ["| Crossing | Runs | Failed runs | Not flipped | Not flipped statically | Overlap ratio below 1 | "
                   "CPU mean (s) |",
@@ -292,6 +368,9 @@ def jobs(selection):
         for crossing in CROSSINGS:
             for bench in BENCHES:
                 listed.append({"bench": bench, "crossing": crossing, "seed": None})
+    if selection in ("all", "offsets"):
+        for crossing in CROSSINGS:
+            listed.append({"bench": "sense_offset", "crossing": crossing, "seed": OFFSET_SEED})
     if selection in ("all", "mismatch"):
         for crossing in MISMATCH_CROSSINGS:
             for seed in SEEDS:
@@ -299,10 +378,49 @@ def jobs(selection):
     return listed
 
 
+def load_results(path):
+    try:
+        records = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise CrossingError(f"results not read: {error}")
+    except json.JSONDecodeError as error:
+        raise CrossingError(f"results {path} are not JSON: {error}")
+    keys = ("bench", "crossing", "seed", "figures", "status", "reason", "cpu_s")
+    if not isinstance(records, list) or not records:
+        raise CrossingError(f"results {path} hold no runs")
+    for index, record in enumerate(records):
+        if not isinstance(record, dict) or any(key not in record for key in keys):
+            raise CrossingError(f"results {path}: run {index} lacks one of {', '.join(keys)}")
+        if record["bench"] not in BENCHES or record["crossing"] not in CROSSINGS:
+            raise CrossingError(f"results {path}: run {index} names an unknown bench or crossing")
+        if record["status"] == "ok":
+            try:
+                read_run(record["bench"], "\n".join(f"{name} = {value}"
+                                                     for name, value in record["figures"].items()))
+            except (AttributeError, CrossingError) as error:
+                raise CrossingError(f"results {path}: run {index}: {error}")
+    return records
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="Runs the block benches at the crossings outside CI.")
-    parser.add_argument("selection", nargs="?", default="all", choices=("all", "blocks", "mismatch"))
+    parser.add_argument("selection", nargs="?", default="all",
+                        choices=("all", "blocks", "offsets", "mismatch", "summary"))
+    parser.add_argument("--results", action="append",
+                        help="results file that the summary selection reads, repeated to join runs")
     options = parser.parse_args(arguments)
+
+    # SUMMARY OF RECORDED RUNS
+    if options.selection == "summary":
+        paths = options.results or [str(RUN_FOLDER / "results_all.json")]
+        try:
+            records = [record for path in paths for record in load_results(path)]
+        except CrossingError as error:
+            print(f"crossings: {error}", file=sys.stderr)
+            return 1
+        print(summary(records))
+        return 1 if any(record["status"] != "ok" for record in records) else 0
+
     if not (MODELS / "models" / "cornerMOSlv.lib").is_file():
         print(f"crossings: kit models not found under {MODELS}", file=sys.stderr)
         return 1

@@ -154,24 +154,30 @@ def harness(title, cycles, split_array=False):
     return lines
 
 
+# The macro is judged with sq_array extracted, whose flat netlist names a
+# cell's node xcell_R_C_N where the schematic has xcell_R_C.N.
+def cell_node(row, column, name):
+    return f"xdut.xarray.xcell_{row}_{column}_{name}"
+
+
 def power_up_seeds():
     """Initial conditions that stand in for the mismatch picking each latch's power-up state.
 
     Identical symmetric cells otherwise balance at their metastable point
     through the supply ramp, and ngspice stops there with 'timestep too
     small'. The transient starts from all nodes at 0 V with the supply at
-    0 V (uic), and these 10 mV nudge each latch one way, in a fixed pattern.
+    0 V (uic), and these 50 mV nudge each latch one way, in a fixed pattern.
     """
-    lines = ["", "* POWER-UP SEEDS", "* 10 mV on one node of each latch stands in for mismatch. The transient runs with uic."]
+    lines = ["", "* POWER-UP SEEDS", "* 50 mV on one node of each latch stands in for mismatch. The transient runs with uic."]
     seeds = []
     for r in range(16):
         for c in range(16):
             node = "q" if (r * 7 + c * 3) % 5 < 2 else "qb"
-            seeds.append(f"v(xdut.xarray.xcell_{r}_{c}.{node})=10m")
+            seeds.append(f"v({cell_node(r, c, node)})=50m")
     for p in "ab":
         for b in range(8):
             node = "q" if b % 2 else "qb"
-            seeds.append(f"v(xdut.xport_{p}.xctrl.{node}{b})=10m")
+            seeds.append(f"v(xdut.xport_{p}.xctrl.{node}{b})=50m")
     for i in range(0, len(seeds), 6):
         lines.append(".ic " + " ".join(seeds[i:i + 6]))
     return lines
@@ -193,7 +199,7 @@ def deck(cycles=CYCLES, title="Squent pattern bench, both ports at 50 MHz"):
         saved.append(f"v(xdut.xport_{p}.xctrl.busy_reset_b)")
     # Cells and bitlines of every written row and column, for the write overlap
     written = sorted({op[1] >> 1 for c in cycles for op in c[:2] if op and op[0] == "W"})
-    saved += [f"v(xdut.xarray.xcell_{r}_{c}.{n})" for r in written for c in range(16) for n in ("q", "qb")]
+    saved += [f"v({cell_node(r, c, n)})" for r in written for c in range(16) for n in ("q", "qb")]
     saved += [f"v(xdut.{p}_{line}{c})" for p in "ab" for line in ("bl", "blb") for c in range(16)]
     wordlines = [f"xdut.{p}_wl{r}" for p in "ab" for r in range(16)] + ["xdut.a_rwl", "xdut.b_rwl"]
     lines += [

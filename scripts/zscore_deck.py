@@ -19,12 +19,49 @@ GROUP = 8
 DECISIONS = 7
 WINDOW_DECISION = 2
 STEP_PS = 20
-PRECHARGE_PS = 150
+PRECHARGE_PS = 300
 SETTLE_PS = 700
 RANGE = 0.15
 ROWS = 16
-CONTROL_WIRE = "12.24f"
-PREDECODE_WIRE = "6.40f"
+CONTROL_WIRE = "10.52f"
+PREDECODE_WIRE = "12.26f"
+
+# ARRAY WIRES
+# Column 0, row 0 and the replica column of build/extracted/sq_array.spice,
+# from `signoff extract signoff/squent_array.toml sq_array`, in fF. Each
+# net's capacitance to vss, to vdd, and to the nets of the array that a copy
+# holds. Capacitance to every other net of the array (the neighbour column,
+# the other rows' wordlines, cell nodes) and couplings under 0.1 fF are in
+# the vss figure.
+ARRAY_GROUND = {
+    "a_bl": 5.39, "a_blb": 9.97, "b_bl": 11.39, "b_blb": 13.92, "a_wl": 9.94, "b_wl": 7.22,
+    "a_rbl": 16.24, "b_rbl": 9.75, "a_rwl": 9.96, "b_rwl": 4.27,
+}
+ARRAY_SUPPLY = {
+    "a_bl": 0.81, "a_blb": 0.33, "b_bl": 0.08, "b_blb": 0.13, "a_wl": 0.32, "b_wl": 1.02,
+    "a_rbl": 0.60, "b_rbl": 0.80, "a_rwl": 0.66, "b_rwl": 1.02,
+}
+ARRAY_COUPLING = {
+    ("a_bl", "a_blb"): 8.52, ("b_bl", "b_blb"): 8.52, ("a_blb", "b_bl"): 0.18, ("a_bl", "a_wl"): 0.13,
+    ("a_wl", "b_wl"): 8.23, ("a_rbl", "a_rwl"): 8.31, ("b_rbl", "b_rwl"): 7.85, ("a_rwl", "b_rwl"): 0.12,
+}
+# Stubs outside the array, as circuit/sq_array_wires.sp holds them
+BITLINE_STUB = 1.00
+WORDLINE_STUB = 0.40
+COLUMN = ["a_bl", "a_blb", "b_bl", "b_blb", "a_wl", "b_wl"]
+REPLICA = ["a_rbl", "b_rbl", "a_rwl", "b_rwl"]
+
+
+def array_wires(nets):
+    out = ""
+    for net in nets:
+        stub = WORDLINE_STUB if "wl" in net else BITLINE_STUB
+        out += f"cg_{net} {net} vss {ARRAY_GROUND[net] + stub:.2f}f\n"
+        out += f"cs_{net} {net} vdd {ARRAY_SUPPLY[net]:.2f}f\n"
+    for (a, b), value in ARRAY_COUPLING.items():
+        if a in nets and b in nets:
+            out += f"cc_{a}_{b} {a} {b} {value:.2f}f\n"
+    return out
 
 
 def wrap(prefix, items, width=100):
@@ -76,16 +113,6 @@ if a.seed is not None:
     s += f".option seed={a.seed}\n"
 s += f""".option method=gear reltol=1e-3 klu noinit
 .csparam vdd_cs={{vdd}}
-
-* READ BITLINE CAPACITANCE
-* From an AC of one loaded port A true bitline at 1 MHz, biased at vdd, tt,
-* 1.2 V, 27 C: 8.4 fF of wire and neighbour coupling, 4.1 fF of 16 access
-* drains, 1.1 fF of precharge and equalizer, 4.2 fF of read and write pass
-* devices of both muxes on the amplifier, and 11.6 fF of the sq_sense node
-* through the on read pass device. It moves by less than 1% from vdd to
-* vdd - 0.1 V.
-.param cbl=29.4f
-.csparam cbl_cs={{cbl}}
 
 * SENSING WINDOW PATH
 * Mirrors sq_ctrl's replica path cell for cell, with the select and read
@@ -188,12 +215,10 @@ s += """* ONE REPLICA COLUMN, BOTH PORTS
 .subckt zscore_window_copy enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench vss
 xreplica a_rbl b_rbl a_rwl b_rwl vdd vss sq_repcol
 
-* REPLICA WIRES OF sq_array_wires
-cw_a_rbl a_rbl vss 8.40f
-cw_a_rwl a_rwl vss 11.52f
-cw_b_rbl b_rbl vss 8.40f
-cw_b_rwl b_rwl vss 11.52f
-
+* REPLICA WIRES, EXTRACTED
+"""
+s += array_wires(REPLICA)
+s += """
 * PORT PATHS
 xport_a enable_a precharge_off_a a_rwl a_rbl read_b_a sae_a vdd vdd_bench vss zscore_window_path
 xport_b enable_b precharge_off_b b_rwl b_rbl read_b_b sae_b vdd vdd_bench vss zscore_window_path
@@ -206,10 +231,6 @@ xport_b enable_b precharge_off_b b_rwl b_rbl read_b_b sae_b vdd vdd_bench vss zs
 * amplifier. The bitline and amplifier differentials are observers.
 .subckt zscore_column_copy enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench vss
 xreplica a_rbl b_rbl a_rwl b_rwl vdd vss sq_repcol
-cw_a_rbl a_rbl vss 8.40f
-cw_a_rwl a_rwl vss 11.52f
-cw_b_rbl b_rbl vss 8.40f
-cw_b_rwl b_rwl vss 11.52f
 xport_a enable_a precharge_off_a a_rwl a_rbl read_b_a sae_a a_bl a_blb a_wl sa_t_a sa_c_a vdd vdd_bench vss
 + zscore_column_path
 xport_b enable_b precharge_off_b b_rwl b_rbl read_b_b sae_b b_bl b_blb b_wl sa_t_b sa_c_b vdd vdd_bench vss
@@ -224,19 +245,13 @@ xcell0 a_bl_cell a_blb b_bl_cell b_blb a_wl b_wl vdd vss sq_cell8t
 for r in range(1, ROWS):
     s += f"xcell{r} a_bl a_blb b_bl b_blb vss vss vdd vss sq_cell8t\n"
 s += """
-* COLUMN 0 WIRES OF sq_array_wires
-* The neighbour's true line of port B and the array edge beside port A's
-* true line are taken to vss.
-cw_a_bl a_bl vss 6.40f
-cw_a_blb a_blb vss 6.40f
-cw_b_bl b_bl vss 6.40f
-cw_b_blb b_blb vss 6.40f
-ce_a_bl a_bl vss 2.00f
-cn_b_bl b_bl vss 2.00f
-cs_blb a_blb b_blb 1.00f
-cw_a_wl a_wl vss 11.52f
-cw_b_wl b_wl vss 11.52f
-cp_wl a_wl b_wl 1.00f
+* COLUMN 0, ROW 0 AND REPLICA WIRES, EXTRACTED
+* The neighbour column's lines are taken as quiet. Port B's complement
+* line couples 10.8 fF of its vss figure to the neighbour's, which a
+* falling neighbour would turn against the differential.
+"""
+s += array_wires(COLUMN + REPLICA)
+s += """
 
 * OTHER CELLS ON THE ROW
 * 30 access gates of 0.3 um on each wordline, lumped
@@ -263,8 +278,8 @@ s += """.ends zscore_column_copy
 * high and 3 fF of wire, and behind the pass device the bench bitline of
 * 20 fF fed through 2 kohm.
 .subckt zscore_offset_copy bit_t bit_c read_b sae sa_precharge_b vdd vss
-rsource_t bit_t line_t 1k
-rsource_c bit_c line_c 1k
+rsource_t bit_t line_t 2k
+rsource_c bit_c line_c 2k
 cline_t line_t vss 20f
 cline_c line_c vss 20f
 xpass_t sa_t read_b line_t vdd sg13_lv_pmos w=1.0u l=0.13u
@@ -378,6 +393,7 @@ let ia_b = vector(copies)
 let t_a = vector(copies)
 let t_b = vector(copies)
 let lag = vector(2)
+let cbl = vector(2)
 let column_dv = vector(2)
 let column_fraction = vector(2)
 let column_window = vector(2)
@@ -431,7 +447,10 @@ while d <= decisions
     let c6 = c5 + 50e-12
     let sense_time = c6 + sense_gap
     let c7 = sense_time + 50e-12
-    alter @vread_on[pwl] = [ 0 0 $&c0 0 $&c1 $&vdd_cs $&c5 $&vdd_cs $&c6 0 ]
+* The read pass opens only once the amplifier precharge is off. Open
+* during the precharge, it let the resolved latch kick the lines, which
+* then settled too slowly for the check behind 2 kohm.
+    alter @vread_on[pwl] = [ 0 0 $&c3 0 $&c4 $&vdd_cs $&c5 $&vdd_cs $&c6 0 ]
     alter @vprecharge_on[pwl] = [ 0 0 $&c0 0 $&c1 $&vdd_cs $&c2 $&vdd_cs $&c3 0 ]
     alter @vsense[pwl] = [ 0 $&vdd_cs $&c0 $&vdd_cs $&c1 0 $&sense_time 0 $&c7 $&vdd_cs ]
   end
@@ -446,11 +465,13 @@ while d <= decisions
     if opening
       stop when v(sense_low) > 0.9 when v(split_low) > 0.45
     else
-      let limit = sense_time + resolve_limit
       stop when time > $&sense_time when v(split_low) > 0.45
-      stop when time > $&limit
     end
   end
+* A latch that has not split by 0.15 vdd at this limit, as a faulted
+* amplifier may not, is decided by the sign of its split.
+  let limit = sense_time + resolve_limit
+  stop when time > $&limit
   if opening
     save v(sense_low) v(split_low) v(done)
     let k = 1
@@ -461,9 +482,10 @@ while d <= decisions
       save v(xwin{{$kk}}.a_rwl) v(xwin{{$kk}}.read_b_a) v(xwin{{$kk}}.b_rwl) v(xwin{{$kk}}.read_b_b)
       let k = k + 1
     end
+    save v(xcolumn.xcell0.q)
     foreach port a b
       save v(xcolumn.{{$port}}_rwl) v(xcolumn.read_b_{{$port}}) v(xcolumn.sae_{{$port}})
-      save v(xcolumn.bl_diff_{{$port}}) v(xcolumn.sa_diff_{{$port}}) i(v.xcolumn.vcell_{{$port}})
+      save v(xcolumn.bl_diff_{{$port}}) v(xcolumn.sa_diff_{{$port}}) i(v.xcolumn.vcell_{{$port}}) v(xcolumn.{{$port}}_wl)
     end
     tran $&step $&stop_time
     set transient = $curplot
@@ -599,10 +621,29 @@ while d <= decisions
     end
   end
 
-* SENSING WINDOW
-* From the replica wordline at vdd/2 rising to the isolation line at vdd/2
-* rising, where the read pass turns off
+* WINDOWS AND READ COLUMN
   if closing
+
+* SHARED READ
+* The copies' cell current flows with both wordlines high. The read column
+* gives its own only from the time the later of its two row wordlines is
+* at 90% of vdd, since a cell read on one port alone draws about a quarter
+* more. It is taken where the cell's q node then peaks: the node has
+* stopped charging and the bitline has barely fallen, as in the copies.
+* The peak of the current itself ran 6 to 15% above the copies' mean at
+* every corner, because q lags the wordline.
+    setplot $transient
+    let full = 0.9*vdd_cs
+    let full_a = -1
+    let full_b = -1
+    meas tran full_a when v(xcolumn.a_wl)=$&full rise=1 > /dev/null
+    meas tran full_b when v(xcolumn.b_wl)=$&full rise=1 > /dev/null
+    if (full_a < 0) | (full_b < 0)
+      echo "zscore: error: a row wordline of the read column never reaches 90% of vdd"
+      quit 1
+    end
+    let shared = full_a + (full_b - full_a)*(full_b gt full_a)
+    set shared_at = "$&shared"
     setplot $results
     let p = 0
     foreach port a b
@@ -610,6 +651,10 @@ while d <= decisions
       let count = {{$results}}.copies
       let half = vdd_cs/2
       let missing = 0
+
+* SENSING WINDOW
+* From the replica wordline at vdd/2 rising to the isolation line at vdd/2
+* rising, where the read pass turns off
       let sensing = vector(count)
       let k = 1
       while k <= count
@@ -632,13 +677,16 @@ while d <= decisions
       end
 
 * READ COLUMN
+* C_bl is the read column's own: the charge its cell draws while the row
+* wordline is above 90% of vdd and the isolation line still below 10%,
+* over the bitline differential gained meanwhile. It holds the extracted
+* wires and their coupling, the devices on the lines and the amplifier node
+* behind the open read pass, at this corner.
 * The differential that reaches the amplifier by SAE is dv_sa. At the
-* column's own peak read current the linear model needs dv_sa C_bl/I of
-* the window for it. The rest, the lag, counts the row wordline's delay
+* column's read current I the linear model needs dv_sa C_bl/I of the
+* window for it. The rest, the lag, counts the row wordline's delay
 * behind the replica's, its rise, the read pass lag and the pass turning
-* off, and the post program takes it off every copy's window. The bitline
-* speeds up as the pass turns off, so its own slope would overstate the
-* current.
+* off, and the post program takes it off every copy's window.
       let column_rwl = -1
       let column_iso = -1
       let column_sae = -1
@@ -652,17 +700,49 @@ while d <= decisions
         set rwl_at = "$&column_rwl"
         set iso_at = "$&column_iso"
         set sae_at = "$&column_sae"
+        let start = 0.1*vdd_cs
+        let column_full = -1
+        let column_open = -1
+        meas tran column_full when v(xcolumn.{{$port}}_wl)=$&full rise=1 > /dev/null
+        meas tran column_open when v(xcolumn.read_b_{{$port}})=$&start rise=1 > /dev/null
+        let column_capacitance = -1
+        if (column_full < 0) | (column_open < column_full + 20e-12)
+          echo "zscore: error: read column of port $port has no time with its wordline up and its read pass open"
+          let missing = missing + 1
+        else
+          set full_at = "$&column_full"
+          set open_at = "$&column_open"
+          let column_charge = -1
+          let bl_full = 0
+          let bl_open = 0
+          meas tran column_charge integ i(v.xcolumn.vcell_{{$port}}) from=$full_at to=$open_at > /dev/null
+          meas tran bl_full find v(xcolumn.bl_diff_{{$port}}) at=$full_at > /dev/null
+          meas tran bl_open find v(xcolumn.bl_diff_{{$port}}) at=$open_at > /dev/null
+          if (column_charge > 0) & (bl_open > bl_full)
+            let column_capacitance = column_charge/(bl_open - bl_full)
+          else
+            echo "zscore: error: read column of port $port draws $&column_charge C for no bitline differential"
+            let missing = missing + 1
+          end
+        end
         let bl_iso = 0
         let sa_sae = -1
         let column_current = -1
         meas tran bl_iso find v(xcolumn.bl_diff_{{$port}}) at=$iso_at > /dev/null
         meas tran sa_sae find v(xcolumn.sa_diff_{{$port}}) at=$sae_at > /dev/null
-        meas tran column_current max i(v.xcolumn.vcell_{{$port}}) from=$rwl_at to=$iso_at > /dev/null
-        if (column_current <= 0) | (sa_sae <= 0) | (bl_iso <= 0)
+        if shared < column_iso
+          let inside = (time ge shared) & (time le column_iso)
+          let node = v(xcolumn.xcell0.q)*inside
+          let top = inside & (node ge vecmax(node))
+          let column_current = vecmax(i(v.xcolumn.vcell_{{$port}})*top)
+        else
+          echo "zscore: error: read column of port $port isolates before both row wordlines are up"
+        end
+        if (column_current <= 0) | (sa_sae <= 0) | (bl_iso <= 0) | (column_capacitance <= 0)
           echo "zscore: error: read column of port $port reads $&sa_sae V at SAE with $&column_current A"
           let missing = missing + 1
         else
-          let column_lag = column_iso - column_rwl - sa_sae*cbl_cs/column_current
+          let column_lag = column_iso - column_rwl - sa_sae*column_capacitance/column_current
           let column_share = sa_sae/bl_iso
           let column_span = column_iso - column_rwl
         end
@@ -672,6 +752,7 @@ while d <= decisions
       end
       setplot $results
       let lag[p] = {{$transient}}.column_lag
+      let cbl[p] = {{$transient}}.column_capacitance
       let column_dv[p] = {{$transient}}.sa_sae
       let column_fraction[p] = {{$transient}}.column_share
       let column_window[p] = {{$transient}}.column_span
@@ -711,12 +792,19 @@ let vos_b = vos_b + sign_b*drift_b*unsettled_b
 let unsettled = mean(unsettled_a + unsettled_b)*copies
 
 * MONTE CARLO FILE
+let cbl_a = cbl[0]
+let cbl_b = cbl[1]
 let lag_a = lag[0]
 let lag_b = lag[1]
-echo "squent-zscore-mc 2" > zscore_mc.txt
-echo "cbl_f $&cbl_cs" >> zscore_mc.txt
+let column_dv_a = column_dv[0]
+let column_dv_b = column_dv[1]
+echo "squent-zscore-mc 3" > zscore_mc.txt
+echo "cbl_a_f $&cbl_a" >> zscore_mc.txt
+echo "cbl_b_f $&cbl_b" >> zscore_mc.txt
 echo "lag_a_s $&lag_a" >> zscore_mc.txt
 echo "lag_b_s $&lag_b" >> zscore_mc.txt
+echo "column_dv_a_v $&column_dv_a" >> zscore_mc.txt
+echo "column_dv_b_v $&column_dv_b" >> zscore_mc.txt
 echo "copies $&copies" >> zscore_mc.txt
 let k = 1
 while k <= copies
@@ -746,7 +834,8 @@ let vos_a_mean_mv = mean(vos_a)*1e3
 let vos_a_sigma_mv = sqrt(mean((vos_a - mean(vos_a))^2))*scale*1e3
 let vos_b_mean_mv = mean(vos_b)*1e3
 let vos_b_sigma_mv = sqrt(mean((vos_b - mean(vos_b))^2))*scale*1e3
-let cbl_ff = cbl_cs*1e15
+let cbl_a_ff = cbl[0]*1e15
+let cbl_b_ff = cbl[1]*1e15
 let lag_a_ps = lag[0]*1e12
 let lag_b_ps = lag[1]*1e12
 let column_dv_a_mv = column_dv[0]*1e3
@@ -761,7 +850,8 @@ echo "copies = $&copies"
 echo "vos_outside = $&outside"
 echo "vos_unsettled = $&unsettled"
 echo "settle_worst = $&settle_error"
-echo "cbl_ff = $&cbl_ff"
+echo "cbl_a_ff = $&cbl_a_ff"
+echo "cbl_b_ff = $&cbl_b_ff"
 echo "ia_a_mean_ua = $&ia_a_mean_ua"
 echo "ia_a_sigma_ua = $&ia_a_sigma_ua"
 echo "ia_b_mean_ua = $&ia_b_mean_ua"

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 from pathlib import Path
 
@@ -89,11 +90,38 @@ def test_worst_is_the_lowest_in_both_orders():
     assert (falling["worst"], falling["worst_seed"]) == (-0.2, 3)
 
 
-def test_samples_without_the_figure_are_left_out():
+def test_worst_flip_time_is_the_longest_in_both_orders():
+    rising = crossings.statistics(samples([0.2, 0.3, 0.7], "flip_ns"), "flip_ns", "max")
+    falling = crossings.statistics(samples([0.7, 0.3, 0.2], "flip_ns"), "flip_ns", "max")
+    assert (rising["worst"], rising["worst_seed"]) == (0.7, 3)
+    assert (falling["worst"], falling["worst_seed"]) == (0.7, 1)
+
+
+def test_every_mismatch_figure_has_its_sense():
+    senses = {name: sense for name, sense, _ in crossings.MISMATCH_FIGURES}
+    assert senses == {"write_margin_ns": "min", "static_write_mv": "min", "overlap_ratio": "min",
+                      "flip_ns": "max", "wl_pulse_ns": "min"}
+
+
+def test_five_sigma_value_moves_toward_the_worse_side():
+    low = crossings.statistics(samples([1.0, 2.0, 3.0, 4.0, 5.0]), "write_margin_ns", "min")
+    high = crossings.statistics(samples([1.0, 2.0, 3.0, 4.0, 5.0]), "write_margin_ns", "max")
+    assert low["extrapolated"] == pytest.approx(3.0 - 5 * math.sqrt(2.5), rel=0, abs=1e-12)
+    assert high["extrapolated"] == pytest.approx(3.0 + 5 * math.sqrt(2.5), rel=0, abs=1e-12)
+
+
+def test_unknown_sense_fails():
+    with pytest.raises(crossings.CrossingError, match="unknown sense"):
+        crossings.statistics(samples([1.0, 2.0]), "write_margin_ns", "lowest")
+
+
+def test_samples_without_the_figure_are_left_out_and_named():
     mixed = samples([0.4, 0.6]) + [(3, {"overlap_ratio": 0.0})]
     result = crossings.statistics(mixed, "write_margin_ns")
     assert result["count"] == 2
     assert result["mean"] == pytest.approx(0.5, rel=0, abs=1e-12)
+    assert result["missing"] == [3]
+    assert crossings.extrapolation_misses(result, "min", None) == ["no figure in seeds 3"]
 
 
 def test_too_few_samples_fail():
@@ -101,20 +129,102 @@ def test_too_few_samples_fail():
         crossings.statistics(samples([0.4]), "write_margin_ns")
 
 
+def test_five_sigma_value_below_its_bound_is_a_miss():
+    result = crossings.statistics(samples([1.0, 1.2, 1.4], "overlap_ratio"), "overlap_ratio", "min")
+    assert result["extrapolated"] == pytest.approx(0.2, rel=0, abs=1e-12)
+    assert crossings.extrapolation_misses(result, "min", 1.0) == ["0.2 < 1"]
+    assert crossings.extrapolation_misses(result, "min", 0.1) == []
+    longest = crossings.statistics(samples([0.2, 0.3, 0.4], "flip_ns"), "flip_ns", "max")
+    assert crossings.extrapolation_misses(longest, "max", 0.7) == ["0.8 > 0.7"]
+
+
+# RECORDED RESULTS
+# Four write seeds at sf_cold, the fourth without a static trip, a fifth
+# that failed, one wordline run above its budget, and two offset runs with
+# mismatch, one beside a read run and one without.
+
+def test_recorded_results_summary():
+    text = crossings.summary(crossings.load_results(CASES / "crossings_results.json"))
+    lines = text.splitlines()
+    assert "| ss_cold | 151 | 140 | 900 | 2.0 | wl_rise_ps 151 > 150 |" in lines
+    assert "| sf_cold | overlap_ratio | 4 | 1.5 | 0.2582 | 1.2 | 1 | 0.209 | 1 | 0.209 < 1 |" in lines
+    assert "| sf_cold | flip_ns | 4 | 0.25 | 0.1291 | 0.4 | 1 | 0.8955 | - | none |" in lines
+    assert "| sf_cold | static_write_mv | 3 | 160 | 10 | 150 | 1 | 110 | 0 | no figure in seeds 4 |" in lines
+    assert "| sf_cold | 5 | 1 5 (ngspice exit status 1) | 0  | 1 4 | 0  | 8.2 |" in lines
+    assert "| ss_cold | 1 | 1 | 17 | 0 | 300 | 200 | 8.5 | vos_sigma_mv 17 > 0.08 x 200 |" in lines
+    assert "| sf_hot | 1 | -1 | 9 | 1 | 240 | - | - | no read_column run |" in lines
+
+
+def test_offset_sigma_against_the_read_dv():
+    read = {"dv_sa_mv": 200.0}
+    assert crossings.offset_misses({"vos_sigma_mv": 16.0, "vos_outside": 0.0}, read) == []
+    assert crossings.offset_misses({"vos_sigma_mv": 16.5, "vos_outside": 0.0}, read) == \
+        ["vos_sigma_mv 16.5 > 0.08 x 200"]
+    assert crossings.offset_misses({"vos_sigma_mv": 1.0, "vos_outside": 2.0}, read) == \
+        ["2 copies beyond the bisection range"]
+    assert crossings.offset_misses({"vos_sigma_mv": 1.0, "vos_outside": 0.0}, {"dv_sa_mv": -5.0}) == \
+        ["dv_sa_mv -5 <= 0"]
+
+
+def test_summary_command_fails_on_a_failed_run(capsys):
+    assert crossings.main(["summary", "--results", str(CASES / "crossings_results.json")]) == 1
+    assert "## Write margin with mismatch" in capsys.readouterr().out
+
+
+def test_summary_command_fails_on_a_missing_file(tmp_path, capsys):
+    assert crossings.main(["summary", "--results", str(tmp_path / "results_all.json")]) == 1
+    assert "not read" in capsys.readouterr().err
+
+
+def test_missing_results_file_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="not read"):
+        crossings.load_results(tmp_path / "results_all.json")
+
+
+def test_garbled_results_file_fails(tmp_path):
+    path = tmp_path / "results_all.json"
+    path.write_text(case("crossings_results.json")[:-40])
+    with pytest.raises(crossings.CrossingError, match="not JSON"):
+        crossings.load_results(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda records: records[1].pop("status"), "lacks one of"),
+    (lambda records: records[1].update(bench="write"), "unknown bench"),
+    (lambda records: records[1]["figures"].update(overlap_ratio="1.2x"), "not a number"),
+    (lambda records: records[1]["figures"].pop("wl_pulse_ns"), "missing wl_pulse_ns"),
+    (lambda records: records.clear(), "no runs"),
+])
+def test_broken_results_record_fails(tmp_path, change, message):
+    records = json.loads(case("crossings_results.json"))
+    change(records)
+    path = tmp_path / "results_all.json"
+    path.write_text(json.dumps(records))
+    with pytest.raises(crossings.CrossingError, match=message):
+        crossings.load_results(path)
+
+
+def test_offset_runs_are_listed_for_every_crossing():
+    listed = [job for job in crossings.jobs("offsets")]
+    assert [job["crossing"] for job in listed] == list(crossings.CROSSINGS)
+    assert {(job["bench"], job["seed"]) for job in listed} == {("sense_offset", crossings.OFFSET_SEED)}
+    assert all(job in crossings.jobs("all") for job in listed)
+
+
 # BUDGETS
 
 def test_budget_sense_and_bound():
     assert crossings.judge("wordline_driver", {"wl_rise_ps": 149.0}) == []
     assert crossings.judge("wordline_driver", {"wl_rise_ps": 151.0}) == ["wl_rise_ps 151 > 150"]
-    assert crossings.judge("read_column", {"dv_sa_mv": 91.0, "read_right": 1.0}) == []
-    assert crossings.judge("read_column", {"dv_sa_mv": 89.0, "read_right": 0.0}) == \
-        ["dv_sa_mv 89 < 90", "read_right 0 < 1"]
+    assert crossings.judge("read_column", {"dv_sa_mv": 91.0, "read_right": 1.0, "wl_rise_ps": 150.0}) == []
+    assert crossings.judge("read_column", {"dv_sa_mv": 89.0, "read_right": 0.0, "wl_rise_ps": 150.1}) == \
+        ["dv_sa_mv 89 < 90", "read_right 0 < 1", "wl_rise_ps 150.1 > 150"]
 
 
 def test_missing_budget_figure_is_a_miss():
     figures = crossings.read_run("write_column", case("crossings_write_log.txt"))
     del figures["precharge_restore_ns"]
-    assert crossings.judge("write_column", figures) == ["precharge_restore_ns missing"]
+    assert crossings.judge("write_column", figures) == ["precharge_restore_ns missing", "wl_rise_ps 164.8 > 150"]
 
 
 # DECKS

@@ -133,11 +133,14 @@ def test_dv_moments(tmp_path):
 # POST PROGRAM
 
 # Moments of tests/cases/zscore_hand.txt, worked from its four records with
-# C_bl 20 fF. The windows are written with the lag of their port, 20 ps on
-# A and 30 ps on B, and listed here without it. Deviations are taken from
-# the listed means.
+# C_bl 20 fF on port A and 40 fF on port B. The windows are written with the
+# lag of their port, 20 ps on A and 30 ps on B, and listed here without it.
+# Deviations are taken from the listed means. The read column gave 80 mV on
+# A and 200 mV on B.
 LAG_A = 20e-12
 LAG_B = 30e-12
+COLUMN_DV_A = 80e-3
+COLUMN_DV_B = 200e-3
 
 
 def hand_port_a():
@@ -151,7 +154,7 @@ def hand_port_a():
 
 
 def hand_port_b():
-    mu_r = 1.5e9                                        # 30, 33, 27, 30 uA
+    mu_r = 1.5e9                                        # 60, 66, 54, 60 uA
     var_r = (0.15e9 ** 2 + 0.15e9 ** 2) / 3
     mu_t = 120e-12                                      # 150, 156, 144, 150 ps
     var_t = (6e-12 ** 2 + 6e-12 ** 2) / 3
@@ -173,6 +176,7 @@ def assert_tolerance_catches_wrong_forms():
     mu_r, var_r, mu_t, var_t, mu_vos, var_vos = hand_port_a()
     z_a = hand_z(mu_r, var_r, mu_t, var_t, mu_vos, var_vos)
     z_b = hand_z(*hand_port_b())
+    mu_b_r, var_b_r, mu_b_t, var_b_t, mu_b_vos, var_b_vos = hand_port_b()
     wrong = {
         "sigma doubled": (hand_z(mu_r, 4 * var_r, mu_t, 4 * var_t, mu_vos, 4 * var_vos), z_a),
         "population variance": (hand_z(mu_r, var_r * 3 / 4, mu_t, var_t * 3 / 4,
@@ -182,6 +186,8 @@ def assert_tolerance_catches_wrong_forms():
         "signed offset": (hand_z(*hand_port_b(), signed_offset=True), z_b),
         "lag ignored": (hand_z(mu_r, var_r, mu_t + LAG_A, var_t, mu_vos, var_vos), z_a),
         "lag added": (hand_z(mu_r, var_r, mu_t + 2 * LAG_A, var_t, mu_vos, var_vos), z_a),
+        "port A's C_bl on port B": (hand_z(2 * mu_b_r, 4 * var_b_r, mu_b_t, var_b_t,
+                                           mu_b_vos, var_b_vos), z_b),
     }
     for name, (z, right) in wrong.items():
         assert abs(z / right - 1.0) > 100 * RELATIVE, name
@@ -209,6 +215,10 @@ def test_hand_file_moments_and_z():
     mu_r, var_r, mu_t, var_t, mu_vos, var_vos = port_b
     var_dv = mu_r ** 2 * var_t + mu_t ** 2 * var_r + var_r * var_t
     assert values["dv_mean_mv_b"] == near(180.0, rel=RELATIVE)
+    assert values["column_dv_mv_a"] == near(1e3 * COLUMN_DV_A, rel=RELATIVE)
+    assert values["column_dv_mv_b"] == near(1e3 * COLUMN_DV_B, rel=RELATIVE)
+    assert values["dv_ratio_a"] == near(0.1 / COLUMN_DV_A, rel=RELATIVE)
+    assert values["dv_ratio_b"] == near(0.18 / COLUMN_DV_B, rel=RELATIVE)
     assert values["dv_sigma_mv_b"] == near(1e3 * math.sqrt(var_dv), rel=RELATIVE)
     assert values["vos_mean_mv_b"] == near(-5.0, rel=RELATIVE)
     assert values["vos_sigma_mv_b"] == near(1e3 * math.sqrt(var_vos), rel=RELATIVE)
@@ -222,11 +232,12 @@ def test_hand_file_moments_and_z():
 def test_worst_port_in_both_orders():
     original = (CASES / "zscore_hand.txt").read_text().splitlines()
     swapped = (CASES / "zscore_hand_swapped.txt").read_text().splitlines()
-    assert original[:2] == swapped[:2]
-    assert original[2].split()[1] == swapped[3].split()[1]
-    assert original[3].split()[1] == swapped[2].split()[1]
-    assert original[4] == swapped[4]
-    for line, mirror in zip(original[5:], swapped[5:], strict=True):
+    assert original[0] == swapped[0]
+    for first in (1, 3, 5):
+        assert original[first].split()[1] == swapped[first + 1].split()[1]
+        assert original[first + 1].split()[1] == swapped[first].split()[1]
+    assert original[7] == swapped[7]
+    for line, mirror in zip(original[8:], swapped[8:], strict=True):
         index, ia_a, ia_b, t_a, t_b, vos_a, vos_b = line.split()
         assert mirror.split() == [index, ia_b, ia_a, t_b, t_a, vos_b, vos_a]
 
@@ -241,27 +252,34 @@ def test_worst_port_in_both_orders():
     assert port_b_worse["p_fail"] == near(port_a_worse["p_fail"], rel=1e-12)
     assert port_b_worse["dv_sigma_mv_b"] == near(port_a_worse["dv_sigma_mv_a"],
                                                           rel=1e-12)
+    assert port_b_worse["dv_ratio_b"] == near(port_a_worse["dv_ratio_a"], rel=1e-12)
+    assert port_b_worse["dv_ratio_a"] == near(port_a_worse["dv_ratio_b"], rel=1e-12)
 
 
 # GARBLED INPUT
 
 @pytest.mark.parametrize("case, line, message", [
-    ("zscore_short.txt", 9, "file ends after 3 of 4 records"),
-    ("zscore_nonnumeric.txt", 7, "ia_b '33u' is not a number"),
-    ("zscore_missing_field.txt", 8, "record has 6 fields, expected 7"),
-    ("zscore_extra_field.txt", 9, "record has 8 fields, expected 7"),
-    ("zscore_bad_magic.txt", 1, "expected 'squent-zscore-mc 2'"),
-    ("zscore_bad_version.txt", 1, "expected 'squent-zscore-mc 2'"),
-    ("zscore_index_order.txt", 8, "record index '4', expected 3"),
-    ("zscore_extra_record.txt", 10, "more than 4 records"),
-    ("zscore_zero_capacitance.txt", 2, "cbl_f 0 must be positive"),
-    ("zscore_negative_current.txt", 6, "ia_a -20e-6 must be positive"),
-    ("zscore_zero_window.txt", 9, "t_b 0 must be positive"),
-    ("zscore_one_copy.txt", 5, "copies 1 must be at least 2"),
+    ("zscore_short.txt", 12, "file ends after 3 of 4 records"),
+    ("zscore_nonnumeric.txt", 10, "ia_b '33u' is not a number"),
+    ("zscore_missing_field.txt", 11, "record has 6 fields, expected 7"),
+    ("zscore_extra_field.txt", 12, "record has 8 fields, expected 7"),
+    ("zscore_bad_magic.txt", 1, "expected 'squent-zscore-mc 3'"),
+    ("zscore_bad_version.txt", 1, "expected 'squent-zscore-mc 3'"),
+    ("zscore_index_order.txt", 11, "record index '4', expected 3"),
+    ("zscore_extra_record.txt", 13, "more than 4 records"),
+    ("zscore_zero_capacitance.txt", 2, "cbl_a_f 0 must be positive"),
+    ("zscore_cbl_order.txt", 2,
+     "expected 'cbl_a_f' and the read column's bitline capacitance in farads"),
+    ("zscore_negative_current.txt", 9, "ia_a -20e-6 must be positive"),
+    ("zscore_zero_window.txt", 12, "t_b 0 must be positive"),
+    ("zscore_one_copy.txt", 8, "copies 1 must be at least 2"),
     ("zscore_empty.txt", 1, "empty file"),
-    ("zscore_lag_missing.txt", 3, "expected 'lag_a_s' and the read column's lag in seconds"),
-    ("zscore_lag_nonnumeric.txt", 3, "lag_a_s '20ps' is not a number"),
-    ("zscore_window_within_lag.txt", 8, "t_b 25e-12 is not longer than lag_b_s"),
+    ("zscore_lag_missing.txt", 4, "expected 'lag_a_s' and the read column's lag in seconds"),
+    ("zscore_lag_nonnumeric.txt", 4, "lag_a_s '20ps' is not a number"),
+    ("zscore_column_dv_missing.txt", 6,
+     "expected 'column_dv_a_v' and the read column's differential at SAE in volts"),
+    ("zscore_column_dv_zero.txt", 7, "column_dv_b_v 0 must be positive"),
+    ("zscore_window_within_lag.txt", 11, "t_b 25e-12 is not longer than lag_b_s"),
 ])
 def test_garbled_file_fails_with_its_line(case, line, message):
     path = CASES / case

@@ -8,3 +8,6 @@ All 256 cells, and the NAND pairs of the DOUT latches, are exactly symmetric in 
 
 ## Fix
 The transient now starts with uic from all nodes at 0 V, which matches the supply at 0 V, and a 10 mV initial condition on one node of every cell and DOUT latch, in a fixed pattern, stands in for that mismatch (scripts/pattern.py, power_up_seeds). The step cap is 0.2 ns. With KLU and a 1 ns cap the ramp still failed at ss_cold, and Sparse with a 1 ns cap passed it but ran 2.5 times slower.
+
+## With the array extracted
+The first pattern run at ss_cold on the extracted array with its column shields stopped again, at 30.6 ns on xcell_14_1_qb, 20 ns after the ramp. The extracted cell is no longer symmetric, and its own parasitics can balance a 10 mV seed, so a cell sat near its metastable point until it snapped. The seeds are now 50 mV. The first 60 ns of the same deck ran through with 50 mV and with 100 mV (ngspice by hand on the deck that `signoff sim` wrote). A seed of 50 mV is still well inside the spread of threshold mismatch between a cell's two inverters.

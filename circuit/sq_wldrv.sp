@@ -11,14 +11,16 @@ xnor_nb row    select_b_b vss   vss sg13_lv_nmos w=0.42u l=0.13u
 * BUFFER
 * Sized at a third of the driver so that row_b falls in about the
 * wordline's own rise time.
-xbuf_p  row_b  row vdd vdd sg13_lv_pmos w=2.00u l=0.13u
-xbuf_n  row_b  row vss vss sg13_lv_nmos w=1.00u l=0.13u
+xbuf_p  row_b  row vdd vdd sg13_lv_pmos w=2.60u l=0.13u
+xbuf_n  row_b  row vss vss sg13_lv_nmos w=1.30u l=0.13u
 
 * DRIVER
-* The wordline carries 32 access gates and about 12 fF of wire, some 30 fF
-* with the driver's own drain. 6 um of PMOS in two fingers gives a 10-90%
-* rise of 129 ps at 0.9 V, ss, -40 C, inside the 150 ps budget. 3 um gave
-* 200 ps. The NMOS closes the row as fast as the row opens.
-xdrv_p  wl     row_b vdd vdd sg13_lv_pmos w=6.00u l=0.13u ng=2
-xdrv_n  wl     row_b vss vss sg13_lv_nmos w=2.50u l=0.13u
+* The extracted row is 5 fF of wire to ground and 9.4 fF to the other
+* port's wordline beside it, with 32 access gates and the driver's own
+* drain, near 35 fF. 8 um of PMOS in two fingers gives a 10-90% rise of
+* 138 ps at 0.9 V, ss, -40 C with the other port's wordline high, inside
+* the 150 ps budget. 6 um gave 158 ps there. The NMOS closes the row about
+* as fast as it opens.
+xdrv_p  wl     row_b vdd vdd sg13_lv_pmos w=8.00u l=0.13u ng=2
+xdrv_n  wl     row_b vss vss sg13_lv_nmos w=3.00u l=0.13u
 .ends sq_wldrv

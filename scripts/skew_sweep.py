@@ -7,6 +7,7 @@ import json
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time as clock
@@ -126,10 +127,12 @@ def spiceinit():
 
 # TIMING OF EACH SKEW
 # Clock to DOUT of both ports in the same-row read, and the writer's bitline
-# swing against the reader's window in the write cycle. The reader's window
-# opens when its wordline rises through half supply and closes when the
-# isolation line of its half rises through half supply. The swing time is
-# where the writer's driven bitline falls through half supply.
+# swing against the reader's window in the write cycle. The reader's bitline
+# floats from the release of its precharge (precharge_b rising) and its cell
+# drives it from the wordline's rise, both through half supply. Either window
+# closes when the isolation line of the read half rises through half supply.
+# The swing time is where the writer's driven bitline falls through half supply.
+# The reader's dV at SAE in that cycle shows what the swing costs it.
 def timing(waves, skews=SKEWS_NS):
     table = cycles(skews)
     time = waves["time"]
@@ -138,9 +141,11 @@ def timing(waves, skews=SKEWS_NS):
     edges = {p: pattern_post.crossings(time, node(waves, f"{p}_clk"), half, True) for p in "ab"}
     for p in "ab":
         if len(edges[p]) != len(table):
-            raise SweepError(f"port {p.upper()} clock has {len(edges[p])} rising edges, the sweep has {len(table)} cycles")
-    rows = {skew: {"access_a_ns": None, "access_b_ns": None, "swing_after_open_ps": None,
-                   "swing_before_close_ps": None, "problems": []} for skew in skews}
+            raise SweepError(f"port {p.upper()} clock has {len(edges[p])} rising edges, "
+                             f"the sweep has {len(table)} cycles")
+    rows = {skew: {"access_a_ns": None, "access_b_ns": None, "coupled_dv_b_mv": None,
+                   "swing_after_release_ps": None, "swing_after_open_ps": None, "swing_before_close_ps": None,
+                   "problems": []} for skew in skews}
     last_read = {"a": None, "b": None}
     for k, (op_a, op_b, offset_a, offset_b, flags) in enumerate(table):
         skew = skew_of_cycle(k + 1, skews)
@@ -163,6 +168,7 @@ def timing(waves, skews=SKEWS_NS):
             last_read[p] = value
         if skew is not None and op_a and op_a[0] == "W" and op_b and op_b[0] == "R":
             swing(time, waves, op_a, op_b, windows, half, k, rows[skew])
+            rows[skew]["coupled_dv_b_mv"] = read_dv(time, waves, "b", op_b, windows["b"], half, k, rows[skew])
     return rows
 
 
@@ -177,6 +183,21 @@ def clock_to_dout(time, waves, p, value, start, end, half):
     return latest - start
 
 
+def read_dv(time, waves, p, read, window, half, k, row):
+    sae = inside(pattern_post.crossings(time, node(waves, f"xdut.xport_{p}.sae"), half, True), *window)
+    if not len(sae):
+        row["problems"].append(f"port {p.upper()} cycle {k + 1} has no SAE edge")
+        return None
+    value = 0xFF if read[1] == HIGH_WORD else 0x00
+    worst = None
+    for b in range(8):
+        sign = 1 if (value >> b) & 1 else -1
+        dv = sign * (np.interp(sae[0], time, node(waves, f"xdut.xport_{p}.sa_t{b}"))
+                     - np.interp(sae[0], time, node(waves, f"xdut.xport_{p}.sa_c{b}")))
+        worst = dv if worst is None else min(worst, dv)
+    return worst * 1e3
+
+
 def swing(time, waves, write, read, windows, half, k, row):
     read_row, read_half = read[1] >> 1, read[1] & 1
     opens = inside(pattern_post.crossings(time, node(waves, f"xdut.b_wl{read_row}"), half, True), *windows["b"])
@@ -188,6 +209,11 @@ def swing(time, waves, write, read, windows, half, k, row):
     if not len(closes):
         row["problems"].append(f"port B cycle {k + 1} isolation {read_half} never rises after the wordline")
         return
+    releases = inside(pattern_post.crossings(time, node(waves, "xdut.xport_b.precharge_b"), half, True),
+                      windows["b"][0], opens[0])
+    if not len(releases):
+        row["problems"].append(f"port B cycle {k + 1} precharge is not released before the wordline opens")
+        return
     falls = []
     for b in range(8):
         line = "blb" if (write[2] >> b) & 1 else "bl"
@@ -198,6 +224,7 @@ def swing(time, waves, write, read, windows, half, k, row):
             row["problems"].append(f"port A cycle {k + 1} driven {line}{column} never falls")
             return
         falls.append(found[0])
+    row["swing_after_release_ps"] = (min(falls) - releases[-1]) * 1e12
     row["swing_after_open_ps"] = (min(falls) - opens[0]) * 1e12
     row["swing_before_close_ps"] = (closes[0] - max(falls)) * 1e12
 
@@ -258,7 +285,17 @@ def run(corner, folder, array):
     work.mkdir(parents=True, exist_ok=True)
     for stale in ("result.json", "check.txt", "pattern_waves.txt"):
         (work / stale).unlink(missing_ok=True)
-    (work / "skew.sp").write_text(deck(corner, array=array))
+    # The run simulates its own copy, so that an extraction written meanwhile
+    # changes neither the run nor its record.
+    copy = work / "sq_array.spice"
+    shutil.copyfile(array, copy)
+    digest = netlist_digest(copy)
+    text = deck(corner, array=copy)
+    (work / "skew.sp").write_text(text)
+    # The periphery is read from circuit/ as ngspice starts, so the record
+    # keeps a digest of every file that the deck includes.
+    inputs = {str(pathlib.Path(path).relative_to(ROOT)): netlist_digest(pathlib.Path(path))
+              for path in re.findall(r"^\.include (\S+)$", text, re.M) if path.startswith(str(ROOT))}
     (work / "skew_table.txt").write_text(pattern.table(cycles()))
     (work / ".spiceinit").write_text(spiceinit())
     started = clock.time()
@@ -267,17 +304,34 @@ def run(corner, folder, array):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
-    wall_minutes = (clock.time() - started) / 60
     if process.returncode != 0 or not (work / "pattern_waves.txt").exists():
         return corner, None, f"ngspice failed after {cpu_minutes:.1f} CPU minutes, see {work / 'run.log'}"
+    return evaluate(corner, work, {"corner": corner, "netlist": digest, "inputs": inputs, "cpu_minutes": cpu_minutes,
+                                   "wall_minutes": (clock.time() - started) / 60,
+                                   "command": f"python3 scripts/skew_sweep.py --corners {corner}"})
+
+
+def remeasure(corner, folder):
+    """Measures a corner's kept waveforms again, keeping the run's own record."""
+    work = folder / corner
+    try:
+        earlier = json.loads((work / "result.json").read_text())
+    except (OSError, ValueError):
+        return corner, None, f"no readable result.json of an earlier run in {work}"
+    if not (work / "pattern_waves.txt").exists():
+        return corner, None, f"no waveforms of an earlier run in {work}"
+    return evaluate(corner, work, {key: earlier[key] for key in
+                                   ("corner", "netlist", "inputs", "cpu_minutes", "wall_minutes", "command")
+                                   if key in earlier})
+
+
+def evaluate(corner, work, record):
     try:
         result = measure(work / "skew_table.txt", work / "pattern_waves.txt")
     except SweepError as error:
         return corner, None, str(error)
     (work / "check.txt").write_text("\n".join(result.pop("check")) + "\n")
-    result.update({"corner": corner, "netlist": netlist_digest(array), "cpu_minutes": cpu_minutes,
-                   "wall_minutes": wall_minutes,
-                   "command": f"python3 scripts/skew_sweep.py --corners {corner}"})
+    result.update(record)
     result["rows"] = {f"{skew:+.1f}": row for skew, row in result["rows"].items()}
     (work / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return corner, result, None
@@ -306,38 +360,46 @@ def report(results, stale):
     lines = ["All figures from the extracted sq_array with the schematic periphery, "
              "`python3 scripts/skew_sweep.py --corners CORNER`.", "",
              "| Corner | Skews with errors | Setup errors | Smallest same-row dV (mV) at skew | "
-             "Clock to DOUT (ns) | Skews with the swing in the window | CPU (min) |",
-             "|---|---|---|---|---|---|---|"]
+             "Clock to DOUT (ns) | Swing on the floating bitline at skews (ns) | "
+             "Swing after the wordline opens at skews (ns) | Smallest dV B beside the write (mV) at skew | "
+             "CPU (min) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner, result in results.items():
         rows = result["rows"]
         failing = [f"{skew} ({row['errors']})" for skew, row in rows.items() if row["errors"] or row["problems"]]
         dv = [(row[f"dv_{p}_mv"], skew, p.upper()) for skew, row in rows.items() for p in "ab"
               if row[f"dv_{p}_mv"] is not None]
         access = [row[f"access_{p}_ns"] for row in rows.values() for p in "ab" if row[f"access_{p}_ns"] is not None]
-        within = [skew for skew, row in rows.items() if in_window(row)]
+        floating = [skew for skew, row in rows.items() if in_window(row, "swing_after_release_ps")]
+        opened = [skew for skew, row in rows.items() if in_window(row, "swing_after_open_ps")]
         smallest = f"{min(dv)[0]:.0f} at {min(dv)[1]} ns, port {min(dv)[2]}" if dv else "missing"
         span = f"{min(access):.2f} to {max(access):.2f}" if access else "missing"
+        coupled = [(row["coupled_dv_b_mv"], skew) for skew, row in rows.items() if row["coupled_dv_b_mv"] is not None]
+        beside = f"{min(coupled)[0]:.0f} at {min(coupled)[1]} ns" if coupled else "missing"
         lines.append(f"| {corner} | {', '.join(failing) or 'none'} | {result['setup_errors']} | {smallest} | "
-                     f"{span} | {ranges(within)} | {result['cpu_minutes']:.1f} |")
+                     f"{span} | {ranges(floating)} | {ranges(opened)} | {beside} | {result['cpu_minutes']:.1f} |")
     for corner in stale:
-        lines.append(f"| {corner} | stale: simulated on another extraction | | | | | |")
+        lines.append(f"| {corner} | stale: simulated on another extraction | | | | | | | |")
     for corner, result in results.items():
         lines += ["", f"### {corner}", "",
                   "| Skew (ns) | Errors | dV A (mV) | dV B (mV) | Access A (ns) | Access B (ns) | "
-                  "Swing after open (ps) | Swing before close (ps) |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  "dV B beside the write (mV) | Swing after release (ps) | Swing after open (ps) | "
+                  "Swing before close (ps) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for skew, row in result["rows"].items():
             lines.append(f"| {skew} | {row['errors']} | {fmt(row['dv_a_mv'])} | {fmt(row['dv_b_mv'])} | "
                          f"{fmt(row['access_a_ns'], 2)} | {fmt(row['access_b_ns'], 2)} | "
-                         f"{fmt(row['swing_after_open_ps'])} | {fmt(row['swing_before_close_ps'])} |")
+                         f"{fmt(row['coupled_dv_b_mv'])} | "
+                         f"{fmt(row['swing_after_release_ps'])} | {fmt(row['swing_after_open_ps'])} | "
+                         f"{fmt(row['swing_before_close_ps'])} |")
         for skew, row in result["rows"].items():
             lines += [f"- {skew} ns: {problem}" for problem in row["problems"]]
     return "\n".join(lines) + "\n"
 
 
-def in_window(row):
-    return (row["swing_after_open_ps"] is not None and row["swing_before_close_ps"] is not None
-            and row["swing_after_open_ps"] >= 0 and row["swing_before_close_ps"] >= 0)
+def in_window(row, start="swing_after_open_ps"):
+    return (row[start] is not None and row["swing_before_close_ps"] is not None
+            and row[start] >= 0 and row["swing_before_close_ps"] >= 0)
 
 
 def ranges(skews):
@@ -357,6 +419,8 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/sweeps/skew")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure the kept waveforms of earlier runs again, without ngspice")
     args = parser.parse_args()
     folder = ROOT / args.out
     corners = args.corners.split(",")
@@ -372,7 +436,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     failed, results = [], {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for corner, result, problem in pool.map(lambda c: run(c, folder, array), corners):
+        task = (lambda c: remeasure(c, folder)) if args.measure_only else (lambda c: run(c, folder, array))
+        for corner, result, problem in pool.map(task, corners):
             if problem:
                 failed.append(f"{corner}: {problem}")
             else:

@@ -23,7 +23,7 @@ PRECHARGE_PS = 300
 SETTLE_PS = 700
 RANGE = 0.15
 ROWS = 16
-CONTROL_WIRE = "10.52f"
+CONTROL_WIRE = "11.76f"
 PREDECODE_WIRE = "12.26f"
 
 # ARRAY WIRES
@@ -34,16 +34,16 @@ PREDECODE_WIRE = "12.26f"
 # the other rows' wordlines, cell nodes) and couplings under 0.1 fF are in
 # the vss figure.
 ARRAY_GROUND = {
-    "a_bl": 5.39, "a_blb": 9.97, "b_bl": 11.39, "b_blb": 13.92, "a_wl": 9.94, "b_wl": 7.22,
-    "a_rbl": 16.24, "b_rbl": 9.75, "a_rwl": 9.96, "b_rwl": 4.27,
+    "a_bl": 14.17, "a_blb": 10.01, "b_bl": 10.38, "b_blb": 14.24, "a_wl": 10.56, "b_wl": 7.79,
+    "a_rbl": 14.13, "b_rbl": 9.75, "a_rwl": 10.01, "b_rwl": 4.26,
 }
 ARRAY_SUPPLY = {
-    "a_bl": 0.81, "a_blb": 0.33, "b_bl": 0.08, "b_blb": 0.13, "a_wl": 0.32, "b_wl": 1.02,
-    "a_rbl": 0.60, "b_rbl": 0.80, "a_rwl": 0.66, "b_rwl": 1.02,
+    "a_bl": 0.38, "a_blb": 0.27, "b_bl": 0.08, "b_blb": 0.12, "a_wl": 0.32, "b_wl": 1.13,
+    "a_rbl": 0.60, "b_rbl": 0.80, "a_rwl": 0.66, "b_rwl": 1.03,
 }
 ARRAY_COUPLING = {
     ("a_bl", "a_blb"): 8.52, ("b_bl", "b_blb"): 8.52, ("a_blb", "b_bl"): 0.18, ("a_bl", "a_wl"): 0.13,
-    ("a_wl", "b_wl"): 8.23, ("a_rbl", "a_rwl"): 8.31, ("b_rbl", "b_rwl"): 7.85, ("a_rwl", "b_rwl"): 0.12,
+    ("a_wl", "b_wl"): 9.43, ("a_rbl", "a_rwl"): 8.31, ("b_rbl", "b_rwl"): 7.85, ("a_rwl", "b_rwl"): 0.12,
 }
 # Stubs outside the array, as circuit/sq_array_wires.sp holds them
 BITLINE_STUB = 1.00
@@ -246,9 +246,8 @@ for r in range(1, ROWS):
     s += f"xcell{r} a_bl a_blb b_bl b_blb vss vss vdd vss sq_cell8t\n"
 s += """
 * COLUMN 0, ROW 0 AND REPLICA WIRES, EXTRACTED
-* The neighbour column's lines are taken as quiet. Port B's complement
-* line couples 10.8 fF of its vss figure to the neighbour's, which a
-* falling neighbour would turn against the differential.
+* The neighbour column's lines are taken as quiet. Behind the boundary
+* shields they couple under 0.8 fF to column 0's.
 """
 s += array_wires(COLUMN + REPLICA)
 s += """

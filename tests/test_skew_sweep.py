@@ -19,9 +19,12 @@ RAMP = 50e-12
 SKEWS = [-0.5, 0.5]
 ACCESS_A = [1.7e-9, 1.9e-9]
 ACCESS_B = [2.1e-9, 1.8e-9]
+RELEASE_DELAY = 0.3e-9
 WORDLINE_DELAY = 0.8e-9
 ISOLATION_DELAY = 1.6e-9
 DRIVE_DELAY = 1.0e-9
+SAE_DELAY = 1.7e-9
+COUPLED_DV = [0.100, 0.080]
 
 
 def ramp(time, at, rising=True):
@@ -37,7 +40,7 @@ def pulse(time, start, stop):
 # Two skews, so six cycles: set-up write, aligned read of FF, then for each
 # skew a same-row read and a write by A beside a read by B. Every ramp takes
 # 50 ps, so each half-supply crossing sits 25 ps after its ramp starts.
-def synthetic(b_sign=1, dout_a_wrong_way=False):
+def synthetic(b_sign=1, dout_a_wrong_way=False, swap_b_amplifier=False):
     table = skew_sweep.cycles(SKEWS)
     time = np.arange(0, pattern.cycle_start(len(table)) * 1e-9 + 2e-9, STEP)
     edges = {"a": [], "b": []}
@@ -57,16 +60,27 @@ def synthetic(b_sign=1, dout_a_wrong_way=False):
             rows[p] = ramp(time, first)
         for b in range(8):
             waves[f"{p}_dout{b}"] = rows[p]
-    # Port B: wordline and isolation line of half 1 in each read
+    # Port B: precharge release, wordline and isolation line of half 1 in each read
     for r in range(16):
         waves[f"xdut.b_wl{r}"] = np.zeros_like(time)
     waves["xdut.xport_b.read_b1"] = np.full_like(time, VDD)
+    waves["xdut.xport_b.precharge_b"] = np.zeros_like(time)
     for k, cycle in enumerate(table):
         if cycle[1][0] != "R":
             continue
         t = edges["b"][k]
         waves[f"xdut.b_wl{cycle[1][1] >> 1}"] += pulse(time, t + WORDLINE_DELAY, t + 2.5e-9)
         waves["xdut.xport_b.read_b1"] -= pulse(time, t + 0.5e-9, t + ISOLATION_DELAY)
+        waves["xdut.xport_b.precharge_b"] += pulse(time, t + RELEASE_DELAY, t + 2.5e-9)
+    waves["xdut.xport_b.sae"] = sum(pulse(time, t + SAE_DELAY, t + 2.5e-9) for t in edges["b"][1:])
+    # B's amplifier: 00 read beside the first write, FF beside the second
+    sign = np.where(time < edges["b"][4], -1, 1)
+    dv = np.where(time < edges["b"][4], COUPLED_DV[0], COUPLED_DV[1])
+    true, complement = VDD - 0.2 + sign * dv / 2, VDD - 0.2 - sign * dv / 2
+    if swap_b_amplifier:
+        true, complement = complement, true
+    for b in range(8):
+        waves[f"xdut.xport_b.sa_t{b}"], waves[f"xdut.xport_b.sa_c{b}"] = true, complement
     # Port A: the driven line of each written column falls and is restored
     for line in ("bl", "blb"):
         for c in range(16):
@@ -116,13 +130,28 @@ def test_timing_known_answer():
         assert rows[skew]["access_a_ns"] == pytest.approx(access_a * 1e9, abs=1e-3)
         assert rows[skew]["access_b_ns"] == pytest.approx(access_b * 1e9, abs=1e-3)
         assert rows[skew]["problems"] == []
-    # B leads by 0.5 ns: its window opens 0.3 ns after A's edge and closes at 1.1 ns
+    # B leads by 0.5 ns: its bitline floats from 0.2 ns before A's edge, its
+    # wordline opens 0.3 ns after and its isolation closes at 1.1 ns
+    assert rows[-0.5]["swing_after_release_ps"] == pytest.approx(1200, abs=1)
     assert rows[-0.5]["swing_after_open_ps"] == pytest.approx(700, abs=1)
     assert rows[-0.5]["swing_before_close_ps"] == pytest.approx(100, abs=1)
     assert skew_sweep.in_window(rows[-0.5])
-    # B lags by 0.5 ns: the writer has swung 300 ps before the window opens
+    assert skew_sweep.in_window(rows[-0.5], "swing_after_release_ps")
+    # B lags by 0.5 ns: the writer swings on the floating bitline 300 ps
+    # before the wordline opens
+    assert rows[0.5]["swing_after_release_ps"] == pytest.approx(200, abs=1)
     assert rows[0.5]["swing_after_open_ps"] == pytest.approx(-300, abs=1)
+    assert rows[0.5]["swing_before_close_ps"] == pytest.approx(1100, abs=1)
     assert not skew_sweep.in_window(rows[0.5])
+    assert skew_sweep.in_window(rows[0.5], "swing_after_release_ps")
+    for skew, dv in zip(SKEWS, COUPLED_DV):
+        assert rows[skew]["coupled_dv_b_mv"] == pytest.approx(dv * 1e3)
+
+
+def test_swapped_amplifier_sides_read_negative():
+    rows = skew_sweep.timing(synthetic(swap_b_amplifier=True), SKEWS)
+    for skew, dv in zip(SKEWS, COUPLED_DV):
+        assert rows[skew]["coupled_dv_b_mv"] == pytest.approx(-dv * 1e3)
 
 
 def test_swapped_skew_sign_fails():
@@ -241,3 +270,15 @@ def test_deck_simulates_the_extracted_array(tmp_path):
     assert "circuit/sq_array_wires.sp" in text
     assert "xdut.xarray.xcell_0_0_q" in text and "xdut.xarray.xcell_0_0.q" not in text
     assert "mos_ss" in text and ".temp -40" in text and ".param vdd=0.9" in text
+
+
+# REPORT
+
+def test_skew_ranges_join_neighbours():
+    assert skew_sweep.ranges(["-0.3", "-0.2", "-0.1", "+0.4", "+1.0", "+1.1"]) == "-0.3 to -0.1, +0.4, +1.0 to +1.1"
+    assert skew_sweep.ranges([]) == "none"
+
+
+def test_measuring_again_without_an_earlier_run_fails(tmp_path):
+    corner, result, problem = skew_sweep.remeasure("tt", tmp_path)
+    assert result is None and "no readable result.json" in problem

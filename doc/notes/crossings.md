@@ -1,23 +1,25 @@
 # Crossings
 
-The sign-off runs the five corners of the specification. Outside CI we also run the short block benches at the crossings where the n and p devices part. These are sf and fs at 0.9 V, -40 and 125 C, ff at 0.9 V and 125 C, and ss at 1.32 V and -40 C. ss_cold (0.9 V, -40 C) runs beside them as the reference at which the plan states its budgets. Every figure below comes from the schematic with the estimated wire loads of the committed sq_port and sq_array_wires.
+The sign-off runs the five corners of the specification. Outside CI we also run the short block benches at the crossings where the n and p devices part. These are sf and fs at 0.9 V, -40 and 125 C, ff at 0.9 V and 125 C, and ss at 1.32 V and -40 C. ss_cold (0.9 V, -40 C) runs beside them as the reference at which the plan states its budgets. Unless a figure names another run, it comes from the final crossing run. Its column benches carry the extracted wire loads of column 0 and row 0 of sq_array with schematic cells and periphery, and the control and predecode wire loads of sq_port. The wordline driver bench carries the extracted load of row 0. The read noise margin and amplifier benches are schematic alone.
 
 The figures come from these runs.
 
 | Run | Command | Results |
 |---|---|---|
-| Crossings, after | `make crossings`, which types out the column decks, checks them against the committed copies and runs `python3 scripts/crossings.py all` | build/crossings/results_all.json |
+| Crossings, final | `python3 scripts/crossings.py all` on the committed column decks with the 8 um sq_wldrv. The column benches carry the extracted loads of sq_array with schematic cells and periphery. | build/crossings/results_all.json |
 | Offsets with mismatch | `python3 scripts/crossings.py offsets` | build/crossings/results_offsets.json |
-| Crossings, before | the same `make crossings` on the previous sq_wldrv and sq_ctrl | not kept in the repository |
+| Crossings, extracted loads and 6 um driver | the same command with the 6 um sq_wldrv | not kept in the repository |
+| Crossings, first loads and 6 um driver | `make crossings` with the first estimated wire loads of sq_port and sq_array_wires | not kept in the repository |
+| Crossings, earliest | `make crossings` with the first loads, the 3 um sq_wldrv and a write pulse equal to the replica time | not kept in the repository |
 | Tables | `python3 scripts/crossings.py summary --results FILE`, one `--results` for each file | printed |
 
-The offsets selection was added after the crossings run, so results_all.json holds no offset runs. A new `make crossings` now runs them too.
+`make crossings` types out the netlists and column decks, checks them against the committed copies and runs `python3 scripts/crossings.py all`. The final run holds the offset runs too, with the same figures as results_offsets.json.
 
 ## Write margin
 
 ### Bench
 
-benches/write_column.sp is typed out by scripts/column_deck.py. It holds one column of 16 sq_cell8t on both ports' bitline pairs, with the wire loads and side coupling of column 0, and port A's sq_precharge, the 2:1 sq_colmux with the other half idle, sq_sense and sq_wdrv. Port A's control is the cycle path of sq_ctrl gate for gate in kit cells. It holds the busy flop, the enable delay and AND, the replica NAND3, sq_wldrv and sq_repcol, the trip inverter, the two delay cells and the o21ai that reset busy in a write, the write AND gates and their buffer, and the precharge and amplifier controls. The registers are replaced by bench drivers whose outputs stand still through the cycle. The control lines carry their wire estimate and the gates of the other columns, lumped into one device each. The row decoder drives row 0 and the six rows that share its predecode lines, and the other 15 cells of row 0 load both wordlines.
+benches/write_column.sp is typed out by scripts/column_deck.py. It holds one column of 16 sq_cell8t on both ports' bitline pairs, with the extracted wire loads of column 0 of sq_array, and port A's sq_precharge, the 2:1 sq_colmux with the other half idle, sq_sense and sq_wdrv. Port A's control is the cycle path of sq_ctrl gate for gate in kit cells. It holds the busy flop, the enable delay and AND, the replica NAND3, sq_wldrv and sq_repcol, the trip inverter, the two delay cells and the o21ai that reset busy in a write, the write AND gates and their buffer, and the precharge and amplifier controls. The registers are replaced by bench drivers whose outputs stand still through the cycle. Each port's true and complement lines couple 8.5 fF, and the replica bitline couples 8.3 fF to its replica wordline. The control lines carry sq_port's wire loads (11.76 fF across the columns, 12.26 fF on the predecode lines) and the gates of the other columns, lumped into one device each. The row decoder drives row 0 and the six rows that share its predecode lines. The other 15 cells of row 0 load both wordlines, and the two ports' wordlines of row 0 couple 9.4 fF.
 
 Cell 0 holds q high and port A writes a 0 into it. Port B reads row 0 through the whole run. Its precharge is released at 0.8 ns and its wordline rises at 1.0 ns, so its bitlines float and the true one acts as a second pull-up on the node being written. Port B's replica stays off, so port A's replica runs alone and gives the shortest wordline pulse. The pulse comes from the replica and the delay cells at each crossing, so at sf, fs and ss it is the slow corner's own pulse.
 
@@ -27,7 +29,7 @@ Before the transient, a DC sweep forces both wordlines to VDD and port A's two l
 |---|---|
 | flip_ns | From the later of the wordline rising and the true line falling, both at half VDD, to q crossing qb |
 | overlap_ns | From that start to the earlier of the wordline falling and the write pass turning off |
-| overlap_ratio | overlap_ns over three times flip_ns, at least 1 (architecture, Read and write cycle) |
+| overlap_ratio | overlap_ns over three times flip_ns, at least 1 (Squent architecture, Read and write cycle) |
 | write_margin_ns | Wordline fall less the flip, at least 0 |
 | static_write_mv | Static write margin, above 0 |
 | wl_pulse_ns | Wordline pulse at half VDD |
@@ -37,50 +39,50 @@ A write that never flips prints write_flipped = 0, an overlap ratio of 0 and a n
 
 ### Nominal results
 
-From `make crossings`, schematic.
+From the final run, schematic cells with the extracted loads of sq_array.
 
 | Crossing | Flipped | flip_ns | overlap_ns | overlap_ratio | write_margin_ns | static_write_mv | wl_pulse_ns | replica_ns | wl_rise_ps | precharge_restore_ns |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sf, 0.9 V, -40 C | yes | 0.364 | 2.587 | 2.369 | 2.391 | 162.8 | 2.755 | 0.281 | 117.4 | 0.340 |
-| sf, 0.9 V, 125 C | yes | 0.301 | 2.554 | 2.826 | 2.397 | 218.1 | 2.699 | 0.245 | 117.3 | 0.325 |
-| fs, 0.9 V, -40 C | yes | 0.227 | 2.579 | 3.791 | 2.553 | 267.8 | 2.780 | 0.269 | 127.3 | 0.432 |
-| fs, 0.9 V, 125 C | yes | 0.222 | 2.580 | 3.874 | 2.527 | 332.9 | 2.749 | 0.241 | 132.7 | 0.413 |
-| ff, 0.9 V, 125 C | yes | 0.210 | 2.053 | 3.265 | 1.956 | 288.1 | 2.165 | 0.181 | 100.6 | 0.273 |
-| ss, 1.32 V, -40 C | yes | 0.122 | 1.253 | 3.421 | 1.209 | 409.9 | 1.331 | 0.118 | 60.8 | 0.197 |
-| ss_cold, reference | yes | 0.347 | 3.357 | 3.228 | 3.267 | 202.7 | 3.614 | 0.376 | 148.6 | 0.519 |
+| sf, 0.9 V, -40 C | yes | 0.363 | 2.713 | 2.492 | 2.583 | 162.8 | 2.946 | 0.417 | 115.7 | 0.460 |
+| sf, 0.9 V, 125 C | yes | 0.288 | 2.655 | 3.078 | 2.567 | 218.1 | 2.855 | 0.354 | 119.8 | 0.435 |
+| fs, 0.9 V, -40 C | yes | 0.228 | 2.681 | 3.913 | 2.727 | 267.8 | 2.956 | 0.372 | 124.0 | 0.600 |
+| fs, 0.9 V, 125 C | yes | 0.216 | 2.665 | 4.118 | 2.679 | 332.9 | 2.894 | 0.332 | 123.5 | 0.567 |
+| ff, 0.9 V, 125 C | yes | 0.202 | 2.124 | 3.497 | 2.077 | 288.1 | 2.280 | 0.257 | 100.5 | 0.364 |
+| ss, 1.32 V, -40 C | yes | 0.119 | 1.309 | 3.661 | 1.297 | 409.9 | 1.416 | 0.168 | 54.7 | 0.267 |
+| ss_cold, reference | yes | 0.344 | 3.518 | 3.411 | 3.531 | 202.7 | 3.875 | 0.546 | 138.2 | 0.717 |
 
-Every crossing writes with room. sf at -40 C is the weakest, as finding L3 of the design review expected, since a slow access device writes there against a fast pull-up and port B's floating true line.
+Every crossing writes with room. sf at -40 C is the weakest, since a slow access device writes there against a fast pull-up and port B's floating true line.
 
 ### Mismatch
 
-50 seeds (1 to 50) at each sf and fs crossing, with the kit's mismatch on every device of the bench, from `make crossings`, schematic. Sigma is the sample standard deviation. The worst sample is the lowest, except for the flip time, where it is the longest.
+50 seeds (1 to 50) at each sf and fs crossing, with the kit's mismatch on every device of the bench, from the final run, schematic cells with the extracted loads of sq_array. Sigma is the sample standard deviation. The worst sample is the lowest, except for the flip time, where it is the longest.
 
 | Crossing | Figure | Mean | Sigma | Worst (seed) | Mean, 5 sigma toward worse | Bound |
 |---|---|---|---|---|---|---|
-| sf, -40 C | write_margin_ns | 2.382 | 0.068 | 2.230 (4) | 2.042 | 0 |
+| sf, -40 C | write_margin_ns | 2.579 | 0.079 | 2.418 (4) | 2.186 | 0 |
 | sf, -40 C | static_write_mv | 157.9 | 19.65 | 122.8 (4) | 59.6 | 0 |
-| sf, -40 C | overlap_ratio | 2.319 | 0.347 | 1.580 (4) | 0.585 | 1, missed |
-| sf, -40 C | flip_ns | 0.382 | 0.061 | 0.560 (4) | 0.687 | |
-| sf, 125 C | write_margin_ns | 2.394 | 0.038 | 2.320 (28) | 2.204 | 0 |
+| sf, -40 C | overlap_ratio | 2.475 | 0.436 | 1.638 (4) | 0.297 | 1, missed |
+| sf, -40 C | flip_ns | 0.379 | 0.070 | 0.568 (4) | 0.727 | |
+| sf, 125 C | write_margin_ns | 2.570 | 0.042 | 2.491 (4) | 2.357 | 0 |
 | sf, 125 C | static_write_mv | 217.6 | 18.16 | 183.1 (4) | 126.8 | 0 |
-| sf, 125 C | overlap_ratio | 2.785 | 0.257 | 2.205 (4) | 1.500 | 1 |
-| sf, 125 C | flip_ns | 0.309 | 0.029 | 0.393 (4) | 0.455 | |
-| fs, -40 C | write_margin_ns | 2.553 | 0.035 | 2.487 (37) | 2.378 | 0 |
+| sf, 125 C | overlap_ratio | 3.059 | 0.332 | 2.327 (4) | 1.397 | 1 |
+| sf, 125 C | flip_ns | 0.294 | 0.033 | 0.387 (4) | 0.458 | |
+| fs, -40 C | write_margin_ns | 2.727 | 0.041 | 2.639 (37) | 2.521 | 0 |
 | fs, -40 C | static_write_mv | 265.7 | 19.84 | 227.8 (13) | 166.5 | 0 |
-| fs, -40 C | overlap_ratio | 3.731 | 0.288 | 3.244 (4) | 2.292 | 1 |
-| fs, -40 C | flip_ns | 0.233 | 0.018 | 0.271 (4) | 0.322 | |
-| fs, 125 C | write_margin_ns | 2.528 | 0.026 | 2.482 (37) | 2.396 | 0 |
+| fs, -40 C | overlap_ratio | 3.904 | 0.411 | 3.212 (40) | 1.851 | 1 |
+| fs, -40 C | flip_ns | 0.232 | 0.025 | 0.279 (4) | 0.354 | |
+| fs, 125 C | write_margin_ns | 2.675 | 0.031 | 2.613 (37) | 2.520 | 0 |
 | fs, 125 C | static_write_mv | 329.2 | 18.03 | 297.9 (45) | 239.1 | 0 |
-| fs, 125 C | overlap_ratio | 3.866 | 0.231 | 3.439 (4) | 2.712 | 1 |
-| fs, 125 C | flip_ns | 0.224 | 0.013 | 0.254 (4) | 0.290 | |
+| fs, 125 C | overlap_ratio | 4.020 | 0.333 | 3.426 (30) | 2.356 | 1 |
+| fs, 125 C | flip_ns | 0.223 | 0.019 | 0.262 (4) | 0.316 | |
 
-All 200 runs finished, every sample flipped in the transient and in the static sweep, and no sample has an overlap ratio below 1. The wordline pulse varies little (sigma 24 to 37 ps on 2.7 to 2.8 ns).
+All 200 runs finished, every sample flipped in the transient and in the static sweep, and no sample has an overlap ratio below 1. The wordline pulse varies little (sigma 26 to 41 ps on 2.86 to 2.96 ns).
 
 ### Five sigma on the access and pull-up devices
 
-The architecture asks for the write overlap at sf, 0.9 V with 5 sigma on the access and pull-up devices. 50 seeds reach about 2.3 sigma, so the column "Mean, 5 sigma toward worse" above is an extrapolation of a normal spread and not a simulated sample. On it the static write margin holds at every crossing (59.6 mV at sf, -40 C). The overlap ratio falls to 0.585 at sf, -40 C and misses its bound of 1.
+The architecture asks for the write overlap at sf, 0.9 V with 5 sigma on the access and pull-up devices. 50 seeds reach about 2.3 sigma, so the column "Mean, 5 sigma toward worse" above is an extrapolation of a normal spread and not a simulated sample. On it the static write margin holds at every crossing (59.6 mV at sf, -40 C). The overlap ratio falls to 0.297 at sf, -40 C and misses its bound of 1.
 
-The ratio is the overlap over a flip time that is skewed toward long flips, so the two extrapolations disagree. Taking the flip time five sigma long (0.687 ns) and the nominal overlap gives a ratio of 1.26. To see which is nearer, we ran a hand trial on a scratch copy of the sf, -40 C write deck, not yet a selection of scripts/crossings.py. Cell 0 was replaced by a copy with a DC source in the gate of each access and pull-up device, each shifting that device's threshold. One-sigma shifts are 19.7 mV for an access device (0.30/0.13 um) and 15.7 mV for a pull-up (0.15/0.13 um), from the kit's mismatch coefficients. We moved each device by one sigma alone, took the change of the flip time, and shifted all six together along that gradient to a total of n sigma.
+The ratio is the overlap over a flip time that is skewed toward long flips, so the two extrapolations disagree. Taking the flip time five sigma long (0.727 ns) and the nominal overlap gives a ratio of 1.24. To see which is nearer, we ran a hand trial on a scratch copy of the sf, -40 C write deck, not yet a selection of scripts/crossings.py. The trial was made on the deck of the run with the first loads and the 6 um driver and has not been repeated on the extracted loads and the 8 um driver, so its 0 sigma row is that run's nominal sample. Cell 0 was replaced by a copy with a DC source in the gate of each access and pull-up device, each shifting that device's threshold. One-sigma shifts are 19.7 mV for an access device (0.30/0.13 um) and 15.7 mV for a pull-up (0.15/0.13 um), from the kit's mismatch coefficients. We moved each device by one sigma alone, took the change of the flip time, and shifted all six together along that gradient to a total of n sigma.
 
 | Device, weaker by one sigma | Flip time change (ps) |
 |---|---|
@@ -115,65 +117,78 @@ How long port B has read before the write matters most. With port B's precharge 
 
 In the macro port B's wordline falls one read pulse after it rises, so its complement line drains less than in this bench and for a shorter time. The bench bounds the case from the pessimistic side, and the clock skew sweep is where the realistic worst placement should be found.
 
-### Before and after the two changes
+### Before and after
 
-Two circuits changed between the runs. sq_wldrv went from a 3 um driver PMOS (1.5 um NMOS, 1.0/0.5 um buffer) to 6 um in two fingers (2.5 um NMOS, 2.0/1.0 um buffer). sq_ctrl resets busy in a write two sg13g2_dlygate4sd3_1 after the replica trip, and still at the trip in a read.
+Between the earliest run and the final one, sq_wldrv first went from a 3 um driver PMOS (1.5 um NMOS, 1.0/0.5 um buffer) to 6 um in two fingers (2.5 um NMOS, 2.0/1.0 um buffer), and sq_ctrl now resets busy in a write two sg13g2_dlygate4sd3_1 after the replica trip, and still at the trip in a read. The column benches then took the extracted loads of sq_array, and the driver went to 8 um in two fingers (3.0 um NMOS, 2.6/1.3 um buffer). Each cell below gives the earliest run, the run with the first loads and the 6 um driver, and the final run, in that order.
 
 | Figure | sf, -40 C | sf, 125 C | fs, -40 C | fs, 125 C | ff, 0.9 V, 125 C | ss, 1.32 V, -40 C | ss_cold |
 |---|---|---|---|---|---|---|---|
-| Wordline rise, driver bench (ps) | 143.3 to 98.5 | 139.4 to 100.5 | 166.7 to 107.7 | 159.9 to 107.0 | 119.9 to 84.6 | 83.6 to 60.6 | 199.5 to 129.3 |
-| Wordline rise, write column (ps) | 165.5 to 117.4 | 164.4 to 117.3 | 188.3 to 127.3 | 182.1 to 132.7 | 147.8 to 100.6 | 89.7 to 60.8 | 216.8 to 148.6 |
-| Write wordline pulse (ns) | 1.56 to 2.76 | 1.35 to 2.70 | 1.61 to 2.78 | 1.39 to 2.75 | 1.04 to 2.17 | 0.71 to 1.33 | 2.15 to 3.61 |
-| Flip time (ns) | 0.392 to 0.364 | 0.324 to 0.301 | 0.266 to 0.227 | 0.248 to 0.222 | 0.233 to 0.210 | 0.137 to 0.122 | 0.389 to 0.347 |
-| Overlap ratio | 1.174 to 2.369 | 1.230 to 2.826 | 1.744 to 3.791 | 1.636 to 3.874 | 1.313 to 3.265 | 1.524 to 3.421 | 1.607 to 3.228 |
-| Read column dV at the amplifier (mV) | 221.2 to 213.2 | 224.2 to 215.6 | 246.4 to 248.2 | 249.9 to 249.8 | 234.2 to 227.4 | 396.9 to 393.7 | 227.4 to 226.5 |
+| Wordline rise, driver bench (ps) | 143.3 / 98.5 / 94.7 | 139.4 / 100.5 / 94.9 | 166.7 / 107.7 / 98.9 | 159.9 / 107.0 / 101.9 | 119.9 / 84.6 / 82.9 | 83.6 / 60.6 / 57.6 | 199.5 / 129.3 / 118.4 |
+| Wordline rise, write column (ps) | 165.5 / 117.4 / 115.7 | 164.4 / 117.3 / 119.8 | 188.3 / 127.3 / 124.0 | 182.1 / 132.7 / 123.5 | 147.8 / 100.6 / 100.5 | 89.7 / 60.8 / 54.7 | 216.8 / 148.6 / 138.2 |
+| Write wordline pulse (ns) | 1.56 / 2.76 / 2.95 | 1.35 / 2.70 / 2.85 | 1.60 / 2.78 / 2.96 | 1.39 / 2.75 / 2.89 | 1.04 / 2.17 / 2.28 | 0.71 / 1.33 / 1.42 | 2.15 / 3.61 / 3.87 |
+| Flip time (ns) | 0.392 / 0.364 / 0.363 | 0.324 / 0.301 / 0.288 | 0.266 / 0.227 / 0.228 | 0.248 / 0.222 / 0.216 | 0.233 / 0.210 / 0.202 | 0.136 / 0.122 / 0.119 | 0.389 / 0.347 / 0.344 |
+| Overlap ratio | 1.174 / 2.369 / 2.492 | 1.230 / 2.826 / 3.078 | 1.744 / 3.791 / 3.913 | 1.636 / 3.874 / 4.118 | 1.313 / 3.265 / 3.497 | 1.524 / 3.421 / 3.661 | 1.607 / 3.228 / 3.411 |
+| Read column dV at the amplifier (mV) | 221.2 / 213.2 / 171.8 | 224.2 / 215.6 / 171.2 | 246.4 / 248.2 / 169.8 | 249.9 / 249.8 / 188.2 | 234.2 / 227.4 / 180.0 | 396.9 / 393.7 / 290.9 | 227.4 / 226.5 / 167.5 |
 
-The faster wordline also shortens the flip by 7 to 15%, most likely because the access devices reach full gate drive sooner. The wordline driver bench missed its 150 ps budget before at fs, -40 C (166.7 ps), fs, 125 C (159.9 ps) and ss_cold (199.5 ps), and the write column's wordline was above 150 ps at five of the seven crossings. Both now hold everywhere.
+The 6 um driver brought the wordline rise under 150 ps with the first loads. The driver bench had missed it in the earliest run at fs, -40 C (166.7 ps), fs, 125 C (159.9 ps) and ss_cold (199.5 ps), and the write column's wordline was above 150 ps at five of the seven crossings. The faster wordline also shortened the flip by 7 to 15%, most likely because the access devices reach full gate drive sooner.
 
-| Mismatch, sf, -40 C | Before | After |
-|---|---|---|
-| Overlap ratio mean / sigma | 1.147 / 0.184 | 2.319 / 0.347 |
-| Overlap ratio, worst (seed) | 0.695 (33) | 1.580 (4) |
-| Seeds with an overlap ratio below 1 | 11 of 50 | 0 of 50 |
-| Overlap ratio, mean less 5 sigma | 0.227 | 0.585 |
-| Flip time mean / sigma (ns) | 0.411 / 0.071 | 0.382 / 0.061 |
-| Flip time, worst (seed) (ns) | 0.686 (33) | 0.560 (4) |
-| Static write margin mean / sigma (mV) | 158.9 / 22.4 | 157.9 / 19.7 |
-| Static write margin, mean less 5 sigma (mV) | 46.8 | 59.6 |
+With the extracted loads the 6 um driver missed the budget again in the column benches at ss_cold, while the driver bench still held it.
 
-At sf, 125 C the seeds below 1 went from 5 to 0 and the mean less 5 sigma from 0.60 to 1.50. The fs crossings had none below 1 before either. The draws differ between the runs, since the device count changed, so seed numbers do not match across them. The static margin belongs to the cell and did not change beyond the draw.
+| Figure at ss_cold | Earliest | First loads, 6 um | Extracted loads, 6 um | Final, 8 um |
+|---|---|---|---|---|
+| Wordline rise, driver bench (ps) | 199.5 | 129.3 | 134.2 | 118.4 |
+| Wordline rise, write column (ps) | 216.8 | 148.6 | 158.4 | 138.2 |
+| Wordline rise, read column (ps) | 215.6 | 144.6 | 156.1 | 138.3 |
+| Enable to wordline, driver bench (ns) | 1.27 | 1.28 | 1.50 | 1.53 |
+| Replica time, write column (ns) | 0.390 | 0.376 | 0.562 | 0.546 |
+| Read column dV at the amplifier (mV) | 227.4 | 226.5 | 168.6 | 167.5 |
+
+The 8 um driver holds the rise everywhere in the final run (Wordline rise over its budget at ss_cold, Again on the extracted row). The longer replica time and the lower dV at the amplifier came with the extracted loads and not with the driver, since the run with the 6 um driver on those loads already shows them. The longer replica time lengthens the write pulse.
+
+| Mismatch, sf, -40 C | Earliest | First loads, 6 um | Final |
+|---|---|---|---|
+| Overlap ratio mean / sigma | 1.147 / 0.184 | 2.319 / 0.347 | 2.475 / 0.436 |
+| Overlap ratio, worst (seed) | 0.695 (33) | 1.580 (4) | 1.638 (4) |
+| Seeds with an overlap ratio below 1 | 11 of 50 | 0 of 50 | 0 of 50 |
+| Overlap ratio, mean less 5 sigma | 0.227 | 0.585 | 0.297 |
+| Flip time mean / sigma (ns) | 0.411 / 0.071 | 0.382 / 0.061 | 0.379 / 0.070 |
+| Flip time, worst (seed) (ns) | 0.686 (33) | 0.560 (4) | 0.568 (4) |
+| Static write margin mean / sigma (mV) | 158.9 / 22.4 | 157.9 / 19.7 | 157.9 / 19.7 |
+| Static write margin, mean less 5 sigma (mV) | 46.8 | 59.6 | 59.6 |
+
+In the final run the overlap ratio's mean rose a little but its sigma rose more, so the mean less 5 sigma fell from 0.585 to 0.297. At sf, 125 C the seeds below 1 went from 4 in the earliest run to 0 in both later runs, and the mean less 5 sigma went from 0.60 to 1.50 and then 1.40. The fs crossings had none below 1 in any run. The earliest run drew differently, since the device count changed, so its seed numbers do not match those of the later runs. The static margin belongs to the cell. The two runs on the extracted loads give the same static margin for every seed to within 1 uV, and the run with the first loads gives the same statistics.
 
 ### Misses
 
-- The overlap ratio at sf, 0.9 V, -40 C with five sigma is 0.585 by extrapolation of the 50 seeds, against a bound of 1.
-- With five sigma placed on the six access and pull-up devices along the flip-time gradient, in the hand trial, the cell does not flip at sf, 0.9 V, -40 C. The ratio is 0.977 at 4 sigma.
+- The overlap ratio at sf, 0.9 V, -40 C with five sigma is 0.297 by extrapolation of the 50 seeds of the final run, against a bound of 1.
+- In the hand trial, with five sigma placed on the six access and pull-up devices along the flip-time gradient, the cell did not write at sf, 0.9 V, -40 C. The ratio was 0.977 at 4 sigma. The trial was made with the first loads and the 6 um driver and has not been repeated.
 
 ### Limits of the bench
 
 - The static write margin of this bench holds port B's lines at VDD, which hides the write failure above. It passes at five sigma by extrapolation (59.6 mV) and at the 5 sigma trial point (72.9 mV) while the transient write fails there.
-- The opposite static bound is no better guide. In a hand run of the same deck at sf, -40 C without mismatch, with port B's true line forced to VDD and its complement line to 0 V, the cell flips only once the true line is within 0.05 mV of 0 V, and at the 4 sigma trial point not at all, while the transient writes there. Port B's lines float whenever its wordline is up, so neither static condition occurs in a cycle, and the transient overlap ratio is the figure to judge.
+- The opposite static bound is no better guide. In a hand run of the same deck at sf, -40 C without mismatch, also with the first loads and the 6 um driver, with port B's true line forced to VDD and its complement line to 0 V, the cell flips only once the true line is within 0.05 mV of 0 V, and at the 4 sigma trial point not at all, while the transient writes there. Port B's lines float whenever its wordline is up, so neither static condition occurs in a cycle, and the transient overlap ratio is the figure to judge.
 
 ## Block crossings
 
 ### Runs
 
-Each block bench runs once a crossing without mismatch from `make crossings`, on the schematic. The offset bench runs once more with mismatch, seed 1, from `python3 scripts/crossings.py offsets`. A budget that the plan states at ss_cold is held at every crossing, and the wordline rise budget is held in the column benches as well, where port B holds the row open.
+Each block bench runs once a crossing without mismatch in the final run. The column and wordline driver benches carry the extracted loads of sq_array with schematic cells and periphery, and the other benches are schematic alone. The offset bench runs once more with mismatch, seed 1. A budget that the plan states at ss_cold is held at every crossing, and the wordline rise budget is held in the column benches as well, where port B holds the row open.
 
 ### Wordline driver
 
-benches/wordline_driver.sp drives row 0 from the kit AND2 of the enable through sq_predec and sq_wldrv, with the rows that share its predecode lines and 16 cells on precharged bitlines.
+benches/wordline_driver.sp drives row 0 from the kit AND2 of the enable through sq_predec and sq_wldrv, with the rows that share its predecode lines and 16 cells on precharged bitlines. Row 0 carries its extracted wire load, 5.0 fF to ground and 9.4 fF to port B's wordline, which its driver holds low.
 
 | Crossing | wl_rise_ps (at most 150) | wl_fall_ps | enable_to_wl_ps |
 |---|---|---|---|
-| sf, 0.9 V, -40 C | 98.5 | 106.4 | 963.6 |
-| sf, 0.9 V, 125 C | 100.5 | 101.8 | 777.2 |
-| fs, 0.9 V, -40 C | 107.7 | 97.4 | 900.4 |
-| fs, 0.9 V, 125 C | 107.0 | 96.9 | 750.7 |
-| ff, 0.9 V, 125 C | 84.6 | 83.1 | 577.8 |
-| ss, 1.32 V, -40 C | 60.6 | 56.2 | 361.4 |
-| ss_cold, reference | 129.3 | 128.2 | 1284 |
+| sf, 0.9 V, -40 C | 94.7 | 99.7 | 1153 |
+| sf, 0.9 V, 125 C | 94.9 | 96.6 | 924.7 |
+| fs, 0.9 V, -40 C | 98.9 | 92.5 | 1065 |
+| fs, 0.9 V, 125 C | 101.9 | 92.2 | 885.6 |
+| ff, 0.9 V, 125 C | 82.9 | 79.7 | 683.5 |
+| ss, 1.32 V, -40 C | 57.6 | 50.1 | 423.7 |
+| ss_cold, reference | 118.4 | 120.2 | 1532 |
 
-In the column benches the same wordline rises 15 to 26 ps slower at the 0.9 V crossings, 148.6 ps in the write column and 144.6 ps in the read column at ss_cold. That leaves 1.4 ps of the budget. The column benches differ in that port B's wordline of the row is high and its cells are being read. We have not separated the cause.
+In the column benches the same wordline rises 14 to 26 ps slower at the 0.9 V crossings, 138.2 ps in the write column and 138.3 ps in the read column at ss_cold. That leaves 11.7 ps of the budget. The column benches differ in that port B's wordline of the row is high and its cells are being read. We have not separated the cause.
 
 ### Read column
 
@@ -181,15 +196,15 @@ benches/read_column.sp is the write bench's column in a read. Cell 0 holds q low
 
 | Crossing | dv_bl_mv | dv_sa_mv (at least 90) | Read right | wl_to_isolation_ns | isolation_to_sae_ps | replica_ns | clock_to_wl_ns | wl_rise_ps |
 |---|---|---|---|---|---|---|---|---|
-| sf, 0.9 V, -40 C | 387.2 | 213.2 | yes | 0.509 | 659.7 | 0.276 | 1.977 | 120.7 |
-| sf, 0.9 V, 125 C | 381.3 | 215.6 | yes | 0.453 | 529.2 | 0.240 | 1.643 | 116.8 |
-| fs, 0.9 V, -40 C | 691.7 | 248.2 | yes | 0.576 | 589.9 | 0.265 | 1.923 | 132.4 |
-| fs, 0.9 V, 125 C | 614.3 | 249.8 | yes | 0.506 | 502.3 | 0.237 | 1.633 | 127.0 |
-| ff, 0.9 V, 125 C | 466.0 | 227.4 | yes | 0.357 | 391.2 | 0.178 | 1.244 | 102.2 |
-| ss, 1.32 V, -40 C | 854.1 | 393.7 | yes | 0.257 | 246.0 | 0.116 | 0.792 | 58.2 |
-| ss_cold, reference | 508.4 | 226.5 | yes | 0.735 | 863.4 | 0.370 | 2.668 | 144.6 |
+| sf, 0.9 V, -40 C | 275.9 | 171.8 | yes | 0.638 | 657.4 | 0.411 | 2.164 | 115.9 |
+| sf, 0.9 V, 125 C | 267.2 | 171.2 | yes | 0.559 | 526.4 | 0.352 | 1.789 | 117.7 |
+| fs, 0.9 V, -40 C | 444.9 | 169.8 | yes | 0.673 | 589.0 | 0.367 | 2.083 | 123.8 |
+| fs, 0.9 V, 125 C | 401.9 | 188.2 | yes | 0.591 | 501.1 | 0.329 | 1.764 | 127.5 |
+| ff, 0.9 V, 125 C | 314.4 | 180.0 | yes | 0.425 | 390.0 | 0.253 | 1.348 | 97.3 |
+| ss, 1.32 V, -40 C | 545.7 | 290.9 | yes | 0.299 | 246.0 | 0.164 | 0.856 | 59.0 |
+| ss_cold, reference | 345.1 | 167.5 | yes | 0.899 | 861.9 | 0.540 | 2.914 | 138.3 |
 
-dV at the amplifier stays between 213 and 394 mV, so the largest over the smallest is 1.85 across the crossings, under the stretch bound of 2. The amplifier still sees only 36 to 57% of the bitline differential (doc/notes/read-pass-lag.md).
+dV at the amplifier stays between 167 and 291 mV, so the largest over the smallest is 1.74 across the crossings, under the stretch bound of 2. The amplifier still sees only 38 to 64% of the bitline differential (Amplifier input lags the bitline).
 
 ### Read static noise margin
 
@@ -221,22 +236,22 @@ benches/sense_offset.sp finds the offset of 32 amplifier copies by bisection. Wi
 | ss, 1.32 V, -40 C | 107.9 | 60.2 |
 | ss_cold, reference | 295.8 | 69.4 |
 
-With mismatch, seed 1, from `python3 scripts/crossings.py offsets`. The sigma is over the 32 copies and is held to 8% of the read column's dV at the same crossing (architecture, Blocks).
+With mismatch, seed 1, from the final run. The sigma is over the 32 copies and is held to 8% of the read column's dV at the same crossing (Squent architecture, Blocks).
 
 | Crossing | vos_mean_mv | vos_sigma_mv | Copies beyond 150 mV | t_resolve_ps | dv_sa_mv | Sigma over dV |
 |---|---|---|---|---|---|---|
-| sf, 0.9 V, -40 C | 0.20 | 4.50 | 0 | 264.8 | 213.2 | 2.1% |
-| sf, 0.9 V, 125 C | 0.15 | 4.60 | 0 | 253.9 | 215.6 | 2.1% |
-| fs, 0.9 V, -40 C | 0.22 | 4.54 | 0 | 217.9 | 248.2 | 1.8% |
-| fs, 0.9 V, 125 C | 0.20 | 4.65 | 0 | 205.6 | 249.8 | 1.9% |
-| ff, 0.9 V, 125 C | 0.16 | 4.73 | 0 | 179.0 | 227.4 | 2.1% |
-| ss, 1.32 V, -40 C | 0.30 | 4.75 | 0 | 112.3 | 393.7 | 1.2% |
-| ss_cold, reference | 0.22 | 4.37 | 0 | 323.2 | 226.5 | 1.9% |
+| sf, 0.9 V, -40 C | 0.20 | 4.50 | 0 | 264.8 | 171.8 | 2.6% |
+| sf, 0.9 V, 125 C | 0.15 | 4.60 | 0 | 253.9 | 171.2 | 2.7% |
+| fs, 0.9 V, -40 C | 0.22 | 4.53 | 0 | 217.9 | 169.8 | 2.7% |
+| fs, 0.9 V, 125 C | 0.20 | 4.65 | 0 | 205.6 | 188.2 | 2.5% |
+| ff, 0.9 V, 125 C | 0.16 | 4.73 | 0 | 179.0 | 180.0 | 2.6% |
+| ss, 1.32 V, -40 C | 0.30 | 4.75 | 0 | 112.3 | 290.9 | 1.6% |
+| ss_cold, reference | 0.22 | 4.37 | 0 | 323.2 | 167.5 | 2.6% |
 
 One seed of 32 copies gives the sigma to about 13%, which leaves ample room under the bound.
 
 ### Misses
 
 - None of the block benches misses a budget at a crossing, and the amplifier offset holds with mismatch.
-- The wordline rise in the write column at ss_cold, 148.6 ps, is within 1.4 ps of its 150 ps budget. It is met, but any added wordline load misses it.
+- The wordline rise at ss_cold is 138.2 ps in the write column, 138.3 ps in the read column and 118.4 ps in the driver bench, against a budget of 150 ps.
 - The write margin misses at sf, 0.9 V, -40 C with five sigma are listed under Write margin.

@@ -17,3 +17,6 @@ The driver PMOS is 6 um in two fingers, its NMOS 2.5 um, and the buffer before i
 | 6.0 um, two fingers | 2.5 um | 2.0/1.0 um | 129.3 | 128.2 |
 
 The replica wordline has the same driver, so the replica still leaves with a row.
+
+## Again on the extracted row
+Once the array was drawn, the extraction put 9.4 fF between the two ports' wordlines of a row, which run side by side on Metal2, and 5 fF to ground. With those loads the column benches (scripts/column_deck.py), where the other port holds the row open, measured a rise of 158.4 ps in the write column and 156.1 ps in the read column at ss_cold with the 6 um driver. The driver is now 8 um in two fingers with a 3.0 um NMOS and a 2.6/1.3 um buffer, which gave 138.2 ps in the write column at ss_cold (10 um gave 132.6 ps). Hand runs in ngspice on the crossing deck, schematic cells with the extracted wire loads.

@@ -1,7 +1,7 @@
 # Write wordline too short for the flip at sf
 
 ## Symptom
-In a write the wordline and the driven bitline overlap for the wordline pulse. The plan asks for at least three flip times of the cell. The one-column write bench (benches/write_column.sp, the other port holding the row open on floating bitlines) gave an overlap of 1.38 ns against a flip time of 0.39 ns at sf, 0.9 V, -40 C, a ratio of 1.17. With 50 seeds of mismatch the ratio fell below 1 in 11 seeds at sf, -40 C, and in 5 at sf, 125 C, worst 0.69. Every cell still wrote. Schematic, runs of scripts/crossings.py.
+In a write the wordline and the driven bitline overlap for the wordline pulse. The plan asks for at least three flip times of the cell. The one-column write bench (benches/write_column.sp, the other port holding the row open on floating bitlines) gave an overlap of 1.38 ns against a flip time of 0.39 ns at sf, 0.9 V, -40 C, a ratio of 1.17. With 50 seeds of mismatch the ratio fell below 1 in 11 seeds at sf, -40 C, and in 4 at sf, 125 C, worst 0.69. Every cell still wrote. Schematic, runs of scripts/crossings.py.
 
 ## Cause
 The write pulse was the replica time, the same as a read's. A read needs only the bitline split that the amplifier resolves, but a write must carry the cell through its flip, which at sf with a weak access device and a strong pull-up takes up to 0.6 ns. The replica tracks the read, not the flip.

@@ -68,14 +68,18 @@ clean:
 
 # OUTSIDE CI
 # Port B's clock from -1.5 to +1.5 ns of port A's at every corner, one run a
-# corner. About 30 CPU minutes a corner. Results go to build/sweeps/skew.
-skew:
+# corner on the extracted array. About an hour of one core a corner.
+# Results go to build/sweeps/skew.
+skew: layout
+	signoff extract signoff/squent_array.toml sq_array
 	$(PYTHON) scripts/skew_sweep.py --jobs 2
 
-# The pattern with mismatch, three fixed seeds at each of two corners.
-mismatch:
-	signoff sim $(CONFIG) pattern --corner ss_cold --samples 3
-	signoff sim $(CONFIG) pattern --corner ff_hot --samples 3
+# The pattern with mismatch, three fixed seeds at each of two corners. signoff
+# runs the nominal corner first, so each corner takes four pattern runs. Each
+# corner has its own folder, since other pattern runs empty the default one.
+mismatch: layout
+	signoff sim $(CONFIG) pattern --corner ss_cold --samples 3 -j 2 --out build/mismatch/ss_cold
+	signoff sim $(CONFIG) pattern --corner ff_hot --samples 3 -j 2 --out build/mismatch/ff_hot
 
 # Two simulations at a time, about half an hour. Results go to build/crossings.
 .PHONY: crossings

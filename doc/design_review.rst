@@ -128,5 +128,60 @@ Second review
    * - S2
      - The zscore bench measured tracked reads only, so an allowed skewed read could miss 5.0 while the row passed.
      - major
-     - zscore takes each cell's read current with both wordlines high and each port's window with only that port's replica wordline high, and reports the worse port.
-     - zscore z at all five corners. In the schematic run of the whole configuration the worse port gave z = 6.86 at ss_cold and 9.21 at ss_hot, seed 1. Port B was the worse port in both.
+     - zscore took each cell's read current with both wordlines high and each port's window with only that port's replica wordline high, and reported the worse port. Since L1 the bench reads both ports at once, cells, replica and read column alike, the same-row case that the pattern's dv_sae measures. A replica cell shares its pull-down between the ports exactly as an array cell does, so in a skewed read both slow down for the same part of the window. The skewed reads are judged by the pattern (cycles 6, 7, 15 and 16) and the skew sweep.
+     - zscore z at all five corners, worse port reported (CI run). The pattern's skewed same-row reads at every corner (CI run). The earlier form gave z = 6.86 at ss_cold on the schematic before L1.
+
+Review of the first landing
+---------------------------
+
+The first landing, the schematic macro green at all five corners, was reviewed by reading its netlists, benches, notes and the pattern waveforms at ss_cold. Rows L1 to L8 below give each finding in our words, the change, and the run that covers it. "CI run" is `signoff run` on both configurations through `.ci/run` on a clean clone, with the array extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The z-score's window ran from the replica wordline to SAE and ignored the read-pass lag, so its mean dV was near 1 V where the amplifier saw 200 to 330 mV, and an offset was diluted about five times.
+     - critical
+     - The window ends where the selected isolation line rises. A transistor read column in the same deck, read by both ports through their own wordline, column mux and amplifier, gives each port's lag at each corner, and the post program takes it off every copy's window. The bench prints dv_mean_mv per port.
+     - zscore at all five corners, two seeds each (CI run). Against the pattern's dv_sae_mv on the extracted array the mean dV lies within 0.90 to 1.07 everywhere except port B at ss_cold, 127 mV against 155 mV (0.82), which stands in signoff/pending. The zscore bench also prints dv_ratio per port against its own read column, 0.88 to 1.04 at every corner. The table is in the README. It is not a goal of the configuration: a goal bounds a figure or a formula of figures of the whole run, and we found no way in it to pair one corner's zscore figure with the same corner's pattern figure, so the comparison is made in the README from the CI run's figures.
+   * - L2
+     - The planted amplifier fault (one latch NMOS at twice its partner's width) was not caught, and no planted circuit fault moved a figure of the model.
+     - major
+     - With the corrected window the doubled fault is caught: read_z falls to 4.03 and 4.49 at ss_cold and 4.70 at ss_hot, seed 1 and 2 (hand runs of the zscore bench on a patched copy). A second fault, the latch pair drawn at the kit's minimum size, raises the offset sigma about tenfold and gives z of 2.86 to 3.53 at the slow corners. Both faults ran through the deck at every corner and both seeds without stopping.
+     - faults check, entries sense_latch_nmos_doubled and sense_latch_pair_minimum against spec:read_z. Both are caught in the CI run, where read_z fails at the slow corners.
+   * - L3
+     - Writability was never measured where it is weakest, at sf, 0.9 V, -40 C with the other port reading the same row and mismatch on the access and pull-up devices.
+     - major
+     - A one-column write bench (benches/write_column.sp) with the write path's kit gates, the other port holding the row open on floating bitlines and the slow corners' wordline pulse. It showed an overlap of only 1.17 times three flip times at sf, -40 C, and below 1 in 11 of 50 seeds. The write wordline now lasts two delay cells past the replica trip (doc/notes/write-overlap.md). The same bench found the wordline rise over its 150 ps budget, and the driver grew from 3 to 8 um (doc/notes/wordline-rise.md).
+     - `make crossings` at sf and fs, 0.9 V, -40 and 125 C, 50 seeds each, recorded in doc/notes/crossings.md. Every seed writes and no seed falls below a ratio of 1. At sf, -40 C the mean less five sigma of the ratio is 0.30, and a hand trial with five sigma on the six devices does not write. Both stand as a miss in signoff/pending.
+   * - L4
+     - The skewed cross-port cycles overlapped nothing at tt and ff, so the coupling and same-row cases were exercised only at the slow corners.
+     - major
+     - The pattern has aligned versions of the two cycles where one port writes a column while the other reads its complement (cycles 11 and 14), and short-skew same-row reads of 0.25 ns (cycles 15 and 16), beside the 0.8 ns and 0.3 ns cycles.
+     - pattern errors and dv_sae_mv at all five corners (CI run). The clock skew sweep (`make skew`, -1.5 to +1.5 ns by 0.1 ns) ran at ss_cold on the drawn array: no error at any skew, smallest same-row dV 144 mV, and the writer's swing lands on the reader's floating bitline from -1.0 to +1.5 ns. tt, ss_hot, ff_cold and ff_hot have not run on the drawn array (doc/notes/crossings.md).
+   * - L5
+     - The event-order margins gated nothing, and the control and predecode nets carried no wire load.
+     - major
+     - Wire loads from the drawn array's outline on the isolation lines, SAE, both precharge nets, the write enables and write pass lines (11.8 fF), and on the predecode lines and the replica select line (12.3 fF). Four rows of signoff/squent.toml hold isolation to SAE and row closed to precharge at 0 ps or more, the write overlap over three flip times at 1 or more at ss_cold and ss_hot, and SAE to release over three resolve times at 1 or more at ff_cold and ff_hot.
+     - rows isolation_before_sae, row_closed_before_precharge, write_overlap and sae_release (CI run, array extracted). The resolve criterion is the falling node at half supply, where the DOUT latch switches (doc/notes/sae-release.md).
+   * - L6
+     - The standby figure was the whole macro's current, while the stretch row bounds the array's.
+     - minor
+     - The standby bench puts the array on its own supply and ground sources and prints the array's current as idd_ua and the macro's as macro_idd_ua.
+     - standby bench at ff_hot (CI run). The README gives the periphery's share.
+   * - L7
+     - The zscore offset copies drove the amplifier inputs from ideal sources straight into the pass devices.
+     - minor
+     - Each offset copy sees 20 fF of bitline behind 2 kohm on each side, as in benches/sense_offset.sp.
+     - zscore vos sigma against the offset bench at each corner (hand runs, doc/notes/zscore-deck.md).
+   * - L8
+     - Two thirds of the access at ss_cold ran before the wordline and after the trip, so dV tracked the gates more than the cells.
+     - minor
+     - Not done. The enable delay and the trip-to-isolation-to-SAE chain are unchanged.
+     - Not run.

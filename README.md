@@ -2,7 +2,7 @@
 
 Squent is a 32-word by 8-bit true dual-port SRAM macro on IHP SG13G2. Both ports read and write at 50 MHz from 0.9 to 1.32 V and from -40 to 125 C. Each port times its own read with a replica bitline, and the replica cells are dual-port cells whose pull-downs are shared between the ports exactly as in the array, so a row read on both ports and its replica slow down together.
 
-The macro is hand-written SPICE on the kit's low-voltage MOS devices, with the control built from sg13g2_stdcell transistor netlists. Every figure below comes from the schematic with estimated wire loads. The array is not drawn yet.
+The macro is hand-written SPICE on the kit's low-voltage MOS devices, with the control built from sg13g2_stdcell transistor netlists. The array of 16 x 16 cells and its replica column is drawn by a klayout.db script and simulated from its extraction. The periphery is not drawn and is simulated from its schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -38,24 +38,60 @@ A write does not change DOUT. DOUT is unknown from power-up to the first read. A
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, from one `signoff run signoff/squent.toml` of this repository on a clean clone through `.ci/run`. The limits are the specification's.
+The limits are the specification's. "Extracted" figures come from the `.ci/run` of this repository on a clean clone, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Schematic" figures come from the `.ci/run` of the first landing (commit f9a5420), where the whole macro was schematic with estimated wire loads and before the changes of this landing (wire loads on the control nets, the wider wordline driver, the longer write wordline). signoff's own table marks every row "met on the schematic", since the periphery has no layout.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read bits compared | at least 128 | 216 | 216 | 216 | 216 | 216 |
-| Clock to DOUT (ns) | at most 8 at 0.9 V | 1.68 | 5.43 | 4.40 | 1.11 | 1.23 |
-| dV at SAE, same-row reads (mV) | at least 90 | 299 | 201 | 208 | 327 | 270 |
-| Idle wordline peak (mV) | at most 50 | 0.0002 | 0.00004 | 0.001 | 0.0002 | 0.02 |
-| Supply current, both ports reading (uA) | at most 350 at tt | 193 | 135 | 139 | 220 | 247 |
-| Read z-score, worse port and seed | at least 5.0 | 16.6 | 6.86 | 9.21 | 19.5 | 21.9 |
-| RSNM mean / sigma, 50 samples | at least 5 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 |
-| RSNM mean (mV) | at least 0 | 211 | 195 | 166 | 219 | 138 |
-| Standby current (uA), stretch | at most 5 at ff_hot | | | | | 11.0 (missed) |
+| Figure | Limit | Schematic tt | ss_cold | ss_hot | ff_cold | ff_hot | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read bits compared | at least 128 | 216 | 216 | 216 | 216 | 216 | 264 | 264 | 264 | 264 | 264 |
+| Clock to DOUT (ns) | at most 8 at 0.9 V | 1.68 | 5.43 | 4.40 | 1.11 | 1.23 | 1.87 | 6.04 | 4.98 | 1.24 | 1.38 |
+| dV at SAE, same-row reads (mV) | at least 90 | 299 | 201 | 208 | 327 | 270 | 232 | 155 | 160 | 267 | 237 |
+| Idle wordline peak (mV) | at most 50 | 0.0002 | 0.00004 | 0.001 | 0.0002 | 0.02 | 0.001 | 0.0002 | 0.002 | 0.001 | 0.03 |
+| Supply current, both ports reading (uA) | at most 350 at tt | 193 | 135 | 139 | 220 | 247 | 243 | 172 | 176 | 276 | 306 |
+| Read z-score, worse port and seed | at least 5.0 | 16.6 | 6.86 | 9.21 | 19.5 | 21.9 | 14.9 | 6.35 | 8.55 | 17.1 | 18.5 |
+| RSNM mean / sigma, 50 samples | at least 5 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 |
+| RSNM mean (mV) | at least 0 | 211 | 195 | 166 | 219 | 138 | 211 | 195 | 166 | 219 | 138 |
+| Isolation high to SAE (ps) | at least 0 | 239 | 781 | 645 | 161 | 180 | 252 | 837 | 680 | 168 | 188 |
+| Row closed to precharge (ps) | at least 0 | 161 | 520 | 413 | 107 | 116 | 183 | 592 | 483 | 126 | 138 |
+| Write overlap over three flip times | at least 1 at ss | | | | | | 4.44 | 4.12 | 4.32 | 4.25 | 4.30 |
+| SAE to release over three resolve times | at least 1 at ff | | | | | | 3.37 | 3.41 | 3.06 | 3.37 | 2.87 |
+| Standby current of the array (uA), stretch | at most 5 at ff_hot | | | | | 11.0, whole macro | | | | | 3.69 |
 
-The largest dV over the smallest is 1.63, against the stretch bound of 2.0. The z-score takes its moments from 24 copies each of cell current, sensing window and amplifier offset per run, two seeds per corner. Its window runs to SAE, so its mean dV (0.94 to 1.49 V) is far above the 201 to 327 mV that the pattern measures at the amplifier, and z rests on the relative spreads (doc/notes/zscore-deck.md, signoff/pending). Clock to DOUT is judged at the slow corners only. Supply current is judged at tt only and the others are printed for reference.
+The RSNM rows simulate one cell from its schematic in both runs and did not change. The clock to DOUT is judged at the slow corners, the supply current at tt and the write and release ratios at the corners named, and the other corners are printed for reference. The first landing printed neither ratio.
 
-Open items are listed in signoff/pending and printed by CI. The array is not drawn yet, so the rows that the specification judges with the array extracted (pattern and access) hold on the schematic only.
+The largest dV over the smallest is 267/155 = 1.72, against the stretch bound of 2.0. The extracted array lost about a quarter of the schematic's dV. Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF (doc/notes/bitline-neighbour-coupling.md).
+
+In standby at ff_hot the array draws 3.69 uA out of its own ground and the whole macro 13.3 uA, so the periphery holds about 72% of the macro's leakage.
+
+The z-score takes its moments from 24 copies each of cell current, sensing window and amplifier offset per run, two seeds per corner. Its window ends where the isolation line turns the read pass off, less the read-pass lag that a transistor read column in the same deck gives. Its mean dV against the pattern's dv_sae (extracted, same CI run):
+
+| Corner | Pattern dv_sae (mV) | zscore mean dV, port A, seeds 1 and 2 (mV) | port B (mV) | Lowest ratio |
+|---|---|---|---|---|
+| tt | 232 | 225, 237 | 223, 220 | 0.95 |
+| ss_cold | 155 | 141, 163 | 127, 127 | 0.82 |
+| ss_hot | 160 | 156, 171 | 147, 145 | 0.91 |
+| ff_cold | 267 | 240, 251 | 242, 241 | 0.90 |
+| ff_hot | 237 | 229, 239 | 228, 226 | 0.95 |
+
+Port B at ss_cold lies 18% under the pattern's figure, outside the 15% the plan asks for, and stands in signoff/pending. The pattern's figure is the worst amplifier of every same-row read, while the zscore figure is a mean, so the z-score errs low there.
+
+### Drawn array
+
+| Item | Value |
+|---|---|
+| Cell pitch | 3.07 x 3.53 um, 10.8 um2 |
+| Cell features | 2.67 um wide, 0.2 um in from each side for the column shields |
+| Array with replica column, ties and replica loads | 58.8 x 61.3 um, 3607 um2 |
+| DRC (kit deck), LVS, extraction | clean, match, capacitance only (squent_array in the CI run) |
+| array_read errors | 0 at all five corners |
+
+![Drawn array](doc/sq_array.png)
+
+![Cell](doc/sq_cell8t.png)
+
+layout/sq_array.py draws the cell and the two replica cells by hand-placed shapes, mirrors them in pairs of rows and columns, and writes build/gds/sq_array.gds. A vss line runs between the two ports' bitline pairs of every column and on every column boundary. Tie rows below row 0, between rows 7 and 8 and above row 15 keep every N+ area within 14 um of a substrate tie. scripts/rules.py measures LU.b and the wide-line spaces on the GDS, and `make check` runs it.
+
+Open items are listed in signoff/pending and printed by CI.
 
 ## Blocks
 
@@ -64,8 +100,9 @@ Open items are listed in signoff/pending and printed by CI. The array is not dra
 | circuit/sq_cell8t.sp | 8T dual-port bitcell |
 | circuit/sq_cellrep.sp | Replica cell, complement node on vdd |
 | circuit/sq_repcol.sp | Replica column, 6 cells on, 10 off |
-| circuit/sq_array.sp | 16 x 16 cells and the replica column (generated) |
-| circuit/sq_array_wires.sp | Estimated bitline and wordline wire loads with side coupling (generated) |
+| circuit/sq_array.sp | 16 x 16 cells and the replica column, the schematic of the drawn array (generated) |
+| circuit/sq_array_wires.sp | Wire stubs between the drawn array and the periphery (generated) |
+| layout/sq_array.py | The drawn array, cell and replica cells by hand-placed shapes |
 | circuit/sq_predec.sp | 2-to-4 NAND3 predecoder with the wordline enable |
 | circuit/sq_wldrv.sp | Row NOR2 and wordline driver |
 | circuit/sq_precharge.sp | Bitline precharge and equalizer |
@@ -76,7 +113,7 @@ Open items are listed in signoff/pending and printed by CI. The array is not dra
 | circuit/sq_port.sp | One port's periphery (generated) |
 | circuit/sq_dpram32x8.sp | The macro (generated) |
 
-scripts/netlist.py types out the regular netlists, scripts/pattern.py the pattern and standby decks, and scripts/zscore_deck.py the zscore deck. `make netlists` regenerates them and fails if the committed copies differ.
+scripts/netlist.py types out the regular netlists, scripts/pattern.py the pattern and standby decks, scripts/zscore_deck.py the zscore deck, scripts/array_deck.py the array bench and scripts/column_deck.py the column benches run outside CI. `make netlists` regenerates them and fails if the committed copies differ.
 
 ## Benches
 
@@ -85,13 +122,16 @@ scripts/netlist.py types out the regular netlists, scripts/pattern.py the patter
 | pattern | benches/pattern.sp, checked by benches/pattern_post.py | errors, bits_checked, wl_idle_mv, t_clk_dout_ns, dv_sae_mv, idd_ua, isolation_to_sae_ps, wordline_to_precharge_ps |
 | zscore | benches/zscore.sp, then benches/zscore_post.sh with model/sq_stats_pkg.sv | z and the moments of each port |
 | rsnm | benches/rsnm.sp, then benches/rsnm_post.py | snm_mv |
-| standby | benches/standby.sp | idd_ua |
+| standby | benches/standby.sp | idd_ua of the array on its own supply, array_supply_ua, macro_idd_ua |
+| array (squent_array) | benches/array.sp | errors of a checkerboard read on both ports in rows 0 and 15 of the extracted array, through the real wordline drivers, loaded by precharge, column mux and amplifier nodes |
 
-The pattern bench ramps the supply with the clocks low and then runs 19 cycles at 50 MHz on both ports. The cycle list is in scripts/pattern.py and in benches/pattern_table.txt.
+The pattern bench ramps the supply with the clocks low and then runs 23 cycles at 50 MHz on both ports. The cycle list is in scripts/pattern.py and in benches/pattern_table.txt. It includes aligned and skewed versions of the cycles where one port writes a column while the other reads its complement, and same-row reads with 0.8 and 0.25 ns of skew.
+
+Outside CI, `make crossings` runs the write column, read column, wordline driver, RSNM and offset benches at the process crossings with 50 seeds of mismatch on the write, `make skew` sweeps port B's clock against port A's on the extracted array, and `make mismatch` runs the pattern with mismatch at ss_cold and ff_hot. doc/notes/crossings.md records them.
 
 ## Sign-off
 
-The project needs `signoff`, the project's sign-off tool, installed on the machine. It runs every bench at the corners and holds each figure to the specification's locked limits in signoff/squent.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of the specification not built yet.
+The project needs `signoff`, the project's sign-off tool, installed on the machine. It runs every bench at the corners and holds each figure to the specification's locked limits, the macro's in signoff/squent.limits.toml and the drawn array's in signoff/squent_array.limits.toml. For the array it also runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of the specification not built yet.
 
 ## Use
 
@@ -99,20 +139,21 @@ On a fresh machine of this kind, from a clone, each of these installs the Python
 
 ```
 make pattern      # the macro's pattern at typical, through signoff sim
-make check        # the project's own tests, then signoff run on signoff/squent.toml, then the open items
+make layout       # build/gds/sq_array.gds from layout/sq_array.py
+make check        # the project's own tests and rule measures, then signoff run on both configurations, then the open items
 ```
 
 `make bench BENCH=zscore CORNER=ss_cold` runs one bench at one corner. `.ci/run` checks that the tools and the kit are there and runs `make check`.
 
 ## CPU time
 
-Wall time of each run in the `.ci/run` run on this 8-core machine, where up to 16 runs shared the cores, so a figure can be up to twice the run's own CPU time. Run alone, the pattern took 8.5 CPU minutes at tt.
+Wall time of each run in the clean-clone `.ci/run` that the extracted figures come from. Both configurations ran at once on this 8-core machine, and three outside-CI pattern and sweep runs shared it, so up to eleven runs competed for the cores and a figure is an upper bound on the run's own CPU time.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pattern, one run (min) | 11.8 | 11.3 | 10.5 | 11.9 | 10.8 |
-| zscore, seeds 1 and 2 (min) | 5.9, 6.0 | 7.1, 7.5 | 6.3, 6.5 | 5.0, 5.0 | 4.9, 4.7 |
-| rsnm, 50 samples (min) | 0.54 | 0.51 | 0.54 | 0.51 | 0.49 |
-| standby (min) | | | | | 1.9 |
+| pattern, one run (min) | 25.9 | 25.2 | 23.4 | 27.0 | 25.3 |
+| zscore, seeds 1 and 2 (min) | 7.0, 6.9 | 8.1, 4.9 | 4.6, 4.7 | 4.2, 4.2 | 4.2, 4.1 |
+| array, squent_array (min) | 3.6 | 3.0 | 3.0 | 4.0 | 3.4 |
+| standby (min) | | | | | 2.7 |
 
-The pattern stays within its budget of 14 core-minutes a corner. The zscore runs take about 4 to 6 CPU minutes each against a budget of 2.5, so its ten runs and the ten of its fault come to about twice the 25 core-minutes planned. The whole `.ci/run` took 30 minutes of wall time and 138 core-minutes, under the 180 planned.
+The 250 RSNM runs took under 2 minutes together. The faults rerun their rows at every corner: the two amplifier faults 39 and 47 minutes of runs for ten zscore runs each, and the pull-down fault under 2 minutes. The whole `.ci/run` took 52 minutes of wall time, against the aim of 30. The runs' wall times add up to about 285 minutes. We did not measure the core-minutes alone, so we cannot say whether CI stays under 240, and signoff/pending carries it. The extracted pattern costs about twice the schematic's, and the second amplifier fault added ten zscore runs.

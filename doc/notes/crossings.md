@@ -255,3 +255,104 @@ One seed of 32 copies gives the sigma to about 13%, which leaves ample room unde
 - None of the block benches misses a budget at a crossing, and the amplifier offset holds with mismatch.
 - The wordline rise at ss_cold is 138.2 ps in the write column, 138.3 ps in the read column and 118.4 ps in the driver bench, against a budget of 150 ps.
 - The write margin misses at sf, 0.9 V, -40 C with five sigma are listed under Write margin.
+
+## Clock skew sweep
+
+The two ports have independent clocks, so a same-row read and a write beside a read can meet at any offset. The pattern bench tries three offsets. We sweep port B's clock against port A's from -1.5 to +1.5 ns by 0.1 ns on a reduced deck to see where the accesses interact (review finding L4). A negative skew means that B's clock comes first.
+
+### Bench
+
+scripts/skew_sweep.py types out the deck from the pattern bench's harness in scripts/pattern.py and runs plain ngspice on one thread, one run a corner. The array is the extraction of the drawn sq_array (build/extracted/sq_array.spice from `signoff extract signoff/squent_array.toml sq_array`, capacitance only), which each run copies into its folder and simulates. The periphery, the wire stubs outside the array (circuit/sq_array_wires.sp) and the bench drivers are schematics. No mismatch is loaded. The script stops before simulating if the extraction is missing or older than build/gds/sq_array.gds.
+
+The deck runs 64 cycles at 50 MHz. One write stores 00 in word 1 (row 0) and FF in word 31 (row 15), both in half 1, and an aligned read of word 31 on both ports follows, so that the first swept read changes DOUT. Each skew then takes two cycles with B's clock offset by the skew:
+
+- Same-row read: both ports read the same word. The words alternate from skew to skew, so every read changes DOUT on both ports.
+- Coupling cycle: A writes the other word, in the same columns and the other row, while B reads the word of the same-row read.
+
+| Figure | How it is taken |
+|---|---|
+| Errors | benches/pattern_post.py on the whole deck, each error placed at its cycle's skew |
+| Same-row dV | Smallest signed differential of the eight amplifiers at SAE in the same-row read, as the pattern's dv_sae_mv |
+| Clock to DOUT | From the port's clock to the last DOUT bit, all through half supply, same-row reads |
+| dV B beside the write | B's smallest differential at SAE in the coupling cycle |
+| Floating window | From B's precharge release (precharge_b rising) to the rise of B's isolation line, through half supply |
+| Cell window | From B's wordline rising to the rise of B's isolation line, through half supply |
+| Writer's swing | A's driven bitline falling through half supply, earliest and latest of the eight columns |
+
+The swing lies inside a window when the earliest column falls after the window opens and the latest falls before it closes. In the floating window the reader's bitline is released and still joined to its amplifier, so a kick from the writer stays on it until SAE.
+
+### Results
+
+Every figure below comes from the extracted array with the schematic periphery. Results and waveforms are in build/sweeps/skew/CORNER, with the table of every skew in build/sweeps/skew/summary.md. The ss_cold run simulated the extraction of the spaced and shielded columns (doc/notes/bitline-neighbour-coupling.md) and the periphery of commit 19184bd, whose wordline driver has 6 um of PMOS. The 8 um driver of commit dd07915 came after it.
+
+| Corner | Run | Skews with errors | Smallest same-row dV (mV) | Clock to DOUT (ns) | Swing in the floating window | Swing in the cell window | Smallest dV B beside the write (mV) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | `python3 scripts/skew_sweep.py --corners ss_cold --jobs 1` | none | 144 at -0.7 ns, port A | 5.51 to 6.05 | -1.0 to +1.5 ns | -1.0 to -0.3 ns | 168 at +0.6 ns | 57.5 |
+| tt | not run on the current layout | | | | | | | |
+| ss_hot | not run | | | | | | | |
+| ff_cold | not run | | | | | | | |
+| ff_hot | not run | | | | | | | |
+
+At ss_cold every skew read and wrote without error. Port A's same-row dV stays between 144 and 171 mV over the whole sweep with no trend. Port B's lies between 167 and 187 mV (mean 176 mV) with its clock leading and between 157 and 181 mV (mean 167 mV) with its clock lagging, so the lagging port loses about 9 mV. Clock to DOUT alternates between about 5.9 ns for reads of 00 and about 5.6 ns for reads of FF and moves by less than 0.2 ns with the skew.
+
+The reader's bitline floats for about 2.5 ns before isolation at ss_cold, so the writer's swing lands on it at every skew from -1.0 to +1.5 ns. From -1.5 to -1.1 ns the reader has isolated before the writer swings. The swing falls inside the cell window only from -1.0 to -0.3 ns, with B leading. With aligned clocks the writer swings 230 ps before B's wordline opens but 1.5 ns after B's precharge releases. B's dV beside the write stays between 168 and 186 mV at every skew and shows no dip where the swing lands, so the cross-port coupling left in the drawn array (0.18 fF between a port A line and the port B line beside it) costs no measurable signal at ss_cold.
+
+### Superseded tt run
+
+The first tt run (`python3 scripts/skew_sweep.py --corners tt --jobs 1`, 66.5 CPU minutes) simulated the first drawn layout, extracted before the mirrored columns were spaced and shielded (doc/notes/bitline-neighbour-coupling.md). Its waveforms are kept in build/sweeps/skew/superseded/tt_first_layout and none of its figures stands for the current array. It read no error at any skew. Its same-row dV on port A depended on the word read and not on the skew, 146 to 167 mV reading FF on row 15 against 237 to 289 mV reading 00 on row 0. The writer's swing fell in the floating window from -0.3 to +0.4 ns and in the cell window from -0.3 to -0.1 ns, and with aligned clocks it came 45 ps before B's wordline opened.
+
+### Misses
+
+- tt, ss_hot, ff_cold and ff_hot have not run on the current layout. Each takes about an hour of one core.
+- The same-row read and the coupling cycle each use one pair of rows (0 and 15) and half 1 only.
+- With aligned clocks the writer's swing misses the cell window at ss_cold (230 ps early) and, on the first layout, at tt (45 ps early). It does land on the floating bitline at both, so review finding L4's aligned coupling cycle exercises the coupling, but not while the reader's cell drives the line.
+
+## Whole-macro mismatch
+
+We run the whole pattern with the kit's mismatch models at ss_cold and ff_hot, three fixed seeds at each. `signoff help spec` gives `--samples N` as "this many samples for the rows that have any", and no pattern row has samples. The runs show that the option still draws samples for the pattern: signoff runs the nominal corner first and then seeds 1, 2 and 3 with the mismatch libraries (mos_ss_mismatch, res_wcs_mismatch and the like, `.option seed=N`). So each corner costs four pattern runs, not three. We ran with `-j 1` and `--out` in a scratch folder, because the default folder build/signoff/squent.sim.pattern is emptied by every other pattern run.
+
+Every figure below comes from the extracted array with the schematic periphery, printed by benches/pattern_post.py in signoff's run. Clock to DOUT is the worse port's. The minutes are each one-thread run's wall time, which here matches its CPU time. The four ss_cold runs took 82.3 CPU minutes together.
+
+### ss_cold, first layout
+
+`signoff sim signoff/squent.toml pattern --corner ss_cold --samples 3 -j 1 --out /tmp/sk/mismatch_ss_cold`. This run started before the layout change of doc/notes/bitline-neighbour-coupling.md and simulated the first extraction, with 10.8 fF between neighbouring columns' lines, and the control before the sq_ctrl.sp change of commit 19184bd. None of its figures stands for the current macro.
+
+| Sample | Errors | Bits checked | Clock to DOUT (ns) | dV at SAE (mV) | Isolation to SAE (ps) | Wordline to precharge (ps) | Write overlap ratio | SAE release ratio | Minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 0 | 264 | 6.19 | 72.8 | 834.5 | 577.5 | 4.31 | 3.13 | 19.7 |
+| seed 1 | 0 | 264 | 6.31 | 50.2 | 848.9 | 565.4 | 3.62 | 2.94 | 20.5 |
+| seed 2 | 0 | 264 | 6.37 | 53.5 | 814.7 | 585.7 | 3.85 | 2.86 | 22.1 |
+| seed 3 | 0 | 264 | 6.22 | 56.5 | 809.1 | 576.3 | 3.77 | 2.88 | 19.7 |
+
+On that layout every sample missed the 90 mV dv_sae row, and mismatch took a further 16 to 23 mV off the nominal. Every other figure held.
+
+### ss_cold, current layout
+
+`signoff sim signoff/squent.toml pattern --corner ss_cold --samples 3 -j 2 --out /tmp/me/mm_ss`, on commit dd07915, the extraction with spaced and shielded columns and the 8 um wordline driver. The nominal sample equals the CI run's ss_cold figures.
+
+| Sample | Errors | Bits checked | Clock to DOUT (ns) | dV at SAE (mV) | Isolation to SAE (ps) | Wordline to precharge (ps) | Write overlap ratio | SAE release ratio | Minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 0 | 264 | 6.04 | 155.2 | 836.6 | 591.6 | 4.12 | 3.41 | 20.8 |
+| seed 1 | 0 | 264 | 6.05 | 144.5 | 849.8 | 581.0 | 3.41 | 2.94 | 21.2 |
+| seed 2 | 0 | 264 | 6.11 | 134.0 | 818.5 | 603.1 | 3.90 | 2.90 | 20.2 |
+| seed 3 | 0 | 264 | 6.14 | 140.3 | 810.8 | 587.1 | 3.47 | 3.08 | 20.0 |
+
+Mismatch takes 11 to 21 mV off the nominal dV at ss_cold and adds up to 0.1 ns to the access, and every figure holds its row. The minutes are wall times of runs that shared the machine.
+
+### ff_hot, current layout
+
+`signoff sim signoff/squent.toml pattern --corner ff_hot --samples 3 -j 1 --out /tmp/sk/mismatch_ff_hot`, on the extraction with spaced and shielded columns and the periphery of commit 19184bd with the 8 um wordline driver that commit dd07915 brought.
+
+| Sample | Errors | Bits checked | Clock to DOUT (ns) | dV at SAE (mV) | Isolation to SAE (ps) | Wordline to precharge (ps) | Write overlap ratio | SAE release ratio | Minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 0 | 264 | 1.38 | 236.8 | 187.6 | 137.9 | 4.30 | 2.87 | 18.1 |
+| seed 1 | 0 | 264 | 1.39 | 228.9 | 189.2 | 134.8 | 4.02 | 2.75 | 19.0 |
+| seed 2 | 0 | 264 | 1.38 | 219.8 | 186.5 | 138.2 | 4.19 | 2.68 | 21.6 |
+
+We stopped the run during seed 3 to keep to this block's time, before signoff had written seed 2's post.log. Seed 2's figures come from `python3 benches/pattern_post.py` with SIGNOFF_DIR set to that sample's folder, the command that signoff runs as the bench's post, on the waveforms of signoff's run. The three runs and the stopped seed 3 took 59.0 CPU minutes together.
+
+At ff_hot mismatch takes 8 to 17 mV off the nominal 236.8 mV, and every figure holds with a wide margin.
+
+### Misses
+
+- ff_hot seed 3 was stopped after about three minutes and gave no figures.

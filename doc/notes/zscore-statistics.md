@@ -4,7 +4,7 @@
 
 The zscore deck writes one record per Monte Carlo copy with the read current, sensing window and sense amplifier offset of both ports. The post program reads that file, takes the sample mean and the sample standard deviation (n - 1) of each quantity per port, and hands them to the statistics package that the macro model also imports.
 
-For each port we form r = I/C_bl and treat dV = r t as the product of two independent normal variables, following Dynamic Read VMIN and Yield Estimation for Nanoscale SRAMs, section IV.A:
+For each port we form r = I/C_bl, with each port's C_bl and read-pass lag taken from the deck's transistor read column and written at the head of the file (version 3), and treat dV = r t, where t is the window less the lag, as the product of two independent normal variables, following Dynamic Read VMIN and Yield Estimation for Nanoscale SRAMs, section IV.A:
 
 - mean of dV is mu_r mu_t
 - variance of dV is mu_r^2 sigma_t^2 + mu_t^2 sigma_r^2 + sigma_r^2 sigma_t^2
@@ -19,8 +19,10 @@ The reported z is the smaller of the two ports, and P_FAIL and the yield are tho
 |---|---|---|
 | z | | Worse port's z-score |
 | z_a, z_b | | Each port's z-score |
-| dv_mean_mv_a, dv_mean_mv_b | mV | Mean bitline differential at SAE |
+| dv_mean_mv_a, dv_mean_mv_b | mV | Mean differential at the amplifier nodes when the read pass turns off |
 | dv_sigma_mv_a, dv_sigma_mv_b | mV | Its standard deviation |
+| column_dv_mv_a, column_dv_mv_b | mV | The read column's differential at SAE, a transistor run in the same deck |
+| dv_ratio_a, dv_ratio_b | | dv_mean_mv over column_dv_mv |
 | vos_mean_mv_a, vos_mean_mv_b | mV | Mean sense amplifier offset, signed |
 | vos_sigma_mv_a, vos_sigma_mv_b | mV | Its standard deviation |
 | p_fail | | Read failure probability of one bit, worse port |

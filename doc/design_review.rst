@@ -164,7 +164,7 @@ The first landing, the schematic macro green at all five corners, was reviewed b
      - The skewed cross-port cycles overlapped nothing at tt and ff, so the coupling and same-row cases were exercised only at the slow corners.
      - major
      - The pattern has aligned versions of the two cycles where one port writes a column while the other reads its complement (cycles 11 and 14), and short-skew same-row reads of 0.25 ns (cycles 15 and 16), beside the 0.8 ns and 0.3 ns cycles.
-     - pattern errors and dv_sae_mv at all five corners (CI run). The clock skew sweep (`make skew`, -1.5 to +1.5 ns by 0.1 ns) ran at ss_cold on the drawn array: no error at any skew, smallest same-row dV 144 mV, and the writer's swing lands on the reader's floating bitline from -1.0 to +1.5 ns. tt, ss_hot, ff_cold and ff_hot have not run on the drawn array (doc/notes/crossings.md).
+     - pattern errors and dv_sae_mv at all five corners (CI run). The clock skew sweep (`make skew`, -1.5 to +1.5 ns by 0.1 ns) ran on the drawn array at ss_cold and tt: no error at any skew, smallest same-row dV 144 mV at ss_cold and 229 mV at tt. The writer's swing lands on the reader's floating bitline from -1.0 to +1.5 ns at ss_cold and from -0.3 to +0.4 ns at tt. ss_hot, ff_cold and ff_hot have not run on the drawn array (doc/notes/crossings.md).
    * - L5
      - The event-order margins gated nothing, and the control and predecode nets carried no wire load.
      - major

@@ -288,7 +288,7 @@ Every figure below comes from the extracted array with the schematic periphery. 
 | Corner | Run | Skews with errors | Smallest same-row dV (mV) | Clock to DOUT (ns) | Swing in the floating window | Swing in the cell window | Smallest dV B beside the write (mV) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
 | ss_cold | `python3 scripts/skew_sweep.py --corners ss_cold --jobs 1` | none | 144 at -0.7 ns, port A | 5.51 to 6.05 | -1.0 to +1.5 ns | -1.0 to -0.3 ns | 168 at +0.6 ns | 57.5 |
-| tt | not run on the current layout | | | | | | | |
+| tt | `python3 scripts/skew_sweep.py --corners tt --jobs 1`, commit dd07915 | none | 229 at +0.2 ns, port B | 1.72 to 1.86 | -0.3 to +0.4 ns | -0.3 to -0.1 ns | 260 at -1.4 ns | 63.9 |
 | ss_hot | not run | | | | | | | |
 | ff_cold | not run | | | | | | | |
 | ff_hot | not run | | | | | | | |
@@ -303,7 +303,8 @@ The first tt run (`python3 scripts/skew_sweep.py --corners tt --jobs 1`, 66.5 CP
 
 ### Misses
 
-- tt, ss_hot, ff_cold and ff_hot have not run on the current layout. Each takes about an hour of one core.
+- ss_hot, ff_cold and ff_hot have not run on the current layout. Each takes about an hour of one core.
+- At tt the writer's swing lands on the reader's floating bitline only from -0.3 to +0.4 ns of skew, and after the reader's wordline opens only from -0.3 to -0.1 ns.
 - The same-row read and the coupling cycle each use one pair of rows (0 and 15) and half 1 only.
 - With aligned clocks the writer's swing misses the cell window at ss_cold (230 ps early) and, on the first layout, at tt (45 ps early). It does land on the floating bitline at both, so review finding L4's aligned coupling cycle exercises the coupling, but not while the reader's cell drives the line.
 

@@ -59,9 +59,9 @@ The limits are the specification's. "Extracted" figures come from the `.ci/run` 
 
 The RSNM rows simulate one cell from its schematic in both runs and did not change. The clock to DOUT is judged at the slow corners, the supply current at tt and the write and release ratios at the corners named, and the other corners are printed for reference. The first landing printed neither ratio.
 
-The largest dV over the smallest is 267/155 = 1.72, against the stretch bound of 2.0. The extracted array lost about a quarter of the schematic's dV. Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF (doc/notes/bitline-neighbour-coupling.md).
+In the CI run with the array extracted, the largest dV over the smallest is 267/155 = 1.72, against the stretch bound of 2.0. The extracted array lost about a quarter of the schematic's dV. Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF (doc/notes/bitline-neighbour-coupling.md).
 
-In standby at ff_hot the array draws 3.69 uA out of its own ground and the whole macro 13.3 uA, so the periphery holds about 72% of the macro's leakage.
+In the standby bench of the CI run at ff_hot, array extracted, the array draws 3.69 uA out of its own ground and the whole macro 13.3 uA, so the periphery holds about 72% of the macro's leakage.
 
 The z-score takes its moments from 24 copies each of cell current, sensing window and amplifier offset per run, two seeds per corner. Its window ends where the isolation line turns the read pass off, less the read-pass lag that a transistor read column in the same deck gives. Its mean dV against the pattern's dv_sae (extracted, same CI run):
 

@@ -2,9 +2,11 @@
 .subckt sq_cell8t a_bl a_blb b_bl b_blb a_wl b_wl vdd vss
 
 * STORAGE PAIR
-* Pull-up at minimum width so that either port can write against it.
-xpu_t  q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xpu_c  qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+* Pull-up at minimum width and 0.20 um long so that either port can write
+* against it at 5 sigma (sf, 0.9 V, -40 C) while the other port reads the
+* row. At 0.13 um that write failed the overlap rule (doc/notes/crossings.md).
+xpu_t  q  qb vdd vdd sg13_lv_pmos w=0.15u l=0.20u
+xpu_c  qb q  vdd vdd sg13_lv_pmos w=0.15u l=0.20u
 * Pull-down carries both ports' read current when a row is read on both
 * ports, so it is sized against two access devices for RSNM (ratio 1.5 each).
 xpd_t  q  qb vss vss sg13_lv_nmos w=0.90u l=0.13u

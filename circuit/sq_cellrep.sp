@@ -6,8 +6,8 @@
 * discharge through the one pull-down, as in a row read on both ports.
 
 * STORAGE PAIR
-xpu_t  q  vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xpu_c  vdd q  vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xpu_t  q  vdd vdd vdd sg13_lv_pmos w=0.15u l=0.20u
+xpu_c  vdd q  vdd vdd sg13_lv_pmos w=0.15u l=0.20u
 xpd_t  q  vdd vss vss sg13_lv_nmos w=0.90u l=0.13u
 xpd_c  vdd q  vss vss sg13_lv_nmos w=0.90u l=0.13u
 

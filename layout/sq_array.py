@@ -38,6 +38,9 @@ TIE_HEIGHT = 1.0
 TAP_WIDTH = 1.6
 # NWell and pSD reach this far on each side of a row pair's shared edge.
 WELL_HALF = 1.07
+# Pull-up contacts, spaced for 0.20 um gates with 0.07 um from gate to
+# the widened Activ at each contact
+PULL_UP_CONTACTS = (0.695, 1.335, 1.975)
 
 # Metal3 tracks of a cell in schematic order
 TRACKS = {"a_bl": 0.255, "a_blb": 0.795, "vss": 1.335, "b_bl": 1.875, "b_blb": 2.415}
@@ -102,8 +105,8 @@ def draw_cell(name, replica=False, replica_on=False):
     rect(cell, ACTIV, 0.105, 1.07, 2.565, 1.37)
     rect(cell, ACTIV, 0.685, 1.07, 1.985, 1.97)
     # Pull-ups, 0.15 um at the gates and widened at the contacts
-    rect(cell, ACTIV, 0.585, 3.015, 2.085, 3.165)
-    for x in (0.735, 1.335, 1.935):
+    rect(cell, ACTIV, 0.545, 3.015, 2.125, 3.165)
+    for x in PULL_UP_CONTACTS:
         rect(cell, ACTIV, x - 0.15, 2.94, x + 0.15, 3.24)
 
     # Port wordline gates with their contact heads
@@ -118,12 +121,15 @@ def draw_cell(name, replica=False, replica_on=False):
     rect(cell, GATPOLY, 1.585, 0.665, 1.715, 3.345)
     rect(cell, GATPOLY, 1.585, 0.665, 1.91, 0.965)
     rect(cell, GATPOLY, 1.285, 2.06, 1.715, 2.36)
+    # Pull-up gates 0.20 um long, with their end caps
+    rect(cell, GATPOLY, 0.915, 2.835, 1.115, 3.345)
+    rect(cell, GATPOLY, 1.555, 2.835, 1.755, 3.345)
 
     # Diffusion contacts
     for x in (0.765, 1.905):
         contact(cell, x, 0.43)
         contact(cell, x, 1.22)
-    for x in (0.735, 1.335, 1.935):
+    for x in PULL_UP_CONTACTS:
         contact(cell, x, 3.09)
     # Gate contacts
     contact(cell, 0.91, 0.815)
@@ -137,8 +143,8 @@ def draw_cell(name, replica=False, replica_on=False):
     rect(cell, METAL1, 0.685, 2.13, 1.565, 2.29)
     rect(cell, METAL1, 1.825, 1.09, 1.985, HEIGHT if replica else 3.22)
     rect(cell, METAL1, 1.025, 2.61, 1.985, 2.77)
-    rect(cell, METAL1, 0.625, 2.96, 0.845, 3.22)
-    rect(cell, METAL1, 1.825, 2.96, 2.045, 3.22)
+    rect(cell, METAL1, 0.585, 2.96, 0.845, 3.22)
+    rect(cell, METAL1, 1.825, 2.96, 2.085, 3.22)
     # Lower strip nodes to the inverter gates
     rect(cell, METAL1, 0.685, 0.30, 0.845, 0.895)
     rect(cell, METAL1, 0.685, 0.735, 1.04, 0.895)

@@ -93,6 +93,38 @@ OPTIONAL_FIGURES = ("flip_ns", "static_write_mv", "precharge_restore_ns", "prech
 
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
+# FIVE SIGMA WRITE
+# The nominal write column at sf_cold runs with the threshold of each access
+# and pull-up device of xcell0 shifted, one sigma at a time for the gradient
+# of the flip time and then along that gradient. xcell0 holds q high and port
+# A writes 0 into it while port B reads the row, so the _t devices sit on the
+# written side.
+FIVE_SIGMA_BENCH = "write_column"
+FIVE_SIGMA_CROSSING = "sf_cold"
+FIVE_SIGMA_INSTANCE = "xcell0"
+CELL = ROOT / "circuit" / "sq_cell8t.sp"
+CELL_NAME = "sq_cell8t"
+SHIFTED_CELL_NAME = "sq_cell8t_shift"
+MISMATCH_LIBRARY = MODELS / "models" / "sg13g2_moslv_mismatch.lib"
+GRADIENT_SIGMAS = (3.0, 4.0, 5.0, 6.0)
+OVERLAP_BOUND = 1.0
+BOUND_SIGMAS = 5.0
+SHIFTED_DEVICES = {
+    "xa_t": "port A access, written side",
+    "xa_c": "port A access, other side",
+    "xpu_t": "pull-up of the written node",
+    "xpu_c": "pull-up of the other node",
+    "xb_t": "port B access, written side",
+    "xb_c": "port B access, other side",
+}
+
+# Model, channel and the kit's threshold coefficient (V um)
+DEVICE_MODELS = {
+    "sg13_lv_nmos": ("nmos", "sg13g2_lv_nmos_delvto_mm"),
+    "sg13_lv_pmos": ("pmos", "sg13g2_lv_pmos_delvto_mm"),
+}
+SIZE = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(u?)$", re.IGNORECASE)
+
 
 class CrossingError(Exception):
     pass
@@ -168,6 +200,146 @@ def read_run(bench, output):
     return figures
 
 
+# SHIFTED CELL
+
+def read_coefficients(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CrossingError(f"mismatch library not read: {error}")
+    coefficients = {}
+    for model, (_, name) in DEVICE_MODELS.items():
+        fields = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+        if len(fields) != 1:
+            raise CrossingError(f"{path}: {len(fields)} lines set {name}, exactly one needed")
+        try:
+            value = float(fields[0])
+        except ValueError:
+            raise CrossingError(f"{path}: {name} is not a number: '{fields[0]}'")
+        if not math.isfinite(value) or value <= 0:
+            raise CrossingError(f"{path}: {name} is not a positive number: '{fields[0]}'")
+        coefficients[model] = value
+    return coefficients
+
+
+def size_um(field):
+    match = SIZE.match(field)
+    if not match:
+        raise CrossingError(f"size '{field}' is not read")
+    value = float(match.group(1))
+    return value if match.group(2) else value * 1e6
+
+
+def read_device(fields):
+    if len(fields) < 8 or any("=" in field for field in fields[:6]):
+        raise CrossingError("not a device with four nodes, a model, w and l")
+    if fields[5] not in DEVICE_MODELS:
+        raise CrossingError(f"unknown model {fields[5]}")
+    parameters = {}
+    for field in fields[6:]:
+        key, equals, value = field.partition("=")
+        if not equals or not key or not value or key.lower() in parameters:
+            raise CrossingError(f"parameter '{field}' is not read")
+        parameters[key.lower()] = value
+    if "w" not in parameters or "l" not in parameters:
+        raise CrossingError("no w or no l")
+    return {"name": fields[0], "nodes": fields[1:5], "model": fields[5], "fields": fields,
+            "width_um": size_um(parameters["w"]), "length_um": size_um(parameters["l"])}
+
+
+def read_cell(text):
+    ports, devices, closed = None, [], False
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        try:
+            if keyword == ".subckt" and ports is None and len(fields) > 2 and fields[1] == CELL_NAME:
+                ports = fields[2:]
+            elif keyword == ".ends" and ports is not None and not closed:
+                closed = True
+            elif ports is not None and not closed and keyword.startswith("x"):
+                devices.append(read_device(fields))
+            else:
+                raise CrossingError("not a line of the cell")
+        except CrossingError as error:
+            raise CrossingError(f"cell line {number}: {error}: '{line.strip()}'")
+    if ports is None or not closed:
+        raise CrossingError(f"cell has no complete subcircuit {CELL_NAME}")
+    names = [device["name"] for device in devices]
+    missing = [name for name in SHIFTED_DEVICES if names.count(name) != 1]
+    if missing:
+        raise CrossingError(f"cell does not hold {', '.join(missing)} exactly once")
+    return ports, devices
+
+
+def device_sigma(coefficient, width_um, length_um):
+    return coefficient / math.sqrt(width_um * length_um)
+
+
+def device_sigmas(devices, coefficients):
+    return {device["name"]: device_sigma(coefficients[device["model"]], device["width_um"], device["length_um"])
+            for device in devices if device["name"] in SHIFTED_DEVICES}
+
+
+def shift_vector(gradient, sigmas, total):
+    norm = math.sqrt(sum(value ** 2 for value in gradient.values()))
+    if norm == 0:
+        raise CrossingError("flip time gradient is zero")
+    return {name: total * sigmas[name] * value / norm for name, value in gradient.items()}
+
+
+def shifted_cell(ports, devices, shifts):
+    unknown = set(shifts) - set(SHIFTED_DEVICES)
+    if unknown:
+        raise CrossingError(f"shift for an unknown device {', '.join(sorted(unknown))}")
+    lines = [f".subckt {SHIFTED_CELL_NAME} {' '.join(ports)}"]
+    for device in devices:
+        fields = list(device["fields"])
+        name = device["name"]
+        if name in shifts:
+            # A weaker NMOS sees a lower gate, a weaker PMOS a higher one
+            sign = -1.0 if DEVICE_MODELS[device["model"]][0] == "nmos" else 1.0
+            gate = f"{name}_gate"
+            lines.append(f"vshift_{name} {gate} {fields[2]} {sign * shifts[name] + 0.0:.6f}")
+            fields[2] = gate
+        lines.append(" ".join(fields))
+    lines.append(f".ends {SHIFTED_CELL_NAME}")
+    return "\n".join(lines) + "\n"
+
+
+def shifted_deck(text, ports, devices, shifts):
+    lines = text.splitlines()
+    instances = [index for index, line in enumerate(lines)
+                 if re.match(rf"^{FIVE_SIGMA_INSTANCE}\s.*\s{CELL_NAME}\s*$", line)]
+    includes = [index for index, line in enumerate(lines)
+                if re.match(rf"^\.include\s+\S*/{CELL_NAME}\.sp\s*$", line)]
+    if len(instances) != 1:
+        raise CrossingError(f"deck has {len(instances)} {FIVE_SIGMA_INSTANCE} lines of {CELL_NAME}, "
+                            "exactly one needed")
+    if len(includes) != 1:
+        raise CrossingError(f"deck has {len(includes)} includes of {CELL_NAME}.sp, exactly one needed")
+    lines[instances[0]] = re.sub(rf"\s{CELL_NAME}\s*$", f" {SHIFTED_CELL_NAME}", lines[instances[0]])
+    lines[includes[0] + 1:includes[0] + 1] = shifted_cell(ports, devices, shifts).splitlines()
+    return "\n".join(lines) + "\n"
+
+
+def flip_time(records, device, sigmas):
+    matches = [record for record in records if record["device"] == device and record["sigmas"] == sigmas]
+    label = "nominal run" if device is None else f"run with {device} weaker"
+    if len(matches) != 1:
+        raise CrossingError(f"{len(matches)} of the {label}, exactly one needed for the gradient")
+    if matches[0]["status"] != "ok" or "flip_ns" not in matches[0]["figures"]:
+        raise CrossingError(f"{label} has no flip_ns for the gradient")
+    return matches[0]["figures"]["flip_ns"]
+
+
+def flip_gradient(records):
+    nominal = flip_time(records, None, 0.0)
+    return {name: 1000 * (flip_time(records, name, 1.0) - nominal) for name in SHIFTED_DEVICES}
+
+
 # RUNS
 
 def run_one(job):
@@ -175,7 +347,6 @@ def run_one(job):
     deck_path, post, _ = BENCHES[bench]
     corner, vdd, temperature = CROSSINGS[crossing]
     folder = RUN_FOLDER / (f"{bench}_{crossing}" + (f"_seed{seed}" if seed is not None else ""))
-    folder.mkdir(parents=True, exist_ok=True)
     record = {"bench": bench, "crossing": crossing, "seed": seed, "corner": corner, "vdd": vdd,
               "temperature": temperature, "figures": {}, "status": "failed", "reason": "", "cpu_s": 0.0}
     try:
@@ -183,6 +354,11 @@ def run_one(job):
     except (OSError, CrossingError) as error:
         record["reason"] = f"deck: {error}"
         return record
+    return run_deck(record, folder, text, post)
+
+
+def run_deck(record, folder, text, post=None):
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(spice_init())
 
@@ -206,12 +382,75 @@ def run_one(job):
         output = result.stdout
 
     try:
-        record["figures"] = read_run(bench, output)
+        record["figures"] = read_run(record["bench"], output)
     except CrossingError as error:
         record["reason"] = str(error)
         return record
     record["status"] = "ok"
     return record
+
+
+def five_sigma_record(device, sigmas, shifts):
+    corner, vdd, temperature = CROSSINGS[FIVE_SIGMA_CROSSING]
+    return {"bench": FIVE_SIGMA_BENCH, "crossing": FIVE_SIGMA_CROSSING, "seed": None, "corner": corner,
+            "vdd": vdd, "temperature": temperature, "study": "five_sigma", "device": device, "sigmas": sigmas,
+            "shifts_mv": {name: round(1000 * value, 4) for name, value in shifts.items()},
+            "figures": {}, "status": "failed", "reason": "", "cpu_s": 0.0}
+
+
+def run_shifted(job):
+    record = five_sigma_record(job["device"], job["sigmas"], job["shifts"])
+    corner, vdd, temperature = CROSSINGS[FIVE_SIGMA_CROSSING]
+    try:
+        text = crossing_deck((ROOT / BENCHES[FIVE_SIGMA_BENCH][0]).read_text(), corner, vdd, temperature)
+        text = shifted_deck(text, job["ports"], job["devices"], job["shifts"])
+    except (OSError, CrossingError) as error:
+        record["reason"] = f"deck: {error}"
+        return record
+    return run_deck(record, RUN_FOLDER / "five_sigma" / job["folder"], text)
+
+
+def five_sigma_runs(pool):
+    try:
+        ports, devices = read_cell(CELL.read_text())
+        sigmas = device_sigmas(devices, read_coefficients(MISMATCH_LIBRARY))
+    except (OSError, CrossingError) as error:
+        record = five_sigma_record(None, None, {})
+        record["reason"] = f"setup: {error}"
+        return [record]
+
+    # GRADIENT
+    # Every run, the nominal one included, uses the shifted cell so that all
+    # of them have the same netlist.
+    cell = {"ports": ports, "devices": devices}
+    zero = dict.fromkeys(SHIFTED_DEVICES, 0.0)
+    listed = [{**cell, "folder": "nominal", "device": None, "sigmas": 0.0, "shifts": zero}]
+    listed += [{**cell, "folder": f"weaker_{name}", "device": name, "sigmas": 1.0,
+                "shifts": {**zero, name: sigmas[name]}} for name in SHIFTED_DEVICES]
+    records = list(pool.map(run_shifted, listed))
+    for record in records:
+        if record["status"] == "ok" and "flip_ns" not in record["figures"]:
+            record["status"] = "failed"
+            record["reason"] = "no flip_ns for the gradient"
+    try:
+        gradient = flip_gradient(records)
+    except CrossingError:
+        return records
+
+    # ALONG THE GRADIENT
+    listed = [{**cell, "folder": f"gradient_{total:g}_sigma", "device": None, "sigmas": total,
+               "shifts": shift_vector(gradient, sigmas, total)} for total in GRADIENT_SIGMAS]
+    return records + list(pool.map(run_shifted, listed))
+
+
+def run_name(record):
+    if record.get("study") == "five_sigma":
+        if record["device"] is not None:
+            return f"five_sigma {record['crossing']} {record['device']} one sigma weaker"
+        if record["sigmas"] is not None:
+            return f"five_sigma {record['crossing']} {record['sigmas']:g} sigma along the gradient"
+        return f"five_sigma {record['crossing']}"
+    return f"{record['bench']} {record['crossing']} seed {record['seed']}"
 
 
 # SUMMARY
@@ -270,9 +509,70 @@ def offset_misses(offset, read):
     return misses
 
 
+def five_sigma_misses(record):
+    if record["status"] != "ok":
+        return f"run failed: {record['reason']}"
+    if record["sigmas"] > BOUND_SIGMAS:
+        return "-"
+    figures = record["figures"]
+    misses = []
+    if figures["write_flipped"] < 1:
+        misses.append("not written")
+    if figures["overlap_ratio"] < OVERLAP_BOUND:
+        misses.append(f"overlap_ratio {figures['overlap_ratio']:.4g} < {OVERLAP_BOUND:g}")
+    return ", ".join(misses) or "none"
+
+
+def five_sigma_summary(records):
+    lines = [f"## Write at {FIVE_SIGMA_CROSSING} with the cell shifted along the flip time gradient", ""]
+    try:
+        gradient = flip_gradient(records)
+    except CrossingError as error:
+        gradient = None
+        lines += [f"The gradient is not known ({error}).", ""]
+    norm = math.sqrt(sum(value ** 2 for value in gradient.values())) if gradient else 0.0
+
+    # GRADIENT TABLE
+    weaker = {record["device"]: record for record in records if record["device"] is not None}
+    if weaker:
+        lines.append("| Device | Role | Sigma (mV) | flip_ns one sigma weaker | Gradient (ps per sigma) | "
+                     "Share of the shift |")
+        lines.append("|---" * 6 + "|")
+        for name, role in SHIFTED_DEVICES.items():
+            if name not in weaker:
+                continue
+            record = weaker[name]
+            flip = record["figures"].get("flip_ns") if record["status"] == "ok" else None
+            lines.append(f"| {name} | {role} | {record['shifts_mv'][name]:.2f} | "
+                         f"{'-' if flip is None else f'{flip:.4g}'} | "
+                         f"{f'{gradient[name]:+.1f}' if gradient else '-'} | "
+                         f"{f'{gradient[name] / norm:+.3f}' if norm else '-'} |")
+        lines.append("")
+
+    # SHIFTED RUNS
+    rows = [record for record in records if record["device"] is None]
+    rows.sort(key=lambda record: (record["sigmas"] is None, record["sigmas"] or 0.0))
+    lines.append("| Total shift (sigma) | flip_ns | overlap_ratio | static_write_mv | Written | Misses |")
+    lines.append("|---" * 6 + "|")
+    for record in rows:
+        figures = record["figures"]
+        cells = [f"{figures[name]:.4g}" if name in figures else "-"
+                 for name in ("flip_ns", "overlap_ratio", "static_write_mv")]
+        written = "-" if record["status"] != "ok" else "yes" if figures["write_flipped"] >= 1 else "no"
+        total = "-" if record["sigmas"] is None else f"{record['sigmas']:g}"
+        lines.append(f"| {total} | " + " | ".join(cells) + f" | {written} | {five_sigma_misses(record)} |")
+    lines.append("")
+    lines.append(f"A shift up to {BOUND_SIGMAS:g} sigma is held to an overlap ratio of {OVERLAP_BOUND:g}. "
+                 "Devices with a negative gradient are made stronger.")
+    lines.append("")
+    return lines
+
+
 def summary(records):
-    lines = ["# Crossing runs", "", "## Block crossings, nominal", ""]
-    nominal = [record for record in records if record["seed"] is None]
+    lines = ["# Crossing runs", ""]
+    nominal = [record for record in records if record["seed"] is None and "study" not in record]
+    if nominal:
+        lines += ["## Block crossings, nominal", ""]
     for bench in BENCHES:
         rows = [record for record in nominal if record["bench"] == bench]
         if not rows:
@@ -359,6 +659,10 @@ def summary(records):
                          f"{len(unwritable)} {' '.join(map(str, unwritable))} | "
                          f"{len(short)} {' '.join(map(str, short))} | {cpu:.1f} |")
         lines.append("")
+
+    shifted = [record for record in records if record.get("study") == "five_sigma"]
+    if shifted:
+        lines += five_sigma_summary(shifted)
     return "\n".join(lines)
 
 
@@ -393,6 +697,12 @@ def load_results(path):
             raise CrossingError(f"results {path}: run {index} lacks one of {', '.join(keys)}")
         if record["bench"] not in BENCHES or record["crossing"] not in CROSSINGS:
             raise CrossingError(f"results {path}: run {index} names an unknown bench or crossing")
+        if "study" in record:
+            if record["study"] != "five_sigma" or any(key not in record
+                                                      for key in ("device", "sigmas", "shifts_mv")):
+                raise CrossingError(f"results {path}: run {index} lacks the study, device, sigmas or shifts_mv")
+            if record["device"] is not None and record["device"] not in SHIFTED_DEVICES:
+                raise CrossingError(f"results {path}: run {index} names an unknown device")
         if record["status"] == "ok":
             try:
                 read_run(record["bench"], "\n".join(f"{name} = {value}"
@@ -405,7 +715,7 @@ def load_results(path):
 def main(arguments):
     parser = argparse.ArgumentParser(description="Runs the block benches at the crossings outside CI.")
     parser.add_argument("selection", nargs="?", default="all",
-                        choices=("all", "blocks", "offsets", "mismatch", "summary"))
+                        choices=("all", "blocks", "offsets", "mismatch", "five_sigma", "summary"))
     parser.add_argument("--results", action="append",
                         help="results file that the summary selection reads, repeated to join runs")
     options = parser.parse_args(arguments)
@@ -428,6 +738,8 @@ def main(arguments):
     RUN_FOLDER.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
         records = list(pool.map(run_one, jobs(options.selection)))
+        if options.selection in ("all", "five_sigma"):
+            records += five_sigma_runs(pool)
 
     results = RUN_FOLDER / f"results_{options.selection}.json"
     results.write_text(json.dumps(records, indent=1) + "\n")
@@ -436,8 +748,7 @@ def main(arguments):
     print(text)
     failed = [record for record in records if record["status"] != "ok"]
     for record in failed:
-        print(f"crossings: {record['bench']} {record['crossing']} seed {record['seed']}: {record['reason']}",
-              file=sys.stderr)
+        print(f"crossings: {run_name(record)}: {record['reason']}", file=sys.stderr)
     return 1 if failed else 0
 
 

@@ -627,10 +627,11 @@ while d <= decisions
 * The copies' cell current flows with both wordlines high. The read column
 * gives its own only from the time the later of its two row wordlines is
 * at 90% of vdd, since a cell read on one port alone draws about a quarter
-* more. It is taken where the cell's q node then peaks: the node has
-* stopped charging and the bitline has barely fallen, as in the copies.
-* The peak of the current itself ran 6 to 15% above the copies' mean at
-* every corner, because q lags the wordline.
+* more. It is the mean current from then until the read pass starts to
+* turn off, the charge that moved the bitlines over that time. A current
+* read at one instant (where q peaks) ran 11 to 19% above that mean on
+* port B at ss_cold with mismatch, and took the model's mean dV to 0.82 of
+* the macro's.
     setplot $transient
     let full = 0.9*vdd_cs
     let full_a = -1
@@ -729,11 +730,10 @@ while d <= decisions
         let column_current = -1
         meas tran bl_iso find v(xcolumn.bl_diff_{{$port}}) at=$iso_at > /dev/null
         meas tran sa_sae find v(xcolumn.sa_diff_{{$port}}) at=$sae_at > /dev/null
-        if shared < column_iso
-          let inside = (time ge shared) & (time le column_iso)
-          let node = v(xcolumn.xcell0.q)*inside
-          let top = inside & (node ge vecmax(node))
-          let column_current = vecmax(i(v.xcolumn.vcell_{{$port}})*top)
+        if (column_open > shared + 20e-12) & (column_capacitance > 0)
+          let shared_charge = -1
+          meas tran shared_charge integ i(v.xcolumn.vcell_{{$port}}) from=$shared_at to=$open_at > /dev/null
+          let column_current = shared_charge/(column_open - shared)
         else
           echo "zscore: error: read column of port $port isolates before both row wordlines are up"
         end

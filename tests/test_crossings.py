@@ -264,3 +264,151 @@ def test_nominal_deck_has_no_seed_and_replaces_its_temperature():
 def test_deck_without_one_corner_or_supply_line_fails(broken):
     with pytest.raises(crossings.CrossingError):
         crossings.crossing_deck(broken, "mos_sf", 0.9, -40)
+
+
+# FIVE SIGMA WRITE
+# The typed cell has the sizes of sq_cell8t, with xb_t given in metres, and
+# the typed library has the kit's coefficients of 3.9 and 2.2 mV um.
+
+def typed_cell(name="crossings_five_sigma_cell.txt"):
+    return crossings.read_cell(case(name))
+
+
+def test_sigma_from_the_coefficient_and_size():
+    assert crossings.device_sigma(0.0039, 0.30, 0.13) == pytest.approx(0.019748, rel=0, abs=1e-6)
+    assert crossings.device_sigma(0.0022, 0.15, 0.20) == pytest.approx(0.012702, rel=0, abs=1e-6)
+    assert crossings.device_sigma(0.0039, 0.30, 0.13) == pytest.approx(0.0039 / math.sqrt(0.30 * 0.13),
+                                                                       rel=1e-12, abs=0)
+
+
+def test_sigmas_of_the_typed_cell():
+    _, devices = typed_cell()
+    coefficients = crossings.read_coefficients(CASES / "crossings_five_sigma_mismatch.txt")
+    assert coefficients == {"sg13_lv_nmos": 0.0039, "sg13_lv_pmos": 0.0022}
+    sigmas = crossings.device_sigmas(devices, coefficients)
+    assert set(sigmas) == set(crossings.SHIFTED_DEVICES)
+    for name in ("xa_t", "xa_c", "xb_t", "xb_c"):
+        assert sigmas[name] == pytest.approx(0.019748, rel=0, abs=1e-6)
+    for name in ("xpu_t", "xpu_c"):
+        assert sigmas[name] == pytest.approx(0.012702, rel=0, abs=1e-6)
+
+
+@pytest.mark.parametrize("field, size", [("0.30u", 0.30), ("3e-7", 0.30), ("0.13U", 0.13), (".2u", 0.2)])
+def test_device_sizes(field, size):
+    assert crossings.size_um(field) == pytest.approx(size, rel=1e-12, abs=0)
+
+
+def test_garbled_size_fails():
+    with pytest.raises(crossings.CrossingError, match="not read"):
+        crossings.size_um("0.30x")
+
+
+def source_and_device(text, name):
+    lines = {line.split()[0]: line.split() for line in text.splitlines()}
+    return lines.get(f"vshift_{name}"), lines[name]
+
+
+# A source 'v plus minus value' holds plus at minus + value, so a weaker
+# NMOS needs its gate on plus and a negative value, a weaker PMOS a positive one.
+def test_shifted_cell_sources():
+    ports, devices = typed_cell()
+    shifts = {**dict.fromkeys(crossings.SHIFTED_DEVICES, 0.0), "xa_t": 0.02, "xpu_t": 0.01}
+    text = crossings.shifted_cell(ports, devices, shifts)
+    assert text.splitlines()[0] == ".subckt sq_cell8t_shift a_bl a_blb b_bl b_blb a_wl b_wl vdd vss"
+    source, device = source_and_device(text, "xa_t")
+    assert source[1:3] == [device[2], "a_wl"]
+    assert float(source[3]) == pytest.approx(-0.02, rel=0, abs=1e-9)
+    assert device[1] == "a_bl" and device[3:] == ["q", "vss", "sg13_lv_nmos", "w=0.30u", "l=0.13u"]
+    source, device = source_and_device(text, "xpu_t")
+    assert source[1:3] == [device[2], "qb"]
+    assert float(source[3]) == pytest.approx(0.01, rel=0, abs=1e-9)
+    source, device = source_and_device(text, "xb_c")
+    assert source[1:3] == [device[2], "b_wl"]
+    assert float(source[3]) == 0
+    source, device = source_and_device(text, "xpd_t")
+    assert source is None
+    assert device == ["xpd_t", "q", "qb", "vss", "vss", "sg13_lv_nmos", "w=0.90u", "l=0.13u"]
+
+
+def test_shifted_deck_replaces_only_the_written_cell():
+    ports, devices = typed_cell()
+    deck = (f".include {ROOT}/circuit/sq_cell8t.sp\n"
+            "xcell0 a_bl a_blb b_bl b_blb a_wl0 b_wl0 vdd 0 sq_cell8t\n"
+            "xcell1 a_bl a_blb b_bl b_blb a_wl1 0 vdd 0 sq_cell8t\n.end\n")
+    lines = crossings.shifted_deck(deck, ports, devices, dict.fromkeys(crossings.SHIFTED_DEVICES, 0.0)).splitlines()
+    assert lines[1] == ".subckt sq_cell8t_shift a_bl a_blb b_bl b_blb a_wl b_wl vdd vss"
+    assert "xcell0 a_bl a_blb b_bl b_blb a_wl0 b_wl0 vdd 0 sq_cell8t_shift" in lines
+    assert "xcell1 a_bl a_blb b_bl b_blb a_wl1 0 vdd 0 sq_cell8t" in lines
+    with pytest.raises(crossings.CrossingError, match="0 xcell0 lines"):
+        crossings.shifted_deck(deck.replace("xcell0", "xcell9"), ports, devices, {})
+
+
+# Gradients 3 and -4 have the norm 5, so 5 sigma in total puts 3 sigma on
+# the first device and -4 sigma (stronger) on the second.
+@pytest.mark.parametrize("gradient, expected", [({"xa_t": 3.0, "xpu_t": -4.0}, {"xa_t": 0.06, "xpu_t": -0.04}),
+                                                ({"xa_t": -4.0, "xpu_t": 3.0}, {"xa_t": -0.08, "xpu_t": 0.03})])
+def test_shift_along_the_gradient(gradient, expected):
+    sigmas = {"xa_t": 0.02, "xpu_t": 0.01}
+    shifts = crossings.shift_vector(gradient, sigmas, 5.0)
+    assert shifts == pytest.approx(expected, rel=0, abs=1e-12)
+    assert math.sqrt(sum((shifts[name] / sigmas[name]) ** 2 for name in shifts)) == pytest.approx(5.0, rel=1e-12)
+
+
+def test_zero_gradient_fails():
+    with pytest.raises(crossings.CrossingError, match="zero"):
+        crossings.shift_vector({"xa_t": 0.0, "xpu_t": 0.0}, {"xa_t": 0.02, "xpu_t": 0.01}, 5.0)
+
+
+def test_missing_mismatch_library_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="mismatch library not read"):
+        crossings.read_coefficients(tmp_path / "sg13g2_moslv_mismatch.lib")
+
+
+def test_missing_mismatch_parameter_fails():
+    with pytest.raises(crossings.CrossingError, match="0 lines set sg13g2_lv_pmos_delvto_mm"):
+        crossings.read_coefficients(CASES / "crossings_five_sigma_mismatch_missing.txt")
+
+
+def test_garbled_cell_line_fails():
+    with pytest.raises(crossings.CrossingError, match="cell line 12: not a device"):
+        typed_cell("crossings_five_sigma_cell_garbled.txt")
+
+
+def test_cell_without_a_shifted_device_fails():
+    text = "\n".join(line for line in case("crossings_five_sigma_cell.txt").splitlines()
+                     if not line.startswith("xpu_c"))
+    with pytest.raises(crossings.CrossingError, match="xpu_c"):
+        crossings.read_cell(text)
+
+
+def test_missing_mismatch_library_fails_the_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "MISMATCH_LIBRARY", tmp_path / "sg13g2_moslv_mismatch.lib")
+    records = crossings.five_sigma_runs(None)
+    assert [record["status"] for record in records] == ["failed"]
+    assert "mismatch library not read" in records[0]["reason"]
+
+
+def test_gradient_without_a_flip_time_fails():
+    records = json.loads(case("crossings_five_sigma_results.json"))
+    assert crossings.flip_gradient(records)["xa_t"] == pytest.approx(30.0, rel=0, abs=1e-9)
+    records[3]["figures"].pop("flip_ns")
+    with pytest.raises(crossings.CrossingError, match="xpu_t weaker has no flip_ns"):
+        crossings.flip_gradient(records)
+
+
+# Nominal flip 0.3 ns, the six devices one sigma weaker, then 3 to 6 sigma
+# along the gradient, with an overlap below 1 at 5 sigma and no flip at 6.
+def test_five_sigma_summary():
+    lines = crossings.summary(crossings.load_results(CASES / "crossings_five_sigma_results.json")).splitlines()
+    assert "## Block crossings, nominal" not in lines
+    assert "| xa_t | port A access, written side | 19.75 | 0.33 | +30.0 | +0.794 |" in lines
+    assert "| xpu_t | pull-up of the written node | 12.70 | 0.295 | -5.0 | -0.132 |" in lines
+    assert "| 0 | 0.3 | 3 | 200 | yes | none |" in lines
+    assert "| 4 | 0.55 | 1.6 | 140 | yes | none |" in lines
+    assert "| 5 | 0.8 | 0.9 | 130 | yes | overlap_ratio 0.9 < 1 |" in lines
+    assert "| 6 | - | 0 | 120 | no | - |" in lines
+
+
+def test_unwritten_sample_is_not_a_failed_run(capsys):
+    assert crossings.main(["summary", "--results", str(CASES / "crossings_five_sigma_results.json")]) == 0
+    assert "| 6 | - | 0 | 120 | no | - |" in capsys.readouterr().out

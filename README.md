@@ -125,7 +125,7 @@ scripts/netlist.py types out the regular netlists, scripts/pattern.py the patter
 | standby | benches/standby.sp | idd_ua of the array on its own supply, array_supply_ua, macro_idd_ua |
 | array (squent_array) | benches/array.sp | errors of a checkerboard read on both ports in rows 0 and 15 of the extracted array, through the real wordline drivers, loaded by precharge, column mux and amplifier nodes |
 
-The pattern bench ramps the supply with the clocks low and then runs 23 cycles at 50 MHz on both ports. The cycle list is in scripts/pattern.py and in benches/pattern_table.txt. It includes aligned and skewed versions of the cycles where one port writes a column while the other reads its complement, and same-row reads with 0.8 and 0.25 ns of skew.
+The pattern bench ramps the supply with the clocks low and then runs 21 cycles at 50 MHz on both ports. The cycle list is in scripts/pattern.py and in benches/pattern_table.txt. It includes aligned and skewed versions of the cycles where one port writes a column while the other reads its complement, and same-row reads with 0.8 and 0.25 ns of skew.
 
 Outside CI, `make crossings` runs the write column, read column, wordline driver, RSNM and offset benches at the process crossings with 50 seeds of mismatch on the write, `make skew` sweeps port B's clock against port A's on the extracted array, and `make mismatch` runs the pattern with mismatch at ss_cold and ff_hot. doc/notes/crossings.md records them.
 

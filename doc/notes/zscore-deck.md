@@ -65,11 +65,21 @@ At tt it comes to 60 fF on port A and 52 fF on port B (table below), against the
 
 The post program models each copy's differential at the amplifier as dV = I (t - lag) / C_bl. The read column fixes the lag per port: lag = T - dV_sa C_bl / I, where T is the column's own window, dV_sa its amplifier differential when its SAE crosses vdd/2, and I its cell current. The lag counts the row wordline's delay behind the replica's, its rise, the read pass lag and the pass turning off.
 
-The current I must be taken as the copies take theirs, with both wordlines high and the bitline near vdd. The deck reads it once the later of the two row wordlines has passed 90% of vdd, at the point where the cell's q node peaks. By then the node has stopped charging and the line has fallen by a few tens of mV. Two other choices gave a biased lag:
+The current I must be taken as the copies take theirs, with both wordlines high. The deck takes the mean current from the time the later of the two row wordlines passes 90% of vdd to the time the isolation line starts to rise (10% of vdd), that is the charge the cell draws over that time divided by the time. Three other choices gave a biased lag:
 - The peak of the current over the window ran 6 to 15% above the copies' mean at every corner in an earlier version of the deck, because q lags the wordline. At ss_cold, -40 C, a nominal cell on an ideal 200 ps wordline ramp peaks at 18.6 uA and settles at 17.2 uA.
 - Before the later wordline is up, the cell reads on one port alone and draws about a quarter more (21.6 uA against 17.2 uA for that cell). A few tens of ps of skew between the column's two wordlines let the peak catch that.
+- The current at the instant where the cell's q node peaks, after the later wordline is up, was the deck's choice until the cell's pull-ups grew to 0.20 um. On port B at ss_cold with mismatch it ran 11 to 19% above the mean current over the same stretch, and it put the model's mean dV of port B at 0.82 of the pattern's dv_sae. With the mean current the same seeds give 0.86 and 0.87.
 
 The read column is one mismatch draw, so its current and window sit away from the copies' means by their own spread. The lag corrects the current's draw, since the model's mean dV is dV_sa times the copies' mean current over I, plus the copies' mean rate times the difference between the mean window and T.
+
+The lag itself also carries the column's draw, since the read pass, the amplifier and the row wordline driver of the column have mismatch as well, and that part moves every copy's dV alike. At ss_cold, with the deck of this note and the 0.13 um pull-ups, samples 1 and 2 of `signoff sim signoff/squent.toml zscore --corner ss_cold` and four runs by hand with `--seed 3` to `--seed 6` gave these lags. The read column without mismatch (`--nominal`) gave 551 ps on port A and 559 ps on port B.
+
+| Run | sample 1 | sample 2 | seed 3 | seed 4 | seed 5 | seed 6 |
+|---|---|---|---|---|---|---|
+| Lag A (ps) | 617 | 546 | 495 | 625 | 438 | 478 |
+| Lag B (ps) | 647 | 632 | 581 | 602 | 597 | 515 |
+
+Their spread is about 45 to 70 ps against a window less lag of about 490 ps, so one column's draw can move the mean dV by about 10%. The z-score keeps that shift in its mean and does not count it in sigma_dV. Several read columns, averaged, would narrow it at about 5% more run time each.
 
 ## Run
 

@@ -149,7 +149,7 @@ The first landing, the schematic macro green at all five corners, was reviewed b
      - The z-score's window ran from the replica wordline to SAE and ignored the read-pass lag, so its mean dV was near 1 V where the amplifier saw 200 to 330 mV, and an offset was diluted about five times.
      - critical
      - The window ends where the selected isolation line rises. A transistor read column in the same deck, read by both ports through their own wordline, column mux and amplifier, gives each port's lag at each corner, and the post program takes it off every copy's window. The bench prints dv_mean_mv per port.
-     - zscore at all five corners, two seeds each (CI run). Against the pattern's dv_sae_mv on the extracted array the mean dV lies within 0.90 to 1.07 everywhere except port B at ss_cold, 127 mV against 155 mV (0.82), which stands in signoff/pending. The zscore bench also prints dv_ratio per port against its own read column, 0.88 to 1.04 at every corner. The table is in the README. It is not a goal of the configuration: a goal bounds a figure or a formula of figures of the whole run, and we found no way in it to pair one corner's zscore figure with the same corner's pattern figure, so the comparison is made in the README from the CI run's figures.
+     - zscore at all five corners, two seeds each (CI run). Against the pattern's dv_sae_mv on the extracted array the mean dV lies within 0.86 to 1.06 at every corner, port and seed, the lowest being port B at ss_cold (133 mV against 155 mV). It was 0.82 there until the read column's current became its mean over the shared read (doc/notes/zscore-deck.md). The zscore bench also prints dv_ratio per port against its own read column, 0.89 to 1.03 at every corner. The table is in the README. It is not a goal of the configuration: a goal bounds a figure or a formula of figures of the whole run, and we found no way in it to pair one corner's zscore figure with the same corner's pattern figure, so the comparison is made in the README from the CI run's figures.
    * - L2
      - The planted amplifier fault (one latch NMOS at twice its partner's width) was not caught, and no planted circuit fault moved a figure of the model.
      - major
@@ -158,13 +158,13 @@ The first landing, the schematic macro green at all five corners, was reviewed b
    * - L3
      - Writability was never measured where it is weakest, at sf, 0.9 V, -40 C with the other port reading the same row and mismatch on the access and pull-up devices.
      - major
-     - A one-column write bench (benches/write_column.sp) with the write path's kit gates, the other port holding the row open on floating bitlines and the slow corners' wordline pulse. It showed an overlap of only 1.17 times three flip times at sf, -40 C, and below 1 in 11 of 50 seeds. The write wordline now lasts two delay cells past the replica trip (doc/notes/write-overlap.md). The same bench found the wordline rise over its 150 ps budget, and the driver grew from 3 to 8 um (doc/notes/wordline-rise.md).
-     - `make crossings` at sf and fs, 0.9 V, -40 and 125 C, 50 seeds each, recorded in doc/notes/crossings.md. Every seed writes and no seed falls below a ratio of 1. At sf, -40 C the mean less five sigma of the ratio is 0.30, and a hand trial with five sigma on the six devices does not write. Both stand as a miss in signoff/pending.
+     - A one-column write bench (benches/write_column.sp) with the write path's kit gates, the other port holding the row open on floating bitlines and the slow corners' wordline pulse. It showed an overlap of only 1.17 times three flip times at sf, -40 C, and below 1 in 11 of 50 seeds. The write wordline now lasts two delay cells past the replica trip (doc/notes/write-overlap.md). The same bench found the wordline rise over its 150 ps budget, and the driver grew from 3 to 8 um (doc/notes/wordline-rise.md). With five sigma on the access and pull-up devices the overlap was still 0.66, and the pull-ups went from 0.13 to 0.20 um long (doc/notes/pull-up-length.md).
+     - `make crossings` at sf and fs, 0.9 V, -40 and 125 C, 50 seeds each, and `python3 scripts/crossings.py five_sigma` at sf, -40 C, recorded in doc/notes/crossings.md. Every seed writes and no seed falls below a ratio of 1. At sf, -40 C the mean less five sigma of the ratio is 1.22, and the cell shifted by five sigma along the flip time's gradient writes with a ratio of 1.33 (1.08 at six sigma).
    * - L4
      - The skewed cross-port cycles overlapped nothing at tt and ff, so the coupling and same-row cases were exercised only at the slow corners.
      - major
      - The pattern has aligned versions of the two cycles where one port writes a column while the other reads its complement (cycles 11 and 14), and short-skew same-row reads of 0.25 ns (cycles 15 and 16), beside the 0.8 ns and 0.3 ns cycles.
-     - pattern errors and dv_sae_mv at all five corners (CI run). The clock skew sweep (`make skew`, -1.5 to +1.5 ns by 0.1 ns) ran on the drawn array at ss_cold and tt: no error at any skew, smallest same-row dV 144 mV at ss_cold and 229 mV at tt. The writer's swing lands on the reader's floating bitline from -1.0 to +1.5 ns at ss_cold and from -0.3 to +0.4 ns at tt. ss_hot, ff_cold and ff_hot have not run on the drawn array (doc/notes/crossings.md).
+     - pattern errors and dv_sae_mv at all five corners (CI run). The clock skew sweep (`make skew`, -1.5 to +1.5 ns by 0.1 ns) ran on the drawn array with the 0.20 um pull-ups at all five corners: no error at any skew, smallest same-row dV 143 mV at ss_cold and 225 to 247 mV at tt and ff. The writer's swing lands on the reader's floating bitline from -1.1 to +1.5 ns at ss_cold, -0.8 to +1.2 ns at ss_hot, -0.3 to +0.4 ns at tt and -0.2 to +0.3 ns at ff (doc/notes/crossings.md). With aligned clocks it lands there at every corner, but 34 to 263 ps before the reader's wordline opens.
    * - L5
      - The event-order margins gated nothing, and the control and predecode nets carried no wire load.
      - major

@@ -38,42 +38,42 @@ A write does not change DOUT. DOUT is unknown from power-up to the first read. A
 
 ## Results
 
-The limits are the specification's. "Extracted" figures come from the `.ci/run` of this repository on a clean clone, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Schematic" figures come from the `.ci/run` of the first landing (commit f9a5420), where the whole macro was schematic with estimated wire loads and before the changes of this landing (wire loads on the control nets, the wider wordline driver, the longer write wordline). signoff's own table marks every row "met on the schematic", since the periphery has no layout.
+The limits are the specification's. "Extracted" figures come from the `.ci/run` of commit a6def55 on a clean clone, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Schematic" figures come from the `.ci/run` of the first landing (commit f9a5420), where the whole macro was schematic with estimated wire loads and before the changes of this landing (wire loads on the control nets, the wider wordline driver, the longer write wordline, the longer pull-ups). signoff's own table marks every row "met on the schematic", since the periphery has no layout.
 
 | Figure | Limit | Schematic tt | ss_cold | ss_hot | ff_cold | ff_hot | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read bits compared | at least 128 | 216 | 216 | 216 | 216 | 216 | 264 | 264 | 264 | 264 | 264 |
-| Clock to DOUT (ns) | at most 8 at 0.9 V | 1.68 | 5.43 | 4.40 | 1.11 | 1.23 | 1.87 | 6.04 | 4.98 | 1.24 | 1.38 |
-| dV at SAE, same-row reads (mV) | at least 90 | 299 | 201 | 208 | 327 | 270 | 232 | 155 | 160 | 267 | 237 |
+| Read bits compared | at least 128 | 216 | 216 | 216 | 216 | 216 | 232 | 232 | 232 | 232 | 232 |
+| Clock to DOUT (ns) | at most 8 at 0.9 V | 1.68 | 5.43 | 4.40 | 1.11 | 1.23 | 1.87 | 6.03 | 4.98 | 1.24 | 1.38 |
+| dV at SAE, same-row reads (mV) | at least 90 | 299 | 201 | 208 | 327 | 270 | 233 | 155 | 160 | 268 | 237 |
 | Idle wordline peak (mV) | at most 50 | 0.0002 | 0.00004 | 0.001 | 0.0002 | 0.02 | 0.001 | 0.0002 | 0.002 | 0.001 | 0.03 |
-| Supply current, both ports reading (uA) | at most 350 at tt | 193 | 135 | 139 | 220 | 247 | 243 | 172 | 176 | 276 | 306 |
-| Read z-score, worse port and seed | at least 5.0 | 16.6 | 6.86 | 9.21 | 19.5 | 21.9 | 14.9 | 6.35 | 8.55 | 17.1 | 18.5 |
-| RSNM mean / sigma, 50 samples | at least 5 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 |
-| RSNM mean (mV) | at least 0 | 211 | 195 | 166 | 219 | 138 | 211 | 195 | 166 | 219 | 138 |
-| Isolation high to SAE (ps) | at least 0 | 239 | 781 | 645 | 161 | 180 | 252 | 837 | 680 | 168 | 188 |
-| Row closed to precharge (ps) | at least 0 | 161 | 520 | 413 | 107 | 116 | 183 | 592 | 483 | 126 | 138 |
-| Write overlap over three flip times | at least 1 at ss | | | | | | 4.44 | 4.12 | 4.32 | 4.25 | 4.30 |
-| SAE to release over three resolve times | at least 1 at ff | | | | | | 3.37 | 3.41 | 3.06 | 3.37 | 2.87 |
-| Standby current of the array (uA), stretch | at most 5 at ff_hot | | | | | 11.0, whole macro | | | | | 3.69 |
+| Supply current, both ports reading (uA) | at most 350 at tt | 193 | 135 | 139 | 220 | 247 | 243 | 172 | 176 | 277 | 306 |
+| Read z-score, worse port and seed | at least 5.0 | 16.6 | 6.86 | 9.21 | 19.5 | 21.9 | 15.0 | 6.40 | 8.58 | 17.3 | 18.6 |
+| RSNM mean / sigma, 50 samples | at least 5 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 | 26.8 | 29.0 | 24.1 | 26.1 | 13.3 |
+| RSNM mean (mV) | at least 0 | 211 | 195 | 166 | 219 | 138 | 196 | 204 | 163 | 194 | 100 |
+| Isolation high to SAE (ps) | at least 0 | 239 | 781 | 645 | 161 | 180 | 251 | 835 | 681 | 168 | 188 |
+| Row closed to precharge (ps) | at least 0 | 161 | 520 | 413 | 107 | 116 | 183 | 587 | 483 | 126 | 138 |
+| Write overlap over three flip times | at least 1 at ss | | | | | | 4.70 | 4.21 | 4.49 | 4.59 | 4.70 |
+| SAE to release over three resolve times | at least 1 at ff | | | | | | 3.39 | 3.42 | 3.09 | 3.39 | 2.87 |
+| Standby current of the array (uA), stretch | at most 5 at ff_hot | | | | | 11.0, whole macro | | | | | 3.34 |
 
-The RSNM rows simulate one cell from its schematic in both runs and did not change. The clock to DOUT is judged at the slow corners, the supply current at tt and the write and release ratios at the corners named, and the other corners are printed for reference. The first landing printed neither ratio.
+The RSNM rows simulate one cell from its schematic in both runs. They differ because the pull-ups grew from 0.13 to 0.20 um long for the write at five sigma, which costs 38 mV of mean at ff_hot (doc/notes/pull-up-length.md). The pattern has 21 cycles, two fewer supply-current cycles than before, so it compares 232 bits. The clock to DOUT is judged at the slow corners, the supply current at tt and the write and release ratios at the corners named, and the other corners are printed for reference. The first landing printed neither ratio.
 
-In the CI run with the array extracted, the largest dV over the smallest is 267/155 = 1.72, against the stretch bound of 2.0. The extracted array lost about a quarter of the schematic's dV. Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF (doc/notes/bitline-neighbour-coupling.md).
+In the CI run with the array extracted, the largest dV over the smallest is 268/155 = 1.72, against the stretch bound of 2.0. The extracted array lost about a quarter of the schematic's dV. Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF (doc/notes/bitline-neighbour-coupling.md).
 
-In the standby bench of the CI run at ff_hot, array extracted, the array draws 3.69 uA out of its own ground and the whole macro 13.3 uA, so the periphery holds about 72% of the macro's leakage.
+In the standby bench of the CI run at ff_hot, array extracted, the array draws 3.34 uA out of its own ground and the whole macro 13.0 uA, so the periphery holds about 74% of the macro's leakage.
 
 The z-score takes its moments from 24 copies each of cell current, sensing window and amplifier offset per run, two seeds per corner. Its window ends where the isolation line turns the read pass off, less the read-pass lag that a transistor read column in the same deck gives. Its mean dV against the pattern's dv_sae (extracted, same CI run):
 
-| Corner | Pattern dv_sae (mV) | zscore mean dV, port A, seeds 1 and 2 (mV) | port B (mV) | Lowest ratio |
-|---|---|---|---|---|
-| tt | 232 | 225, 237 | 223, 220 | 0.95 |
-| ss_cold | 155 | 141, 163 | 127, 127 | 0.82 |
-| ss_hot | 160 | 156, 171 | 147, 145 | 0.91 |
-| ff_cold | 267 | 240, 251 | 242, 241 | 0.90 |
-| ff_hot | 237 | 229, 239 | 228, 226 | 0.95 |
+| Corner | Pattern dv_sae (mV) | zscore mean dV, port A, seeds 1 and 2 (mV) | port B (mV) | Lowest ratio | Highest ratio |
+|---|---|---|---|---|---|
+| tt | 233 | 231, 238 | 231, 229 | 0.99 | 1.02 |
+| ss_cold | 155 | 141, 162 | 133, 134 | 0.86 | 1.04 |
+| ss_hot | 160 | 156, 169 | 151, 149 | 0.93 | 1.06 |
+| ff_cold | 268 | 250, 259 | 255, 253 | 0.93 | 0.97 |
+| ff_hot | 237 | 234, 244 | 235, 236 | 0.99 | 1.03 |
 
-Port B at ss_cold lies 18% under the pattern's figure, outside the 15% the plan asks for, and stands in signoff/pending. The pattern's figure is the worst amplifier of every same-row read, while the zscore figure is a mean, so the z-score errs low there.
+Every port and seed lies within 15% of the pattern's figure, the plan's bound. Port B at ss_cold is the lowest, 14% under. The pattern's figure is the worst amplifier of every same-row read, while the zscore figure is a mean, so the z-score errs low there. The read column that sets the lag is one mismatch draw, and its draw moves the mean dV by about 10% from seed to seed (doc/notes/zscore-deck.md).
 
 ### Drawn array
 
@@ -147,13 +147,13 @@ make check        # the project's own tests and rule measures, then signoff run 
 
 ## CPU time
 
-Wall time of each run in the clean-clone `.ci/run` that the extracted figures come from. Both configurations ran at once on this 8-core machine, and three outside-CI pattern and sweep runs shared it, so up to eleven runs competed for the cores and a figure is an upper bound on the run's own CPU time.
+Wall time of each run in the clean-clone `.ci/run` of commit a6def55. Both configurations ran at once on this 8-core machine, and up to four outside-CI pattern and sweep runs shared it, so a figure is an upper bound on the run's own CPU time.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pattern, one run (min) | 25.9 | 25.2 | 23.4 | 27.0 | 25.3 |
-| zscore, seeds 1 and 2 (min) | 7.0, 6.9 | 8.1, 4.9 | 4.6, 4.7 | 4.2, 4.2 | 4.2, 4.1 |
-| array, squent_array (min) | 3.6 | 3.0 | 3.0 | 4.0 | 3.4 |
-| standby (min) | | | | | 2.7 |
+| pattern, one run (min) | 26.0 | 25.9 | 24.0 | 26.1 | 24.9 |
+| zscore, seeds 1 and 2 (min) | 6.1, 5.9 | 7.3, 6.8 | 6.1, 6.6 | 6.0, 6.0 | 5.4, 4.8 |
+| array, squent_array (min) | 3.1 | 2.8 | 2.6 | 3.1 | 3.0 |
+| standby (min) | | | | | 3.4 |
 
-The 250 RSNM runs took under 2 minutes together. The faults rerun their rows at every corner: the two amplifier faults 39 and 47 minutes of runs for ten zscore runs each, and the pull-down fault under 2 minutes. The whole `.ci/run` took 52 minutes of wall time, against the aim of 30. The runs' wall times add up to about 285 minutes. We did not measure the core-minutes alone, so we cannot say whether CI stays under 240, and signoff/pending carries it. The extracted pattern costs about twice the schematic's, and the second amplifier fault added ten zscore runs.
+The 250 RSNM runs took under 2 minutes together. The faults rerun their rows at every corner: the two amplifier faults 41 and 51 minutes of runs for ten zscore runs each, and the pull-down fault 2 minutes. The whole `.ci/run` took 52.9 minutes of wall time and 226.5 core-minutes, the user and system time of the run and all it started as `time` reports it, under the bound of 240. We estimate about 32 minutes of wall time on a machine without other work, one pattern run of about 19 CPU minutes and then the faults, against the aim of 30 (doc/notes/ci-time.md).

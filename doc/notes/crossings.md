@@ -6,14 +6,16 @@ The figures come from these runs.
 
 | Run | Command | Results |
 |---|---|---|
-| Crossings, final | `python3 scripts/crossings.py all` on the committed column decks with the 8 um sq_wldrv. The column benches carry the extracted loads of sq_array with schematic cells and periphery. | build/crossings/results_all.json |
+| Crossings, final | `python3 scripts/crossings.py all` on the committed column decks with the 8 um sq_wldrv and the 0.15/0.20 um pull-ups of commit a6def55. The column benches carry the extracted loads of sq_array with schematic cells and periphery. | build/crossings/results_all.json |
+| Five sigma, final | `python3 scripts/crossings.py five_sigma` on the same tree | build/crossings/results_five_sigma.json |
+| Crossings, 0.13 um pull-ups | `python3 scripts/crossings.py all` with the 8 um sq_wldrv and the 0.15/0.13 um pull-ups of commit dd07915 | not kept in the repository |
 | Offsets with mismatch | `python3 scripts/crossings.py offsets` | build/crossings/results_offsets.json |
 | Crossings, extracted loads and 6 um driver | the same command with the 6 um sq_wldrv | not kept in the repository |
 | Crossings, first loads and 6 um driver | `make crossings` with the first estimated wire loads of sq_port and sq_array_wires | not kept in the repository |
 | Crossings, earliest | `make crossings` with the first loads, the 3 um sq_wldrv and a write pulse equal to the replica time | not kept in the repository |
 | Tables | `python3 scripts/crossings.py summary --results FILE`, one `--results` for each file | printed |
 
-`make crossings` types out the netlists and column decks, checks them against the committed copies and runs `python3 scripts/crossings.py all`. The final run holds the offset runs too, with the same figures as results_offsets.json.
+`make crossings` types out the netlists and column decks, checks them against the committed copies and runs `python3 scripts/crossings.py all`. The final run holds the offset runs too, with the same figures as results_offsets.json. It was started before the five-sigma selection joined `all`, so the five-sigma runs come from their own run on the same tree. The offset runs and the block benches other than the write column gave the same figures with either pull-up, to within 1%, except the read noise margin.
 
 ## Write margin
 
@@ -43,15 +45,15 @@ From the final run, schematic cells with the extracted loads of sq_array.
 
 | Crossing | Flipped | flip_ns | overlap_ns | overlap_ratio | write_margin_ns | static_write_mv | wl_pulse_ns | replica_ns | wl_rise_ps | precharge_restore_ns |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sf, 0.9 V, -40 C | yes | 0.363 | 2.713 | 2.492 | 2.583 | 162.8 | 2.946 | 0.417 | 115.7 | 0.460 |
-| sf, 0.9 V, 125 C | yes | 0.288 | 2.655 | 3.078 | 2.567 | 218.1 | 2.855 | 0.354 | 119.8 | 0.435 |
-| fs, 0.9 V, -40 C | yes | 0.228 | 2.681 | 3.913 | 2.727 | 267.8 | 2.956 | 0.372 | 124.0 | 0.600 |
-| fs, 0.9 V, 125 C | yes | 0.216 | 2.665 | 4.118 | 2.679 | 332.9 | 2.894 | 0.332 | 123.5 | 0.567 |
-| ff, 0.9 V, 125 C | yes | 0.202 | 2.124 | 3.497 | 2.077 | 288.1 | 2.280 | 0.257 | 100.5 | 0.364 |
-| ss, 1.32 V, -40 C | yes | 0.119 | 1.309 | 3.661 | 1.297 | 409.9 | 1.416 | 0.168 | 54.7 | 0.267 |
-| ss_cold, reference | yes | 0.344 | 3.518 | 3.411 | 3.531 | 202.7 | 3.875 | 0.546 | 138.2 | 0.717 |
+| sf, 0.9 V, -40 C | yes | 0.292 | 2.713 | 3.094 | 2.653 | 202.9 | 2.946 | 0.417 | 115.8 | 0.460 |
+| sf, 0.9 V, 125 C | yes | 0.253 | 2.655 | 3.504 | 2.602 | 278.0 | 2.855 | 0.354 | 119.8 | 0.434 |
+| fs, 0.9 V, -40 C | yes | 0.217 | 2.681 | 4.111 | 2.738 | 287.9 | 2.956 | 0.372 | 123.9 | 0.600 |
+| fs, 0.9 V, 125 C | yes | 0.209 | 2.665 | 4.247 | 2.685 | 367.9 | 2.894 | 0.332 | 123.5 | 0.566 |
+| ff, 0.9 V, 125 C | yes | 0.187 | 2.124 | 3.781 | 2.093 | 353.2 | 2.280 | 0.257 | 100.5 | 0.362 |
+| ss, 1.32 V, -40 C | yes | 0.115 | 1.309 | 3.807 | 1.302 | 455.0 | 1.416 | 0.168 | 54.6 | 0.266 |
+| ss_cold, reference | yes | 0.323 | 3.518 | 3.632 | 3.552 | 212.8 | 3.875 | 0.546 | 138.2 | 0.717 |
 
-Every crossing writes with room. sf at -40 C is the weakest, since a slow access device writes there against a fast pull-up and port B's floating true line.
+Every crossing writes with room. sf at -40 C is the weakest, since a slow access device writes there against a fast pull-up and port B's floating true line. Against the 0.13 um pull-ups the flip is 4 to 20% shorter and the static margin 10 to 40% larger at every crossing, while the pulse is unchanged.
 
 ### Mismatch
 
@@ -59,63 +61,52 @@ Every crossing writes with room. sf at -40 C is the weakest, since a slow access
 
 | Crossing | Figure | Mean | Sigma | Worst (seed) | Mean, 5 sigma toward worse | Bound |
 |---|---|---|---|---|---|---|
-| sf, -40 C | write_margin_ns | 2.579 | 0.079 | 2.418 (4) | 2.186 | 0 |
-| sf, -40 C | static_write_mv | 157.9 | 19.65 | 122.8 (4) | 59.6 | 0 |
-| sf, -40 C | overlap_ratio | 2.475 | 0.436 | 1.638 (4) | 0.297 | 1, missed |
-| sf, -40 C | flip_ns | 0.379 | 0.070 | 0.568 (4) | 0.727 | |
-| sf, 125 C | write_margin_ns | 2.570 | 0.042 | 2.491 (4) | 2.357 | 0 |
-| sf, 125 C | static_write_mv | 217.6 | 18.16 | 183.1 (4) | 126.8 | 0 |
-| sf, 125 C | overlap_ratio | 3.059 | 0.332 | 2.327 (4) | 1.397 | 1 |
-| sf, 125 C | flip_ns | 0.294 | 0.033 | 0.387 (4) | 0.458 | |
-| fs, -40 C | write_margin_ns | 2.727 | 0.041 | 2.639 (37) | 2.521 | 0 |
-| fs, -40 C | static_write_mv | 265.7 | 19.84 | 227.8 (13) | 166.5 | 0 |
-| fs, -40 C | overlap_ratio | 3.904 | 0.411 | 3.212 (40) | 1.851 | 1 |
-| fs, -40 C | flip_ns | 0.232 | 0.025 | 0.279 (4) | 0.354 | |
-| fs, 125 C | write_margin_ns | 2.675 | 0.031 | 2.613 (37) | 2.520 | 0 |
-| fs, 125 C | static_write_mv | 329.2 | 18.03 | 297.9 (45) | 239.1 | 0 |
-| fs, 125 C | overlap_ratio | 4.020 | 0.333 | 3.426 (30) | 2.356 | 1 |
-| fs, 125 C | flip_ns | 0.223 | 0.019 | 0.262 (4) | 0.316 | |
+| sf, -40 C | write_margin_ns | 2.659 | 0.054 | 2.545 (3) | 2.387 | 0 |
+| sf, -40 C | static_write_mv | 202.8 | 16.76 | 167.9 (45) | 119.0 | 0 |
+| sf, -40 C | overlap_ratio | 3.088 | 0.373 | 2.410 (40) | 1.224 | 1 |
+| sf, -40 C | flip_ns | 0.299 | 0.036 | 0.377 (4) | 0.477 | |
+| sf, 125 C | write_margin_ns | 2.612 | 0.035 | 2.548 (3) | 2.436 | 0 |
+| sf, 125 C | static_write_mv | 276.7 | 15.73 | 243.0 (45) | 198.1 | 0 |
+| sf, 125 C | overlap_ratio | 3.551 | 0.282 | 2.984 (4) | 2.140 | 1 |
+| sf, 125 C | flip_ns | 0.252 | 0.020 | 0.302 (4) | 0.351 | |
+| fs, -40 C | write_margin_ns | 2.738 | 0.041 | 2.636 (37) | 2.535 | 0 |
+| fs, -40 C | static_write_mv | 290.0 | 17.02 | 252.9 (45) | 204.9 | 0 |
+| fs, -40 C | overlap_ratio | 4.102 | 0.386 | 3.338 (37) | 2.174 | 1 |
+| fs, -40 C | flip_ns | 0.220 | 0.021 | 0.265 (40) | 0.323 | |
+| fs, 125 C | write_margin_ns | 2.687 | 0.030 | 2.615 (37) | 2.536 | 0 |
+| fs, 125 C | static_write_mv | 368.5 | 15.89 | 333.0 (45) | 289.1 | 0 |
+| fs, 125 C | overlap_ratio | 4.237 | 0.310 | 3.650 (37) | 2.686 | 1 |
+| fs, 125 C | flip_ns | 0.211 | 0.015 | 0.242 (30) | 0.288 | |
 
-All 200 runs finished, every sample flipped in the transient and in the static sweep, and no sample has an overlap ratio below 1. The wordline pulse varies little (sigma 26 to 41 ps on 2.86 to 2.96 ns).
+All 200 runs finished, every sample flipped in the transient and in the static sweep, and no sample has an overlap ratio below 1. Every figure holds its bound with the mean moved five sigma toward worse, the overlap ratio at sf, -40 C included (1.224). With the 0.13 um pull-ups that figure was 0.297. The wordline pulse varies little (sigma 26 to 41 ps on 2.86 to 2.96 ns).
 
 ### Five sigma on the access and pull-up devices
 
-The architecture asks for the write overlap at sf, 0.9 V with 5 sigma on the access and pull-up devices. 50 seeds reach about 2.3 sigma, so the column "Mean, 5 sigma toward worse" above is an extrapolation of a normal spread and not a simulated sample. On it the static write margin holds at every crossing (59.6 mV at sf, -40 C). The overlap ratio falls to 0.297 at sf, -40 C and misses its bound of 1.
+The architecture asks for the write overlap at sf, 0.9 V with 5 sigma on the access and pull-up devices. 50 seeds reach about 2.3 sigma, so the column "Mean, 5 sigma toward worse" above extrapolates a normal spread. `python3 scripts/crossings.py five_sigma` simulates the point instead. It takes the nominal sf, -40 C write deck and gives cell 0 a DC source in the gate of each access and pull-up device, each shifting that device's threshold. One sigma is the kit's threshold coefficient over the root of the device's area, 19.75 mV for an access device (0.30/0.13 um) and 12.70 mV for a 0.15/0.20 um pull-up. The script moves each device by one sigma alone, takes the change of the flip time, and shifts all six together along that gradient to a total of n sigma, so that a device whose weakening shortens the flip is made stronger. Only the threshold moves. The kit's mobility and size mismatch is left out.
 
-The ratio is the overlap over a flip time that is skewed toward long flips, so the two extrapolations disagree. Taking the flip time five sigma long (0.727 ns) and the nominal overlap gives a ratio of 1.24. To see which is nearer, we ran a hand trial on a scratch copy of the sf, -40 C write deck, not yet a selection of scripts/crossings.py. The trial was made on the deck of the run with the first loads and the 6 um driver and has not been repeated on the extracted loads and the 8 um driver, so its 0 sigma row is that run's nominal sample. Cell 0 was replaced by a copy with a DC source in the gate of each access and pull-up device, each shifting that device's threshold. One-sigma shifts are 19.7 mV for an access device (0.30/0.13 um) and 15.7 mV for a pull-up (0.15/0.13 um), from the kit's mismatch coefficients. We moved each device by one sigma alone, took the change of the flip time, and shifted all six together along that gradient to a total of n sigma.
+| Device, weaker by one sigma | Flip time change, 0.13 um pull-ups (ps) | Flip time change, 0.20 um pull-ups (ps) |
+|---|---|---|
+| Port A access, written side | +49.0 | +33.4 |
+| Port A access, other side | +26.3 | +23.2 |
+| Port A pull-up, written side | -21.9 | -4.9 |
+| Port A pull-up, other side | +8.0 | +3.7 |
+| Port B access, written side | -7.8 | -6.0 |
+| Port B access, other side | -14.5 | -7.1 |
 
-| Device, weaker by one sigma | Flip time change (ps) |
-|---|---|
-| Port A access, written side | +47.1 |
-| Port A access, other side | +21.1 |
-| Port A pull-up, written side | -18.2 |
-| Port A pull-up, other side | +5.0 |
-| Port B access, written side | -4.3 |
-| Port B access, other side | -4.7 |
+| Total shift | flip_ns, 0.13 um | overlap_ratio, 0.13 um | flip_ns, 0.20 um | overlap_ratio, 0.20 um | static_write_mv, 0.20 um | Written |
+|---|---|---|---|---|---|---|
+| 0 | 0.363 | 2.492 | 0.292 | 3.094 | 202.9 | yes |
+| 3 sigma | 0.656 | 1.379 | 0.459 | 1.973 | 157.9 | yes |
+| 4 sigma | 0.872 | 1.037 | 0.554 | 1.634 | 142.9 | yes |
+| 4.5 sigma | 1.051 | 0.860 | | | | yes |
+| 5 sigma | 1.367 | 0.661 | 0.679 | 1.333 | 127.9 | yes |
+| 6 sigma | | | 0.841 | 1.076 | 117.8 | yes |
 
-| Total shift | flip_ns | overlap_ratio | static_write_mv | Written |
-|---|---|---|---|---|
-| 0 | 0.364 | 2.369 | 162.8 | yes |
-| 3 sigma | 0.633 | 1.362 | 107.9 | yes |
-| 4 sigma | 0.883 | 0.977 | 92.9 | yes |
-| 4.5 sigma | 1.178 | 0.732 | 82.9 | yes |
-| 5 sigma | none | 0 | 72.9 | no |
+The 0.20 um columns come from the five-sigma run of the table of runs. The 0.13 um columns come from the scratch script that the selection replaced, on the same deck and with the same method, except that its pull-up sigma was 15.7 mV. With the 0.13 um pull-ups the overlap at 5 sigma was 0.661 of three flip times and missed its bound. With the 0.20 um pull-ups it is 1.333 at 5 sigma and still 1.076 at 6 sigma. doc/notes/pull-up-length.md gives the cause and the fix.
 
-The shifts are of the threshold only. The kit's mobility and size mismatch is left out.
+On the deck of an earlier run (first loads, 6 um driver) and with the 0.13 um pull-ups, the same method did not flip the cell at all at 5 sigma. Halfway through the pulse the true line was at 38 mV, q at 0.67 V and qb at 0.08 V, and the cell returned to q high when the wordline fell. Two lines that should pull qb up had sagged. Port A's complement line was at 0.26 V, since the NMOS write pass restores it only to VDD less a threshold while the cell drains it. Port B's complement line was at 7 mV when port A's wordline rose, since port B had read the row for 2 ns by then, and through its access device it held qb down. The gradient shows the same two fights. A stronger port B access device lengthens the flip, and so does a stronger pull-up on the written node.
 
-At 5 sigma the cell does not flip at all. Halfway through the pulse the true line is at 38 mV, q sits at 0.67 V and qb at 0.08 V, and the cell returns to q high when the wordline falls. A longer wordline would not help at this point, since the cell has stopped short of its trip. Two lines that should pull qb up have sagged. Port A's complement line is at 0.26 V (0.64 V in the nominal cell), since the NMOS write pass restores it only to VDD less a threshold while the cell drains it. Port B's complement line is at 7 mV when port A's wordline rises, since port B has read the row for 2 ns by then, and through its access device it holds qb down.
-
-The static sweep still reports 73 mV of margin at that point, because it holds port B's lines at VDD. The static write margin of this bench is therefore optimistic for a row that the other port reads.
-
-How long port B has read before the write matters most. With port B's precharge released and its wordline raised together with port A's wordline, as with aligned clocks, the same trial gives these figures.
-
-| Total shift | flip_ns | overlap_ratio | Written |
-|---|---|---|---|
-| 0 | 0.244 | 3.537 | yes |
-| 4 sigma | 0.399 | 2.162 | yes |
-| 5 sigma | 0.490 | 1.760 | yes |
-
-In the macro port B's wordline falls one read pulse after it rises, so its complement line drains less than in this bench and for a shorter time. The bench bounds the case from the pessimistic side, and the clock skew sweep is where the realistic worst placement should be found.
+How long port B has read before the write matters most. In that earlier trial, with port B's precharge released and its wordline raised together with port A's wordline, as with aligned clocks, the 0.13 um cell wrote at 5 sigma with an overlap ratio of 1.76. In the macro port B's wordline falls one read pulse after it rises, so its complement line drains less than in this bench and for a shorter time. The bench bounds the case from the pessimistic side.
 
 ### Before and after
 
@@ -145,7 +136,7 @@ With the extracted loads the 6 um driver missed the budget again in the column b
 
 The 8 um driver holds the rise everywhere in the final run (Wordline rise over its budget at ss_cold, Again on the extracted row). The longer replica time and the lower dV at the amplifier came with the extracted loads and not with the driver, since the run with the 6 um driver on those loads already shows them. The longer replica time lengthens the write pulse.
 
-| Mismatch, sf, -40 C | Earliest | First loads, 6 um | Final |
+| Mismatch, sf, -40 C | Earliest | First loads, 6 um | Extracted loads, 8 um, 0.13 um pull-ups |
 |---|---|---|---|
 | Overlap ratio mean / sigma | 1.147 / 0.184 | 2.319 / 0.347 | 2.475 / 0.436 |
 | Overlap ratio, worst (seed) | 0.695 (33) | 1.580 (4) | 1.638 (4) |
@@ -156,16 +147,29 @@ The 8 um driver holds the rise everywhere in the final run (Wordline rise over i
 | Static write margin mean / sigma (mV) | 158.9 / 22.4 | 157.9 / 19.7 | 157.9 / 19.7 |
 | Static write margin, mean less 5 sigma (mV) | 46.8 | 59.6 | 59.6 |
 
-In the final run the overlap ratio's mean rose a little but its sigma rose more, so the mean less 5 sigma fell from 0.585 to 0.297. At sf, 125 C the seeds below 1 went from 4 in the earliest run to 0 in both later runs, and the mean less 5 sigma went from 0.60 to 1.50 and then 1.40. The fs crossings had none below 1 in any run. The earliest run drew differently, since the device count changed, so its seed numbers do not match those of the later runs. The static margin belongs to the cell. The two runs on the extracted loads give the same static margin for every seed to within 1 uV, and the run with the first loads gives the same statistics.
+In the run with the extracted loads and 0.13 um pull-ups the overlap ratio's mean rose a little but its sigma rose more, so the mean less 5 sigma fell from 0.585 to 0.297. At sf, 125 C the seeds below 1 went from 4 in the earliest run to 0 in both later runs, and the mean less 5 sigma went from 0.60 to 1.50 and then 1.40. The fs crossings had none below 1 in any run. The earliest run drew differently, since the device count changed, so its seed numbers do not match those of the later runs. The static margin belongs to the cell. The two runs on the extracted loads give the same static margin for every seed to within 1 uV, and the run with the first loads gives the same statistics.
+
+Then the pull-ups went from 0.15/0.13 um to 0.15/0.20 um, on the same loads and driver.
+
+| Mismatch, sf, -40 C | 0.13 um pull-ups | 0.20 um pull-ups |
+|---|---|---|
+| Overlap ratio mean / sigma | 2.475 / 0.436 | 3.088 / 0.373 |
+| Overlap ratio, worst (seed) | 1.638 (4) | 2.410 (40) |
+| Overlap ratio, mean less 5 sigma | 0.297 | 1.224 |
+| Flip time mean / sigma (ns) | 0.379 / 0.070 | 0.299 / 0.036 |
+| Flip time, worst (seed) (ns) | 0.568 (4) | 0.377 (4) |
+| Static write margin mean / sigma (mV) | 157.9 / 19.7 | 202.8 / 16.8 |
+| Overlap ratio at 5 sigma, five-sigma run | 0.661 | 1.333 |
+
+The longer pull-up halves the flip time's sigma and removes most of its tail, since the written node no longer stops near its trip point.
 
 ### Misses
 
-- The overlap ratio at sf, 0.9 V, -40 C with five sigma is 0.297 by extrapolation of the 50 seeds of the final run, against a bound of 1.
-- In the hand trial, with five sigma placed on the six access and pull-up devices along the flip-time gradient, the cell did not write at sf, 0.9 V, -40 C. The ratio was 0.977 at 4 sigma. The trial was made with the first loads and the 6 um driver and has not been repeated.
+- None in the final run. Every crossing writes, the overlap ratio holds 1 with five sigma at every sf and fs crossing by extrapolation, and the five-sigma run holds it at sf, -40 C (1.333).
 
 ### Limits of the bench
 
-- The static write margin of this bench holds port B's lines at VDD, which hides the write failure above. It passes at five sigma by extrapolation (59.6 mV) and at the 5 sigma trial point (72.9 mV) while the transient write fails there.
+- The static write margin of this bench holds port B's lines at VDD, which hides a write failure against port B's drained line. With the 0.13 um pull-ups it passed at the 5 sigma point of the earlier deck (72.9 mV) while the transient write failed there.
 - The opposite static bound is no better guide. In a hand run of the same deck at sf, -40 C without mismatch, also with the first loads and the 6 um driver, with port B's true line forced to VDD and its complement line to 0 V, the cell flips only once the true line is within 0.05 mV of 0 V, and at the 4 sigma trial point not at all, while the transient writes there. Port B's lines float whenever its wordline is up, so neither static condition occurs in a cycle, and the transient overlap ratio is the figure to judge.
 
 ## Block crossings
@@ -180,13 +184,13 @@ benches/wordline_driver.sp drives row 0 from the kit AND2 of the enable through 
 
 | Crossing | wl_rise_ps (at most 150) | wl_fall_ps | enable_to_wl_ps |
 |---|---|---|---|
-| sf, 0.9 V, -40 C | 94.7 | 99.7 | 1153 |
-| sf, 0.9 V, 125 C | 94.9 | 96.6 | 924.7 |
-| fs, 0.9 V, -40 C | 98.9 | 92.5 | 1065 |
-| fs, 0.9 V, 125 C | 101.9 | 92.2 | 885.6 |
-| ff, 0.9 V, 125 C | 82.9 | 79.7 | 683.5 |
+| sf, 0.9 V, -40 C | 94.7 | 99.6 | 1153 |
+| sf, 0.9 V, 125 C | 94.9 | 96.5 | 924.6 |
+| fs, 0.9 V, -40 C | 98.9 | 92.4 | 1065 |
+| fs, 0.9 V, 125 C | 101.9 | 92.1 | 885.6 |
+| ff, 0.9 V, 125 C | 82.8 | 79.6 | 683.5 |
 | ss, 1.32 V, -40 C | 57.6 | 50.1 | 423.7 |
-| ss_cold, reference | 118.4 | 120.2 | 1532 |
+| ss_cold, reference | 118.4 | 120.1 | 1532 |
 
 In the column benches the same wordline rises 14 to 26 ps slower at the 0.9 V crossings, 138.2 ps in the write column and 138.3 ps in the read column at ss_cold. That leaves 11.7 ps of the budget. The column benches differ in that port B's wordline of the row is high and its cells are being read. We have not separated the cause.
 
@@ -196,13 +200,13 @@ benches/read_column.sp is the write bench's column in a read. Cell 0 holds q low
 
 | Crossing | dv_bl_mv | dv_sa_mv (at least 90) | Read right | wl_to_isolation_ns | isolation_to_sae_ps | replica_ns | clock_to_wl_ns | wl_rise_ps |
 |---|---|---|---|---|---|---|---|---|
-| sf, 0.9 V, -40 C | 275.9 | 171.8 | yes | 0.638 | 657.4 | 0.411 | 2.164 | 115.9 |
-| sf, 0.9 V, 125 C | 267.2 | 171.2 | yes | 0.559 | 526.4 | 0.352 | 1.789 | 117.7 |
-| fs, 0.9 V, -40 C | 444.9 | 169.8 | yes | 0.673 | 589.0 | 0.367 | 2.083 | 123.8 |
-| fs, 0.9 V, 125 C | 401.9 | 188.2 | yes | 0.591 | 501.1 | 0.329 | 1.764 | 127.5 |
-| ff, 0.9 V, 125 C | 314.4 | 180.0 | yes | 0.425 | 390.0 | 0.253 | 1.348 | 97.3 |
-| ss, 1.32 V, -40 C | 545.7 | 290.9 | yes | 0.299 | 246.0 | 0.164 | 0.856 | 59.0 |
-| ss_cold, reference | 345.1 | 167.5 | yes | 0.899 | 861.9 | 0.540 | 2.914 | 138.3 |
+| sf, 0.9 V, -40 C | 276.4 | 172.1 | yes | 0.639 | 657.4 | 0.411 | 2.164 | 115.9 |
+| sf, 0.9 V, 125 C | 267.8 | 171.7 | yes | 0.559 | 526.4 | 0.352 | 1.789 | 117.6 |
+| fs, 0.9 V, -40 C | 445.7 | 169.8 | yes | 0.673 | 589.0 | 0.367 | 2.083 | 123.7 |
+| fs, 0.9 V, 125 C | 402.9 | 188.4 | yes | 0.591 | 501.1 | 0.329 | 1.764 | 127.5 |
+| ff, 0.9 V, 125 C | 315.3 | 180.4 | yes | 0.425 | 390.0 | 0.253 | 1.348 | 97.3 |
+| ss, 1.32 V, -40 C | 546.5 | 291.2 | yes | 0.299 | 245.8 | 0.164 | 0.856 | 59.0 |
+| ss_cold, reference | 345.6 | 167.6 | yes | 0.899 | 861.9 | 0.540 | 2.914 | 138.3 |
 
 dV at the amplifier stays between 167 and 291 mV, so the largest over the smallest is 1.74 across the crossings, under the stretch bound of 2. The amplifier still sees only 38 to 64% of the bitline differential (Amplifier input lags the bitline).
 
@@ -210,17 +214,17 @@ dV at the amplifier stays between 167 and 291 mV, so the largest over the smalle
 
 benches/rsnm.sp, one cell with both wordlines and all four bitlines high, nominal.
 
-| Crossing | snm_mv (above 0) |
-|---|---|
-| sf, 0.9 V, -40 C | 223.9 |
-| sf, 0.9 V, 125 C | 181.9 |
-| fs, 0.9 V, -40 C | 178.5 |
-| fs, 0.9 V, 125 C | 129.6 |
-| ff, 0.9 V, 125 C | 137.5 |
-| ss, 1.32 V, -40 C | 277.9 |
-| ss_cold, reference | 202.5 |
+| Crossing | snm_mv (above 0), 0.20 um pull-ups | snm_mv, 0.13 um pull-ups |
+|---|---|---|
+| sf, 0.9 V, -40 C | 221.1 | 223.9 |
+| sf, 0.9 V, 125 C | 168.5 | 181.9 |
+| fs, 0.9 V, -40 C | 181.1 | 178.5 |
+| fs, 0.9 V, 125 C | 119.2 | 129.6 |
+| ff, 0.9 V, 125 C | 116.5 | 137.5 |
+| ss, 1.32 V, -40 C | 271.9 | 277.9 |
+| ss_cold, reference | 212.1 | 202.5 |
 
-fs at 125 C is the lowest, then ff at 0.9 V, 125 C. The two lobes are equal in a nominal cell.
+ff at 0.9 V, 125 C is now the lowest, then fs at 125 C. The two lobes are equal in a nominal cell. The longer pull-up costs 10 to 21 mV at 125 C and moves the margin by -3 to +10 mV at -40 C.
 
 ### Sense amplifier
 
@@ -254,7 +258,6 @@ One seed of 32 copies gives the sigma to about 13%, which leaves ample room unde
 
 - None of the block benches misses a budget at a crossing, and the amplifier offset holds with mismatch.
 - The wordline rise at ss_cold is 138.2 ps in the write column, 138.3 ps in the read column and 118.4 ps in the driver bench, against a budget of 150 ps.
-- The write margin misses at sf, 0.9 V, -40 C with five sigma are listed under Write margin.
 
 ## Clock skew sweep
 
@@ -283,30 +286,34 @@ The swing lies inside a window when the earliest column falls after the window o
 
 ### Results
 
-Every figure below comes from the extracted array with the schematic periphery. Results and waveforms are in build/sweeps/skew/CORNER, with the table of every skew in build/sweeps/skew/summary.md. The ss_cold run simulated the extraction of the spaced and shielded columns (doc/notes/bitline-neighbour-coupling.md) and the periphery of commit 19184bd, whose wordline driver has 6 um of PMOS. The 8 um driver of commit dd07915 came after it.
+Every figure below comes from the extracted array with the schematic periphery, from one run of `python3 scripts/skew_sweep.py --corners ss_hot,ff_cold,ff_hot,ss_cold,tt --jobs 3`. It ran on the tree of commit f3682fa with the 0.20 um pull-ups in the cell and in the drawn array, as commit a6def55 has them, so the deck has the 0.2 ns step limit of f3682fa. Results and waveforms are in build/sweeps/skew/CORNER, with the table of every skew in build/sweeps/skew/summary.md. The CPU minutes are those of one ngspice thread on a shared machine.
 
-| Corner | Run | Skews with errors | Smallest same-row dV (mV) | Clock to DOUT (ns) | Swing in the floating window | Swing in the cell window | Smallest dV B beside the write (mV) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold | `python3 scripts/skew_sweep.py --corners ss_cold --jobs 1` | none | 144 at -0.7 ns, port A | 5.51 to 6.05 | -1.0 to +1.5 ns | -1.0 to -0.3 ns | 168 at +0.6 ns | 57.5 |
-| tt | `python3 scripts/skew_sweep.py --corners tt --jobs 1`, commit dd07915 | none | 229 at +0.2 ns, port B | 1.72 to 1.86 | -0.3 to +0.4 ns | -0.3 to -0.1 ns | 260 at -1.4 ns | 63.9 |
-| ss_hot | not run | | | | | | | |
-| ff_cold | not run | | | | | | | |
-| ff_hot | not run | | | | | | | |
+| Corner | Skews with errors | Smallest same-row dV (mV) | Clock to DOUT (ns) | Swing in the floating window | Swing in the cell window | Smallest dV B beside the write (mV) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | none | 230 at +0.2 ns, port B | 1.72 to 1.86 | -0.3 to +0.4 ns | -0.3 to -0.1 ns | 261 at +0.2 ns | 69.3 |
+| ss_cold | none | 143 at -0.7 ns, port A | 5.53 to 6.04 | -1.1 to +1.5 ns | -1.1 to -0.3 ns | 168 at +1.4 ns | 64.2 |
+| ss_hot | none | 158 at +0.4 ns, port B | 4.54 to 4.96 | -0.8 to +1.2 ns | -0.8 to -0.2 ns | 179 at +0.4 ns | 54.9 |
+| ff_cold | none | 247 at -0.1 ns, port A | 1.13 to 1.23 | -0.2 to +0.3 ns | -0.2 to -0.1 ns | 286 at +1.0 ns | 68.4 |
+| ff_hot | none | 225 at -0.1 ns, port A | 1.26 to 1.37 | -0.2 to +0.3 ns | -0.2 to -0.1 ns | 251 at +1.2 ns | 63.1 |
 
-At ss_cold every skew read and wrote without error. Port A's same-row dV stays between 144 and 171 mV over the whole sweep with no trend. Port B's lies between 167 and 187 mV (mean 176 mV) with its clock leading and between 157 and 181 mV (mean 167 mV) with its clock lagging, so the lagging port loses about 9 mV. Clock to DOUT alternates between about 5.9 ns for reads of 00 and about 5.6 ns for reads of FF and moves by less than 0.2 ns with the skew.
+Every skew at every corner read and wrote without error. The smallest same-row dV is 143 mV at ss_cold, against the row's 90 mV, and it shows no trend with the skew. At ss_cold port A's dV stays between 143 and 170 mV over the whole sweep and port B's between 156 and 186 mV. Clock to DOUT alternates with the word read, 00 or FF, and moves by less than 0.2 ns with the skew at the slow corners and less than 0.1 ns at tt and ff.
 
-The reader's bitline floats for about 2.5 ns before isolation at ss_cold, so the writer's swing lands on it at every skew from -1.0 to +1.5 ns. From -1.5 to -1.1 ns the reader has isolated before the writer swings. The swing falls inside the cell window only from -1.0 to -0.3 ns, with B leading. With aligned clocks the writer swings 230 ps before B's wordline opens but 1.5 ns after B's precharge releases. B's dV beside the write stays between 168 and 186 mV at every skew and shows no dip where the swing lands, so the cross-port coupling left in the drawn array (0.18 fF between a port A line and the port B line beside it) costs no measurable signal at ss_cold.
+How far the writer's swing reaches into the reader's window depends on how long the reader's bitline floats before isolation, which is longest at the slow corners. There the swing lands on it from -1.1 to +1.5 ns at ss_cold and from -0.8 to +1.2 ns at ss_hot. At tt only skews of -0.3 to +0.4 ns bring the swing onto it, and at ff -0.2 to +0.3 ns. The swing falls inside the cell window, after the reader's wordline opens, only with B leading, by up to 1.1 ns at ss_cold and 0.1 to 0.2 ns at ff. With aligned clocks the writer swings 34 to 263 ps before B's wordline opens at every corner. B's dV beside the write shows no dip where the swing lands at any corner, and its lowest value, 168 mV at ss_cold, lies above the same-row figure of that corner.
 
-### Superseded tt run
+### Superseded runs
 
-The first tt run (`python3 scripts/skew_sweep.py --corners tt --jobs 1`, 66.5 CPU minutes) simulated the first drawn layout, extracted before the mirrored columns were spaced and shielded (doc/notes/bitline-neighbour-coupling.md). Its waveforms are kept in build/sweeps/skew/superseded/tt_first_layout and none of its figures stands for the current array. It read no error at any skew. Its same-row dV on port A depended on the word read and not on the skew, 146 to 167 mV reading FF on row 15 against 237 to 289 mV reading 00 on row 0. The writer's swing fell in the floating window from -0.3 to +0.4 ns and in the cell window from -0.3 to -0.1 ns, and with aligned clocks it came 45 ps before B's wordline opened.
+Three earlier runs simulated arrays that are no longer the design. Their waveforms are not kept, and none of their figures stands for the current array.
+- tt on the first drawn layout, extracted before the mirrored columns were spaced and shielded (doc/notes/bitline-neighbour-coupling.md), 66.5 CPU minutes. No error at any skew. Port A's same-row dV depended on the word read and not on the skew, 146 to 167 mV reading FF on row 15 against 237 to 289 mV reading 00 on row 0.
+- ss_cold on the shielded layout with the 0.13 um pull-ups and the periphery of commit 19184bd, 57.5 CPU minutes. No error at any skew, smallest same-row dV 144 mV at -0.7 ns.
+- tt on the shielded layout with the 0.13 um pull-ups and commit dd07915, 63.9 CPU minutes. No error at any skew, smallest same-row dV 229 mV at +0.2 ns.
+
+The final run agrees with the last two to within 2 mV in its smallest dV.
 
 ### Misses
 
-- ss_hot, ff_cold and ff_hot have not run on the current layout. Each takes about an hour of one core.
-- At tt the writer's swing lands on the reader's floating bitline only from -0.3 to +0.4 ns of skew, and after the reader's wordline opens only from -0.3 to -0.1 ns.
+- None at any corner.
 - The same-row read and the coupling cycle each use one pair of rows (0 and 15) and half 1 only.
-- With aligned clocks the writer's swing misses the cell window at ss_cold (230 ps early) and, on the first layout, at tt (45 ps early). It does land on the floating bitline at both, so review finding L4's aligned coupling cycle exercises the coupling, but not while the reader's cell drives the line.
+- With aligned clocks the writer's swing misses the cell window at every corner, by 34 to 263 ps. It does land on the floating bitline, so review finding L4's aligned coupling cycle exercises the coupling, but not while the reader's cell drives the line.
 
 ## Whole-macro mismatch
 
@@ -327,7 +334,7 @@ Every figure below comes from the extracted array with the schematic periphery, 
 
 On that layout every sample missed the 90 mV dv_sae row, and mismatch took a further 16 to 23 mV off the nominal. Every other figure held.
 
-### ss_cold, current layout
+### ss_cold, 0.13 um pull-ups
 
 `signoff sim signoff/squent.toml pattern --corner ss_cold --samples 3 -j 2 --out /tmp/me/mm_ss`, on commit dd07915, the extraction with spaced and shielded columns and the 8 um wordline driver. The nominal sample equals the CI run's ss_cold figures.
 
@@ -340,7 +347,20 @@ On that layout every sample missed the 90 mV dv_sae row, and mismatch took a fur
 
 Mismatch takes 11 to 21 mV off the nominal dV at ss_cold and adds up to 0.1 ns to the access, and every figure holds its row. The minutes are wall times of runs that shared the machine.
 
-### ff_hot, current layout
+### ss_cold, 0.20 um pull-ups
+
+`signoff sim signoff/squent.toml pattern --corner ss_cold --samples 3 -j 2 --out build/mismatch/ss_cold` (`make mismatch`), on the tree of commit f3682fa with the 0.20 um pull-ups in the cell and in the drawn array, as commit a6def55 has them. The pattern deck was still the 23-cycle one with the 0.2 ns step of f3682fa. The nominal sample agrees with the CI run of a6def55 to within 0.1%.
+
+| Sample | Errors | Bits checked | Clock to DOUT (ns) | dV at SAE (mV) | Isolation to SAE (ps) | Wordline to precharge (ps) | Write overlap ratio | SAE release ratio | Minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 0 | 264 | 6.04 | 155.5 | 834.6 | 589.5 | 4.21 | 3.41 | 23.0 |
+| seed 1 | 0 | 264 | 6.07 | 146.0 | 853.3 | 579.1 | 3.54 | 3.13 | 23.7 |
+| seed 2 | 0 | 264 | 6.09 | 116.8 | 818.7 | 603.5 | 3.56 | 2.92 | 21.8 |
+| seed 3 | 0 | 264 | 6.12 | 130.5 | 812.3 | 587.6 | 3.28 | 3.10 | 21.5 |
+
+Every sample reads and writes without error and holds every row. Mismatch takes 10 to 39 mV off the nominal dV, and seed 2 is the lowest at 116.8 mV against the row's 90 mV. The seeds draw other samples than in the run with the 0.13 um pull-ups, because the extraction of the changed layout lists the devices in another order (77 of 2178 device lines kept their place), so the two runs cannot be compared seed by seed. The minutes are wall times of runs that shared the machine.
+
+### ff_hot, 0.13 um pull-ups
 
 `signoff sim signoff/squent.toml pattern --corner ff_hot --samples 3 -j 1 --out /tmp/sk/mismatch_ff_hot`, on the extraction with spaced and shielded columns and the periphery of commit 19184bd with the 8 um wordline driver that commit dd07915 brought.
 
@@ -354,6 +374,19 @@ We stopped the run during seed 3 to keep to this block's time, before signoff ha
 
 At ff_hot mismatch takes 8 to 17 mV off the nominal 236.8 mV, and every figure holds with a wide margin.
 
+### ff_hot, 0.20 um pull-ups
+
+`signoff sim signoff/squent.toml pattern --corner ff_hot --samples 3 -j 2 --out build/mismatch/ff_hot`, on commit a6def55 with its 21-cycle pattern deck. The nominal sample equals the CI run's ff_hot figures.
+
+| Sample | Errors | Bits checked | Clock to DOUT (ns) | dV at SAE (mV) | Isolation to SAE (ps) | Wordline to precharge (ps) | Write overlap ratio | SAE release ratio | Minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 0 | 232 | 1.38 | 237.4 | 187.9 | 137.7 | 4.70 | 2.87 | 17.5 |
+| seed 1 | 0 | 232 | 1.39 | 224.3 | 189.2 | 134.7 | 4.31 | 2.72 | 17.7 |
+| seed 2 | 0 | 232 | 1.38 | 220.5 | 186.5 | 138.2 | 4.49 | 2.77 | 18.0 |
+| seed 3 | 0 | 232 | 1.39 | 219.5 | 184.9 | 141.9 | 4.11 | 2.73 | 17.8 |
+
+Mismatch takes 13 to 18 mV off the nominal dV at ff_hot, and every figure holds its row with a wide margin. A first try of this run started on the 23-cycle deck and failed in every sample's post program, because the cycle table in the tree changed to 21 cycles while the simulations ran and the post program reads the table when it starts. We ran it again on the unchanged tree.
+
 ### Misses
 
-- ff_hot seed 3 was stopped after about three minutes and gave no figures.
+- None with the 0.20 um pull-ups. In the runs with the 0.13 um pull-ups, ff_hot seed 3 was stopped after about three minutes and gave no figures.

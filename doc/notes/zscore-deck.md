@@ -133,6 +133,25 @@ The post program prints z, z_a, z_b, the dV and offset moments of each port, p_f
 
 ## Results
 
+The current deck and cell ran in the clean-clone CI run of commit a6def55 (0.20 um pull-ups, the read column's current as its mean over the shared read). All figures come from the schematic cells with the array's wires from the extraction as typed capacitors, and the last column from the pattern on the extracted array in the same CI run.
+
+| Corner | Seed | z | dV mean A / B (mV) | dV sigma A / B (mV) | Column dV A / B (mV) | Lag A / B (ps) | Column I A / B (uA) | Pattern dv_sae (mV) | Mean dV over dv_sae, A / B |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 14.99 | 231 / 231 | 14.6 / 14.8 | 231 / 240 | 172 / 181 | 75.7 / 77.1 | 232.7 | 0.99 / 0.99 |
+| tt | 2 | 15.79 | 238 / 229 | 13.3 / 14.0 | 233 / 236 | 164 / 179 | 73.3 / 78.4 | 232.7 | 1.02 / 0.99 |
+| ss_cold | 1 | 6.40 | 141 / 133 | 20.0 / 20.4 | 158 / 141 | 618 / 647 | 18.4 / 18.1 | 155.3 | 0.91 / 0.86 |
+| ss_cold | 2 | 7.12 | 162 / 134 | 18.0 / 18.4 | 158 / 146 | 547 / 633 | 16.6 / 19.0 | 155.3 | 1.04 / 0.87 |
+| ss_hot | 1 | 8.58 | 156 / 151 | 16.7 / 17.1 | 167 / 159 | 457 / 488 | 21.2 / 21.1 | 160.4 | 0.97 / 0.94 |
+| ss_hot | 2 | 9.53 | 169 / 149 | 14.6 / 15.2 | 167 / 161 | 417 / 480 | 19.8 / 22.1 | 160.4 | 1.06 / 0.93 |
+| ff_cold | 1 | 17.28 | 250 / 255 | 13.6 / 13.9 | 247 / 264 | 112 / 117 | 123.5 / 125.9 | 267.7 | 0.93 / 0.95 |
+| ff_cold | 2 | 18.02 | 259 / 253 | 12.6 / 13.4 | 251 / 256 | 107 / 116 | 120.1 / 127.3 | 267.7 | 0.97 / 0.94 |
+| ff_hot | 1 | 18.61 | 234 / 235 | 11.5 / 11.2 | 228 / 246 | 120 / 127 | 102.5 / 105.3 | 237.4 | 0.99 / 0.99 |
+| ff_hot | 2 | 18.95 | 244 / 236 | 11.1 / 11.5 | 238 / 240 | 114 / 125 | 100.3 / 106.3 | 237.4 | 1.03 / 0.99 |
+
+Every port and seed lies within 0.86 to 1.06 of the pattern's dv_sae, inside the 15% of the plan. The tables below come from earlier runs of the deck, with the read column's current at the q node's peak and the 0.13 um pull-ups, and are kept for the faults and the CPU time.
+
+### Earlier runs
+
 Each corner ran with seeds 1 and 2 through `signoff sim signoff/squent.toml zscore --corner C`, from a copy of this tree with the deck and post program of this note. All figures come from the schematic: the zscore bench simulates cells from their schematics and takes the array's wires from the extraction as typed capacitors. The post program gave z and the dV moments, and the deck the rest.
 
 | Corner | Seed | z | z_a | z_b | dV mean A / B (mV) | dV sigma A / B (mV) | Column dV A / B (mV) | Ratio A / B | Pattern dv_sae, extracted (mV) |
@@ -148,7 +167,7 @@ Each corner ran with seeds 1 and 2 through `signoff sim signoff/squent.toml zsco
 | ff_hot | 1 | 18.56 | 18.56 | 18.80 | 232 / 230 | 11.4 / 11.0 | 233 / 247 | 1.00 / 0.93 | 237 |
 | ff_hot | 2 | 18.82 | 20.36 | 18.82 | 247 / 232 | 11.1 / 11.4 | 241 / 241 | 1.03 / 0.96 | 237 |
 
-The last column is the pattern's dv_sae_mv on the extracted array from the clean-clone CI run, the worst amplifier of every same-row read. The plan asks the mean dV to lie within 15% of it. Port B at ss_cold misses, at 0.82 of it (127 mV in the CI run against 155 mV), and stands in signoff/pending. Every other port and corner lies within 0.90 to 1.07. The ratio to the pattern is not a goal of the configuration, since benches share no results and a goal bounds figures of the whole run, not one corner's pair.
+The last column is the pattern's dv_sae_mv on the extracted array from the clean-clone CI run, the worst amplifier of every same-row read. The plan asks the mean dV to lie within 15% of it. With that deck port B at ss_cold missed, at 0.82 of it (127 mV in the CI run of commit dd07915 against 155 mV), while every other port and corner lay within 0.90 to 1.07. The current deck brings it to 0.86 (table above). The ratio to the pattern is not a goal of the configuration, since benches share no results and a goal bounds figures of the whole run, not one corner's pair.
 
 These runs used the 6 um wordline driver. After the driver grew to 8 um, the same command at tt gave z = 14.86 and 15.63 for seeds 1 and 2, mean dV of 225 / 223 mV and 237 / 220 mV, and ratios of 0.98 / 0.94 and 1.02 / 0.94, within 1% of the table.
 
@@ -244,6 +263,7 @@ A run without a fault takes 184 to 230 s against the 2.5 core-minutes a run of t
 - The first decision and the window decision had no time limit. A latch that never split by 0.15 vdd, which a faulted amplifier may do, would have run the transient to its end and failed the run. Every decision now ends at a limit and decides by the sign of the split.
 - C_bl was a constant of 29.4 fF from an AC of the schematic with estimated wires. With the extracted wires the read column's own figure is 58 to 62 fF on port A and 51 to 54 fF on port B, and the deck now measures it in every run.
 - The read column's current was the peak over the window. That peak catches the cell reading on one port alone before the other wordline is up and the lag of the q node behind the wordline, and it put the mean dV 10 to 30% below the read column at ss_cold. It is now taken with both wordlines up, where q peaks.
+- The read column's current was then taken at the instant where q peaks with both wordlines up. On port B at ss_cold that instant ran 11 to 19% above the mean current of the same stretch, and the model's mean dV of port B came to 0.82 of the pattern's dv_sae, outside the plan's 15%. The deck now divides the charge of the shared read by its duration, and the ratio is 0.86 and 0.87 there.
 
 ### In the circuits
 

@@ -1,0 +1,27 @@
+# CI time
+
+## Budget
+
+CI aims at 30 minutes of wall time on 8 cores and must stay under 240 core-minutes. The pattern bench on the extracted array dominates, at five runs of 20 to 27 minutes each, followed by the zscore bench, which runs ten times for the read_z row and twenty more times for the two amplifier faults.
+
+## Failure
+
+The clean-clone `.ci/run` of commit dd07915 took 52 minutes of wall time. The wall times of its runs, taken from the run folders, add up to 291 minutes, of which the pattern holds 127, the two amplifier faults 86 and the zscore row 53. Outside runs shared the machine, so these are upper bounds on CPU time, but they put CI above its budget.
+
+## Attempts
+
+Each attempt ran the pattern bench with `signoff sim signoff/squent.toml pattern --corner C` on a copy of the tree, beside the unchanged deck at tt, with the 0.20 um pull-ups. The CPU minutes are the user time of `signoff sim`.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Largest step 1 ns instead of the default 0.2 ns | Stopped at 4.83 ns on timestep too small at a cell node, during the power-up ramp |
+| 2 | Largest step 1 ns, with a breakpoint every 0.2 ns through the 10 ns supply ramp | tt 18.2 CPU minutes against 20.8 (12.6% less). ss_cold and ff_cold ran clean. Every pattern figure within 0.1% of the unchanged deck |
+| 3 | Supply current window of two read cycles instead of four, which is one full period of the alternating reads | The transient shortens from 532 to 492 ns (7.5%) |
+
+Attempts 2 and 3 are in the deck. With the unchanged deck the pattern spent 2038 of its 6686 steps at tt at the 0.2 ns limit, in the quiet part of each cycle. Its largest costs are now the active parts of the cycles and the extracted array.
+
+## Result
+
+The clean-clone `.ci/run` of commit a6def55 took 52.9 minutes of wall time and 226.5 core-minutes (224.9 user and 1.6 system), as `time` reports them for the run and everything it started. The core-minutes are under the bound of 240. Up to four outside runs shared the machine, so the wall time is not the run's own.
+
+Without other work the wall time is set by one chain. signoff runs the faults after the rows, each pattern run takes about 19 CPU minutes on one thread, and the two amplifier faults then rerun twenty zscore runs of 3 to 7 minutes on 8 cores. We estimate about 32 minutes for that chain, so the aim of 30 minutes is still missed. The levers left are a shorter zscore run, where the 24 window copies are simulated through every offset decision, and a pattern split into two decks that run at once, which would shorten the wall time but not the core-minutes.

@@ -45,4 +45,4 @@ The longer pull-up weakens each inverter's high side, which costs read noise mar
 | ff_cold | 219 | 194 | 28.3 | 26.1 |
 | ff_hot | 138 | 100 | 18.1 | 13.3 |
 
-The worst corner, ff_hot, keeps its mean at 13.3 sigma against the specification's 5. The pull-up carries no read current, so access and dV at SAE moved by less than 1% between the two CI runs. Standby current of the array at ff_hot fell from 3.69 to 3.34 uA.
+The worst corner, ff_hot, keeps its mean at 13.3 sigma against the specification's 5. The pull-up carries no read current, so access and dV at SAE moved by less than 1% between the two CI runs. In the standby bench of the same two CI runs, with the array extracted, the array's current at ff_hot fell from 3.69 to 3.34 uA.

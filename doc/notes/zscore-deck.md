@@ -72,7 +72,7 @@ The current I must be taken as the copies take theirs, with both wordlines high.
 
 The read column is one mismatch draw, so its current and window sit away from the copies' means by their own spread. The lag corrects the current's draw, since the model's mean dV is dV_sa times the copies' mean current over I, plus the copies' mean rate times the difference between the mean window and T.
 
-The lag itself also carries the column's draw, since the read pass, the amplifier and the row wordline driver of the column have mismatch as well, and that part moves every copy's dV alike. At ss_cold, with the deck of this note and the 0.13 um pull-ups, samples 1 and 2 of `signoff sim signoff/squent.toml zscore --corner ss_cold` and four runs by hand with `--seed 3` to `--seed 6` gave these lags. The read column without mismatch (`--nominal`) gave 551 ps on port A and 559 ps on port B.
+The lag itself also carries the column's draw, since the read pass, the amplifier and the row wordline driver of the column have mismatch as well, and that part moves every copy's dV alike. At ss_cold, with the deck of this note and the 0.13 um pull-ups, samples 1 and 2 of `signoff sim signoff/squent.toml zscore --corner ss_cold` and four runs by hand with `--seed 3` to `--seed 6` gave these lags, all from schematic cells with the typed array wires. A hand run of the deck typed out with `--nominal`, the read column without mismatch, gave 551 ps on port A and 559 ps on port B.
 
 | Run | sample 1 | sample 2 | seed 3 | seed 4 | seed 5 | seed 6 |
 |---|---|---|---|---|---|---|

@@ -156,4 +156,4 @@ Wall time of each run in the clean-clone `.ci/run` of commit a6def55. Both confi
 | array, squent_array (min) | 3.1 | 2.8 | 2.6 | 3.1 | 3.0 |
 | standby (min) | | | | | 3.4 |
 
-The 250 RSNM runs took under 2 minutes together. The faults rerun their rows at every corner: the two amplifier faults 41 and 51 minutes of runs for ten zscore runs each, and the pull-down fault 2 minutes. The whole `.ci/run` took 52.9 minutes of wall time and 226.5 core-minutes, the user and system time of the run and all it started as `time` reports it, under the bound of 240. We estimate about 32 minutes of wall time on a machine without other work, one pattern run of about 19 CPU minutes and then the faults, against the aim of 30 (doc/notes/ci-time.md).
+The 250 RSNM runs took under 2 minutes together. The faults rerun their rows at every corner: the two amplifier faults 41 and 51 minutes of runs for ten zscore runs each, and the pull-down fault 2 minutes. The whole `.ci/run` took 52.9 minutes of wall time and 226.5 core-minutes, the user and system time of the run and all it started as `time` reports it, under the bound of 240. A second clean-clone run, of commit 4018a0c with the same circuits and benches and no other work on the machine, took 41.4 minutes and 209.5 core-minutes, against the aim of 30 minutes (doc/notes/ci-time.md).

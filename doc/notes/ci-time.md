@@ -24,4 +24,4 @@ Attempts 2 and 3 are in the deck. With the unchanged deck the pattern spent 2038
 
 The clean-clone `.ci/run` of commit a6def55 took 52.9 minutes of wall time and 226.5 core-minutes (224.9 user and 1.6 system), as `time` reports them for the run and everything it started. The core-minutes are under the bound of 240. Up to four outside runs shared the machine, so the wall time is not the run's own.
 
-Without other work the wall time is set by one chain. signoff runs the faults after the rows, each pattern run takes about 19 CPU minutes on one thread, and the two amplifier faults then rerun twenty zscore runs of 3 to 7 minutes on 8 cores. We estimate about 32 minutes for that chain, so the aim of 30 minutes is still missed. The levers left are a shorter zscore run, where the 24 window copies are simulated through every offset decision, and a pattern split into two decks that run at once, which would shorten the wall time but not the core-minutes.
+The clean-clone `.ci/run` of commit 4018a0c, whose circuits and benches equal those of a6def55, ran on the machine with no other work. It took 41.4 minutes of wall time and 209.5 core-minutes (207.9 user and 1.5 system), and ended with status 0. The rows took 991 s, set by the pattern runs of 15 to 16 minutes each, and the faults then took 1437 s, set by the two amplifier faults, which rerun twenty zscore runs of 3 to 7 minutes. signoff runs the faults after the rows, so the two add up, and the aim of 30 minutes is missed by about 11 minutes. The levers left are a shorter zscore run, where the 24 window copies are simulated through every offset decision, and a pattern split into two decks that run at once, which would shorten the wall time but not the core-minutes.

@@ -5,7 +5,8 @@ PYTHON ?= python3
 
 GENERATED := circuit/sq_array.sp circuit/sq_array_wires.sp circuit/sq_port.sp circuit/sq_dpram32x8.sp \
              benches/pattern.sp benches/pattern_table.txt benches/standby.sp benches/zscore.sp \
-             benches/array.sp benches/write_column.sp benches/read_column.sp
+             benches/array.sp benches/write_column.sp benches/read_column.sp \
+             benches/model_slice.sp benches/model_slice_table.txt benches/model_read.sp benches/model_read_table.txt
 
 .PHONY: all setup netlists lock test pattern bench check signoff pending clean rules skew mismatch
 
@@ -22,6 +23,7 @@ netlists:
 	$(PYTHON) scripts/zscore_deck.py
 	$(PYTHON) scripts/array_deck.py
 	$(PYTHON) scripts/column_deck.py
+	$(PYTHON) scripts/model_deck.py
 	git diff --exit-code -- $(GENERATED)
 
 lock:

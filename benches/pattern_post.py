@@ -67,7 +67,7 @@ def parse_op(field, path, number):
 
 # WAVEFORMS
 
-def read_waves(path):
+def read_waves(path, needed=None):
     try:
         handle = open(path)
     except OSError as error:
@@ -92,6 +92,15 @@ def read_waves(path):
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise InputError(f"{path}: time does not increase")
+    if needed is None:
+        needed = pattern_nodes()
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise InputError(f"{path} line 1: missing {', '.join(missing[:4])}")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def pattern_nodes():
     needed = ["vdd"] + [f"{p}_clk" for p in PORTS]
     for p in PORTS:
         needed += [f"{p}_dout{b}" for b in range(BITS)]
@@ -99,10 +108,7 @@ def read_waves(path):
         needed += [f"xdut.xport_{p}.sa_{side}{b}" for side in "tc" for b in range(BITS)]
         needed += [f"xdut.xport_{p}.read_b{h}" for h in range(2)] + [f"xdut.xport_{p}.precharge_b"]
         needed += [f"xdut.{p}_wl{r}" for r in range(ROWS)]
-    missing = [name for name in needed if name not in names]
-    if missing:
-        raise InputError(f"{path} line 1: missing {', '.join(missing[:4])}")
-    return {name: data[:, i] for i, name in enumerate(names)}
+    return needed
 
 
 def node(waves, name):

@@ -66,7 +66,7 @@ check: setup netlists test rules
 	$(MAKE) --no-print-directory signoff; status=$$?; echo; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
-	rm -rf build spec .pytest_cache tests/__pycache__
+	rm -rf build spec .pytest_cache tests/__pycache__ benches/__pycache__
 
 # OUTSIDE CI
 # Port B's clock from -1.5 to +1.5 ns of port A's at every corner, one run a
@@ -98,3 +98,8 @@ layout:
 
 plots: layout
 	$(KLAYOUT_PYTHON) layout/plot.py
+
+# Datasheet curves from the figures of the last `signoff run`
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) doc/plots.py

@@ -59,7 +59,7 @@ First review
      - The layout and logic faults named checks that cannot fail.
      - major
      - The drawn array gets its own configuration squent_array of kind analog. The logic bench wraps the model with a coupling fault.
-     - Not built yet. Both stand in signoff/pending.
+     - faults check: wordline_contact_missing fails the LVS of squent_array, and march_descending_ascending fails the row logic_bench, because the coupling fault of benches/logic/sq_memory_faults.sv (victim at address 12 below its aggressor at 20) escapes an all-ascending March C-.
    * - R10
      - CI came to about 270 core-minutes.
      - critical
@@ -154,7 +154,7 @@ The first landing, the schematic macro green at all five corners, was reviewed b
      - The planted amplifier fault (one latch NMOS at twice its partner's width) was not caught, and no planted circuit fault moved a figure of the model.
      - major
      - With the corrected window the doubled fault is caught: read_z falls to 4.03 and 4.49 at ss_cold and 4.70 at ss_hot, seed 1 and 2 (hand runs of the zscore bench on a patched copy). A second fault, the latch pair drawn at the kit's minimum size, raises the offset sigma about tenfold and gives z of 2.86 to 3.53 at the slow corners. Both faults ran through the deck at every corner and both seeds without stopping.
-     - faults check, entries sense_latch_nmos_doubled and sense_latch_pair_minimum against spec:read_z. Both are caught in the CI run, where read_z fails at the slow corners.
+     - faults check, entries sense_latch_nmos_doubled and sense_latch_pair_minimum against spec:read_z. Both are caught in the CI run, where read_z fails at the slow corners. The minimum pair also moves the model: in a hand run of the model bench on a patched copy at ss_cold, the model's z falls from 8.79 to 2.38 and its yield of 256 bits to 0.106 (doc/notes/model.md).
    * - L3
      - Writability was never measured where it is weakest, at sf, 0.9 V, -40 C with the other port reading the same row and mismatch on the access and pull-up devices.
      - major
@@ -185,3 +185,38 @@ The first landing, the schematic macro green at all five corners, was reviewed b
      - minor
      - Not done. The enable delay and the trip-to-isolation-to-SAE chain are unchanged.
      - Not run.
+
+Review of the second landing
+----------------------------
+
+The drawn-array landing was reviewed by running `.ci/run` on a clean clone and reading the layout script, the netlists, the configurations and the pattern waveforms at ss_cold, ss_hot and ff_hot. No finding is a miss of the specification. None of the fixes is built yet, and each stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The access at ss_cold (6.03 ns, extracted) holds about 0.7 ns from isolation to SAE through the AND4 of both isolation lines and buf_4, which is dead time once the amplifier is isolated. Two thirds of dV are made by gate delay after the trip, so dV follows the gates rather than the cells.
+     - major
+     - SAE fired from the trip through a chain matched to the isolation driver, with isolation still checked before SAE; a shorter enable delay; a faster amplifier-to-DOUT path. Not done.
+     - Not run. It would be covered by the pattern's t_clk_dout_ns at ss_cold (at most 4.5 ns), isolation_before_sae at every corner and the dV spread.
+   * - N2
+     - Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF, so every read loses about a fifth of its split. The replica line has no such partner and does not track the loss.
+     - major
+     - One line of each pair on another metal, or the pair twisted at mid-array. Not done.
+     - Not run. It would be covered by the extracted dv_sae_mv (at least 190 mV at ss_cold) and the zscore bench.
+   * - N3
+     - The cell is 3.07 x 3.53 um, about 1.8 times the kit's own dual-port cell, set by five Metal3 tracks and the column shields.
+     - minor
+     - A denser cell once N2 moves a line off Metal3, keeping the RSNM mean at 10 sigma or more. Not done.
+     - Not run. sq_array.area_um2 and rsnm would cover it.
+   * - N4
+     - CI took 40.7 minutes against the aim of 30, set by the faults phase, which reruns the zscore bench for the two amplifier faults.
+     - major
+     - A model bench whose transistor read is five cycles of the macro (benches/model_read.sp), not a second pattern. The zscore run is not shortened.
+     - CI wall time and core-minutes in the README and doc/notes/ci-time.md.

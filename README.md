@@ -112,8 +112,12 @@ Open items are listed in signoff/pending and printed by CI.
 | circuit/sq_ctrl.sp | Registers, self-timed cycle, SAE, precharge control and DOUT latches, kit cells only |
 | circuit/sq_port.sp | One port's periphery (generated) |
 | circuit/sq_dpram32x8.sp | The macro (generated) |
+| model/sq_dpram32x8.sv | Timed real-number model of the macro |
+| model/sq_stats_pkg.sv | z-score, P_FAIL and yield, shared by the zscore bench and the model |
+| rtl/sq_bist.sv | March C- self-test controller for both ports |
+| flow/ | The controller's OpenROAD flow on the kit's stock ihp-sg13g2 platform |
 
-scripts/netlist.py types out the regular netlists, scripts/pattern.py the pattern and standby decks, scripts/zscore_deck.py the zscore deck, scripts/array_deck.py the array bench and scripts/column_deck.py the column benches run outside CI. `make netlists` regenerates them and fails if the committed copies differ.
+scripts/netlist.py types out the regular netlists, scripts/pattern.py the pattern and standby decks, scripts/zscore_deck.py the zscore deck, scripts/array_deck.py the array bench, scripts/model_deck.py the model bench's decks and scripts/column_deck.py the column benches run outside CI. `make netlists` regenerates them and fails if the committed copies differ.
 
 ## Benches
 
@@ -123,6 +127,9 @@ scripts/netlist.py types out the regular netlists, scripts/pattern.py the patter
 | zscore | benches/zscore.sp, then benches/zscore_post.sh with model/sq_stats_pkg.sv | z and the moments of each port |
 | rsnm | benches/rsnm.sp, then benches/rsnm_post.py | snm_mv |
 | standby | benches/standby.sp | idd_ua of the array on its own supply, array_supply_ua, macro_idd_ua |
+| model | benches/model_bench.py, with benches/model_slice.sp, the zscore deck at six copies, benches/model_read.sp and benches/model_tb.sv | the model's parameters, transistor_access_a_ns and _b_ns, model_access_a_ns and _b_ns, access_ns, access_error_pct, z, p_fail, yield |
+| logic | benches/logic/run.sh, with benches/logic/sq_bist_tb.sv and the fault wrapper benches/logic/sq_memory_faults.sv | failures, unknown_outputs |
+| flow | flow/run.sh, with flow/measure.py | setup_slack_ns, hold_slack_ns, route_violations |
 | array (squent_array) | benches/array.sp | errors of a checkerboard read on both ports in rows 0 and 15 of the extracted array, through the real wordline drivers, loaded by precharge, column mux and amplifier nodes |
 
 The pattern bench ramps the supply with the clocks low and then runs 21 cycles at 50 MHz on both ports. The cycle list is in scripts/pattern.py and in benches/pattern_table.txt. It includes aligned and skewed versions of the cycles where one port writes a column while the other reads its complement, and same-row reads with 0.8 and 0.25 ns of skew.

@@ -33,11 +33,16 @@ The sigmas are relative because the slice and the zscore copies define the windo
 
 ## Results
 
-Hand runs of `signoff sim signoff/squent.toml model` on the extracted array, before the CI run:
+Hand runs of `signoff sim signoff/squent.toml model` on the extracted array, one corner each, before the CI run:
 
 | Corner | Transistors, port A / B (ns) | Model, port A / B (ns) | Error (%) | Model z |
 |---|---|---|---|---|
 | tt | 1.853 / 1.853 | 1.859 / 1.858 | 0.3 | 19.4 |
 | ss_cold | 5.960 / 5.969 | 5.968 / 6.003 | 0.57 | 8.79 |
+| ss_hot | 4.916 / 4.929 | 4.924 / 4.931 | 0.16 | 11.9 |
+| ff_cold | 1.228 / 1.227 | 1.230 / 1.231 | 0.35 | 20.5 |
+| ff_hot | 1.362 / 1.357 | 1.365 / 1.362 | 0.35 | 23.7 |
+
+With the planted fault sense_latch_pair_minimum applied to a copy (the latch pair at the kit's minimum size), a hand run at ss_cold gives an offset sigma of 37 mV on port A and 68 mV on port B from the spread copies, and the model's z falls from 8.79 to 2.38, P_FAIL to 8.7e-3 and the yield of 256 bits to 0.106. Its access error stays at 0.44%.
 
 The model's z is higher than the zscore bench's because its mean dV comes from the slice, whose same-row read gives 166 mV at ss_cold where the zscore copies' mean is 133 to 162 mV. The zscore bench's read_z stays the figure that the specification's row judges. The CPU time is about 6.7 core-minutes a corner, 4.2 minutes of wall time with the three decks at once.

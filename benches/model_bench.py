@@ -11,11 +11,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import pattern_post  # noqa: E402
+from crossings import spice_init  # noqa: E402
 
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice"
-STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice"
 SPREAD_COPIES = 6
 PORTS = ("a", "b")
 
@@ -50,18 +49,6 @@ def corner_deck(text, header, netlist=None, mismatch=False):
             line = line.replace("../", str(ROOT) + "/", 1)
         out.append(line)
     return "\n".join(out) + "\n"
-
-
-def spice_init():
-    osdi = MODELS / "osdi"
-    return "\n".join([
-        *(f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")),
-        f"setcs sourcepath = ( $sourcepath {MODELS / 'models'} {STDCELL} )",
-        "set num_threads=1",
-        "set ng_nomodcheck",
-        "set norefvalue",
-        "",
-    ])
 
 
 def run_decks(folder, decks):

@@ -160,8 +160,16 @@ def netlist_words(rows, corners=None):
     return " and ".join(kinds) + (" netlists" if len(kinds) > 1 else " netlist")
 
 
+# A run label given on the command line replaces the folder and the netlist
+# words, since signoff names the configured array "schematic".
+run_label = None
+
+
 def caption(figure, values_path, rows, corners=None, more=""):
-    text = f"From {run_name(values_path)}, {netlist_words(rows, corners)}{more}."
+    if run_label:
+        text = f"From {run_label}{more}."
+    else:
+        text = f"From {run_name(values_path)}, {netlist_words(rows, corners)}{more}."
     figure.text(0.01, 0.01, text, fontsize=7, color=CAPTION_COLOUR, ha="left", va="bottom")
 
 
@@ -278,9 +286,9 @@ def plot_z_yield(specification, rows, values_path, out):
         lowest = min(bound, *(p_fail.at(corner) for corner in drawn))
         right.set_ylim(lowest / 100, max(bound, *(p_fail.at(corner) for corner in drawn)) * 1e3)
 
-    for axis in (left, right):
+    for axis, place in ((left, "upper left"), (right, "lower left")):
         corner_axis(axis, corners)
-        axis.legend(fontsize=6, loc="upper left")
+        axis.legend(fontsize=6, loc=place)
     caption(figure, values_path, [read_z, model_z, p_fail])
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     note = left_out([read_z, model_z, p_fail], corners)
@@ -383,7 +391,10 @@ def main(arguments):
     parser.add_argument("curves", nargs="?", default=str(CURVES), help="rsnm_curves.txt for the butterfly")
     parser.add_argument("out", nargs="?", default=str(OUT), help="folder for the PNGs")
     parser.add_argument("--config", default=str(CONFIG), help="signoff configuration with the limits")
+    parser.add_argument("--run", help="words naming the run and its netlists, for the captions")
     options = parser.parse_args(arguments)
+    global run_label
+    run_label = options.run
     try:
         written, failed = draw(options.values, options.curves, options.out, options.config)
     except PlotError as error:

@@ -38,7 +38,7 @@ A write does not change DOUT. DOUT is unknown from power-up to the first read. A
 
 ## Results
 
-The limits are the specification's. "Extracted" figures come from the `.ci/run` of commit a6def55 on a clean clone, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Schematic" figures come from the `.ci/run` of the first landing (commit f9a5420), where the whole macro was schematic with estimated wire loads and before the changes of this landing (wire loads on the control nets, the wider wordline driver, the longer write wordline, the longer pull-ups). signoff's own table marks every row "met on the schematic", since the periphery has no layout.
+The limits are the specification's. "Extracted" figures come from the `.ci/run` of commit 0f26b65 on a clean clone, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Schematic" figures come from the `.ci/run` of the first landing (commit f9a5420), where the whole macro was schematic with estimated wire loads and before the later changes (wire loads on the control nets, the wider wordline driver, the longer write wordline, the longer pull-ups). signoff's own table marks every row "met on the schematic", since the periphery has no layout.
 
 | Figure | Limit | Schematic tt | ss_cold | ss_hot | ff_cold | ff_hot | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -56,8 +56,12 @@ The limits are the specification's. "Extracted" figures come from the `.ci/run` 
 | Write overlap over three flip times | at least 1 at ss | | | | | | 4.70 | 4.21 | 4.49 | 4.59 | 4.70 |
 | SAE to release over three resolve times | at least 1 at ff | | | | | | 3.39 | 3.42 | 3.09 | 3.39 | 2.87 |
 | Standby current of the array (uA), stretch | at most 5 at ff_hot | | | | | 11.0, whole macro | | | | | 3.34 |
+| Model access against the transistors (%) | at most 10 | | | | | | 0.30 | 0.58 | 0.16 | 0.35 | 0.35 |
+| Model read z-score, stretch record | | | | | | | 19.4 | 8.79 | 11.9 | 20.5 | 23.7 |
 
 The RSNM rows simulate one cell from its schematic in both runs. They differ because the pull-ups grew from 0.13 to 0.20 um long for the write at five sigma, which costs 38 mV of mean at ff_hot (doc/notes/pull-up-length.md). The pattern has 21 cycles, two fewer supply-current cycles than before, so it compares 232 bits. The clock to DOUT is judged at the slow corners, the supply current at tt and the write and release ratios at the corners named, and the other corners are printed for reference. The first landing printed neither ratio.
+
+The model's figures come from the model bench of the same run, which compares the model with a five-cycle read of the macro on the extracted array (doc/notes/model.md). The March C- controller's bench around the model gave 0 failures and 0 unknown outputs after reset, and its flow a setup slack of 14.28 ns, a hold slack of 0.128 ns and no route violation at the slow and fast corners with a 5% derate (doc/notes/flow.md). The datasheet is doc/datasheet.md.
 
 In the CI run with the array extracted, the largest dV over the smallest is 268/155 = 1.72, against the stretch bound of 2.0. The extracted array lost about a quarter of the schematic's dV. Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF (doc/notes/bitline-neighbour-coupling.md).
 
@@ -150,17 +154,18 @@ make layout       # build/gds/sq_array.gds from layout/sq_array.py
 make check        # the project's own tests and rule measures, then signoff run on both configurations, then the open items
 ```
 
-`make bench BENCH=zscore CORNER=ss_cold` runs one bench at one corner. `.ci/run` checks that the tools and the kit are there and runs `make check`.
+`make bench BENCH=zscore CORNER=ss_cold` runs one bench at one corner. `make datasheet-plots` draws the datasheet's plots from the figures of the last `signoff run`. `.ci/run` checks that the tools and the kit are there and runs `make check`.
 
 ## CPU time
 
-Wall time of each run in the clean-clone `.ci/run` of commit a6def55. Both configurations ran at once on this 8-core machine, and up to four outside-CI pattern and sweep runs shared it, so a figure is an upper bound on the run's own CPU time.
+Wall time of each run in the clean-clone `.ci/run` of commit 0f26b65, taken from its run folders. Both configurations ran at once on this 8-core machine with no other work, and up to eight simulations shared it, so a figure is an upper bound on the run's own CPU time.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pattern, one run (min) | 26.0 | 25.9 | 24.0 | 26.1 | 24.9 |
-| zscore, seeds 1 and 2 (min) | 6.1, 5.9 | 7.3, 6.8 | 6.1, 6.6 | 6.0, 6.0 | 5.4, 4.8 |
-| array, squent_array (min) | 3.1 | 2.8 | 2.6 | 3.1 | 3.0 |
-| standby (min) | | | | | 3.4 |
+| pattern, one run (min) | 21.0 | 20.9 | 18.8 | 21.4 | 20.0 |
+| zscore, seeds 1 and 2 (min) | 4.9, 5.2 | 6.2, 4.8 | 4.5, 4.4 | 3.8, 3.9 | 3.6, 4.3 |
+| model, three decks at once (min) | 5.9 | 6.1 | 4.5 | 4.8 | 4.1 |
+| array, squent_array (min) | 2.8 | 2.9 | 2.2 | 2.8 | 2.7 |
+| standby (min) | | | | | 2.5 |
 
-The 250 RSNM runs took under 2 minutes together. The faults rerun their rows at every corner: the two amplifier faults 41 and 51 minutes of runs for ten zscore runs each, and the pull-down fault 2 minutes. The whole `.ci/run` took 52.9 minutes of wall time and 226.5 core-minutes, the user and system time of the run and all it started as `time` reports it, under the bound of 240. A second clean-clone run, of commit 4018a0c with the same circuits and benches and no other work on the machine, took 41.4 minutes and 209.5 core-minutes, against the aim of 30 minutes (doc/notes/ci-time.md).
+The logic bench takes seconds and the flow 1.8 minutes on 4 cores, once each. A hand run of the model bench alone took 6.3 to 6.7 core-minutes a corner. The rows took 1455 s and the faults 1378 s, and the faults of logic and layout take seconds. The whole `.ci/run` took 48.9 minutes of wall time and 267.6 core-minutes (265.4 user and 2.2 system, as `/usr/bin/time` reports the run and all it started), against the aim of 30 minutes and the plan's bound of 240 core-minutes. The earlier run of commit 4018a0c, without the model, logic and flow benches, took 41.4 minutes and 209.5 core-minutes (doc/notes/ci-time.md).

@@ -25,3 +25,13 @@ Attempts 2 and 3 are in the deck. With the unchanged deck the pattern spent 2038
 The clean-clone `.ci/run` of commit a6def55 took 52.9 minutes of wall time and 226.5 core-minutes (224.9 user and 1.6 system), as `time` reports them for the run and everything it started. The core-minutes are under the bound of 240. Up to four outside runs shared the machine, so the wall time is not the run's own.
 
 The clean-clone `.ci/run` of commit 4018a0c, whose circuits and benches equal those of a6def55, ran on the machine with no other work. It took 41.4 minutes of wall time and 209.5 core-minutes (207.9 user and 1.5 system), and ended with status 0. The rows took 991 s, set by the pattern runs of 15 to 16 minutes each, and the faults then took 1437 s, set by the two amplifier faults, which rerun twenty zscore runs of 3 to 7 minutes. signoff runs the faults after the rows, so the two add up, and the aim of 30 minutes is missed by about 11 minutes. The levers left are a shorter zscore run, where the 24 window copies are simulated through every offset decision, and a pattern split into two decks that run at once, which would shorten the wall time but not the core-minutes.
+
+## Model, logic and flow benches
+
+The clean-clone `.ci/run` of commit 0f26b65 adds the model bench at five corners, the logic bench and the flow, and the logic fault. It took 48.9 minutes of wall time and 267.6 core-minutes (265.4 user and 2.2 system) on the idle machine and ended with status 0 and SIGNOFF PASS on both configurations. The rows took 1455 s and the faults 1378 s.
+
+- The model bench costs about 6.5 core-minutes a corner, 33 for the five, against the plan's line of 20. Its three decks run at once, so a corner takes 4 to 6 minutes of wall time.
+- The flow takes about 6 core-minutes and the logic bench seconds.
+- With the model's fifteen ngspice runs beside the patterns and zscore runs, each pattern run took 19 to 21 minutes instead of 15 to 16, and the rows phase grew from 991 s to 1455 s.
+
+The core-minutes are now 28 over the plan's bound of 240, and the wall time 19 minutes over the aim of 30. The model bench is the part of this landing that costs most. The levers of the section above remain: a shorter zscore run, which would shorten both the read_z row and the two amplifier faults, and a shorter pattern.

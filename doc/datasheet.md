@@ -1,0 +1,149 @@
+# Squent 32x8 true dual-port SRAM, IHP SG13G2
+
+## Overview
+
+Squent is a 32-word by 8-bit true dual-port SRAM macro on IHP SG13G2. Both ports read and write independently at 50 MHz from 0.9 to 1.32 V and from -40 to 125 C, on one supply. The array holds 16 rows of 16 8T dual-port cells with a 2:1 column mux on each port. Each port times its own read with a replica bitline, and the replica cells are dual-port cells whose two access pairs share one pull-down, exactly as an array cell's do. There is no trim, so every offset and margin below is untrimmed.
+
+The macro comes with a timed real-number SystemVerilog model (model/sq_dpram32x8.sv) and a March C- self-test controller (rtl/sq_bist.sv) that tests the array through each port in turn.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | One supply for array and periphery, 0.9 to 1.32 V |
+| A_CLK, B_CLK | in | Port clocks, rising edge, independent |
+| A_EN, B_EN | in | Access this cycle |
+| A_WE, B_WE | in | 1 write, 0 read |
+| A_ADDR[4:0], B_ADDR[4:0] | in | Row in [4:1], mux half in [0] |
+| A_DIN[7:0], B_DIN[7:0] | in | Write data |
+| A_DOUT[7:0], B_DOUT[7:0] | out | Read data, held until the next read of that port |
+
+Bit b of a word lives in column 2b + ADDR[0]. Inputs are captured at the rising clock edge. DOUT drives one sg13g2_buf_1 input and 5 fF in every bench.
+
+## Operation
+
+A rising clock with EN high sets the port's busy flop, which turns off the bitline, replica and amplifier precharge. The wordline enable follows once the address and data registers have settled. In a read the selected row and the replica wordline open together. When the replica bitline trips, the read pass devices turn off, which isolates the sense amplifier, and SAE fires from the far end of the isolation line. The amplifier sets the DOUT latch, and the wordline closes and precharge begins. A write drives the bitlines of the selected half for the whole wordline pulse, which is held two delay cells past the replica trip.
+
+```
+            ____________          ____________          ____________
+CLK   _____|            |________|            |________|            |____
+           :<-- 20 ns at 50 MHz ->:
+EN    ==X==========X======       ==X======================X======
+WE    ==X  read    X======       ==X  write               X======
+ADDR  ==X  addr R  X======       ==X  addr W              X======
+DIN   ========================   ==X  data                X======
+                :                         :
+WL    ________/"""""""\_______   ________/""""""""""""\__________
+                      :  (trip)                    (trip + two delay cells)
+SAE   _______________/"""\____   ________________________________
+DOUT  =====old=======X==== new data, held until the next read ======
+           :<- tACC ->:
+```
+
+Inputs must be stable around the rising edge, as the benches drive them, half a period ahead. A write does not change DOUT. DOUT is unknown from power-up to the first read of that port.
+
+### Special cases
+
+- A read of one address on one port during a write of it on the other port returns undefined data, and two writes of one address in overlapping cycles store undefined data. The model returns X in both cases.
+- Both ports may read one row at the same time. Each cell then carries both ports' read current through its shared pull-down, and so does each replica cell, so both ports' windows lengthen together. When one port leads by about its replica time, the tracking is partial, and the pattern bench reads that case at every corner.
+- Reads of different rows at the same time lengthen both windows through the shared replica cells, which costs access time and never dV.
+
+## Electrical characteristics
+
+We give two sets of figures. "Extracted" figures come from the clean-clone `.ci/run` of commit 0f26b65 (`signoff run` on both configurations), where sq_array is simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics with estimated wire loads. "Schematic" figures come from the `.ci/run` of commit f9a5420, where the whole macro was schematic with estimated wire loads, before the wider wordline driver, the longer write wordline and the longer pull-ups. Model figures come from the model bench of the extracted run. signoff's own table marks every transistor row "met on the schematic", since the periphery has no layout. The limits are the specification's, and the last column says where a row binds.
+
+| Figure | Limit | Schematic tt | ss_cold | ss_hot | ff_cold | ff_hot | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read bits compared | at least 128 | 216 | 216 | 216 | 216 | 216 | 232 | 232 | 232 | 232 | 232 |
+| Idle wordline peak after power-up (mV) | at most 50 | 0.0002 | 0.00004 | 0.001 | 0.0002 | 0.02 | 0.001 | 0.0002 | 0.002 | 0.001 | 0.03 |
+| Clock to DOUT (ns) | at most 8 at 0.9 V | 1.68 | 5.43 | 4.40 | 1.11 | 1.23 | 1.87 | 6.03 | 4.98 | 1.24 | 1.38 |
+| dV at SAE, same-row reads (mV) | at least 90 | 299 | 201 | 208 | 327 | 270 | 233 | 155 | 160 | 268 | 237 |
+| Read z-score, worse port and seed | at least 5.0 | 16.6 | 6.86 | 9.21 | 19.5 | 21.9 | 15.0 | 6.40 | 8.58 | 17.3 | 18.6 |
+| RSNM mean over sigma, 50 samples | at least 5 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 | 26.8 | 29.0 | 24.1 | 26.1 | 13.3 |
+| RSNM mean (mV) | at least 0 | 211 | 195 | 166 | 219 | 138 | 196 | 204 | 163 | 194 | 100 |
+| Supply current, both ports reading (uA) | at most 350 at tt | 193 | 135 | 139 | 220 | 247 | 243 | 172 | 176 | 277 | 306 |
+| Isolation high to SAE (ps) | at least 0 | 239 | 781 | 645 | 161 | 180 | 251 | 835 | 681 | 168 | 188 |
+| Row closed to precharge (ps) | at least 0 | 161 | 520 | 413 | 107 | 116 | 183 | 587 | 483 | 126 | 138 |
+| Write overlap over three flip times | at least 1 at ss | | | | | | 4.70 | 4.21 | 4.49 | 4.59 | 4.70 |
+| SAE to release over three resolve times | at least 1 at ff | | | | | | 3.39 | 3.42 | 3.09 | 3.39 | 2.87 |
+| Array standby current (uA), stretch | at most 5 at ff_hot | | | | | 11.0, whole macro | | | | | 3.34 |
+| Model access against the transistors (%) | at most 10 | | | | | | 0.30 | 0.58 | 0.16 | 0.35 | 0.35 |
+| Model clock to DOUT, worse port (ns) | | | | | | | 1.86 | 6.00 | 4.93 | 1.23 | 1.37 |
+| Model read z-score | | | | | | | 19.4 | 8.79 | 11.9 | 20.5 | 23.7 |
+| Model P_FAIL per bit | | | | | | | 5.5e-84 | 7.4e-19 | 3.6e-33 | 1.8e-93 | 4.0e-124 |
+| Model yield of 256 bits | | | | | | | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+
+The clock to DOUT binds at ss_cold and ss_hot, the supply current at tt, the write overlap at the slow corners and the release at the fast ones. The other corners are printed for reference. The largest dV over the smallest is 268/155 = 1.72 in the extracted run, against the stretch bound of 2.0. In the standby bench of the extracted run the array alone draws 3.34 uA at ff_hot when idle, and the whole macro 13.0 uA. The RSNM rows simulate one cell from its schematic. The schematic run had shorter pull-ups (0.13 um), which explains its higher RSNM at ff_hot.
+
+The model's access comes from the model bench's five-cycle read, whose worst read at ss_cold takes 5.97 ns on the transistors. The pattern's 6.03 ns is the worst of its 21 cycles, skewed same-row reads among them.
+
+![Access and dV at SAE over the corners](access_dv.png)
+
+![Read z-score and the model's P_FAIL over the corners](z_yield.png)
+
+![Butterfly of the read SNM at tt, both wordlines high](butterfly.png)
+
+The plots are drawn by `python3 doc/plots.py VALUES CURVES doc --run "the clean-clone CI run of commit 0f26b65"` from build/signoff/squent/spec/values.csv of that run and the rsnm curves of its tt sample 1.
+
+## Layout of the array
+
+| Item | Value |
+|---|---|
+| Cell pitch | 3.07 x 3.53 um, 10.8 um2 |
+| Array with replica column, ties and replica loads | 58.8 x 61.3 um, 3607 um2 |
+| DRC (kit deck), LVS, extraction | clean, match, capacitance only (squent_array, SIGNOFF PASS in the extracted run) |
+| array_read errors | 0 at all five corners |
+
+![Drawn array](sq_array.png)
+
+The periphery is not drawn.
+
+## What changed from the single-port, fixed-supply scheme
+
+The reference paper (Dynamic Read VMIN and Yield Estimation for Nanoscale SRAMs, sections III and IV.A) times a single-port read with a replica bitline of N tied-on cells, whose mean delay scales as 1/N and whose spread as 1/sqrt(N), and takes dV as the product of the bitline discharge rate and the sensing window. We keep that product form, dV = r t, and its moments for the z-score, P_FAIL and yield. Three things differ in Squent.
+
+- Two ports share one pull-down. In an 8T dual-port cell both ports' access devices discharge through the same pull-down, so a row read on both ports gives each port less current than a read on one. The replica cells are built the same way, with both ports' replica bitlines on one pull-down, so a same-row read on both ports slows the replica as much as the read cells. The zscore bench reads both ports at once for its cell current, window and read column, and the pattern reads one row on both ports aligned and skewed by 0.25 and 0.8 ns.
+- Leakage at 125 C. The paper subtracts the leakage of the N-1 unselected cells from the read current. In Squent the 10 off cells of the replica column hold the value that leaks onto the replica bitline, so at 125 C the replica speeds up as the 15 unselected cells slow a read bitline, and the window shrinks where the read current loses most to leakage. The array's standby current at ff_hot is a stretch row.
+- Tracking from 0.9 V cold to 1.32 V hot. The paper studies one supply at a time toward VMIN. Squent has one design for the whole range, so the window and dV at SAE must hold at 0.9 V, -40 C, where the cells are slowest against the gates, and at 1.32 V, 125 C, where they are fastest. The stretch row bounds the largest dV over the smallest at 2.0.
+
+## Model
+
+The model forms each read from the corner's clock-to-wordline delay, the window t, the isolation-to-SAE delay and the SAE-to-DOUT delay of a rising or a falling bit, and forms dV = r t at the amplifier. The window and the slope r take their shared values when the other port reads at the same time, and r its same-row value when both ports read one row. The model bench takes these from a slice of the read path at each corner, the spreads of r and t and the amplifier offset from six Monte Carlo copies, and compares the access with a five-cycle read of the whole macro on the extracted array (doc/notes/model.md). The z-score of the model uses the slice's mean dV, which is larger than the zscore bench's mean, so the specification's read_z row stays with the zscore bench.
+
+## Self-test controller
+
+rtl/sq_bist.sv runs March C- {any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); any(r0)} with the backgrounds 0x00 and 0xFF over all 32 words, through port A and then port B. It compares each read two clock edges after it is issued and stops at the first miscompare.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, rst_n | in | Clock of both macro ports, asynchronous active-low reset |
+| start | in | A rising edge starts a run while idle or finished |
+| done | out | High once the run has ended, until the next start |
+| fail, fail_port, fail_address[4:0], fail_data[7:0] | out | First miscompare: port (0 for A), address and the word read |
+| a_en, a_we, a_addr, a_din, b_en, b_we, b_addr, b_din | out | To the macro's inputs |
+| a_dout, b_dout | in | From the macro's outputs |
+
+A run takes 1282 clock cycles. The self-checking bench (benches/logic/) runs it around the model with a fault-free array and with a stuck-at 0 and 1, a bit that cannot rise and one that cannot fall, a coupling fault whose victim lies below its aggressor, and a fault seen only through port B's read path. Each must be caught with its port and address.
+
+| Figure | Limit | Result (extracted run) |
+|---|---|---|
+| Logic bench failures | 0 | 0 |
+| Unknown controller outputs after reset | 0 | 0 |
+| Setup slack, worse of slow and fast, 5% derate (ns) | at least 0 | 14.28 |
+| Hold slack, worse of slow and fast, 5% derate (ns) | at least 0 | 0.128 |
+| Detailed-route violations | 0 | 0 |
+
+The planted fault that runs the two descending elements ascending lets the coupling fault escape, and the logic bench fails with it. The flow runs on the kit's stock ihp-sg13g2 platform at 50 MHz. Its slow Liberty is at 1.08 V, since the kit has none at 0.9 V (doc/notes/flow.md).
+
+## Not run and open
+
+These were not run or stay open. signoff/pending lists each.
+
+- The periphery is not drawn, so every transistor figure has a schematic periphery with estimated wire loads.
+- The model compares its access with the transistors on one five-cycle read at each corner, with aligned clocks. Skewed clocks and same-row reads are judged by the pattern bench, not by the model.
+- The model's z-score takes its mean dV from one nominal slice of the read path and its spreads from six Monte Carlo copies, so it is higher than the zscore bench's figure (8.79 against 6.40 at ss_cold). The specification's read_z row is judged on the zscore bench.
+- The controller's flow times the routed controller at the kit's 1.08 V slow corner, not at 0.9 V.
+- CI takes longer than its aim of 30 minutes (doc/notes/ci-time.md).
+- The review findings L8 and N1 to N3 (a shorter SAE chain and enable delay, the bitline pairs off one metal layer, a denser cell) are not built. N1 would bring the access at ss_cold from 6.0 to about 4.5 ns, and N2 would recover about a fifth of dV.
+- Write assist to take VMIN below 0.9 V is not part of this macro.

@@ -40,7 +40,7 @@ DOUT  =====old=======X==== new data, held until the next read ======
            :<- tACC ->:
 ```
 
-Inputs must be stable around the rising edge, as the benches drive them, half a period ahead. A write does not change DOUT. DOUT is unknown from power-up to the first read of that port.
+tACC is the clock-to-DOUT access of the table below, at most 8 ns at 0.9 V. Inputs must be stable around the rising edge. The benches change them half a period ahead of it. A write does not change DOUT. DOUT is unknown from power-up to the first read of that port.
 
 ### Special cases
 
@@ -50,7 +50,7 @@ Inputs must be stable around the rising edge, as the benches drive them, half a 
 
 ## Electrical characteristics
 
-We give two sets of figures. "Extracted" figures come from the clean-clone `.ci/run` of commit 0f26b65 (`signoff run` on both configurations), where sq_array is simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics with estimated wire loads. "Schematic" figures come from the `.ci/run` of commit f9a5420, where the whole macro was schematic with estimated wire loads, before the wider wordline driver, the longer write wordline and the longer pull-ups. Model figures come from the model bench of the extracted run. signoff's own table marks every transistor row "met on the schematic", since the periphery has no layout. The limits are the specification's, and the last column says where a row binds.
+We give two sets of figures. "Extracted" figures come from the clean-clone `.ci/run` of commit 0f26b65 (`signoff run` on both configurations), where sq_array is simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics with estimated wire loads. "Schematic" figures come from the `.ci/run` of commit f9a5420, where the whole macro was schematic with estimated wire loads, before the wider wordline driver, the longer write wordline and the longer pull-ups. Model figures come from the model bench of the extracted run. signoff's own table marks every transistor row "met on the schematic", since the periphery has no layout. The limits are the specification's, and the limit column says where a row binds.
 
 | Figure | Limit | Schematic tt | ss_cold | ss_hot | ff_cold | ff_hot | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ We give two sets of figures. "Extracted" figures come from the clean-clone `.ci/
 | Model clock to DOUT, worse port (ns) | | | | | | | 1.86 | 6.00 | 4.93 | 1.23 | 1.37 |
 | Model read z-score | | | | | | | 19.4 | 8.79 | 11.9 | 20.5 | 23.7 |
 | Model P_FAIL per bit | | | | | | | 5.5e-84 | 7.4e-19 | 3.6e-33 | 1.8e-93 | 4.0e-124 |
-| Model yield of 256 bits | | | | | | | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| Model yield of 256 bits, to ten digits | | | | | | | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 
 The clock to DOUT binds at ss_cold and ss_hot, the supply current at tt, the write overlap at the slow corners and the release at the fast ones. The other corners are printed for reference. The largest dV over the smallest is 268/155 = 1.72 in the extracted run, against the stretch bound of 2.0. In the standby bench of the extracted run the array alone draws 3.34 uA at ff_hot when idle, and the whole macro 13.0 uA. The RSNM rows simulate one cell from its schematic. The schematic run had shorter pull-ups (0.13 um), which explains its higher RSNM at ff_hot.
 
@@ -126,7 +126,7 @@ rtl/sq_bist.sv runs March C- {any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r
 
 A run takes 1282 clock cycles. The self-checking bench (benches/logic/) runs it around the model with a fault-free array and with a stuck-at 0 and 1, a bit that cannot rise and one that cannot fall, a coupling fault whose victim lies below its aggressor, and a fault seen only through port B's read path. Each must be caught with its port and address.
 
-| Figure | Limit | Result (extracted run) |
+| Figure | Limit | Result (CI run of commit 0f26b65) |
 |---|---|---|
 | Logic bench failures | 0 | 0 |
 | Unknown controller outputs after reset | 0 | 0 |

@@ -38,7 +38,7 @@ A write does not change DOUT. DOUT is unknown from power-up to the first read. A
 
 ## Results
 
-The limits are the specification's. "Extracted" figures come from the `.ci/run` of commit 0f26b65 on a clean clone, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Schematic" figures come from the `.ci/run` of the first landing (commit f9a5420), where the whole macro was schematic with estimated wire loads and before the later changes (wire loads on the control nets, the wider wordline driver, the longer write wordline, the longer pull-ups). signoff's own table marks every row "met on the schematic", since the periphery has no layout.
+The limits are the specification's. "Extracted" figures come from the `.ci/run` of commit 0f26b65 on a clean clone, whose every figure the clean-clone `.ci/run` of commit a30bb2b repeated, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Schematic" figures come from the `.ci/run` of the first landing (commit f9a5420), where the whole macro was schematic with estimated wire loads and before the later changes (wire loads on the control nets, the wider wordline driver, the longer write wordline, the longer pull-ups). signoff's own table marks every row "met on the schematic", since the periphery has no layout.
 
 | Figure | Limit | Schematic tt | ss_cold | ss_hot | ff_cold | ff_hot | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -168,4 +168,4 @@ Wall time of each run in the clean-clone `.ci/run` of commit 0f26b65, taken from
 | array, squent_array (min) | 2.8 | 2.9 | 2.2 | 2.8 | 2.7 |
 | standby (min) | | | | | 2.5 |
 
-The logic bench takes seconds and the flow 1.8 minutes on 4 cores, once each. A hand run of the model bench alone took 6.3 to 6.7 core-minutes a corner. The rows took 1455 s and the faults 1378 s, and the faults of logic and layout take seconds. The whole `.ci/run` took 48.9 minutes of wall time and 267.6 core-minutes (265.4 user and 2.2 system, as `/usr/bin/time` reports the run and all it started), against the aim of 30 minutes and the plan's bound of 240 core-minutes. The earlier run of commit 4018a0c, without the model, logic and flow benches, took 41.4 minutes and 209.5 core-minutes (doc/notes/ci-time.md).
+The logic bench takes seconds and the flow 1.8 minutes on 4 cores, once each. A hand run of the model bench alone took 6.3 to 6.7 core-minutes a corner. The rows took 1455 s and the faults 1378 s, and the faults of logic and layout take seconds. The whole `.ci/run` took 48.9 minutes of wall time and 267.6 core-minutes (265.4 user and 2.2 system, as `/usr/bin/time` reports the run and all it started), against the aim of 30 minutes and the plan's bound of 240 core-minutes. The clean-clone `.ci/run` of commit a30bb2b, whose benches differ only in how their scripts are shared, took 45.8 minutes and 254.3 core-minutes with every figure the same. The earlier run of commit 4018a0c, without the model, logic and flow benches, took 41.4 minutes and 209.5 core-minutes (doc/notes/ci-time.md).

@@ -50,7 +50,7 @@ tACC is the clock-to-DOUT access of the table below, at most 8 ns at 0.9 V. Inpu
 
 ## Electrical characteristics
 
-We give two sets of figures. "Extracted" figures come from the clean-clone `.ci/run` of commit 0f26b65 (`signoff run` on both configurations), where sq_array is simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics with estimated wire loads. "Schematic" figures come from the `.ci/run` of commit f9a5420, where the whole macro was schematic with estimated wire loads, before the wider wordline driver, the longer write wordline and the longer pull-ups. Model figures come from the model bench of the extracted run. signoff's own table marks every transistor row "met on the schematic", since the periphery has no layout. The limits are the specification's, and the limit column says where a row binds.
+We give two sets of figures. "Extracted" figures come from the clean-clone `.ci/run` of commit 0f26b65 (`signoff run` on both configurations), and the clean-clone `.ci/run` of commit a30bb2b gave every one of them again, where sq_array is simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics with estimated wire loads. "Schematic" figures come from the `.ci/run` of commit f9a5420, where the whole macro was schematic with estimated wire loads, before the wider wordline driver, the longer write wordline and the longer pull-ups. Model figures come from the model bench of the extracted run. signoff's own table marks every transistor row "met on the schematic", since the periphery has no layout. The limits are the specification's, and the limit column says where a row binds.
 
 | Figure | Limit | Schematic tt | ss_cold | ss_hot | ff_cold | ff_hot | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|

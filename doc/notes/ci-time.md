@@ -34,4 +34,6 @@ The clean-clone `.ci/run` of commit 0f26b65 adds the model bench at five corners
 - The flow takes about 6 core-minutes and the logic bench seconds.
 - With the model's fifteen ngspice runs beside the patterns and zscore runs, each pattern run took 19 to 21 minutes instead of 15 to 16, and the rows phase grew from 991 s to 1455 s.
 
-The core-minutes are now 28 over the plan's bound of 240, and the wall time 19 minutes over the aim of 30. The model bench is the part of this landing that costs most. The levers of the section above remain: a shorter zscore run, which would shorten both the read_z row and the two amplifier faults, and a shorter pattern.
+The clean-clone `.ci/run` of commit a30bb2b, whose bench scripts share two helpers and give the same figures, took 45.8 minutes and 254.3 core-minutes (252.2 user and 2.1 system), with the rows at 1344 s and the faults at 1319 s. The two runs differ by machine noise.
+
+The core-minutes are now 14 to 28 over the plan's bound of 240, and the wall time 19 minutes over the aim of 30. The model bench is the part of this landing that costs most. The levers of the section above remain: a shorter zscore run, which would shorten both the read_z row and the two amplifier faults, and a shorter pattern.

@@ -31,6 +31,8 @@ The sigmas are relative because the slice and the zscore copies define the windo
 - The DOUT latch switches about 110 ps later for a falling bit than for a rising one at tt (348 against 226 ps) and about 300 ps later at ss_cold, because a falling DOUT needs both NANDs of the latch. One SAE-to-DOUT delay would have put the model 3% off at tt. The model has a delay for each edge.
 - In its first form the model chose the window at the clock edge. With aligned clocks the port whose always block ran first did not yet see the other port's read and took the window of a port alone, 0.2 ns short in the test case. The model now decides the window when the row opens, so a read on the other port that starts up to one wordline delay later is counted. tests/test_model_bench.py holds the case.
 
+- The first run of the bench stopped after its decks had run, because the slice's waveforms were read with the pattern checker's list of nodes, which the slice does not save. The wave reader now takes the list of nodes that each deck saves.
+
 ## Results
 
 Hand runs of `signoff sim signoff/squent.toml model` on the extracted array, one corner each, before the CI run:

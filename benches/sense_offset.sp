@@ -1,6 +1,5 @@
 Sense amplifier offset by per-copy bisection
 .lib cornerMOSlv.lib mos_tt
-.temp 27
 .include ../circuit/sq_sense.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

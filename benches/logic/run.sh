@@ -40,17 +40,18 @@ status=$?
 
 # FIGURES
 # The bench's own lines come first and hold no "name = number" form, so the
-# two figures are the only lines signoff reads.
-grep -v -E '^(failures|unknown_outputs) = ' "$log"
+# three figures are the only lines signoff reads.
+names='failures|unknown_outputs|run_cycles'
+grep -v -E "^($names) = " "$log"
 if [ $status -ne 0 ]; then
     echo "logic bench: error: vvp exited with status $status" >&2
     exit 1
 fi
-for name in failures unknown_outputs; do
+for name in failures unknown_outputs run_cycles; do
     count=$(grep -c -E "^$name = [0-9]+\$" "$log")
     if [ "$count" -ne 1 ]; then
         echo "logic bench: error: $count lines of $name in $log" >&2
         exit 1
     fi
 done
-grep -E '^(failures|unknown_outputs) = [0-9]+$' "$log"
+grep -E "^($names) = [0-9]+\$" "$log"

@@ -95,15 +95,19 @@ module sq_bist (
   logic [4:0] address;
   logic       second;
   logic [3:0] step;
-  logic [7:0] a_expected;
-  logic [7:0] b_expected;
 
+  // Each issued access keeps its background and whether its word is the
+  // complement, rather than the word, until its read is compared.
+  logic [1:0] issued_background;
+  logic       a_issued_invert;
+  logic       b_issued_invert;
+  logic [1:0] check_background;
   logic       a_check_valid;
+  logic       a_check_invert;
   logic [4:0] a_check_address;
-  logic [7:0] a_check_expected;
   logic       b_check_valid;
+  logic       b_check_invert;
   logic [4:0] b_check_address;
-  logic [7:0] b_check_expected;
 
   logic       start_rise;
   logic [7:0] zero_word;
@@ -111,8 +115,7 @@ module sq_bist (
   logic       paired;
   logic       writing;
   logic       last_address;
-  logic [7:0] read_expected;
-  logic [7:0] write_word;
+  logic       march_invert;
   logic [3:0] row;
   logic       a_step_write, a_step_half, a_step_invert;
   logic       b_step_write, b_step_half, b_step_invert;
@@ -121,12 +124,14 @@ module sq_bist (
   logic       a_next_en;
   logic       a_next_we;
   logic [4:0] a_next_addr;
-  logic [7:0] a_next_word;
+  logic       a_next_invert;
   logic       b_next_en;
   logic       b_next_we;
   logic [4:0] b_next_addr;
-  logic [7:0] b_next_word;
+  logic       b_next_invert;
 
+  logic [7:0] a_check_expected;
+  logic [7:0] b_check_expected;
   logic       a_miscompare;
   logic       b_miscompare;
   logic       a_failed;
@@ -141,7 +146,8 @@ module sq_bist (
 
   // Start is taken on its rising edge, so a level held high runs once.
   // Elements 1 and 3 read zero and write one, elements 2 and 4 the reverse.
-  // The next word of a port is its write data or the word its read expects.
+  // The word of a port's next access, written or expected, is the
+  // background or its complement.
   always_comb begin
     start_rise    = start && !start_previous;
     zero_word     = background_word(background);
@@ -151,8 +157,8 @@ module sq_bist (
     paired        = element != 3'd0 && element != LAST_ELEMENT;
     writing       = element == 3'd0 || (paired && second);
     last_address  = address == (descends(element) ? 5'd0 : LAST_ADDRESS);
-    read_expected = (element == 3'd2 || element == 3'd4) ? one_word : zero_word;
-    write_word    = (element == 3'd1 || element == 3'd3) ? one_word : zero_word;
+    march_invert  = writing ? element == 3'd1 || element == 3'd3
+                            : element == 3'd2 || element == 3'd4;
 
     if (phase == BOTH_PORTS)
       pass_done = step == LAST_STEP && row == LAST_ROW;
@@ -162,36 +168,40 @@ module sq_bist (
     // Accesses of the next cycle
     case (phase)
       MARCH_A: begin
-        a_next_en   = 1'b1;
-        a_next_we   = writing;
-        a_next_addr = address;
-        a_next_word = writing ? write_word : read_expected;
-        b_next_en   = 1'b0;
-        b_next_we   = 1'b0;
-        b_next_addr = 5'd0;
-        b_next_word = 8'h00;
+        a_next_en     = 1'b1;
+        a_next_we     = writing;
+        a_next_addr   = address;
+        a_next_invert = march_invert;
+        b_next_en     = 1'b0;
+        b_next_we     = 1'b0;
+        b_next_addr   = 5'd0;
+        b_next_invert = 1'b0;
       end
       MARCH_B: begin
-        a_next_en   = 1'b0;
-        a_next_we   = 1'b0;
-        a_next_addr = 5'd0;
-        a_next_word = 8'h00;
-        b_next_en   = 1'b1;
-        b_next_we   = writing;
-        b_next_addr = address;
-        b_next_word = writing ? write_word : read_expected;
+        a_next_en     = 1'b0;
+        a_next_we     = 1'b0;
+        a_next_addr   = 5'd0;
+        a_next_invert = 1'b0;
+        b_next_en     = 1'b1;
+        b_next_we     = writing;
+        b_next_addr   = address;
+        b_next_invert = march_invert;
       end
       default: begin
-        a_next_en   = 1'b1;
-        a_next_we   = a_step_write;
-        a_next_addr = {row, a_step_half};
-        a_next_word = a_step_invert ? one_word : zero_word;
-        b_next_en   = 1'b1;
-        b_next_we   = b_step_write;
-        b_next_addr = {row, b_step_half};
-        b_next_word = b_step_invert ? one_word : zero_word;
+        a_next_en     = 1'b1;
+        a_next_we     = a_step_write;
+        a_next_addr   = {row, a_step_half};
+        a_next_invert = a_step_invert;
+        b_next_en     = 1'b1;
+        b_next_we     = b_step_write;
+        b_next_addr   = {row, b_step_half};
+        b_next_invert = b_step_invert;
       end
     endcase
+
+    // Words of the reads being compared
+    a_check_expected = background_word(check_background) ^ {8{a_check_invert}};
+    b_check_expected = background_word(check_background) ^ {8{b_check_invert}};
 
     // An unknown DOUT takes the else branch in simulation and miscompares.
     if (a_dout == a_check_expected)
@@ -208,35 +218,37 @@ module sq_bist (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state            <= IDLE;
-      start_previous   <= 1'b0;
-      phase            <= MARCH_A;
-      background       <= 2'd0;
-      element          <= 3'd0;
-      address          <= 5'd0;
-      second           <= 1'b0;
-      step             <= 4'd0;
-      a_expected       <= 8'h00;
-      b_expected       <= 8'h00;
-      a_check_valid    <= 1'b0;
-      a_check_address  <= 5'd0;
-      a_check_expected <= 8'h00;
-      b_check_valid    <= 1'b0;
-      b_check_address  <= 5'd0;
-      b_check_expected <= 8'h00;
-      done             <= 1'b0;
-      fail             <= 1'b0;
-      fail_port        <= 1'b0;
-      fail_address     <= 5'd0;
-      fail_data        <= 8'h00;
-      a_en             <= 1'b0;
-      a_we             <= 1'b0;
-      a_addr           <= 5'd0;
-      a_din            <= 8'h00;
-      b_en             <= 1'b0;
-      b_we             <= 1'b0;
-      b_addr           <= 5'd0;
-      b_din            <= 8'h00;
+      state             <= IDLE;
+      start_previous    <= 1'b0;
+      phase             <= MARCH_A;
+      background        <= 2'd0;
+      element           <= 3'd0;
+      address           <= 5'd0;
+      second            <= 1'b0;
+      step              <= 4'd0;
+      issued_background <= 2'd0;
+      a_issued_invert   <= 1'b0;
+      b_issued_invert   <= 1'b0;
+      check_background  <= 2'd0;
+      a_check_valid     <= 1'b0;
+      a_check_invert    <= 1'b0;
+      a_check_address   <= 5'd0;
+      b_check_valid     <= 1'b0;
+      b_check_invert    <= 1'b0;
+      b_check_address   <= 5'd0;
+      done              <= 1'b0;
+      fail              <= 1'b0;
+      fail_port         <= 1'b0;
+      fail_address      <= 5'd0;
+      fail_data         <= 8'h00;
+      a_en              <= 1'b0;
+      a_we              <= 1'b0;
+      a_addr            <= 5'd0;
+      a_din             <= 8'h00;
+      b_en              <= 1'b0;
+      b_we              <= 1'b0;
+      b_addr            <= 5'd0;
+      b_din             <= 8'h00;
     end else begin
       start_previous <= start;
 
@@ -251,16 +263,17 @@ module sq_bist (
       b_din  <= 8'h00;
 
       if (state == RUN) begin
-        a_en       <= a_next_en;
-        a_we       <= a_next_we;
-        a_addr     <= a_next_addr;
-        a_din      <= a_next_we ? a_next_word : 8'h00;
-        a_expected <= a_next_word;
-        b_en       <= b_next_en;
-        b_we       <= b_next_we;
-        b_addr     <= b_next_addr;
-        b_din      <= b_next_we ? b_next_word : 8'h00;
-        b_expected <= b_next_word;
+        a_en              <= a_next_en;
+        a_we              <= a_next_we;
+        a_addr            <= a_next_addr;
+        a_din             <= a_next_we ? (a_next_invert ? one_word : zero_word) : 8'h00;
+        a_issued_invert   <= a_next_invert;
+        b_en              <= b_next_en;
+        b_we              <= b_next_we;
+        b_addr            <= b_next_addr;
+        b_din             <= b_next_we ? (b_next_invert ? one_word : zero_word) : 8'h00;
+        b_issued_invert   <= b_next_invert;
+        issued_background <= background;
       end
 
       // SEQUENCE
@@ -335,11 +348,12 @@ module sq_bist (
       // miscompare is captured at the miscompare's edge, so it still takes place.
       // When both ports miscompare in one cycle, port A is reported.
       a_check_valid    <= a_en && !a_we;
+      a_check_invert   <= a_issued_invert;
       a_check_address  <= a_addr;
-      a_check_expected <= a_expected;
       b_check_valid    <= b_en && !b_we;
+      b_check_invert   <= b_issued_invert;
       b_check_address  <= b_addr;
-      b_check_expected <= b_expected;
+      check_background <= issued_background;
 
       if ((a_failed || b_failed) && (state == RUN || state == DRAIN)) begin
         state         <= FINISHED;

@@ -17,8 +17,8 @@ export SYNTH_ARGS = -noabc
 # The core starts 20.16 um in from the die's left edge, a multiple of the
 # 0.48 um track pitch, and 22.68 um up, a whole number of rows, so that cell
 # pins fall on the tracks. The power ring needs the margin.
-export DIE_AREA = 0 0 150.72 154.98
-export CORE_AREA = 20.16 22.68 130.56 132.30
+export DIE_AREA = 0 0 190.56 196.56
+export CORE_AREA = 20.16 22.68 170.40 173.88
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export PLACE_DENSITY = 0.55
 

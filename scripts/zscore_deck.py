@@ -1,25 +1,16 @@
 #!/usr/bin/env python3
-"""Types out the zscore Monte Carlo deck, whose copies and observer trees are regular."""
+"""Types out the zscore decks, whose copies and observer trees are regular, and the nominal copies of the
+product's cells for the read column."""
 
 import argparse
+import os
 import pathlib
+import re
 import sys
 
-ap = argparse.ArgumentParser()
-ap.add_argument("--copies", type=int, default=24)
-ap.add_argument("--corner", default="tt")
-ap.add_argument("--seed", type=int, default=None, help="only for runs by hand; the sign-off tool sets its own")
-ap.add_argument("--sense", default="../circuit/sq_sense.sp")
-ap.add_argument("--nominal", action="store_true")
-ap.add_argument("--out", default="benches/zscore.sp")
-a = ap.parse_args()
-K = a.copies
-lib, vdd, temp = {"tt": ("mos_tt", "1.2", None), "ss_cold": ("mos_ss", "0.9", -40), "ss_hot": ("mos_ss", "0.9", 125),
-                  "ff_cold": ("mos_ff", "1.32", -40), "ff_hot": ("mos_ff", "1.32", 125)}[a.corner]
-mm = "" if a.nominal else "_mismatch"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 GROUP = 8
 DECISIONS = 7
-WINDOW_DECISION = 2
 STEP_PS = 20
 PRECHARGE_PS = 300
 SETTLE_PS = 700
@@ -27,6 +18,17 @@ RANGE = 0.15
 ROWS = 16
 CONTROL_WIRE = "11.76f"
 PREDECODE_WIRE = "12.26f"
+
+# PRODUCT CELLS
+# The cells the decks include from circuit/, and the kit's cell library
+PRODUCT_CELLS = ["sq_cell8t", "sq_cellrep", "sq_repcol", "sq_wldrv", "sq_precharge", "sq_colmux", "sq_sense"]
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" \
+    / "spice" / "sg13g2_stdcell.spice"
+
+
+class DeckError(Exception):
+    pass
+
 
 # ARRAY WIRES
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -79,34 +81,130 @@ def min_tree(name, terms, scale):
     return out
 
 
-s = f"""Squent read z-score Monte Carlo of cell current, sensing window and sense amplifier offset
+# NOMINAL COPIES
+# The read column runs on copies of the product's subcircuits and kit gates
+# whose MOS devices carry mm_ok=0, which turns the kit's mismatch draw off
+# for that device. The copies are taken statement by statement from the
+# product's netlists, so they cannot drift from them, and are named apart,
+# since signoff drops a deck's own copies of the cells it lists.
+NOMINAL = "_nominal"
+MOS = re.compile(r"(?i)^sg13_(lv|hv)_(nmos|pmos)$")
+
+
+def statements(text):
+    """Lines with their continuation lines joined."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out and not out[-1].startswith("*"):
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def instance_model(words):
+    plain = [word for word in words if "=" not in word]
+    if len(plain) < 2:
+        raise DeckError(f"instance without a model: {' '.join(words)}")
+    return plain[-1]
+
+
+def subcircuits(text):
+    """Statements of each subcircuit of a netlist, by lower-case name."""
+    cells, current = {}, None
+    for line in statements(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            if current in cells:
+                current = None
+                continue
+            cells[current] = [line]
+        elif current is not None:
+            cells[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    return cells
+
+
+def nominal_line(line, names):
+    """One statement with mm_ok=0 on a MOS device and the listed subcircuits renamed."""
+    words = line.split()
+    if not words or line.lstrip().startswith("*"):
+        return line
+    first = words[0].lower()
+    if first in (".subckt", ".ends") and len(words) > 1 and words[1].lower() in names:
+        return re.sub(rf"(?i)^(\s*\S+\s+){re.escape(words[1])}(?=\s|$)", rf"\g<1>{words[1]}{NOMINAL}", line)
+    if first[0] == "x":
+        model = instance_model(words)
+        if MOS.match(model):
+            if re.search(r"(?i)\bmm_ok\s*=", line):
+                return re.sub(r"(?i)\bmm_ok\s*=\s*\S+", "mm_ok=0", line)
+            return line.rstrip() + " mm_ok=0"
+        if model.lower() in names:
+            last = list(re.finditer(rf"(?<=\s){re.escape(model)}(?=\s|$)", line))[-1]
+            return line[:last.start()] + model + NOMINAL + line[last.end():]
+    return line
+
+
+def children(lines):
+    """Subcircuits that these statements instantiate, MOS devices aside."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if words and not line.lstrip().startswith("*") and words[0][0].lower() == "x":
+            model = instance_model(words).lower()
+            if not MOS.match(model) and model not in found:
+                found.append(model)
+    return found
+
+
+def nominal_copies(texts, roots):
+    """Nominal copies of the roots and of every subcircuit below them. The
+    first netlist that defines a cell gives it, as in ngspice."""
+    cells = {}
+    for text in texts:
+        for name, lines in subcircuits(text).items():
+            cells.setdefault(name, lines)
+    needed, todo = [], [root.lower() for root in roots]
+    while todo:
+        name = todo.pop(0)
+        if name in needed:
+            continue
+        if name not in cells:
+            raise DeckError(f"no netlist defines {name} for its nominal copy")
+        needed.append(name)
+        todo += children(cells[name])
+    out = []
+    for name in needed:
+        out += [nominal_line(line, needed) for line in cells[name]]
+        out.append("")
+    return "\n".join(out)
+
+
+def nominal_text(text, names):
+    return "\n".join(nominal_line(line, names) for line in statements(text)) + "\n"
+
+
+# DECK HEADS
+# The committed decks name the typical corner with mismatch. The bench
+# scripts put signoff's corner header in place of these lines.
+
+def deck_head(title, cells):
+    includes = "".join(f".include ../circuit/{cell}.sp\n" for cell in cells)
+    return f"""{title}
 * Generated by scripts/zscore_deck.py. Edit the script, not this file.
-.lib cornerMOSlv.lib {lib}{mm}
+.lib cornerMOSlv.lib mos_tt_mismatch
 .include sg13g2_stdcell.spice
-.include ../circuit/sq_cell8t.sp
-.include ../circuit/sq_cellrep.sp
-.include ../circuit/sq_repcol.sp
-.include ../circuit/sq_wldrv.sp
-.include ../circuit/sq_precharge.sp
-.include ../circuit/sq_colmux.sp
-.include {a.sense}
-.param vdd={vdd}
-"""
-if temp is not None:
-    s += f".temp {temp}\n"
-if a.seed is not None:
-    s += f".option seed={a.seed}\n"
-s += f""".option method=gear reltol=1e-3 klu noinit
+{includes}.param vdd=1.2
+.option method=gear reltol=1e-3 klu noinit
 .csparam vdd_cs={{vdd}}
-
-* SENSING WINDOW PATH
-* Mirrors sq_ctrl's replica path cell for cell, with the select and read
-* inputs at vdd and the unselected half's isolation line (read_b1) at vdd,
-* where it stays through a read. The replica wordline driver, the replica
-* bitline load and the control and predecode wires are those of sq_port.
 """
 
 
+# SENSING WINDOW PATH
+# Mirrors sq_ctrl's replica path cell for cell. The integrator mirrors a
+# change of sq_ctrl's replica, trip, isolation or SAE lines here.
 def window_path(name, column):
     ports = "enable precharge_off rwl rbl read_b sae"
     if column:
@@ -193,23 +291,35 @@ cwire_c    sa_c vss 3f
     return out
 
 
-s += window_path("zscore_window_path", False)
-s += window_path("zscore_column_path", True)
+# WINDOW COPY
 
-s += """* ONE REPLICA COLUMN, BOTH PORTS
+def window_copy():
+    s = """* ONE REPLICA COLUMN, BOTH PORTS
 .subckt zscore_window_copy enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench vss
 xreplica a_rbl b_rbl a_rwl b_rwl vdd vss sq_repcol
 
 * REPLICA WIRES, EXTRACTED
 """
-s += array_wires(REPLICA)
-s += """
+    s += array_wires(REPLICA)
+    s += """
 * PORT PATHS
 xport_a enable_a precharge_off_a a_rwl a_rbl read_b_a sae_a vdd vdd_bench vss zscore_window_path
 xport_b enable_b precharge_off_b b_rwl b_rbl read_b_b sae_b vdd vdd_bench vss zscore_window_path
 .ends zscore_window_copy
 
-* READ COLUMN
+"""
+    return s
+
+
+# READ COLUMN
+# The read column fixes C_bl and the read-pass lag of every copy, so it
+# runs on the nominal copies, and the lag carries no mismatch draw.
+
+def read_column():
+    """The read column's text as the product's cells give it, and with its
+    devices nominal, and the cells that it instantiates."""
+    s = window_path("zscore_column_path", True)
+    s += """* READ COLUMN
 * One replica column with its two paths, as in a window copy, and one array
 * column read through them: row 0 holds 0 and the other rows alternate.
 * Each port's path reads the row through its own wordline, column mux and
@@ -227,15 +337,15 @@ vcell_a a_bl a_bl_cell 0
 vcell_b b_bl b_bl_cell 0
 xcell0 a_bl_cell a_blb b_bl_cell b_blb a_wl b_wl vdd vss sq_cell8t
 """
-for r in range(1, ROWS):
-    s += f"xcell{r} a_bl a_blb b_bl b_blb vss vss vdd vss sq_cell8t\n"
-s += """
+    for r in range(1, ROWS):
+        s += f"xcell{r} a_bl a_blb b_bl b_blb vss vss vdd vss sq_cell8t\n"
+    s += """
 * COLUMN 0, ROW 0 AND REPLICA WIRES, EXTRACTED
 * The neighbour column's lines are taken as quiet. Behind the boundary
 * shields they couple under 0.8 fF to column 0's.
 """
-s += array_wires(COLUMN + REPLICA)
-s += """
+    s += array_wires(COLUMN + REPLICA)
+    s += """
 
 * OTHER CELLS ON THE ROW
 * 30 access gates of 0.3 um on each wordline, lumped
@@ -251,11 +361,372 @@ bsa_b sa_diff_b vss v=v(sa_c_b)-v(sa_t_b)
 
 .nodeset v(xcell0.q)={0.12*vdd} v(xcell0.qb)={vdd}
 """
-for r in range(1, ROWS):
-    low, high = ("q", "qb") if r % 2 == 0 else ("qb", "q")
-    s += f".nodeset v(xcell{r}.{low})={{0.12*vdd}} v(xcell{r}.{high})={{vdd}}\n"
-s += """.ends zscore_column_copy
+    for r in range(1, ROWS):
+        low, high = ("q", "qb") if r % 2 == 0 else ("qb", "q")
+        s += f".nodeset v(xcell{r}.{low})={{0.12*vdd}} v(xcell{r}.{high})={{vdd}}\n"
+    s += ".ends zscore_column_copy\n\n"
+    own = {"zscore_column_path", "zscore_column_copy"}
+    cells = [cell for cell in children(statements(s)) if cell not in own]
+    return nominal_text(s, cells), cells
 
+
+def nominal_netlist(netlists=None):
+    """Nominal copies of every cell of the read column. netlists default to
+    circuit/ and the kit's cell library."""
+    if netlists is None:
+        netlists = [(ROOT / "circuit" / f"{cell}.sp").read_text() for cell in PRODUCT_CELLS]
+        netlists.append(KIT_CELLS.read_text())
+    _, cells = read_column()
+    return ("* Nominal copies of the read column's cells, mm_ok=0 on every MOS device\n"
+            "* Generated by scripts/zscore_deck.py. Edit the script, not this file.\n\n"
+            + nominal_copies(netlists, cells))
+
+
+# WINDOW DECK
+# Cell copies, window copies and the nominal read column in one transient
+
+def window_deck(K):
+    s = deck_head("Squent read z-score, cell current, sensing window and nominal read column", PRODUCT_CELLS)
+    s += """.include zscore_nominal.sp
+
+* SENSING WINDOW PATH
+* Mirrors sq_ctrl's replica path cell for cell, with the select and read
+* inputs at vdd and the unselected half's isolation line (read_b1) at vdd,
+* where it stays through a read. The replica wordline driver, the replica
+* bitline load and the control and predecode wires are those of sq_port.
+"""
+    s += window_path("zscore_window_path", False)
+    s += window_copy()
+    s += read_column()[0]
+    s += """* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* CELL COPIES
+* Each cell holds 0 on q. Both wordlines are high, so both ports' read
+* currents share the pull-down.
+vwordline wordline 0 {vdd}
+"""
+    for k in range(1, K + 1):
+        s += (f"va_bl{k} a_bl{k} 0 {{vdd}}\nva_blb{k} a_blb{k} 0 {{vdd}}\n"
+              f"vb_bl{k} b_bl{k} 0 {{vdd}}\nvb_blb{k} b_blb{k} 0 {{vdd}}\n"
+              f"xc{k} a_bl{k} a_blb{k} b_bl{k} b_blb{k} wordline wordline vdd 0 sq_cell8t\n"
+              f".nodeset v(xc{k}.q)={{0.12*vdd}} v(xc{k}.qb)={{vdd}}\n")
+    s += """
+* WINDOW COPIES AND READ COLUMN
+* Both ports read at once, so each replica cell and each read cell shares
+* its pull-down between the ports, as in a row read on both ports.
+venable_a enable_a 0 pwl 0 0 150p 0 250p {vdd}
+venable_b enable_b 0 pwl 0 0 150p 0 250p {vdd}
+vprecharge_a precharge_off_a 0 pwl 0 0 20p 0 120p {vdd}
+vprecharge_b precharge_off_b 0 pwl 0 0 20p 0 120p {vdd}
+"""
+    for k in range(1, K + 1):
+        s += f"xwin{k} enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench 0 zscore_window_copy\n"
+    s += "xcolumn enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench 0 zscore_column_copy\n"
+    s += """
+* PAUSE CONDITION
+* Observers only, each a two-input minimum, because one wide expression
+* costs more CPU time than the devices. isolated_a_low and isolated_b_low
+* are the lowest of a port's isolation lines and the read column's SAE
+* over vdd.
+"""
+    for p in "ab":
+        s += min_tree(f"isolated_{p}", [f"v(xwin{k}.read_b_{p})" for k in range(1, K + 1)] + [f"v(xcolumn.sae_{p})"], 1)
+    s += "bdone done 0 v=min(v(isolated_a_low), v(isolated_b_low))\n"
+    s += f"""
+.control
+set num_threads=1
+
+* RESULTS
+* The file is spoiled first, so a run that stops early leaves no figures.
+echo "incomplete run" > zscore_window.txt
+setplot new
+set results = $curplot
+let copies = {K}
+let ia_a = vector(copies)
+let ia_b = vector(copies)
+let t_a = vector(copies)
+let t_b = vector(copies)
+let lag = vector(2)
+let cbl = vector(2)
+let column_dv = vector(2)
+let column_fraction = vector(2)
+let column_window = vector(2)
+let column_read = vector(2)
+let step = {STEP_PS}e-12*(1.2/vdd_cs)^2
+let stop_time = 100e-9
+
+* ONE TRANSIENT
+* It pauses once every isolation line and the read column's SAE are high.
+* The largest step is 20 ps at 1.2 V and grows as (1.2/vdd)^2.
+stop when v(done) > 0.6
+save v(done)
+let k = 1
+while k <= copies
+  set kk = "$&k"
+  save v(xc{{$kk}}.q) i(va_bl{{$kk}}) i(vb_bl{{$kk}})
+  save v(xwin{{$kk}}.a_rwl) v(xwin{{$kk}}.read_b_a) v(xwin{{$kk}}.b_rwl) v(xwin{{$kk}}.read_b_b)
+  let k = k + 1
+end
+save v(xcolumn.xcell0.q)
+foreach port a b
+  save v(xcolumn.{{$port}}_rwl) v(xcolumn.read_b_{{$port}}) v(xcolumn.sae_{{$port}})
+  save v(xcolumn.bl_diff_{{$port}}) v(xcolumn.sa_diff_{{$port}}) i(v.xcolumn.vcell_{{$port}}) v(xcolumn.{{$port}}_wl)
+end
+tran $&step $&stop_time
+set transient = $curplot
+setplot $results
+let last = length({{$transient}}.time) - 1
+let now = {{$transient}}.time[last]
+if now >= stop_time*0.999
+  echo "zscore: error: the window transient ran to its end"
+  quit 1
+end
+
+* CELL READ CURRENT
+* Taken at the operating point.
+let k = 1
+while k <= copies
+  set kk = "$&k"
+  let i = k - 1
+  let q = vdd_cs
+  let q = {{$transient}}.v(xc{{$kk}}.q)[0]
+  if q >= vdd_cs/4
+    echo "zscore: error: cell $kk holds q at $&q V, not below vdd/4"
+    quit 1
+  end
+  let ia_a[i] = -{{$transient}}.i(va_bl{{$kk}})[0]
+  let ia_b[i] = -{{$transient}}.i(vb_bl{{$kk}})[0]
+  let k = k + 1
+end
+
+* WINDOWS AND READ COLUMN
+
+* SHARED READ
+* The copies' cell current flows with both wordlines high. The read column
+* gives its own only from the time the later of its two row wordlines is
+* at 90% of vdd, since a cell read on one port alone draws about a quarter
+* more. It is the mean current from then until the read pass starts to
+* turn off, the charge that moved the bitlines over that time. A current
+* read at one instant (where q peaks) ran 11 to 19% above that mean on
+* port B at ss_cold with mismatch, and took the model's mean dV to 0.82 of
+* the macro's.
+setplot $transient
+let full = 0.9*vdd_cs
+let full_a = -1
+let full_b = -1
+meas tran full_a when v(xcolumn.a_wl)=$&full rise=1 > /dev/null
+meas tran full_b when v(xcolumn.b_wl)=$&full rise=1 > /dev/null
+if (full_a < 0) | (full_b < 0)
+  echo "zscore: error: a row wordline of the read column never reaches 90% of vdd"
+  quit 1
+end
+let shared = full_a + (full_b - full_a)*(full_b gt full_a)
+set shared_at = "$&shared"
+setplot $results
+let p = 0
+foreach port a b
+  setplot $transient
+  let count = {{$results}}.copies
+  let half = vdd_cs/2
+  let missing = 0
+
+* SENSING WINDOW
+* From the replica wordline at vdd/2 rising to the isolation line at vdd/2
+* rising, where the read pass turns off
+  let sensing = vector(count)
+  let k = 1
+  while k <= count
+    set kk = "$&k"
+    let i = k - 1
+    let rwl_cross = -1
+    let iso_cross = -1
+    meas tran rwl_cross when v(xwin{{$kk}}.{{$port}}_rwl)=$&half rise=1 > /dev/null
+    meas tran iso_cross when v(xwin{{$kk}}.read_b_{{$port}})=$&half rise=1 > /dev/null
+    if rwl_cross < 0
+      echo "zscore: error: replica wordline of port $port, copy $kk, never crosses vdd/2"
+      let missing = missing + 1
+    end
+    if iso_cross < 0
+      echo "zscore: error: isolation line of port $port, copy $kk, never crosses vdd/2"
+      let missing = missing + 1
+    end
+    let sensing[i] = iso_cross - rwl_cross
+    let k = k + 1
+  end
+
+* READ COLUMN
+* C_bl is the read column's own: the charge its cell draws while the row
+* wordline is above 90% of vdd and the isolation line still below 10%,
+* over the bitline differential gained meanwhile. It holds the extracted
+* wires and their coupling, the devices on the lines and the amplifier node
+* behind the open read pass, at this corner.
+* The differential that reaches the amplifier by SAE is dv_sa. At the
+* column's read current I the linear model needs dv_sa C_bl/I of the
+* window for it. The rest, the lag, counts the row wordline's delay
+* behind the replica's, its rise, the read pass lag and the pass turning
+* off, and the post program takes it off every copy's window.
+  let column_rwl = -1
+  let column_iso = -1
+  let column_sae = -1
+  meas tran column_rwl when v(xcolumn.{{$port}}_rwl)=$&half rise=1 > /dev/null
+  meas tran column_iso when v(xcolumn.read_b_{{$port}})=$&half rise=1 > /dev/null
+  meas tran column_sae when v(xcolumn.sae_{{$port}})=$&half rise=1 > /dev/null
+  if (column_rwl < 0) | (column_iso < 0) | (column_sae < 0)
+    echo "zscore: error: read column of port $port has no wordline, isolation or SAE edge"
+    let missing = missing + 1
+  else
+    set rwl_at = "$&column_rwl"
+    set iso_at = "$&column_iso"
+    set sae_at = "$&column_sae"
+    let start = 0.1*vdd_cs
+    let column_full = -1
+    let column_open = -1
+    meas tran column_full when v(xcolumn.{{$port}}_wl)=$&full rise=1 > /dev/null
+    meas tran column_open when v(xcolumn.read_b_{{$port}})=$&start rise=1 > /dev/null
+    let column_capacitance = -1
+    if (column_full < 0) | (column_open < column_full + 20e-12)
+      echo "zscore: error: read column of port $port has no time with its wordline up and its read pass open"
+      let missing = missing + 1
+    else
+      set full_at = "$&column_full"
+      set open_at = "$&column_open"
+      let column_charge = -1
+      let bl_full = 0
+      let bl_open = 0
+      meas tran column_charge integ i(v.xcolumn.vcell_{{$port}}) from=$full_at to=$open_at > /dev/null
+      meas tran bl_full find v(xcolumn.bl_diff_{{$port}}) at=$full_at > /dev/null
+      meas tran bl_open find v(xcolumn.bl_diff_{{$port}}) at=$open_at > /dev/null
+      if (column_charge > 0) & (bl_open > bl_full)
+        let column_capacitance = column_charge/(bl_open - bl_full)
+      else
+        echo "zscore: error: read column of port $port draws $&column_charge C for no bitline differential"
+        let missing = missing + 1
+      end
+    end
+    let bl_iso = 0
+    let sa_sae = -1
+    let column_current = -1
+    meas tran bl_iso find v(xcolumn.bl_diff_{{$port}}) at=$iso_at > /dev/null
+    meas tran sa_sae find v(xcolumn.sa_diff_{{$port}}) at=$sae_at > /dev/null
+    if (column_open > shared + 20e-12) & (column_capacitance > 0)
+      let shared_charge = -1
+      meas tran shared_charge integ i(v.xcolumn.vcell_{{$port}}) from=$shared_at to=$open_at > /dev/null
+      let column_current = shared_charge/(column_open - shared)
+    else
+      echo "zscore: error: read column of port $port isolates before both row wordlines are up"
+    end
+    if (column_current <= 0) | (sa_sae <= 0) | (bl_iso <= 0) | (column_capacitance <= 0)
+      echo "zscore: error: read column of port $port reads $&sa_sae V at SAE with $&column_current A"
+      let missing = missing + 1
+    else
+      let column_lag = column_iso - column_rwl - sa_sae*column_capacitance/column_current
+      let column_share = sa_sae/bl_iso
+      let column_span = column_iso - column_rwl
+    end
+  end
+  if missing > 0
+    quit 1
+  end
+  setplot $results
+  let lag[p] = {{$transient}}.column_lag
+  let cbl[p] = {{$transient}}.column_capacitance
+  let column_dv[p] = {{$transient}}.sa_sae
+  let column_fraction[p] = {{$transient}}.column_share
+  let column_window[p] = {{$transient}}.column_span
+  let column_read[p] = {{$transient}}.column_current
+  if p eq 0
+    let t_a = {{$transient}}.sensing
+  else
+    let t_b = {{$transient}}.sensing
+  end
+  let p = p + 1
+end
+
+* WINDOW FILE
+setplot $results
+let cbl_a = cbl[0]
+let cbl_b = cbl[1]
+let lag_a = lag[0]
+let lag_b = lag[1]
+let column_dv_a = column_dv[0]
+let column_dv_b = column_dv[1]
+echo "squent-zscore-window 1" > zscore_window.txt
+echo "cbl_a_f $&cbl_a" >> zscore_window.txt
+echo "cbl_b_f $&cbl_b" >> zscore_window.txt
+echo "lag_a_s $&lag_a" >> zscore_window.txt
+echo "lag_b_s $&lag_b" >> zscore_window.txt
+echo "column_dv_a_v $&column_dv_a" >> zscore_window.txt
+echo "column_dv_b_v $&column_dv_b" >> zscore_window.txt
+echo "copies $&copies" >> zscore_window.txt
+let k = 1
+while k <= copies
+  set kk = "$&k"
+  let i = k - 1
+  let f1 = ia_a[i]
+  let f2 = ia_b[i]
+  let f3 = t_a[i]
+  let f4 = t_b[i]
+  echo "$kk $&f1 $&f2 $&f3 $&f4" >> zscore_window.txt
+  let k = k + 1
+end
+
+* FIGURES
+let scale = sqrt(copies/(copies - 1))
+let ia_a_mean_ua = mean(ia_a)*1e6
+let ia_a_sigma_ua = sqrt(mean((ia_a - mean(ia_a))^2))*scale*1e6
+let ia_b_mean_ua = mean(ia_b)*1e6
+let ia_b_sigma_ua = sqrt(mean((ia_b - mean(ia_b))^2))*scale*1e6
+let t_a_mean_ps = mean(t_a)*1e12
+let t_a_sigma_ps = sqrt(mean((t_a - mean(t_a))^2))*scale*1e12
+let t_b_mean_ps = mean(t_b)*1e12
+let t_b_sigma_ps = sqrt(mean((t_b - mean(t_b))^2))*scale*1e12
+let cbl_a_ff = cbl[0]*1e15
+let cbl_b_ff = cbl[1]*1e15
+let lag_a_ps = lag[0]*1e12
+let lag_b_ps = lag[1]*1e12
+let column_dv_a_mv = column_dv[0]*1e3
+let column_dv_b_mv = column_dv[1]*1e3
+let column_share_a = column_fraction[0]
+let column_share_b = column_fraction[1]
+let column_window_a_ps = column_window[0]*1e12
+let column_window_b_ps = column_window[1]*1e12
+let column_current_a_ua = column_read[0]*1e6
+let column_current_b_ua = column_read[1]*1e6
+echo "copies = $&copies"
+echo "cbl_a_ff = $&cbl_a_ff"
+echo "cbl_b_ff = $&cbl_b_ff"
+echo "ia_a_mean_ua = $&ia_a_mean_ua"
+echo "ia_a_sigma_ua = $&ia_a_sigma_ua"
+echo "ia_b_mean_ua = $&ia_b_mean_ua"
+echo "ia_b_sigma_ua = $&ia_b_sigma_ua"
+echo "t_a_mean_ps = $&t_a_mean_ps"
+echo "t_a_sigma_ps = $&t_a_sigma_ps"
+echo "t_b_mean_ps = $&t_b_mean_ps"
+echo "t_b_sigma_ps = $&t_b_sigma_ps"
+echo "lag_a_ps = $&lag_a_ps"
+echo "lag_b_ps = $&lag_b_ps"
+echo "column_dv_a_mv = $&column_dv_a_mv"
+echo "column_dv_b_mv = $&column_dv_b_mv"
+echo "column_share_a = $&column_share_a"
+echo "column_share_b = $&column_share_b"
+echo "column_window_a_ps = $&column_window_a_ps"
+echo "column_window_b_ps = $&column_window_b_ps"
+echo "column_current_a_ua = $&column_current_a_ua"
+echo "column_current_b_ua = $&column_current_b_ua"
+.endc
+.end
+"""
+    return s
+
+
+# OFFSET DECK
+# K amplifiers a port and the bisection of their offsets
+
+def offset_deck(K):
+    s = deck_head("Squent read z-score, sense amplifier offset", ["sq_sense"])
+    s += """
 * OFFSET COPY
 * The load of the offset bench on each node: the read pass device, the idle
 * pass device of the other column, a DOUT NAND input with its other input
@@ -299,31 +770,6 @@ xsap_drv       sa_precharge_b precharge_in vdd vss sg13g2_inv_4
 vdd vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* CELL COPIES
-* Each cell holds 0 on q. Both wordlines are high, so both ports' read
-* currents share the pull-down.
-vwordline wordline 0 {vdd}
-"""
-for k in range(1, K + 1):
-    s += (f"va_bl{k} a_bl{k} 0 {{vdd}}\nva_blb{k} a_blb{k} 0 {{vdd}}\n"
-          f"vb_bl{k} b_bl{k} 0 {{vdd}}\nvb_blb{k} b_blb{k} 0 {{vdd}}\n"
-          f"xc{k} a_bl{k} a_blb{k} b_bl{k} b_blb{k} wordline wordline vdd 0 sq_cell8t\n"
-          f".nodeset v(xc{k}.q)={{0.12*vdd}} v(xc{k}.qb)={{vdd}}\n")
-
-s += """
-* WINDOW COPIES AND READ COLUMN
-* Both ports read at once, so each replica cell and each read cell shares
-* its pull-down between the ports, as in a row read on both ports.
-venable_a enable_a 0 pwl 0 0 150p 0 250p {vdd}
-venable_b enable_b 0 pwl 0 0 150p 0 250p {vdd}
-vprecharge_a precharge_off_a 0 pwl 0 0 20p 0 120p {vdd}
-vprecharge_b precharge_off_b 0 pwl 0 0 20p 0 120p {vdd}
-"""
-for k in range(1, K + 1):
-    s += f"xwin{k} enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench 0 zscore_window_copy\n"
-s += "xcolumn enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench 0 zscore_column_copy\n"
-
-s += """
 * OFFSET COPIES
 * K amplifiers per port, eight to a driver. As in the offset bench, each
 * bitline pair sits at vdd - 60 mV +/- dv/2, and the control block sets dv
@@ -332,56 +778,39 @@ vread_on read_on 0 pwl 0 {vdd} 20p {vdd} 70p 0
 vsense sense 0 pwl 0 0 200p 0 250p {vdd}
 vprecharge_on precharge_on 0 pwl 0 0
 """
-copies = [(p, k) for p in "ab" for k in range(1, K + 1)]
-groups = (len(copies) + GROUP - 1) // GROUP
-for g in range(1, groups + 1):
-    s += f"xdriver{g} read_on sense precharge_on read_b{g} sae{g} sa_precharge_b{g} vdd vdd_bench 0 zscore_offset_driver\n"
-for n, (p, k) in enumerate(copies):
-    g = n // GROUP + 1
-    s += (f"vbit_t_{p}{k} bit_t_{p}{k} 0 {{vdd-0.06}}\nvbit_c_{p}{k} bit_c_{p}{k} 0 {{vdd-0.06}}\n"
-          f"xoffset_{p}{k} bit_t_{p}{k} bit_c_{p}{k} read_b{g} sae{g} sa_precharge_b{g} vdd 0 zscore_offset_copy\n")
-
-s += """
+    copies = [(p, k) for p in "ab" for k in range(1, K + 1)]
+    groups = (len(copies) + GROUP - 1) // GROUP
+    for g in range(1, groups + 1):
+        s += (f"xdriver{g} read_on sense precharge_on read_b{g} sae{g} sa_precharge_b{g} vdd vdd_bench 0 "
+              "zscore_offset_driver\n")
+    for n, (p, k) in enumerate(copies):
+        g = n // GROUP + 1
+        s += (f"vbit_t_{p}{k} bit_t_{p}{k} 0 {{vdd-0.06}}\nvbit_c_{p}{k} bit_c_{p}{k} 0 {{vdd-0.06}}\n"
+              f"xoffset_{p}{k} bit_t_{p}{k} bit_c_{p}{k} read_b{g} sae{g} sa_precharge_b{g} vdd 0 zscore_offset_copy\n")
+    s += """
 * PAUSE CONDITIONS
-* Observers only, each a two-input minimum, because one wide expression
-* costs more CPU time than the devices. isolated_a_low and isolated_b_low
-* are the lowest of a port's isolation lines and the read column's SAE, and
-* sense_low the lowest offset SAE, over vdd.
-* split_low is three times the smallest split of an offset copy over vdd,
-* so 0.45 means that every latch has split by 0.15 vdd.
+* Observers only, each a two-input minimum. split_low is three times the
+* smallest split of an offset copy over vdd, so 0.45 means that every latch
+* has split by 0.15 vdd, and sense_low is the lowest offset SAE over vdd.
 """
-for p in "ab":
-    s += min_tree(f"isolated_{p}", [f"v(xwin{k}.read_b_{p})" for k in range(1, K + 1)] + [f"v(xcolumn.sae_{p})"], 1)
-split = []
-for p, k in copies:
-    s += f"bsplit_{p}{k} split_{p}{k} 0 v=abs(v(xoffset_{p}{k}.sa_t)-v(xoffset_{p}{k}.sa_c))\n"
-    split.append(f"v(split_{p}{k})")
-s += min_tree("split", split, 3)
-s += min_tree("sense", [f"v(sae{g})" for g in range(1, groups + 1)], 1)
-s += "bdone done 0 v=min(min(v(isolated_a_low), v(isolated_b_low)), v(split_low)/0.75)\n"
-
-s += f"""
+    split = []
+    for p, k in copies:
+        s += f"bsplit_{p}{k} split_{p}{k} 0 v=abs(v(xoffset_{p}{k}.sa_t)-v(xoffset_{p}{k}.sa_c))\n"
+        split.append(f"v(split_{p}{k})")
+    s += min_tree("split", split, 3)
+    s += min_tree("sense", [f"v(sae{g})" for g in range(1, groups + 1)], 1)
+    s += f"""
 .control
 set num_threads=1
 
 * RESULTS
 * The file is spoiled first, so a run that stops early leaves no figures.
-echo "incomplete run" > zscore_mc.txt
+echo "incomplete run" > zscore_offset.txt
 setplot new
 set results = $curplot
 let copies = {K}
 let decisions = {DECISIONS}
 let range = {RANGE}
-let ia_a = vector(copies)
-let ia_b = vector(copies)
-let t_a = vector(copies)
-let t_b = vector(copies)
-let lag = vector(2)
-let cbl = vector(2)
-let column_dv = vector(2)
-let column_fraction = vector(2)
-let column_window = vector(2)
-let column_read = vector(2)
 let unsettled_a = vector(copies)*0
 let unsettled_b = vector(copies)*0
 let drift_a = vector(copies)*0
@@ -406,18 +835,15 @@ let resolve_limit = 2e-9*slow
 let settle_error = 0
 
 * DECISIONS
-* One transient reads both ports' windows and takes every offset decision.
-* The first decision starts from the operating point, with the amplifier
+* One transient takes every offset decision. The first decision starts from the operating point, with the amplifier
 * precharge off and the nodes at the bitline voltages. For each further one
 * the run pauses, the bitline sources move, and a new cycle is laid after
 * the pause: SAE off and precharge with the read pass off, settle through
-* the read pass, isolate, sense. The windows are read at the pause of
-* decision {WINDOW_DECISION}, which waits for every isolation line.
+* the read pass, isolate, sense.
 let d = 1
 while d <= decisions
   setplot $results
   let opening = d eq 1
-  let closing = d eq {WINDOW_DECISION}
   if opening
     let sense_time = 200e-12
   else
@@ -443,33 +869,22 @@ while d <= decisions
 * delete all clears the saves with the pauses, so each transient lists its
 * vectors again after it.
   delete all
-  if closing
-    stop when time > $&sense_time when v(done) > 0.6
+  if opening
+    stop when v(sense_low) > 0.9 when v(split_low) > 0.45
   else
-    if opening
-      stop when v(sense_low) > 0.9 when v(split_low) > 0.45
-    else
-      stop when time > $&sense_time when v(split_low) > 0.45
-    end
+    stop when time > $&sense_time when v(split_low) > 0.45
   end
 * A latch that has not split by 0.15 vdd at this limit, as a faulted
 * amplifier may not, is decided by the sign of its split.
   let limit = sense_time + resolve_limit
   stop when time > $&limit
   if opening
-    save v(sense_low) v(split_low) v(done)
+    save v(sense_low) v(split_low)
     let k = 1
     while k <= copies
       set kk = "$&k"
       save v(xoffset_a{{$kk}}.sa_t) v(xoffset_a{{$kk}}.sa_c) v(xoffset_b{{$kk}}.sa_t) v(xoffset_b{{$kk}}.sa_c)
-      save v(xc{{$kk}}.q) i(va_bl{{$kk}}) i(vb_bl{{$kk}})
-      save v(xwin{{$kk}}.a_rwl) v(xwin{{$kk}}.read_b_a) v(xwin{{$kk}}.b_rwl) v(xwin{{$kk}}.read_b_b)
       let k = k + 1
-    end
-    save v(xcolumn.xcell0.q)
-    foreach port a b
-      save v(xcolumn.{{$port}}_rwl) v(xcolumn.read_b_{{$port}}) v(xcolumn.sae_{{$port}})
-      save v(xcolumn.bl_diff_{{$port}}) v(xcolumn.sa_diff_{{$port}}) i(v.xcolumn.vcell_{{$port}}) v(xcolumn.{{$port}}_wl)
     end
     tran $&step $&stop_time
     set transient = $curplot
@@ -586,169 +1001,6 @@ while d <= decisions
     let k = k + 1
   end
 
-* CELL READ CURRENT
-* Taken at the operating point.
-  if d eq 1
-    let k = 1
-    while k <= copies
-      set kk = "$&k"
-      let i = k - 1
-      let q = vdd_cs
-      let q = {{$transient}}.v(xc{{$kk}}.q)[0]
-      if q >= vdd_cs/4
-        echo "zscore: error: cell $kk holds q at $&q V, not below vdd/4"
-        quit 1
-      end
-      let ia_a[i] = -{{$transient}}.i(va_bl{{$kk}})[0]
-      let ia_b[i] = -{{$transient}}.i(vb_bl{{$kk}})[0]
-      let k = k + 1
-    end
-  end
-
-* WINDOWS AND READ COLUMN
-  if closing
-
-* SHARED READ
-* The copies' cell current flows with both wordlines high. The read column
-* gives its own only from the time the later of its two row wordlines is
-* at 90% of vdd, since a cell read on one port alone draws about a quarter
-* more. It is the mean current from then until the read pass starts to
-* turn off, the charge that moved the bitlines over that time. A current
-* read at one instant (where q peaks) ran 11 to 19% above that mean on
-* port B at ss_cold with mismatch, and took the model's mean dV to 0.82 of
-* the macro's.
-    setplot $transient
-    let full = 0.9*vdd_cs
-    let full_a = -1
-    let full_b = -1
-    meas tran full_a when v(xcolumn.a_wl)=$&full rise=1 > /dev/null
-    meas tran full_b when v(xcolumn.b_wl)=$&full rise=1 > /dev/null
-    if (full_a < 0) | (full_b < 0)
-      echo "zscore: error: a row wordline of the read column never reaches 90% of vdd"
-      quit 1
-    end
-    let shared = full_a + (full_b - full_a)*(full_b gt full_a)
-    set shared_at = "$&shared"
-    setplot $results
-    let p = 0
-    foreach port a b
-      setplot $transient
-      let count = {{$results}}.copies
-      let half = vdd_cs/2
-      let missing = 0
-
-* SENSING WINDOW
-* From the replica wordline at vdd/2 rising to the isolation line at vdd/2
-* rising, where the read pass turns off
-      let sensing = vector(count)
-      let k = 1
-      while k <= count
-        set kk = "$&k"
-        let i = k - 1
-        let rwl_cross = -1
-        let iso_cross = -1
-        meas tran rwl_cross when v(xwin{{$kk}}.{{$port}}_rwl)=$&half rise=1 > /dev/null
-        meas tran iso_cross when v(xwin{{$kk}}.read_b_{{$port}})=$&half rise=1 > /dev/null
-        if rwl_cross < 0
-          echo "zscore: error: replica wordline of port $port, copy $kk, never crosses vdd/2"
-          let missing = missing + 1
-        end
-        if iso_cross < 0
-          echo "zscore: error: isolation line of port $port, copy $kk, never crosses vdd/2"
-          let missing = missing + 1
-        end
-        let sensing[i] = iso_cross - rwl_cross
-        let k = k + 1
-      end
-
-* READ COLUMN
-* C_bl is the read column's own: the charge its cell draws while the row
-* wordline is above 90% of vdd and the isolation line still below 10%,
-* over the bitline differential gained meanwhile. It holds the extracted
-* wires and their coupling, the devices on the lines and the amplifier node
-* behind the open read pass, at this corner.
-* The differential that reaches the amplifier by SAE is dv_sa. At the
-* column's read current I the linear model needs dv_sa C_bl/I of the
-* window for it. The rest, the lag, counts the row wordline's delay
-* behind the replica's, its rise, the read pass lag and the pass turning
-* off, and the post program takes it off every copy's window.
-      let column_rwl = -1
-      let column_iso = -1
-      let column_sae = -1
-      meas tran column_rwl when v(xcolumn.{{$port}}_rwl)=$&half rise=1 > /dev/null
-      meas tran column_iso when v(xcolumn.read_b_{{$port}})=$&half rise=1 > /dev/null
-      meas tran column_sae when v(xcolumn.sae_{{$port}})=$&half rise=1 > /dev/null
-      if (column_rwl < 0) | (column_iso < 0) | (column_sae < 0)
-        echo "zscore: error: read column of port $port has no wordline, isolation or SAE edge"
-        let missing = missing + 1
-      else
-        set rwl_at = "$&column_rwl"
-        set iso_at = "$&column_iso"
-        set sae_at = "$&column_sae"
-        let start = 0.1*vdd_cs
-        let column_full = -1
-        let column_open = -1
-        meas tran column_full when v(xcolumn.{{$port}}_wl)=$&full rise=1 > /dev/null
-        meas tran column_open when v(xcolumn.read_b_{{$port}})=$&start rise=1 > /dev/null
-        let column_capacitance = -1
-        if (column_full < 0) | (column_open < column_full + 20e-12)
-          echo "zscore: error: read column of port $port has no time with its wordline up and its read pass open"
-          let missing = missing + 1
-        else
-          set full_at = "$&column_full"
-          set open_at = "$&column_open"
-          let column_charge = -1
-          let bl_full = 0
-          let bl_open = 0
-          meas tran column_charge integ i(v.xcolumn.vcell_{{$port}}) from=$full_at to=$open_at > /dev/null
-          meas tran bl_full find v(xcolumn.bl_diff_{{$port}}) at=$full_at > /dev/null
-          meas tran bl_open find v(xcolumn.bl_diff_{{$port}}) at=$open_at > /dev/null
-          if (column_charge > 0) & (bl_open > bl_full)
-            let column_capacitance = column_charge/(bl_open - bl_full)
-          else
-            echo "zscore: error: read column of port $port draws $&column_charge C for no bitline differential"
-            let missing = missing + 1
-          end
-        end
-        let bl_iso = 0
-        let sa_sae = -1
-        let column_current = -1
-        meas tran bl_iso find v(xcolumn.bl_diff_{{$port}}) at=$iso_at > /dev/null
-        meas tran sa_sae find v(xcolumn.sa_diff_{{$port}}) at=$sae_at > /dev/null
-        if (column_open > shared + 20e-12) & (column_capacitance > 0)
-          let shared_charge = -1
-          meas tran shared_charge integ i(v.xcolumn.vcell_{{$port}}) from=$shared_at to=$open_at > /dev/null
-          let column_current = shared_charge/(column_open - shared)
-        else
-          echo "zscore: error: read column of port $port isolates before both row wordlines are up"
-        end
-        if (column_current <= 0) | (sa_sae <= 0) | (bl_iso <= 0) | (column_capacitance <= 0)
-          echo "zscore: error: read column of port $port reads $&sa_sae V at SAE with $&column_current A"
-          let missing = missing + 1
-        else
-          let column_lag = column_iso - column_rwl - sa_sae*column_capacitance/column_current
-          let column_share = sa_sae/bl_iso
-          let column_span = column_iso - column_rwl
-        end
-      end
-      if missing > 0
-        quit 1
-      end
-      setplot $results
-      let lag[p] = {{$transient}}.column_lag
-      let cbl[p] = {{$transient}}.column_capacitance
-      let column_dv[p] = {{$transient}}.sa_sae
-      let column_fraction[p] = {{$transient}}.column_share
-      let column_window[p] = {{$transient}}.column_span
-      let column_read[p] = {{$transient}}.column_current
-      if p eq 0
-        let t_a = {{$transient}}.sensing
-      else
-        let t_b = {{$transient}}.sensing
-      end
-      let p = p + 1
-    end
-  end
   let d = d + 1
 end
 
@@ -775,90 +1027,54 @@ let vos_a = vos_a + sign_a*drift_a*unsettled_a
 let vos_b = vos_b + sign_b*drift_b*unsettled_b
 let unsettled = mean(unsettled_a + unsettled_b)*copies
 
-* MONTE CARLO FILE
-let cbl_a = cbl[0]
-let cbl_b = cbl[1]
-let lag_a = lag[0]
-let lag_b = lag[1]
-let column_dv_a = column_dv[0]
-let column_dv_b = column_dv[1]
-echo "squent-zscore-mc 3" > zscore_mc.txt
-echo "cbl_a_f $&cbl_a" >> zscore_mc.txt
-echo "cbl_b_f $&cbl_b" >> zscore_mc.txt
-echo "lag_a_s $&lag_a" >> zscore_mc.txt
-echo "lag_b_s $&lag_b" >> zscore_mc.txt
-echo "column_dv_a_v $&column_dv_a" >> zscore_mc.txt
-echo "column_dv_b_v $&column_dv_b" >> zscore_mc.txt
-echo "copies $&copies" >> zscore_mc.txt
+* OFFSET FILE
+echo "squent-zscore-offset 1" > zscore_offset.txt
+echo "copies $&copies" >> zscore_offset.txt
 let k = 1
 while k <= copies
   set kk = "$&k"
   let i = k - 1
-  let f1 = ia_a[i]
-  let f2 = ia_b[i]
-  let f3 = t_a[i]
-  let f4 = t_b[i]
-  let f5 = vos_a[i]
-  let f6 = vos_b[i]
-  echo "$kk $&f1 $&f2 $&f3 $&f4 $&f5 $&f6" >> zscore_mc.txt
+  let f1 = vos_a[i]
+  let f2 = vos_b[i]
+  echo "$kk $&f1 $&f2" >> zscore_offset.txt
   let k = k + 1
 end
 
 * FIGURES
 let scale = sqrt(copies/(copies - 1))
-let ia_a_mean_ua = mean(ia_a)*1e6
-let ia_a_sigma_ua = sqrt(mean((ia_a - mean(ia_a))^2))*scale*1e6
-let ia_b_mean_ua = mean(ia_b)*1e6
-let ia_b_sigma_ua = sqrt(mean((ia_b - mean(ia_b))^2))*scale*1e6
-let t_a_mean_ps = mean(t_a)*1e12
-let t_a_sigma_ps = sqrt(mean((t_a - mean(t_a))^2))*scale*1e12
-let t_b_mean_ps = mean(t_b)*1e12
-let t_b_sigma_ps = sqrt(mean((t_b - mean(t_b))^2))*scale*1e12
 let vos_a_mean_mv = mean(vos_a)*1e3
 let vos_a_sigma_mv = sqrt(mean((vos_a - mean(vos_a))^2))*scale*1e3
 let vos_b_mean_mv = mean(vos_b)*1e3
 let vos_b_sigma_mv = sqrt(mean((vos_b - mean(vos_b))^2))*scale*1e3
-let cbl_a_ff = cbl[0]*1e15
-let cbl_b_ff = cbl[1]*1e15
-let lag_a_ps = lag[0]*1e12
-let lag_b_ps = lag[1]*1e12
-let column_dv_a_mv = column_dv[0]*1e3
-let column_dv_b_mv = column_dv[1]*1e3
-let column_share_a = column_fraction[0]
-let column_share_b = column_fraction[1]
-let column_window_a_ps = column_window[0]*1e12
-let column_window_b_ps = column_window[1]*1e12
-let column_current_a_ua = column_read[0]*1e6
-let column_current_b_ua = column_read[1]*1e6
-echo "copies = $&copies"
 echo "vos_outside = $&outside"
 echo "vos_unsettled = $&unsettled"
 echo "settle_worst = $&settle_error"
-echo "cbl_a_ff = $&cbl_a_ff"
-echo "cbl_b_ff = $&cbl_b_ff"
-echo "ia_a_mean_ua = $&ia_a_mean_ua"
-echo "ia_a_sigma_ua = $&ia_a_sigma_ua"
-echo "ia_b_mean_ua = $&ia_b_mean_ua"
-echo "ia_b_sigma_ua = $&ia_b_sigma_ua"
-echo "t_a_mean_ps = $&t_a_mean_ps"
-echo "t_a_sigma_ps = $&t_a_sigma_ps"
-echo "t_b_mean_ps = $&t_b_mean_ps"
-echo "t_b_sigma_ps = $&t_b_sigma_ps"
 echo "vos_a_mean_mv = $&vos_a_mean_mv"
 echo "vos_a_sigma_mv = $&vos_a_sigma_mv"
 echo "vos_b_mean_mv = $&vos_b_mean_mv"
 echo "vos_b_sigma_mv = $&vos_b_sigma_mv"
-echo "lag_a_ps = $&lag_a_ps"
-echo "lag_b_ps = $&lag_b_ps"
-echo "column_dv_a_mv = $&column_dv_a_mv"
-echo "column_dv_b_mv = $&column_dv_b_mv"
-echo "column_share_a = $&column_share_a"
-echo "column_share_b = $&column_share_b"
-echo "column_window_a_ps = $&column_window_a_ps"
-echo "column_window_b_ps = $&column_window_b_ps"
-echo "column_current_a_ua = $&column_current_a_ua"
-echo "column_current_b_ua = $&column_current_b_ua"
 .endc
 .end
 """
-open(a.out, "w").write(s)
+    return s
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--copies", type=int, default=24)
+    parser.add_argument("--out", default="benches", help="folder of the two decks and the nominal copies")
+    args = parser.parse_args()
+    folder = pathlib.Path(args.out)
+    (folder / "zscore_window.sp").write_text(window_deck(args.copies))
+    (folder / "zscore_offset.sp").write_text(offset_deck(args.copies))
+    (folder / "zscore_nominal.sp").write_text(nominal_netlist())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DeckError, OSError) as error:
+        print(f"zscore_deck: {error}", file=sys.stderr)
+        sys.exit(1)

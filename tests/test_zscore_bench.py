@@ -1,0 +1,173 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import zscore_bench  # noqa: E402
+import zscore_deck  # noqa: E402
+
+
+# NOMINAL COPIES
+
+def test_nominal_copies_turn_every_draw_off_and_rename():
+    text = zscore_deck.nominal_copies([(CASES / "zscore_bench_cells.sp").read_text()], ["sq_pair"])
+    lines = [line for line in text.splitlines() if line and not line.startswith("*")]
+    assert lines == [
+        ".subckt sq_pair_nominal a b vdd vss",
+        "xinv_a b a vdd vss test_inv_nominal",
+        "xinv_b a b vdd vss test_inv_nominal",
+        ".ends sq_pair_nominal",
+        ".subckt test_inv_nominal y a vdd vss",
+        "xn y a vss vss sg13_lv_nmos w=0.74u l=0.13u mm_ok=0",
+        "xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u mm_ok=0",
+        ".ends",
+    ]
+
+
+def test_nominal_copies_keep_the_first_definition():
+    first = ".subckt test_inv y a vdd vss\nxn y a vss vss sg13_lv_nmos w=2u l=0.13u\n.ends\n"
+    text = zscore_deck.nominal_copies([first, (CASES / "zscore_bench_cells.sp").read_text()], ["sq_pair"])
+    assert "xn y a vss vss sg13_lv_nmos w=2u l=0.13u mm_ok=0" in text
+    assert "w=0.74u" not in text
+
+
+def test_nominal_copies_of_a_missing_cell_fail():
+    with pytest.raises(zscore_deck.DeckError, match="test_nand"):
+        zscore_deck.nominal_copies([(CASES / "zscore_bench_cells_missing.sp").read_text()], ["sq_pair"])
+    with pytest.raises(zscore_deck.DeckError, match="sq_absent"):
+        zscore_deck.nominal_copies([(CASES / "zscore_bench_cells.sp").read_text()], ["sq_absent"])
+
+
+def test_nominal_netlist_copies_the_product_line_by_line():
+    # Every MOS device of the read column's product cells appears once per
+    # cell, with mm_ok=0 and otherwise as written in circuit/.
+    text = zscore_deck.nominal_netlist()
+    for cell in ("sq_cell8t", "sq_sense", "sq_wldrv", "sq_colmux", "sq_precharge"):
+        source = [line for line in (ROOT / "circuit" / f"{cell}.sp").read_text().splitlines()
+                  if "sg13_lv_" in line and not line.startswith("*")]
+        assert source
+        for line in source:
+            assert f"{line} mm_ok=0" in text
+    devices = [line for line in text.splitlines() if "sg13_lv_" in line and not line.startswith("*")]
+    assert devices and all(line.endswith("mm_ok=0") for line in devices)
+
+
+def test_read_column_is_nominal_and_window_copies_are_not():
+    deck = zscore_deck.window_deck(2)
+    column = deck[deck.index(".subckt zscore_column_path"):deck.index(".ends zscore_column_copy")]
+    window = deck[deck.index(".subckt zscore_window_path"):deck.index(".ends zscore_window_copy")]
+    for line in column.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x"):
+            model = zscore_deck.instance_model(words)
+            assert model.endswith("_nominal") or model.startswith("zscore_") or line.endswith("mm_ok=0"), line
+    assert "_nominal" not in window and "mm_ok" not in window
+
+
+# MONTE CARLO FILE
+
+def test_merge_known_records():
+    text = zscore_bench.merge(CASES / "zscore_bench_window.txt", CASES / "zscore_bench_offset.txt")
+    lines = text.splitlines()
+    assert lines[0] == "squent-zscore-mc 3"
+    assert lines[1:7] == ["cbl_a_f 6e-14", "cbl_b_f 5e-14", "lag_a_s 1.7e-10", "lag_b_s 1.8e-10",
+                          "column_dv_a_v 0.23", "column_dv_b_v 0.24"]
+    assert lines[7] == "copies 3"
+    assert lines[8] == "1 7.5e-05 7.7e-05 3.5e-10 3.4e-10 0.002 -0.001"
+    assert lines[9] == "2 8e-05 7.2e-05 3.6e-10 3.3e-10 -0.003 0.004"
+    assert lines[10] == "3 7e-05 8.1e-05 3.4e-10 3.5e-10 0.001 0"
+    assert len(lines) == 11
+
+
+@pytest.mark.parametrize("window, offset, message", [
+    ("zscore_bench_window_garbled.txt", "zscore_bench_offset.txt", "line 10: '8.0e-0x' is not a number"),
+    ("zscore_bench_window_short.txt", "zscore_bench_offset.txt", "2 records for 3 copies"),
+    ("zscore_bench_window.txt", "zscore_bench_offset_four.txt", "3 records for 4 copies"),
+    ("zscore_bench_window.txt", "zscore_bench_offset_index.txt", "record index '4', expected 3"),
+    ("zscore_bench_offset.txt", "zscore_bench_offset.txt", "expected 'squent-zscore-window 1'"),
+    ("zscore_bench_window.txt", "zscore_bench_window.txt", "expected 'squent-zscore-offset 1'"),
+    ("zscore_bench_window.txt", "absent.txt", "no such file"),
+])
+def test_merge_garbled_or_missing_fails(window, offset, message):
+    with pytest.raises(zscore_bench.BenchError, match=message):
+        zscore_bench.merge(CASES / window, CASES / offset)
+
+
+def test_merge_incomplete_run_fails(tmp_path):
+    window = tmp_path / "zscore_window.txt"
+    window.write_text("incomplete run\n")
+    with pytest.raises(zscore_bench.BenchError, match="line 1"):
+        zscore_bench.merge(window, CASES / "zscore_bench_offset.txt")
+
+
+# CORNER
+
+HEADER = [".lib /kit/cornerMOSlv.lib mos_ss_mismatch", ".lib /kit/cornerMOShv.lib mos_ss_mismatch",
+          ".option seed=2", ".temp -40", ".param vdd=0.85"]
+
+
+def test_corner_comes_from_the_header():
+    assert zscore_bench.check_corner(HEADER, "ss", "0.85", "-40") == ("ss", 0.85, -40.0)
+    assert zscore_bench.has_mismatch(HEADER)
+
+
+@pytest.mark.parametrize("process, vdd, temp", [("ff", "0.85", "-40"), ("ss", "0.9", "-40"), ("ss", "0.85", "40")])
+def test_corner_unlike_the_environment_fails(process, vdd, temp):
+    with pytest.raises(zscore_bench.BenchError, match="the header gives"):
+        zscore_bench.check_corner(HEADER, process, vdd, temp)
+
+
+def test_header_without_supply_fails():
+    with pytest.raises(zscore_bench.BenchError, match="lacks"):
+        zscore_bench.check_corner([line for line in HEADER if "vdd" not in line], "ss", "0.85", "-40")
+
+
+def test_mismatch_is_added_to_the_mos_line_only():
+    plain = [".lib /kit/cornerMOSlv.lib mos_ff", ".lib /kit/cornerMOShv.lib mos_ff", ".temp 125"]
+    assert not zscore_bench.has_mismatch(plain)
+    lines = zscore_bench.with_mismatch(plain)
+    assert lines[0] == ".lib /kit/cornerMOSlv.lib mos_ff_mismatch"
+    assert lines[1] == ".lib /kit/cornerMOShv.lib mos_ff"
+    with pytest.raises(zscore_bench.BenchError, match="no MOS model line"):
+        zscore_bench.with_mismatch([".temp 27"])
+
+
+def test_corner_deck_takes_the_header_and_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sq_sense sa_t sa_c sae sa_precharge_b vdd vss\n.ends\n"
+                       ".subckt sq_cell8t a b c d e f vdd vss\n.ends\n")
+    deck = ("title\n.lib cornerMOSlv.lib mos_tt_mismatch\n.include sg13g2_stdcell.spice\n"
+            ".include ../circuit/sq_cell8t.sp\n.include ../circuit/sq_repcol.sp\n.include ../circuit/sq_sense.sp\n"
+            ".param vdd=1.2\n.option method=gear\n.end\n")
+    lines = zscore_bench.corner_deck(deck, HEADER, netlist).splitlines()
+    assert lines[:6] == ["title"] + HEADER
+    assert lines.count(f".include {netlist}") == 1
+    assert f".include {ROOT}/circuit/sq_repcol.sp" in lines
+    assert not any("sq_cell8t.sp" in line or "sq_sense.sp" in line or "mos_tt" in line for line in lines)
+    assert ".param vdd=1.2" not in lines and ".option method=gear" in lines
+
+
+def test_bench_without_signoff_environment_fails():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "zscore_bench.py")],
+                            capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"}, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_bench_without_mismatch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(line.replace("_mismatch", "") for line in HEADER) + "\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.85",
+                   "SIGNOFF_TEMP": "-40"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "zscore_bench.py")],
+                            capture_output=True, text=True, env=environment, timeout=60)
+    assert result.returncode != 0
+    assert "no mismatch models" in result.stderr

@@ -203,8 +203,52 @@ def deck_head(title, cells):
 
 
 # SENSING WINDOW PATH
-# Mirrors sq_ctrl's replica path cell for cell. The integrator mirrors a
-# change of sq_ctrl's replica, trip, isolation or SAE lines here.
+# The replica wordline, trip, isolation and SAE lines come from
+# circuit/sq_ctrl.sp itself, with the select and read inputs at vdd and the
+# unselected half's isolation line (read_b1) at vdd, where it stays through
+# a read. The unselected half's own gates are left out.
+CONTROL_TIES = {"select0": "vdd", "read_mode": "vdd", "read_b1": "vdd", "read_b0": "read_b"}
+CONTROL_UNSELECTED = {"read_on1", "read_b1"}
+
+
+def control_lines(section, path=ROOT / "circuit" / "sq_ctrl.sp"):
+    """Instances of one section of sq_ctrl, whose heading is a comment in
+    capitals, with the ties of the window path."""
+    lines, inside = [], False
+    for line in statements(path.read_text()):
+        heading = re.fullmatch(r"\*\s+([A-Z][A-Z0-9 ]+)\s*", line)
+        if heading:
+            inside = heading.group(1).strip() == section
+            continue
+        words = line.split()
+        if not inside or not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0][0].lower() != "x":
+            raise DeckError(f"{path}: section {section} holds '{line}', which the window path cannot copy")
+        if words[1] in CONTROL_UNSELECTED:
+            continue
+        lines.append(" ".join([words[0]] + [CONTROL_TIES.get(word, word) for word in words[1:]]))
+    if not lines:
+        raise DeckError(f"{path} has no section {section}")
+    return "".join(line + "\n" for line in lines)
+
+
+# Nodesets of sq_ctrl's gates, for those that the window path holds
+CONTROL_NODESETS = {
+    "xrd0": ".nodeset v(read_on0)={vdd} v(xrd0.net1)=0 v(xrd0.net2)=0 v(xrd0.net3)=0\n",
+    "xsae_and": (".nodeset v(sae_early)=0 v(xsae_and.net1)={vdd} v(xsae_and.net15)={0.18*vdd} "
+                 "v(xsae_and.net16)={0.18*vdd}\n.nodeset v(xsae_and.net17)=0\n"),
+}
+
+
+def control_nodesets():
+    held = {line.split()[0] for section in ("ISOLATION", "SENSE ENABLE")
+            for line in control_lines(section).splitlines()}
+    return "".join(text for instance, text in CONTROL_NODESETS.items() if instance in held)
+
+
 def window_path(name, column):
     ports = "enable precharge_off rwl rbl read_b sae"
     if column:
@@ -217,8 +261,7 @@ xenable_buf wl_enable enable vdd_bench vss sg13g2_buf_2
 xprecharge_buf precharge_b precharge_off vdd_bench vss sg13g2_buf_2
 
 * REPLICA WORDLINE
-xrep_nand replica_select_b wl_enable vdd vdd vdd vss sg13g2_nand3_1
-xrow_replica replica_select_b vss rwl vdd vss sq_wldrv
+{control_lines("REPLICA WORDLINE")}xrow_replica replica_select_b vss rwl vdd vss sq_wldrv
 cw_replica_select replica_select_b vss {PREDECODE_WIRE}
 
 * REPLICA BITLINE LOAD
@@ -228,18 +271,12 @@ xmux_replica_off vdd vdd replica_sa vdd vdd vdd vdd vss vdd vss sq_colmux
 xsense_replica replica_sa vdd vss vdd vdd vss sq_sense
 
 * REPLICA TRIP
-xtrip     trip rbl vdd vss sg13g2_inv_1
-xtrip_b   trip_b trip vdd vss sg13g2_inv_1
-
+{control_lines("REPLICA TRIP")}
 * ISOLATION
-xrd0      read_on0 vdd vdd trip_b vdd vss sg13g2_and3_2
-xrd0_drv  read_b read_on0 vdd vss sg13g2_inv_4
-cw_read_b read_b vss {CONTROL_WIRE}
+{control_lines("ISOLATION")}cw_read_b read_b vss {CONTROL_WIRE}
 
 * SENSE ENABLE
-xsae_and  sae_early trip vdd read_b vdd vdd vss sg13g2_and4_1
-xsae_drv  sae sae_early vdd vss sg13g2_buf_4
-cw_sae    sae vss {CONTROL_WIRE}
+{control_lines("SENSE ENABLE")}cw_sae    sae vss {CONTROL_WIRE}
 
 * OTHER COLUMNS ON ISOLATION AND SAE
 * The read pass gates of the other columns and the tails of the other
@@ -277,12 +314,11 @@ cwire_c    sa_c vss 3f
 * operating point can fall back to gmin stepping, which drops the cell
 * nodesets.
 .nodeset v(wl_enable)=0 v(precharge_b)=0 v(replica_select_b)={vdd} v(rwl)=0 v(rbl)={vdd}
-.nodeset v(trip)=0 v(trip_b)={vdd} v(read_on0)={vdd} v(read_b)=0 v(sae_early)=0 v(sae)=0
+.nodeset v(trip)=0 v(trip_b)={vdd} v(read_b)=0 v(sae)=0
 .nodeset v(xrow_replica.row)=0 v(xrow_replica.row_b)={vdd} v(xrow_replica.nor_m)={0.15*vdd}
-.nodeset v(xrd0.net1)=0 v(xrd0.net2)=0 v(xrd0.net3)=0
-.nodeset v(xsae_and.net1)={vdd} v(xsae_and.net15)={0.18*vdd} v(xsae_and.net16)={0.18*vdd}
-.nodeset v(xsae_and.net17)=0 v(replica_sa)={vdd}
+.nodeset v(replica_sa)={vdd}
 """
+    out += control_nodesets()
     if column:
         out += """.nodeset v(row_select_b)={vdd} v(wl)=0 v(xrow.row)=0 v(xrow.row_b)={vdd} v(xrow.nor_m)={0.15*vdd}
 .nodeset v(bl)={vdd} v(blb)={vdd} v(sa_t)={vdd} v(sa_c)={vdd} v(out_t)=0 v(out_c)=0

@@ -171,3 +171,34 @@ def test_bench_without_mismatch_fails(tmp_path):
                             capture_output=True, text=True, env=environment, timeout=60)
     assert result.returncode != 0
     assert "no mismatch models" in result.stderr
+
+
+# WINDOW PATH FROM THE CONTROL BLOCK
+
+def test_window_path_takes_the_control_lines_with_their_ties():
+    path = CASES / "zscore_bench_ctrl.sp"
+    assert zscore_deck.control_lines("ISOLATION", path).splitlines() == [
+        "xrd0 read_on0 vdd vdd trip_b vdd vss sg13g2_and3_2",
+        "xrd0_drv read_b read_on0 vdd vss sg13g2_inv_4",
+    ]
+    assert zscore_deck.control_lines("SENSE ENABLE", path).splitlines() == [
+        "xsae_inv sae_b read_b vdd vss sg13g2_inv_2",
+        "xsae_drv sae sae_b vdd vss sg13g2_inv_8",
+    ]
+    assert zscore_deck.control_lines("REPLICA TRIP", path).splitlines() == [
+        "xtrip trip rbl vdd vss sg13g2_inv_1",
+        "xtrip_b trip_b trip vdd vss sg13g2_inv_1",
+    ]
+
+
+def test_window_path_without_a_control_section_fails():
+    with pytest.raises(zscore_deck.DeckError, match="no section BUSY"):
+        zscore_deck.control_lines("BUSY", CASES / "zscore_bench_ctrl.sp")
+
+
+def test_window_path_holds_the_product_control_lines():
+    deck = zscore_deck.window_deck(2)
+    window = deck[deck.index(".subckt zscore_window_path"):deck.index(".ends zscore_window_path")]
+    for section in ("REPLICA WORDLINE", "REPLICA TRIP", "ISOLATION", "SENSE ENABLE"):
+        for line in zscore_deck.control_lines(section).splitlines():
+            assert line in window

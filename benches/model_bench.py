@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Block runs of the model bench, the model in Icarus, and its access time against the transistors."""
 
-import os
 import pathlib
 import re
 import subprocess
@@ -13,62 +12,28 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import pattern_post  # noqa: E402
-from crossings import spice_init  # noqa: E402
+import zscore_bench  # noqa: E402
+from zscore_bench import BenchError, environment  # noqa: E402
 
-SPREAD_COPIES = 6
+SPREAD_COPIES = 24
+JOBS = 3
 PORTS = ("a", "b")
-
-
-class BenchError(Exception):
-    pass
 
 
 # DECKS
 # The committed decks name the typical corner and the schematic array. The
 # bench puts signoff's corner header in their place, the extracted array
-# for the macro read, and the mismatch models for the spread copies.
+# for the macro read, and the mismatch models for the zscore decks, which
+# are the zscore bench's own.
 
-def corner_deck(text, header, netlist=None, mismatch=False):
-    header_lines = header.read_text().splitlines()
-    if mismatch:
-        header_lines = [re.sub(r"^(\.lib \S*cornerMOSlv\.lib mos_[a-z]+)$", r"\1_mismatch", line)
-                        for line in header_lines]
-        if not any(line.endswith("_mismatch") for line in header_lines):
-            raise BenchError(f"{header}: no MOS model line to give mismatch")
-    out = []
-    lines = text.splitlines()
-    out.append(lines[0])
-    out += header_lines
-    for line in lines[1:]:
-        if re.match(r"^\.(lib|temp|param vdd=)", line) or line.startswith(".option seed"):
-            continue
-        if line.startswith(".include ../circuit/sq_array.sp") and netlist is not None:
-            out.append(f".include {netlist}")
-            continue
-        if line.startswith(".include ../"):
-            line = line.replace("../", str(ROOT) + "/", 1)
-        out.append(line)
+def corner_deck(text, header, netlist=None):
+    """A committed deck at the corner of the header, with the extracted
+    array in place of the schematic one."""
+    lines = header.read_text().splitlines()
+    out = zscore_bench.corner_deck(text, lines).splitlines()
+    if netlist is not None:
+        out = [f".include {netlist}" if line == f".include {ROOT}/circuit/sq_array.sp" else line for line in out]
     return "\n".join(out) + "\n"
-
-
-def run_decks(folder, decks):
-    processes = {}
-    for name, text in decks.items():
-        run = folder / name
-        run.mkdir(parents=True, exist_ok=True)
-        (run / "deck.sp").write_text(text)
-        (run / ".spiceinit").write_text(spice_init())
-        log = open(run / "ngspice.log", "w")
-        processes[name] = (subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log,
-                                            stderr=subprocess.STDOUT), log)
-    failed = []
-    for name, (process, log) in processes.items():
-        process.wait()
-        log.close()
-        if process.returncode != 0:
-            failed.append(f"{name} (exit {process.returncode})")
-    if failed:
-        raise BenchError("ngspice failed: " + ", ".join(failed) + f"; logs in {folder}")
 
 
 # SLICE
@@ -156,10 +121,11 @@ def model_parameters(reads):
     return parameters
 
 
-# SPREAD
-# The zscore post program gives each port's moments over the copies.
+# MARGIN
+# The zscore decks and post program give r, t and the offset of each port,
+# means and spreads, as the zscore bench defines them.
 
-SPREAD_FIGURES = ("r_mean_a", "r_sigma_a", "r_mean_b", "r_sigma_b", "t_mean_ns_a", "t_sigma_ns_a",
+SPREAD_FIGURES = ("z", "r_mean_a", "r_sigma_a", "r_mean_b", "r_sigma_b", "t_mean_ns_a", "t_sigma_ns_a",
                   "t_mean_ns_b", "t_sigma_ns_b", "vos_mean_mv_a", "vos_sigma_mv_a", "vos_mean_mv_b",
                   "vos_sigma_mv_b")
 
@@ -180,12 +146,20 @@ def read_figures(text, names, what):
 
 
 def spread_parameters(figures):
+    """The model's margin parameters from the zscore post program's figures."""
+    missing = [name for name in SPREAD_FIGURES if name not in figures]
+    if missing:
+        raise BenchError("spread: missing " + ", ".join(missing))
     parameters = {}
     for p in PORTS:
         P = p.upper()
         r_mean, t_mean = figures[f"r_mean_{p}"], figures[f"t_mean_ns_{p}"]
         if r_mean <= 0 or t_mean <= 0:
             raise BenchError(f"spread: port {P} has a mean r or t that is not positive")
+        if figures[f"r_sigma_{p}"] < 0 or figures[f"t_sigma_ns_{p}"] < 0 or figures[f"vos_sigma_mv_{p}"] < 0:
+            raise BenchError(f"spread: port {P} has a negative sigma")
+        parameters[f"{P}_MARGIN_SLOPE_MV_PER_NS"] = r_mean
+        parameters[f"{P}_MARGIN_WINDOW_NS"] = t_mean
         parameters[f"{P}_SLOPE_SPREAD"] = figures[f"r_sigma_{p}"] / r_mean
         parameters[f"{P}_WINDOW_SPREAD"] = figures[f"t_sigma_ns_{p}"] / t_mean
         parameters[f"{P}_OFFSET_MEAN_MV"] = figures[f"vos_mean_mv_{p}"]
@@ -227,31 +201,25 @@ def access_error_pct(model_ns, transistor_ns):
 
 # MAIN
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def main():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header = pathlib.Path(environment("SIGNOFF_HEADER"))
     netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
-    corner = environment("SIGNOFF_CORNER")
+    lines = header.read_text().splitlines()
+    zscore_bench.check_corner(lines, environment("SIGNOFF_PROCESS"), environment("SIGNOFF_VDD"),
+                              environment("SIGNOFF_TEMP"))
 
     # DECKS
-    spread = subprocess.run([sys.executable, str(ROOT / "scripts" / "zscore_deck.py"), "--copies",
-                             str(SPREAD_COPIES), "--corner", corner, "--out", str(folder / "spread_template.sp")],
-                            capture_output=True, text=True)
-    if spread.returncode != 0:
-        raise BenchError("zscore_deck: " + spread.stderr.strip())
+    spread, nominal = zscore_bench.zscore_decks(zscore_bench.with_mismatch(lines), SPREAD_COPIES)
     decks = {
-        "slice": corner_deck((ROOT / "benches" / "model_slice.sp").read_text(), header),
         "read": corner_deck((ROOT / "benches" / "model_read.sp").read_text(), header, netlist=netlist),
-        "spread": corner_deck((folder / "spread_template.sp").read_text(), header, mismatch=True),
+        "window": spread["window"],
+        "slice": corner_deck((ROOT / "benches" / "model_slice.sp").read_text(), header),
+        "offset": spread["offset"],
     }
-    run_decks(folder, decks)
+    (folder / "window").mkdir(parents=True, exist_ok=True)
+    (folder / "window" / "zscore_nominal.sp").write_text(nominal)
+    cpu = zscore_bench.run_decks(folder, decks, JOBS)
 
     # SLICE
     slice_table = pattern_post.read_table(str(ROOT / "benches" / "model_slice_table.txt"))
@@ -260,11 +228,8 @@ def main():
     parameters = model_parameters(reads)
 
     # SPREAD
-    post = subprocess.run(["sh", str(ROOT / "benches" / "zscore_post.sh"), str(folder / "spread" / "zscore_mc.txt")],
-                          capture_output=True, text=True)
-    if post.returncode != 0:
-        raise BenchError("spread: " + (post.stdout + post.stderr).strip()[-400:])
-    parameters.update(spread_parameters(read_figures(post.stdout, SPREAD_FIGURES, "spread")))
+    spread_figures = zscore_bench.finish(folder)
+    parameters.update(spread_parameters(spread_figures))
 
     # TRANSISTORS
     read_table = ROOT / "benches" / "model_read_table.txt"
@@ -288,8 +253,11 @@ def main():
     print(f"access_ns = {max(model_ns.values()):.4f}")
     print(f"access_error_pct = {access_error_pct(model_ns, transistor_ns):.3f}")
     print(f"z = {model['z']:.4f}")
+    print(f"copies_z = {spread_figures['z']:.4f}")
     print(f"p_fail = {model['p_fail']:.4g}")
     print(f"yield = {model['yield']:.10f}")
+    for name, seconds in cpu.items():
+        print(f"model_bench: {name} deck {seconds:.1f} s of CPU", file=sys.stderr)
     return 0
 
 

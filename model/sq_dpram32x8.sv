@@ -11,6 +11,8 @@ module sq_dpram32x8 #(
   parameter real A_SAE_TO_DOUT_FALL_NS  = 0.35,   // the DOUT latch resets through both NANDs
   parameter real A_SLOPE_MV_PER_NS      = 1100.0, // this port alone on the row
   parameter real A_SHARED_SLOPE_MV_PER_NS = 900.0, // both ports on the row
+  parameter real A_MARGIN_SLOPE_MV_PER_NS = 900.0, // mean r of the zscore copies, both ports on the row
+  parameter real A_MARGIN_WINDOW_NS     = 0.26,   // mean t of the zscore copies, less the read column's lag
   parameter real A_SLOPE_SPREAD         = 0.05,   // sigma over mean of r
   parameter real A_WINDOW_SPREAD        = 0.04,   // sigma over mean of t
   parameter real A_OFFSET_MEAN_MV       = 0.0,
@@ -25,6 +27,8 @@ module sq_dpram32x8 #(
   parameter real B_SAE_TO_DOUT_FALL_NS  = 0.35,   // the DOUT latch resets through both NANDs
   parameter real B_SLOPE_MV_PER_NS      = 1100.0,
   parameter real B_SHARED_SLOPE_MV_PER_NS = 900.0,
+  parameter real B_MARGIN_SLOPE_MV_PER_NS = 900.0,
+  parameter real B_MARGIN_WINDOW_NS     = 0.26,
   parameter real B_SLOPE_SPREAD         = 0.05,
   parameter real B_WINDOW_SPREAD        = 0.04,
   parameter real B_OFFSET_MEAN_MV       = 0.0,
@@ -57,6 +61,8 @@ module sq_dpram32x8 #(
   real sae_to_dout_fall[2];
   real slope[2];
   real shared_slope[2];
+  real margin_slope[2];
+  real margin_window[2];
   real slope_spread[2];
   real window_spread[2];
   real offset_mean[2];
@@ -71,6 +77,8 @@ module sq_dpram32x8 #(
     sae_to_dout_fall  = '{A_SAE_TO_DOUT_FALL_NS, B_SAE_TO_DOUT_FALL_NS};
     slope             = '{A_SLOPE_MV_PER_NS, B_SLOPE_MV_PER_NS};
     shared_slope      = '{A_SHARED_SLOPE_MV_PER_NS, B_SHARED_SLOPE_MV_PER_NS};
+    margin_slope      = '{A_MARGIN_SLOPE_MV_PER_NS, B_MARGIN_SLOPE_MV_PER_NS};
+    margin_window     = '{A_MARGIN_WINDOW_NS, B_MARGIN_WINDOW_NS};
     slope_spread      = '{A_SLOPE_SPREAD, B_SLOPE_SPREAD};
     window_spread     = '{A_WINDOW_SPREAD, B_WINDOW_SPREAD};
     offset_mean       = '{A_OFFSET_MEAN_MV, B_OFFSET_MEAN_MV};
@@ -79,7 +87,9 @@ module sq_dpram32x8 #(
 
   // READ MARGIN
   // Judged on a row read by both ports at once, where both the cell and the
-  // replica share their pull-downs. dV = r t with independent r and t.
+  // replica share their pull-downs. dV = r t with independent r and t. The
+  // means and spreads of r and t are the zscore bench's, so the model's z
+  // and the bench's read_z share one definition.
   real dv_mean_mv[2];
   real dv_sigma_mv[2];
   real z_port[2];
@@ -90,8 +100,8 @@ module sq_dpram32x8 #(
   task automatic margins();
     for (int p = 0; p < 2; p++) begin
       real mu_r, mu_t;
-      mu_r = shared_slope[p];
-      mu_t = shared_window[p];
+      mu_r = margin_slope[p];
+      mu_t = margin_window[p];
       dv_mean_mv[p]  = dv_mean(mu_r, mu_t);
       dv_sigma_mv[p] = $sqrt(dv_variance(mu_r, slope_spread[p] * mu_r, mu_t, window_spread[p] * mu_t));
       z_port[p]      = zscore(dv_mean_mv[p], dv_sigma_mv[p], offset_mean[p], offset_sigma[p]);

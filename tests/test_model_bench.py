@@ -177,17 +177,31 @@ def test_read_figures_garbled_and_missing():
         model_bench.read_figures("z = 4.5\n", ("z", "p_fail"), "t")
 
 
-def test_spread_parameters_are_relative():
+def test_spread_parameters_take_the_zscore_moments():
     figures = {name: 1.0 for name in model_bench.SPREAD_FIGURES}
     figures.update({"r_mean_a": 200.0, "r_sigma_a": 20.0, "t_mean_ns_a": 0.5, "t_sigma_ns_a": 0.025,
                     "vos_mean_mv_a": -3.0, "vos_sigma_mv_a": 4.0})
     parameters = model_bench.spread_parameters(figures)
+    assert parameters["A_MARGIN_SLOPE_MV_PER_NS"] == 200.0
+    assert parameters["A_MARGIN_WINDOW_NS"] == 0.5
     assert parameters["A_SLOPE_SPREAD"] == pytest.approx(0.10)
     assert parameters["A_WINDOW_SPREAD"] == pytest.approx(0.05)
     assert parameters["A_OFFSET_MEAN_MV"] == -3.0
     assert parameters["A_OFFSET_SIGMA_MV"] == 4.0
+    assert parameters["B_MARGIN_SLOPE_MV_PER_NS"] == 1.0
     figures["t_mean_ns_b"] = 0.0
     with pytest.raises(model_bench.BenchError, match="port B"):
+        model_bench.spread_parameters(figures)
+
+
+def test_spread_parameters_missing_or_negative_fail():
+    figures = {name: 1.0 for name in model_bench.SPREAD_FIGURES}
+    del figures["vos_sigma_mv_b"]
+    with pytest.raises(model_bench.BenchError, match="missing vos_sigma_mv_b"):
+        model_bench.spread_parameters(figures)
+    figures = {name: 1.0 for name in model_bench.SPREAD_FIGURES}
+    figures["r_sigma_a"] = -1.0
+    with pytest.raises(model_bench.BenchError, match="port A has a negative sigma"):
         model_bench.spread_parameters(figures)
 
 
@@ -206,16 +220,7 @@ def test_corner_deck_takes_the_header(tmp_path):
     assert ".param vdd=1.2" not in nominal and ".temp 27" not in nominal
     assert ".include /x/cells.spice" in nominal
     assert f".include {ROOT}/circuit/sq_cell8t.sp" in nominal
-    spread = model_bench.corner_deck(deck, header, mismatch=True).splitlines()
-    assert ".lib /kit/cornerMOSlv.lib mos_ss_mismatch" in spread
-    assert ".lib /kit/cornerMOShv.lib mos_ss" in spread
-
-
-def test_corner_deck_mismatch_without_mos_line_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* bad\n.temp 27\n")
-    with pytest.raises(model_bench.BenchError, match="no MOS model line"):
-        model_bench.corner_deck("title\n.end\n", header, mismatch=True)
+    assert f".include {ROOT}/circuit/sq_array.sp" not in nominal
 
 
 def test_bench_without_signoff_environment_fails():
@@ -256,10 +261,12 @@ def test_model_shared_window_is_taken_beside_the_other_port(tmp_path):
 
 
 def test_model_z_p_fail_and_yield(tmp_path):
-    spread = {"A_SHARED_SLOPE_MV_PER_NS": 200.0, "A_SHARED_WINDOW_NS": 1.0, "A_SLOPE_SPREAD": 0.1,
+    # The slice's shared slope and window time the access and do not enter z
+    spread = {"A_MARGIN_SLOPE_MV_PER_NS": 200.0, "A_MARGIN_WINDOW_NS": 1.0, "A_SLOPE_SPREAD": 0.1,
               "A_WINDOW_SPREAD": 0.05, "A_OFFSET_MEAN_MV": -10.0, "A_OFFSET_SIGMA_MV": 15.0,
-              "B_SHARED_SLOPE_MV_PER_NS": 300.0, "B_SHARED_WINDOW_NS": 1.0, "B_SLOPE_SPREAD": 0.05,
-              "B_WINDOW_SPREAD": 0.05, "B_OFFSET_MEAN_MV": 0.0, "B_OFFSET_SIGMA_MV": 5.0}
+              "B_MARGIN_SLOPE_MV_PER_NS": 300.0, "B_MARGIN_WINDOW_NS": 1.0, "B_SLOPE_SPREAD": 0.05,
+              "B_WINDOW_SPREAD": 0.05, "B_OFFSET_MEAN_MV": 0.0, "B_OFFSET_SIGMA_MV": 5.0,
+              "A_SHARED_SLOPE_MV_PER_NS": 5000.0, "B_SHARED_SLOPE_MV_PER_NS": 5000.0}
     figures = model_figures(tmp_path, ROOT / "benches" / "model_read_table.txt", **spread)
     sigma_dv = math.sqrt(200.0 ** 2 * 0.05 ** 2 + 1.0 ** 2 * 20.0 ** 2 + 20.0 ** 2 * 0.05 ** 2)
     z_a = (200.0 - 10.0) / math.sqrt(sigma_dv ** 2 + 15.0 ** 2)

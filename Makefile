@@ -5,7 +5,8 @@ PYTHON ?= python3
 
 GENERATED := circuit/sq_array.sp circuit/sq_array_wires.sp circuit/sq_port.sp circuit/sq_dpram32x8.sp \
              benches/pattern.sp benches/pattern_table.txt benches/standby.sp \
-             benches/zscore_window.sp benches/zscore_offset.sp benches/zscore_nominal.sp \
+             benches/zscore_window.sp benches/zscore_column.sp benches/zscore_offset.sp \
+             benches/zscore_nominal.sp \
              benches/array.sp benches/write_column.sp benches/read_column.sp \
              benches/model_slice.sp benches/model_slice_table.txt benches/model_read.sp benches/model_read_table.txt
 

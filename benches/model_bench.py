@@ -11,6 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
+import model_deck  # noqa: E402
 import pattern_post  # noqa: E402
 import zscore_bench  # noqa: E402
 from zscore_bench import BenchError, environment  # noqa: E402
@@ -216,15 +217,16 @@ def main():
         "window": spread["window"],
         "slice": corner_deck((ROOT / "benches" / "model_slice.sp").read_text(), header),
         "offset": spread["offset"],
+        "column": spread["column"],
     }
-    (folder / "window").mkdir(parents=True, exist_ok=True)
-    (folder / "window" / "zscore_nominal.sp").write_text(nominal)
+    (folder / "column").mkdir(parents=True, exist_ok=True)
+    (folder / "column" / "zscore_nominal.sp").write_text(nominal)
     cpu = zscore_bench.run_decks(folder, decks, JOBS)
 
     # SLICE
     slice_table = pattern_post.read_table(str(ROOT / "benches" / "model_slice_table.txt"))
     reads = slice_segments(slice_table, pattern_post.read_waves(str(folder / "slice" / "model_slice_waves.txt"),
-                                                               SLICE_NODES))
+                                                               SLICE_NODES), first_edge_ns=model_deck.FIRST_EDGE_NS)
     parameters = model_parameters(reads)
 
     # SPREAD

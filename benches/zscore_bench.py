@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The zscore bench: the window deck and the offset deck at the corner, merged for the zscore post program."""
+"""The zscore bench: the window, offset and column decks at the corner, merged for the zscore post program."""
 
 import math
 import os
@@ -143,12 +143,12 @@ def read_figures(text):
 
 
 # MONTE CARLO FILE
-# The window deck gives C_bl, the lag and the read column's dV per port and
-# each copy's currents and windows, the offset deck each copy's offsets.
-# Only the moments of each set enter the z-score, so copy k of one deck is
-# paired with copy k of the other.
+# The column deck gives C_bl, the lag and the read column's dV per port, the
+# window deck each copy's currents and windows, and the offset deck each
+# copy's offsets. Only the moments of each set enter the z-score, so copy k
+# of one deck is paired with copy k of the other.
 
-WINDOW_HEAD = ["cbl_a_f", "cbl_b_f", "lag_a_s", "lag_b_s", "column_dv_a_v", "column_dv_b_v"]
+COLUMN_HEAD = ["cbl_a_f", "cbl_b_f", "lag_a_s", "lag_b_s", "column_dv_a_v", "column_dv_b_v"]
 
 
 def number(text, where):
@@ -162,22 +162,27 @@ def number(text, where):
 
 
 def read_records(path, magic, head, fields):
-    """Head values and records of one deck's file, every line checked."""
+    """Head values and records of one deck's file, every line checked. A
+    file without records has fields 0."""
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines()]
+    lines = path.read_text().splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
     if not lines or lines[0].strip() != magic:
         raise BenchError(f"{path} line 1: expected '{magic}'")
     values = {}
     at = 1
-    for name in head + ["copies"]:
+    for name in head + (["copies"] if fields else []):
         words = lines[at].split() if at < len(lines) else []
         if len(words) != 2 or words[0] != name:
             raise BenchError(f"{path} line {at + 1}: expected '{name} VALUE'")
         values[name] = number(words[1], f"{path} line {at + 1}")
         at += 1
+    if not fields:
+        if len(lines) > at:
+            raise BenchError(f"{path} line {at + 1}: unexpected '{lines[at].strip()}'")
+        return values, []
     copies = values.pop("copies")
     if copies != int(copies) or copies < 2:
         raise BenchError(f"{path} line {at}: copies {copies:g} is not a whole number of at least 2")
@@ -195,13 +200,14 @@ def read_records(path, magic, head, fields):
     return values, records
 
 
-def merge(window_path, offset_path):
-    """The text of zscore_mc.txt, version 3, from the two decks' files."""
-    head, windows = read_records(window_path, "squent-zscore-window 1", WINDOW_HEAD, 4)
+def merge(column_path, window_path, offset_path):
+    """The text of zscore_mc.txt, version 3, from the three decks' files."""
+    head, _ = read_records(column_path, "squent-zscore-column 1", COLUMN_HEAD, 0)
+    _, windows = read_records(window_path, "squent-zscore-window 2", [], 4)
     _, offsets = read_records(offset_path, "squent-zscore-offset 1", [], 2)
     if len(windows) != len(offsets):
         raise BenchError(f"the window deck has {len(windows)} copies and the offset deck {len(offsets)}")
-    lines = ["squent-zscore-mc 3"] + [f"{name} {head[name]:.10g}" for name in WINDOW_HEAD]
+    lines = ["squent-zscore-mc 3"] + [f"{name} {head[name]:.10g}" for name in COLUMN_HEAD]
     lines.append(f"copies {len(windows)}")
     for index, (window, offset) in enumerate(zip(windows, offsets), start=1):
         lines.append(f"{index} " + " ".join(f"{value:.10g}" for value in window + offset))
@@ -219,6 +225,7 @@ def zscore_decks(header_lines, copies, netlist=None):
     decks = {
         "window": corner_deck(zscore_deck.window_deck(copies), header_lines, netlist),
         "offset": corner_deck(zscore_deck.offset_deck(copies), header_lines, netlist),
+        "column": corner_deck(zscore_deck.column_deck(), header_lines, netlist),
     }
     return decks, zscore_deck.nominal_netlist(netlists)
 
@@ -226,13 +233,14 @@ def zscore_decks(header_lines, copies, netlist=None):
 def finish(folder):
     """Merges the decks' files and runs the post program. Returns the decks'
     figures and the post program's."""
-    mc = merge(folder / "window" / "zscore_window.txt", folder / "offset" / "zscore_offset.txt")
+    mc = merge(folder / "column" / "zscore_column.txt", folder / "window" / "zscore_window.txt",
+               folder / "offset" / "zscore_offset.txt")
     (folder / "zscore_mc.txt").write_text(mc)
     post = subprocess.run(["sh", str(POST), str(folder / "zscore_mc.txt")], capture_output=True, text=True)
     if post.returncode != 0:
         raise BenchError("zscore_post: " + (post.stdout + post.stderr).strip()[-400:])
     figures = {}
-    for name in ("window", "offset"):
+    for name in ("column", "window", "offset"):
         figures |= read_figures((folder / name / "ngspice.log").read_text())
     figures |= read_figures(post.stdout)
     if "z" not in figures:
@@ -249,9 +257,9 @@ def main():
     if not has_mismatch(lines):
         raise BenchError("the corner header loads no mismatch models; the zscore bench runs only as a row's sample")
     decks, nominal = zscore_decks(lines, COPIES, netlist)
-    (folder / "window").mkdir(parents=True, exist_ok=True)
-    (folder / "window" / "zscore_nominal.sp").write_text(nominal)
-    cpu = run_decks(folder, decks, jobs=2)
+    (folder / "column").mkdir(parents=True, exist_ok=True)
+    (folder / "column" / "zscore_nominal.sp").write_text(nominal)
+    cpu = run_decks(folder, decks, jobs=3)
     figures = finish(folder)
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")

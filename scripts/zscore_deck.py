@@ -418,13 +418,24 @@ def nominal_netlist(netlists=None):
             + nominal_copies(netlists, cells))
 
 
+# ENABLES
+# The enables of the window copies and of the read column, alike in both
+# decks, so the read column's window starts where the copies' windows do.
+ENABLES = """
+* ENABLES
+venable_a enable_a 0 pwl 0 0 150p 0 250p {vdd}
+venable_b enable_b 0 pwl 0 0 150p 0 250p {vdd}
+vprecharge_a precharge_off_a 0 pwl 0 0 20p 0 120p {vdd}
+vprecharge_b precharge_off_b 0 pwl 0 0 20p 0 120p {vdd}
+"""
+
+
 # WINDOW DECK
-# Cell copies, window copies and the nominal read column in one transient
+# Cell copies and window copies in one transient
 
 def window_deck(K):
-    s = deck_head("Squent read z-score, cell current, sensing window and nominal read column", PRODUCT_CELLS)
-    s += """.include zscore_nominal.sp
-
+    s = deck_head("Squent read z-score, cell current and sensing window", PRODUCT_CELLS)
+    s += """
 * SENSING WINDOW PATH
 * Mirrors sq_ctrl's replica path cell for cell, with the select and read
 * inputs at vdd and the unselected half's isolation line (read_b1) at vdd,
@@ -433,7 +444,6 @@ def window_deck(K):
 """
     s += window_path("zscore_window_path", False)
     s += window_copy()
-    s += read_column()[0]
     s += """* SUPPLIES
 vdd vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
@@ -448,27 +458,21 @@ vwordline wordline 0 {vdd}
               f"vb_bl{k} b_bl{k} 0 {{vdd}}\nvb_blb{k} b_blb{k} 0 {{vdd}}\n"
               f"xc{k} a_bl{k} a_blb{k} b_bl{k} b_blb{k} wordline wordline vdd 0 sq_cell8t\n"
               f".nodeset v(xc{k}.q)={{0.12*vdd}} v(xc{k}.qb)={{vdd}}\n")
-    s += """
-* WINDOW COPIES AND READ COLUMN
-* Both ports read at once, so each replica cell and each read cell shares
-* its pull-down between the ports, as in a row read on both ports.
-venable_a enable_a 0 pwl 0 0 150p 0 250p {vdd}
-venable_b enable_b 0 pwl 0 0 150p 0 250p {vdd}
-vprecharge_a precharge_off_a 0 pwl 0 0 20p 0 120p {vdd}
-vprecharge_b precharge_off_b 0 pwl 0 0 20p 0 120p {vdd}
+    s += ENABLES + """
+* WINDOW COPIES
+* Both ports read at once, so each replica cell shares its pull-down
+* between the ports, as in a row read on both ports.
 """
     for k in range(1, K + 1):
         s += f"xwin{k} enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench 0 zscore_window_copy\n"
-    s += "xcolumn enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench 0 zscore_column_copy\n"
     s += """
 * PAUSE CONDITION
 * Observers only, each a two-input minimum, because one wide expression
 * costs more CPU time than the devices. isolated_a_low and isolated_b_low
-* are the lowest of a port's isolation lines and the read column's SAE
-* over vdd.
+* are the lowest of a port's isolation lines over vdd.
 """
     for p in "ab":
-        s += min_tree(f"isolated_{p}", [f"v(xwin{k}.read_b_{p})" for k in range(1, K + 1)] + [f"v(xcolumn.sae_{p})"], 1)
+        s += min_tree(f"isolated_{p}", [f"v(xwin{k}.read_b_{p})" for k in range(1, K + 1)], 1)
     s += "bdone done 0 v=min(v(isolated_a_low), v(isolated_b_low))\n"
     s += f"""
 .control
@@ -484,18 +488,12 @@ let ia_a = vector(copies)
 let ia_b = vector(copies)
 let t_a = vector(copies)
 let t_b = vector(copies)
-let lag = vector(2)
-let cbl = vector(2)
-let column_dv = vector(2)
-let column_fraction = vector(2)
-let column_window = vector(2)
-let column_read = vector(2)
 let step = {STEP_PS}e-12*(1.2/vdd_cs)^2
 let stop_time = 100e-9
 
 * ONE TRANSIENT
-* It pauses once every isolation line and the read column's SAE are high.
-* The largest step is 20 ps at 1.2 V and grows as (1.2/vdd)^2.
+* It pauses once every isolation line is high. The largest step is 20 ps at
+* 1.2 V and grows as (1.2/vdd)^2.
 stop when v(done) > 0.6
 save v(done)
 let k = 1
@@ -504,11 +502,6 @@ while k <= copies
   save v(xc{{$kk}}.q) i(va_bl{{$kk}}) i(vb_bl{{$kk}})
   save v(xwin{{$kk}}.a_rwl) v(xwin{{$kk}}.read_b_a) v(xwin{{$kk}}.b_rwl) v(xwin{{$kk}}.read_b_b)
   let k = k + 1
-end
-save v(xcolumn.xcell0.q)
-foreach port a b
-  save v(xcolumn.{{$port}}_rwl) v(xcolumn.read_b_{{$port}}) v(xcolumn.sae_{{$port}})
-  save v(xcolumn.bl_diff_{{$port}}) v(xcolumn.sa_diff_{{$port}}) i(v.xcolumn.vcell_{{$port}}) v(xcolumn.{{$port}}_wl)
 end
 tran $&step $&stop_time
 set transient = $curplot
@@ -537,30 +530,7 @@ while k <= copies
   let k = k + 1
 end
 
-* WINDOWS AND READ COLUMN
-
-* SHARED READ
-* The copies' cell current flows with both wordlines high. The read column
-* gives its own only from the time the later of its two row wordlines is
-* at 90% of vdd, since a cell read on one port alone draws about a quarter
-* more. It is the mean current from then until the read pass starts to
-* turn off, the charge that moved the bitlines over that time. A current
-* read at one instant (where q peaks) ran 11 to 19% above that mean on
-* port B at ss_cold with mismatch, and took the model's mean dV to 0.82 of
-* the macro's.
-setplot $transient
-let full = 0.9*vdd_cs
-let full_a = -1
-let full_b = -1
-meas tran full_a when v(xcolumn.a_wl)=$&full rise=1 > /dev/null
-meas tran full_b when v(xcolumn.b_wl)=$&full rise=1 > /dev/null
-if (full_a < 0) | (full_b < 0)
-  echo "zscore: error: a row wordline of the read column never reaches 90% of vdd"
-  quit 1
-end
-let shared = full_a + (full_b - full_a)*(full_b gt full_a)
-set shared_at = "$&shared"
-setplot $results
+* WINDOWS
 let p = 0
 foreach port a b
   setplot $transient
@@ -591,6 +561,141 @@ foreach port a b
     let sensing[i] = iso_cross - rwl_cross
     let k = k + 1
   end
+
+  if missing > 0
+    quit 1
+  end
+  setplot $results
+  if p eq 0
+    let t_a = {{$transient}}.sensing
+  else
+    let t_b = {{$transient}}.sensing
+  end
+  let p = p + 1
+end
+
+* WINDOW FILE
+setplot $results
+echo "squent-zscore-window 2" > zscore_window.txt
+echo "copies $&copies" >> zscore_window.txt
+let k = 1
+while k <= copies
+  set kk = "$&k"
+  let i = k - 1
+  let f1 = ia_a[i]
+  let f2 = ia_b[i]
+  let f3 = t_a[i]
+  let f4 = t_b[i]
+  echo "$kk $&f1 $&f2 $&f3 $&f4" >> zscore_window.txt
+  let k = k + 1
+end
+
+* FIGURES
+let scale = sqrt(copies/(copies - 1))
+let ia_a_mean_ua = mean(ia_a)*1e6
+let ia_a_sigma_ua = sqrt(mean((ia_a - mean(ia_a))^2))*scale*1e6
+let ia_b_mean_ua = mean(ia_b)*1e6
+let ia_b_sigma_ua = sqrt(mean((ia_b - mean(ia_b))^2))*scale*1e6
+let t_a_mean_ps = mean(t_a)*1e12
+let t_a_sigma_ps = sqrt(mean((t_a - mean(t_a))^2))*scale*1e12
+let t_b_mean_ps = mean(t_b)*1e12
+let t_b_sigma_ps = sqrt(mean((t_b - mean(t_b))^2))*scale*1e12
+echo "copies = $&copies"
+echo "ia_a_mean_ua = $&ia_a_mean_ua"
+echo "ia_a_sigma_ua = $&ia_a_sigma_ua"
+echo "ia_b_mean_ua = $&ia_b_mean_ua"
+echo "ia_b_sigma_ua = $&ia_b_sigma_ua"
+echo "t_a_mean_ps = $&t_a_mean_ps"
+echo "t_a_sigma_ps = $&t_a_sigma_ps"
+echo "t_b_mean_ps = $&t_b_mean_ps"
+echo "t_b_sigma_ps = $&t_b_sigma_ps"
+.endc
+.end
+"""
+    return s
+
+
+# COLUMN DECK
+# The nominal read column alone, for C_bl, the lag and its dV at SAE. It
+# gives the same figures at every seed of a corner.
+
+def column_deck():
+    s = deck_head("Squent read z-score, nominal read column", [])
+    s += ".include zscore_nominal.sp\n\n* SENSING WINDOW PATH OF THE READ COLUMN\n"
+    s += read_column()[0]
+    s += """* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+""" + ENABLES + """
+* READ COLUMN
+* Both ports read row 0 at once, so the cell shares its pull-down between
+* the ports, as the copies' cells do.
+xcolumn enable_a enable_b precharge_off_a precharge_off_b vdd vdd_bench 0 zscore_column_copy
+bdone done 0 v=min(v(xcolumn.sae_a), v(xcolumn.sae_b))/{vdd}
+"""
+    s += f"""
+.control
+set num_threads=1
+
+* RESULTS
+* The file is spoiled first, so a run that stops early leaves no figures.
+echo "incomplete run" > zscore_column.txt
+setplot new
+set results = $curplot
+let lag = vector(2)
+let cbl = vector(2)
+let column_dv = vector(2)
+let column_fraction = vector(2)
+let column_window = vector(2)
+let column_read = vector(2)
+let step = {STEP_PS}e-12*(1.2/vdd_cs)^2
+let stop_time = 100e-9
+
+* ONE TRANSIENT
+* It pauses once both ports' SAE are high.
+stop when v(done) > 0.6
+save v(done) v(xcolumn.xcell0.q)
+foreach port a b
+  save v(xcolumn.{{$port}}_rwl) v(xcolumn.read_b_{{$port}}) v(xcolumn.sae_{{$port}})
+  save v(xcolumn.bl_diff_{{$port}}) v(xcolumn.sa_diff_{{$port}}) i(v.xcolumn.vcell_{{$port}}) v(xcolumn.{{$port}}_wl)
+end
+tran $&step $&stop_time
+set transient = $curplot
+setplot $results
+let last = length({{$transient}}.time) - 1
+let now = {{$transient}}.time[last]
+if now >= stop_time*0.999
+  echo "zscore: error: the read column's transient ran to its end"
+  quit 1
+end
+
+* SHARED READ
+* The copies' cell current flows with both wordlines high. The read column
+* gives its own only from the time the later of its two row wordlines is
+* at 90% of vdd, since a cell read on one port alone draws about a quarter
+* more. It is the mean current from then until the read pass starts to
+* turn off, the charge that moved the bitlines over that time. A current
+* read at one instant (where q peaks) ran 11 to 19% above that mean on
+* port B at ss_cold with mismatch, and took the model's mean dV to 0.82 of
+* the macro's.
+setplot $transient
+let full = 0.9*vdd_cs
+let full_a = -1
+let full_b = -1
+meas tran full_a when v(xcolumn.a_wl)=$&full rise=1 > /dev/null
+meas tran full_b when v(xcolumn.b_wl)=$&full rise=1 > /dev/null
+if (full_a < 0) | (full_b < 0)
+  echo "zscore: error: a row wordline of the read column never reaches 90% of vdd"
+  quit 1
+end
+let shared = full_a + (full_b - full_a)*(full_b gt full_a)
+set shared_at = "$&shared"
+setplot $results
+let p = 0
+foreach port a b
+  setplot $transient
+  let half = vdd_cs/2
+  let missing = 0
 
 * READ COLUMN
 * C_bl is the read column's own: the charge its cell draws while the row
@@ -672,15 +777,10 @@ foreach port a b
   let column_fraction[p] = {{$transient}}.column_share
   let column_window[p] = {{$transient}}.column_span
   let column_read[p] = {{$transient}}.column_current
-  if p eq 0
-    let t_a = {{$transient}}.sensing
-  else
-    let t_b = {{$transient}}.sensing
-  end
   let p = p + 1
 end
 
-* WINDOW FILE
+* COLUMN FILE
 setplot $results
 let cbl_a = cbl[0]
 let cbl_b = cbl[1]
@@ -688,36 +788,15 @@ let lag_a = lag[0]
 let lag_b = lag[1]
 let column_dv_a = column_dv[0]
 let column_dv_b = column_dv[1]
-echo "squent-zscore-window 1" > zscore_window.txt
-echo "cbl_a_f $&cbl_a" >> zscore_window.txt
-echo "cbl_b_f $&cbl_b" >> zscore_window.txt
-echo "lag_a_s $&lag_a" >> zscore_window.txt
-echo "lag_b_s $&lag_b" >> zscore_window.txt
-echo "column_dv_a_v $&column_dv_a" >> zscore_window.txt
-echo "column_dv_b_v $&column_dv_b" >> zscore_window.txt
-echo "copies $&copies" >> zscore_window.txt
-let k = 1
-while k <= copies
-  set kk = "$&k"
-  let i = k - 1
-  let f1 = ia_a[i]
-  let f2 = ia_b[i]
-  let f3 = t_a[i]
-  let f4 = t_b[i]
-  echo "$kk $&f1 $&f2 $&f3 $&f4" >> zscore_window.txt
-  let k = k + 1
-end
+echo "squent-zscore-column 1" > zscore_column.txt
+echo "cbl_a_f $&cbl_a" >> zscore_column.txt
+echo "cbl_b_f $&cbl_b" >> zscore_column.txt
+echo "lag_a_s $&lag_a" >> zscore_column.txt
+echo "lag_b_s $&lag_b" >> zscore_column.txt
+echo "column_dv_a_v $&column_dv_a" >> zscore_column.txt
+echo "column_dv_b_v $&column_dv_b" >> zscore_column.txt
 
 * FIGURES
-let scale = sqrt(copies/(copies - 1))
-let ia_a_mean_ua = mean(ia_a)*1e6
-let ia_a_sigma_ua = sqrt(mean((ia_a - mean(ia_a))^2))*scale*1e6
-let ia_b_mean_ua = mean(ia_b)*1e6
-let ia_b_sigma_ua = sqrt(mean((ia_b - mean(ia_b))^2))*scale*1e6
-let t_a_mean_ps = mean(t_a)*1e12
-let t_a_sigma_ps = sqrt(mean((t_a - mean(t_a))^2))*scale*1e12
-let t_b_mean_ps = mean(t_b)*1e12
-let t_b_sigma_ps = sqrt(mean((t_b - mean(t_b))^2))*scale*1e12
 let cbl_a_ff = cbl[0]*1e15
 let cbl_b_ff = cbl[1]*1e15
 let lag_a_ps = lag[0]*1e12
@@ -730,17 +809,8 @@ let column_window_a_ps = column_window[0]*1e12
 let column_window_b_ps = column_window[1]*1e12
 let column_current_a_ua = column_read[0]*1e6
 let column_current_b_ua = column_read[1]*1e6
-echo "copies = $&copies"
 echo "cbl_a_ff = $&cbl_a_ff"
 echo "cbl_b_ff = $&cbl_b_ff"
-echo "ia_a_mean_ua = $&ia_a_mean_ua"
-echo "ia_a_sigma_ua = $&ia_a_sigma_ua"
-echo "ia_b_mean_ua = $&ia_b_mean_ua"
-echo "ia_b_sigma_ua = $&ia_b_sigma_ua"
-echo "t_a_mean_ps = $&t_a_mean_ps"
-echo "t_a_sigma_ps = $&t_a_sigma_ps"
-echo "t_b_mean_ps = $&t_b_mean_ps"
-echo "t_b_sigma_ps = $&t_b_sigma_ps"
 echo "lag_a_ps = $&lag_a_ps"
 echo "lag_b_ps = $&lag_b_ps"
 echo "column_dv_a_mv = $&column_dv_a_mv"
@@ -1104,6 +1174,7 @@ def main():
     args = parser.parse_args()
     folder = pathlib.Path(args.out)
     (folder / "zscore_window.sp").write_text(window_deck(args.copies))
+    (folder / "zscore_column.sp").write_text(column_deck())
     (folder / "zscore_offset.sp").write_text(offset_deck(args.copies))
     (folder / "zscore_nominal.sp").write_text(nominal_netlist())
 

@@ -58,8 +58,9 @@ def test_nominal_netlist_copies_the_product_line_by_line():
 
 
 def test_read_column_is_nominal_and_window_copies_are_not():
-    deck = zscore_deck.window_deck(2)
+    deck = zscore_deck.column_deck()
     column = deck[deck.index(".subckt zscore_column_path"):deck.index(".ends zscore_column_copy")]
+    deck = zscore_deck.window_deck(2)
     window = deck[deck.index(".subckt zscore_window_path"):deck.index(".ends zscore_window_copy")]
     for line in column.splitlines():
         words = line.split()
@@ -72,7 +73,8 @@ def test_read_column_is_nominal_and_window_copies_are_not():
 # MONTE CARLO FILE
 
 def test_merge_known_records():
-    text = zscore_bench.merge(CASES / "zscore_bench_window.txt", CASES / "zscore_bench_offset.txt")
+    text = zscore_bench.merge(CASES / "zscore_bench_column.txt", CASES / "zscore_bench_window.txt",
+                              CASES / "zscore_bench_offset.txt")
     lines = text.splitlines()
     assert lines[0] == "squent-zscore-mc 3"
     assert lines[1:7] == ["cbl_a_f 6e-14", "cbl_b_f 5e-14", "lag_a_s 1.7e-10", "lag_b_s 1.8e-10",
@@ -84,25 +86,34 @@ def test_merge_known_records():
     assert len(lines) == 11
 
 
-@pytest.mark.parametrize("window, offset, message", [
-    ("zscore_bench_window_garbled.txt", "zscore_bench_offset.txt", "line 10: '8.0e-0x' is not a number"),
-    ("zscore_bench_window_short.txt", "zscore_bench_offset.txt", "2 records for 3 copies"),
-    ("zscore_bench_window.txt", "zscore_bench_offset_four.txt", "3 records for 4 copies"),
-    ("zscore_bench_window.txt", "zscore_bench_offset_index.txt", "record index '4', expected 3"),
-    ("zscore_bench_offset.txt", "zscore_bench_offset.txt", "expected 'squent-zscore-window 1'"),
-    ("zscore_bench_window.txt", "zscore_bench_window.txt", "expected 'squent-zscore-offset 1'"),
-    ("zscore_bench_window.txt", "absent.txt", "no such file"),
+@pytest.mark.parametrize("column, window, offset, message", [
+    ("column", "window_garbled", "offset", "line 4: '8.0e-0x' is not a number"),
+    ("column", "window_short", "offset", "2 records for 3 copies"),
+    ("column", "window", "offset_four", "3 records for 4 copies"),
+    ("column", "window", "offset_index", "record index '4', expected 3"),
+    ("column_order", "window", "offset", "line 4: expected 'lag_a_s VALUE'"),
+    ("column", "offset", "offset", "expected 'squent-zscore-window 2'"),
+    ("column", "window", "window", "expected 'squent-zscore-offset 1'"),
+    ("window", "window", "offset", "expected 'squent-zscore-column 1'"),
+    ("column", "window", "absent", "no such file"),
 ])
-def test_merge_garbled_or_missing_fails(window, offset, message):
+def test_merge_garbled_or_missing_fails(column, window, offset, message):
     with pytest.raises(zscore_bench.BenchError, match=message):
-        zscore_bench.merge(CASES / window, CASES / offset)
+        zscore_bench.merge(*(CASES / f"zscore_bench_{name}.txt" for name in (column, window, offset)))
 
 
 def test_merge_incomplete_run_fails(tmp_path):
-    window = tmp_path / "zscore_window.txt"
-    window.write_text("incomplete run\n")
+    column = tmp_path / "zscore_column.txt"
+    column.write_text("incomplete run\n")
     with pytest.raises(zscore_bench.BenchError, match="line 1"):
-        zscore_bench.merge(window, CASES / "zscore_bench_offset.txt")
+        zscore_bench.merge(column, CASES / "zscore_bench_window.txt", CASES / "zscore_bench_offset.txt")
+
+
+def test_merge_column_with_records_fails(tmp_path):
+    column = tmp_path / "zscore_column.txt"
+    column.write_text((CASES / "zscore_bench_column.txt").read_text() + "1 2 3\n")
+    with pytest.raises(zscore_bench.BenchError, match="line 8: unexpected '1 2 3'"):
+        zscore_bench.merge(column, CASES / "zscore_bench_window.txt", CASES / "zscore_bench_offset.txt")
 
 
 # CORNER

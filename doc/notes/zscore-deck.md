@@ -2,22 +2,32 @@
 
 ## Design
 
-benches/zscore.sp is one fixed-seed Monte Carlo run that writes zscore_mc.txt for the zscore post program. scripts/zscore_deck.py types it out, and the committed deck must equal the script's output. The run holds three independent sets of K = 24 copies and one read column, each a separate instance, so every copy draws its own mismatch.
+The zscore bench is a command bench, benches/zscore_bench.py, that runs three decks at once at the corner and sample that signoff gives it, merges their files into zscore_mc.txt and runs the zscore post program on it. Two decks are fixed-seed Monte Carlo runs of copies, and the third reads one nominal column. scripts/zscore_deck.py types out the three decks, benches/zscore_window.sp, benches/zscore_offset.sp and benches/zscore_column.sp, and the nominal copies of the read column's cells, benches/zscore_nominal.sp. The committed files must equal the script's output. The bench types the decks out again in its run folder, with signoff's corner header in place of their typical corner lines and the cells of $SIGNOFF_NETLIST in place of circuit/.
 
-| Set | Copies | What one copy holds | Figure per copy |
-|---|---|---|---|
-| Cell current | 24 | One sq_cell8t holding 0 on q, both wordlines and all four bitlines at vdd, each bitline on its own source | ia_a, ia_b from the true bitline sources |
-| Sensing window | 24 | One sq_repcol with its extracted replica wires and one replica path per port | t_a, t_b |
-| Amplifier offset | 24 per port | One sq_sense with the load of the offset bench | vos_a, vos_b |
-| Read column | 1 | One window copy that also reads column 0 of the array through a row wordline, a column mux and an amplifier per port | C_bl, lag and dV at SAE per port |
+| Deck | Set | Copies | What one copy holds | Figure per copy |
+|---|---|---|---|---|
+| window | Cell current | 24 | One sq_cell8t holding 0 on q, both wordlines and all four bitlines at vdd, each bitline on its own source | ia_a, ia_b from the true bitline sources |
+| window | Sensing window | 24 | One sq_repcol with its extracted replica wires and one replica path per port | t_a, t_b |
+| column | Read column | 1, nominal | One window copy that also reads column 0 of the array through a row wordline, a column mux and an amplifier per port | C_bl, lag and dV at SAE per port |
+| offset | Amplifier offset | 24 per port | One sq_sense with the load of the offset bench | vos_a, vos_b |
+
+Every copy is a separate instance, so it draws its own mismatch. All three decks carry the corner's mismatch models and the sample's seed. Only the moments of each set enter the z-score, so the bench pairs copy k of one deck with copy k of the other in the file.
 
 Both wordlines are high in the cell copies, so the two ports share the pull-down, which is the untracked same-row case. The operating point must leave every q below vdd/4, and the run stops with an error otherwise.
 
-The replica path, zscore_window_path, copies sq_ctrl's replica cells line by line: the NAND3 on the wordline enable, the trip inverters, the AND3 and INV4 of the isolation line and the AND4 and BUF4 of SAE. The select and read inputs sit at vdd, and the unselected half's isolation line is tied high, where it stays through a read. The path also carries sq_port's replica wordline driver and replica bitline load, a precharge with both sides on the line, the dummy mux pair and the dummy amplifier. The isolation line drives the read pass devices of eight columns and SAE drives eight amplifier tails. The wordline enable comes from a bench PWL with a 100 ps edge through an sg13g2_buf_2 on the bench supply. The window t runs from the replica wordline crossing vdd/2 rising to the selected isolation line crossing vdd/2 rising, where the read pass turns off.
+The replica path, zscore_window_path, takes sq_ctrl's replica lines from circuit/sq_ctrl.sp itself: the sections REPLICA WORDLINE, REPLICA TRIP, ISOLATION and SENSE ENABLE, today the NAND3 on the wordline enable, the trip inverters, the AND3 and INV4 of the isolation line and the AND4 and BUF4 of SAE. The select and read inputs are tied to vdd, the unselected half's isolation line is tied high, where it stays through a read, and the unselected half's own gates are left out. A change of those sections in sq_ctrl reaches the deck when `make netlists` types it out again. The nodesets of the AND3 and the AND4 are written only while those instances are there. The path also carries sq_port's replica wordline driver and replica bitline load, a precharge with both sides on the line, the dummy mux pair and the dummy amplifier. The isolation line drives the read pass devices of eight columns and SAE drives eight amplifier tails. The wordline enable comes from a bench PWL with a 100 ps edge through an sg13g2_buf_2 on the bench supply. The window t runs from the replica wordline crossing vdd/2 rising to the selected isolation line crossing vdd/2 rising, where the read pass turns off.
 
 The read column, zscore_column_copy, holds one replica column with both ports' paths, as a window copy does, and in each path a row wordline driver from the same enable, a precharge, the selected and the idle column mux, and an amplifier with the offset bench's load on its nodes. Its column holds 16 cells. Row 0 holds 0 and is read on both ports at once, and the other rows alternate. Zero-volt sources give row 0's read current on each port.
 
 The amplifier copies take the offset bench's load on each node: the read pass device, the idle pass device of the other column, a DOUT NAND input with its other input high and 3 fF of wire. Behind the pass device each line has 20 fF fed through 2 kohm from its source, as in benches/sense_offset.sp. The pair sits at vdd - 60 mV +/- dv/2, eight amplifiers share the drivers of sq_ctrl for isolation, SAE and amplifier precharge, and the sign of v(sa_t) - v(sa_c) after SAE gives the decision. vos is the dv at which the decision flips, positive when sa_t needs the higher voltage.
+
+## Nominal read column
+
+The read column fixes C_bl and the lag of every copy, so its own draw would move every copy's dV alike (see Lag below). It therefore runs without mismatch, in a deck of its own under the same corner header. The kit's mismatch models take an instance parameter mm_ok, and mm_ok=0 turns the draw off for that device. The product's cells carry no mm_ok, so the read column gets its own copies of its cells.
+
+The generator takes each cell that the read column instantiates (sq_repcol, sq_cell8t, sq_cellrep, sq_wldrv, sq_precharge, sq_colmux, sq_sense and the kit gates sg13g2_buf_2, nand3_1, inv_1, and3_2, inv_4, and4_1, buf_4 and nand2_1), and every cell below them, from the product's netlists statement by statement. It adds mm_ok=0 to every MOS device, renames the subcircuit and its calls with the suffix _nominal, and changes nothing else. signoff drops a deck's own copies of the cells it lists, and the new names keep the copies out of that. The bench takes the cells from $SIGNOFF_NETLIST first, then circuit/ and the kit's sg13g2_stdcell.spice, as ngspice keeps a subcircuit's first definition, so a faulted cell reaches the read column too. The column's own lumped loads get mm_ok=0 as well. The window copies, the cell copies and the amplifier copies keep their mismatch.
+
+A device with mm_ok=0 under the mismatch models gives the nominal models' current to the last digit (one sg13_lv_nmos, 0.3/0.13 um, at 1.2 V: 116.947 uA under both, against 122.574 uA for a drawn device under seed 3). In its own deck the read column gives the same figures at both seeds of a corner. While it shared the window deck's transient, its lag moved by up to 2.5 ps (ff_hot, port B) between seeds through the time steps that the copies chose.
 
 ## Loads
 
@@ -57,9 +67,9 @@ Two of these are unusual. Each bitline couples to its own complement by 8.5 fF, 
 
 ## Bitline capacitance
 
-The deck no longer carries C_bl as a constant. Each run measures it on the read column, per port: the charge that row 0's cell draws from the time its row wordline passes 90% of vdd to the time the isolation line starts to rise (10% of vdd), over the bitline differential gained in that time. This takes in the extracted wires with their coupling, the access drains, the precharge, both column muxes and the amplifier node behind the open read pass, at the corner of the run. The post program divides each port's cell currents by that port's C_bl.
+The bench carries no constant C_bl. Each run measures it on the nominal read column, per port: the charge that row 0's cell draws from the time its row wordline passes 90% of vdd to the time the isolation line starts to rise (10% of vdd), over the bitline differential gained in that time. This takes in the extracted wires with their coupling, the access drains, the precharge, both column muxes and the amplifier node behind the open read pass, at the corner of the run. The post program divides each port's cell currents by that port's C_bl.
 
-At tt it comes to 60 fF on port A and 52 fF on port B (table below), against the 29.4 fF that the deck carried before from an AC of one schematic bitline with estimated wires. It exceeds each true line's own capacitance, because the complement line follows the true one through their 8.5 fF coupling and the model needs the capacitance of the differential. Port A's true line is the heavier since it runs beside a boundary shield.
+At tt it comes to 60 fF on port A and 53 fF on port B (Results), against the 29.4 fF that the deck carried once from an AC of one schematic bitline with estimated wires. It exceeds each true line's own capacitance, because the complement line follows the true one through their 8.5 fF coupling and the model needs the capacitance of the differential. Port A's true line is the heavier since it runs beside a boundary shield.
 
 ## Lag
 
@@ -70,24 +80,24 @@ The current I must be taken as the copies take theirs, with both wordlines high.
 - Before the later wordline is up, the cell reads on one port alone and draws about a quarter more (21.6 uA against 17.2 uA for that cell). A few tens of ps of skew between the column's two wordlines let the peak catch that.
 - The current at the instant where the cell's q node peaks, after the later wordline is up, was the deck's choice until the cell's pull-ups grew to 0.20 um. On port B at ss_cold with mismatch it ran 11 to 19% above the mean current over the same stretch, and it put the model's mean dV of port B at 0.82 of the pattern's dv_sae. With the mean current the same seeds give 0.86 and 0.87.
 
-The read column is one mismatch draw, so its current and window sit away from the copies' means by their own spread. The lag corrects the current's draw, since the model's mean dV is dV_sa times the copies' mean current over I, plus the copies' mean rate times the difference between the mean window and T.
-
-The lag itself also carries the column's draw, since the read pass, the amplifier and the row wordline driver of the column have mismatch as well, and that part moves every copy's dV alike. At ss_cold, with the deck of this note and the 0.13 um pull-ups, samples 1 and 2 of `signoff sim signoff/squent.toml zscore --corner ss_cold` and four runs by hand with `--seed 3` to `--seed 6` gave these lags, all from schematic cells with the typed array wires. A hand run of the deck typed out with `--nominal`, the read column without mismatch, gave 551 ps on port A and 559 ps on port B.
+The read column was one mismatch draw until the nominal column of this note. Its current and window then sat away from the copies' means by their own spread, which the lag corrects, since the model's mean dV is dV_sa times the copies' mean current over I, plus the copies' mean rate times the difference between the mean window and T. The lag itself also carried the column's draw, since the read pass, the amplifier and the row wordline driver of the column have mismatch as well, and that part moved every copy's dV alike. At ss_cold, with the 0.13 um pull-ups, samples 1 and 2 of `signoff sim signoff/squent.toml zscore --corner ss_cold` and four runs by hand with `--seed 3` to `--seed 6` gave these lags, all from schematic cells with the typed array wires. A hand run with the read column without mismatch gave 551 ps on port A and 559 ps on port B.
 
 | Run | sample 1 | sample 2 | seed 3 | seed 4 | seed 5 | seed 6 |
 |---|---|---|---|---|---|---|
 | Lag A (ps) | 617 | 546 | 495 | 625 | 438 | 478 |
 | Lag B (ps) | 647 | 632 | 581 | 602 | 597 | 515 |
 
-Their spread is about 45 to 70 ps against a window less lag of about 490 ps, so one column's draw can move the mean dV by about 10%. The z-score keeps that shift in its mean and does not count it in sigma_dV. Several read columns, averaged, would narrow it at about 5% more run time each.
+Their spread is about 45 to 70 ps against a window less lag of about 490 ps, so one column's draw moved the mean dV by about 10% (port A at ss_cold: 141 mV with seed 1, 162 mV with seed 2). The z-score kept that shift in its mean and did not count it in sigma_dV. The nominal read column takes it out of the mean. The mismatch of the read path itself stays in sigma_t through the window copies, whose replica paths, trip, isolation and SAE gates all draw. The row wordline driver, read pass and amplifier of the read column have no copies of their own in the window set, so their draw is left out of sigma_t. The amplifier's own mismatch is the offset set's.
 
 ## Run
 
-The deck runs one transient. It reads both ports' windows and the read column, and takes seven offset decisions. The cell currents are read at its operating point. The operating point needs nodesets on the stack and amplifier nodes of the replica path, because without them ngspice can fall back to gmin stepping, which drops the cell nodesets and leaves cells near q = 0.55 V or at q = vdd.
+The window deck runs one transient from its operating point until every isolation line of both ports is above 0.6 vdd, watched by observers built from two-input minimums. The cell currents are read at its operating point and the windows at the pause. The column deck runs one transient until both ports' SAE are above 0.6 vdd and reads the column there. The read column sat in the window deck at first, where it held the copies about 0.8 ns past their isolation at ss_cold for its own SAE. The operating point needs nodesets on the stack and amplifier nodes of the replica path, because without them ngspice can fall back to gmin stepping, which drops the cell nodesets and leaves cells near q = 0.55 V or at q = vdd.
 
-The offset takes seven bisection decisions from a bracket of +/- 150 mV, which leaves a bracket of 2.3 mV. The first decision starts from the operating point with the nodes at the bitline voltages, as in the offset bench. For each further one the run pauses once every latch has split by 0.15 vdd, the bitline sources move with `alter`, and a new cycle is laid after the pause: SAE off and amplifier precharge with the read pass off, then the read pass opens and the nodes settle through it, isolate and sense. Precharge and settling take 300 ps and 700 ps at 1.2 V and stretch as (1.2/vdd)^4 below that. Every decision also ends at a limit 2 ns (stretched the same way) after its SAE, and a latch that has not split by then is decided by the sign of its split.
+The offset deck takes seven bisection decisions from a bracket of +/- 150 mV, which leaves a bracket of 2.3 mV. The first decision starts from the operating point with the nodes at the bitline voltages, as in the offset bench. For each further one the run pauses once every latch has split by 0.15 vdd, the bitline sources move with `alter`, and a new cycle is laid after the pause: SAE off and amplifier precharge with the read pass off, then the read pass opens and the nodes settle through it, isolate and sense. Precharge and settling take 300 ps and 700 ps at 1.2 V and stretch as (1.2/vdd)^4 below that. Every decision also ends at a limit 2 ns (stretched the same way) after its SAE, and a latch that has not split by then is decided by the sign of its split.
 
-At each pause the deck checks that the offset SAE is high and measures how far the split at the start of isolation moved over the last third of the settling time, against 1 mV plus 5% of dv. A copy over that limit is not stopped on. Its offset is moved away from zero by the largest change seen and counted in vos_unsettled, so an amplifier that does not settle is reported with its bound.
+Before the split the window copies sat in the same transient as the offset copies. They hold 90% of the devices, and ngspice solved them at every time point of all seven decisions, although the windows were read at the second. In their own deck they run once.
+
+At each pause the offset deck checks that the offset SAE is high and measures how far the split at the start of isolation moved over the last third of the settling time, against 1 mV plus 5% of dv. A copy over that limit is not stopped on. Its offset is moved away from zero by the largest change seen and counted in vos_unsettled, so an amplifier that does not settle is reported with its bound.
 
 Against the offset bench the method differs as follows:
 - seven decisions from +/- 150 mV instead of twelve, for CPU time;
@@ -97,22 +107,22 @@ Against the offset bench the method differs as follows:
 
 SAE follows the isolation by a bench delay instead of the AND4, since that delay does not move the offset.
 
-Every transient pauses through `stop when` as soon as its work is done, watched by observers built from two-input minimums. The largest step is 20 ps at 1.2 V and grows as (1.2/vdd)^2. A run fails with `zscore: error:` and exit status 1, and leaves no valid file, when a cell state is wrong, a replica wordline, isolation line or SAE never crosses vdd/2, the read column gives no capacitance or current, the transient runs to its end, an offset SAE stays low, or an offset bound never left the bracket.
+The largest step is 20 ps at 1.2 V and grows as (1.2/vdd)^2 in both decks. A deck fails with `zscore: error:` and exit status 1, and leaves no valid file, when a cell state is wrong, a replica wordline, isolation line or SAE never crosses vdd/2, the read column gives no capacitance or current, a transient runs to its end, an offset SAE stays low, or an offset bound never left the bracket. The bench then stops with `zscore_bench:` and exit status 1. It also stops when the corner header loads no mismatch models (the row runs only as samples), or when the header's process, supply or temperature differ from SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP.
 
-## Monte Carlo file
+## Files
 
-zscore_mc.txt is version 3. The post program checks every line and stops on anything else.
+The window deck writes zscore_window.txt, the column deck zscore_column.txt and the offset deck zscore_offset.txt. The bench checks every line of the three and merges them into zscore_mc.txt, version 3, which the post program reads as before. A wrong first line (a deck that stopped early leaves "incomplete run"), a head line out of order, a field that is not a finite number, an index out of order or a record count other than the copies line stops the bench.
 
-| Line | Content |
+| File | Lines |
 |---|---|
-| 1 | squent-zscore-mc 3 |
-| 2, 3 | cbl_a_f, cbl_b_f: C_bl of each port in F |
-| 4, 5 | lag_a_s, lag_b_s: the lag of each port in s |
-| 6, 7 | column_dv_a_v, column_dv_b_v: the read column's dV_sa in V |
-| 8 | copies K |
-| 9 on | index, ia_a, ia_b, t_a, t_b, vos_a, vos_b |
+| zscore_column.txt | squent-zscore-column 1, then cbl_a_f, cbl_b_f, lag_a_s, lag_b_s, column_dv_a_v, column_dv_b_v |
+| zscore_window.txt | squent-zscore-window 2, then copies K, then K records of index, ia_a, ia_b, t_a, t_b |
+| zscore_offset.txt | squent-zscore-offset 1, then copies K, then K records of index, vos_a, vos_b |
+| zscore_mc.txt | squent-zscore-mc 3, the six lines of the column file, copies K, then K records of index, ia_a, ia_b, t_a, t_b, vos_a, vos_b |
 
-Besides the file the deck prints these figures.
+## Figures
+
+Besides their files the decks print these figures, and the bench prints them with the post program's.
 
 | Figure | Meaning |
 |---|---|
@@ -129,11 +139,42 @@ Besides the file the deck prints these figures.
 | column_window_a_ps, column_window_b_ps | The read column's window T |
 | column_current_a_ua, column_current_b_ua | The read column's cell current I |
 
-The post program prints z, z_a, z_b, the dV and offset moments of each port, p_fail and yield_pct as before, and now also column_dv_mv_a, column_dv_mv_b and the ratios dv_ratio_a and dv_ratio_b of each port's mean dV to the read column's dV_sa.
+The post program prints z, z_a, z_b, the dV and offset moments of each port, p_fail and yield_pct, column_dv_mv_a, column_dv_mv_b and the ratios dv_ratio_a and dv_ratio_b of each port's mean dV to the read column's dV_sa.
 
 ## Results
 
-The current deck and cell ran in the clean-clone CI run of commit a6def55 (0.20 um pull-ups, the read column's current as its mean over the shared read). All figures come from the schematic cells with the array's wires from the extraction as typed capacitors, and the last column from the pattern on the extracted array in the same CI run.
+Each corner ran with `signoff sim signoff/squent.toml zscore --corner C --samples 2 --out build/runs/zscore_C` at commit 2db453e, samples 1 and 2 one after the other, each with its three decks at once. All figures come from the schematic cells with the array's wires from the extraction as typed capacitors. The vos and CPU cells give port A / port B and window / offset / column deck.
+
+| Corner | Sample | z | z_a / z_b | dV mean (mV) | dV sigma (mV) | vos mean (mV) | vos sigma (mV) | Lag (ps) | C_bl (fF) | Column dV (mV) | CPU of the decks (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 15.16 | 15.16 / 15.32 | 235.3 / 244.9 | 14.9 / 15.4 | 0.98 / 0.49 | 4.14 / 4.17 | 167.5 / 168.8 | 59.8 / 52.7 | 224.0 / 235.6 | 25.1 / 15.8 / 1.8 |
+| tt | 2 | 15.56 | 17.47 / 15.56 | 235.4 / 241.3 | 13.1 / 14.6 | 0.20 / 0.00 | 3.16 / 5.22 | 167.5 / 168.8 | 59.8 / 52.7 | 224.0 / 235.6 | 24.9 / 15.1 / 1.7 |
+| ss_cold | 1 | 6.57 | 7.04 / 6.57 | 158.5 / 160.8 | 22.1 / 24.1 | 0.59 / 0.39 | 4.04 / 3.70 | 550.5 / 560.6 | 59.2 / 51.6 | 150.6 / 157.0 | 31.5 / 21.2 / 2.2 |
+| ss_cold | 2 | 7.28 | 8.85 / 7.28 | 159.5 / 154.8 | 17.7 / 20.7 | 0.20 / 0.10 | 3.52 / 4.74 | 550.5 / 560.6 | 59.2 / 51.6 | 150.6 / 157.0 | 30.3 / 19.8 / 2.0 |
+| ss_hot | 1 | 8.73 | 9.16 / 8.73 | 165.4 / 169.5 | 17.6 / 19.0 | 0.88 / 0.39 | 3.87 / 3.83 | 425.4 / 432.7 | 60.5 / 53.0 | 158.2 / 165.6 | 27.8 / 17.2 / 1.7 |
+| ss_hot | 2 | 9.52 | 11.32 / 9.52 | 165.9 / 164.7 | 14.3 / 16.5 | 0.20 / -0.20 | 3.24 / 5.03 | 425.4 / 432.7 | 60.5 / 53.0 | 158.2 / 165.6 | 28.4 / 19.1 / 1.8 |
+| ff_cold | 1 | 17.46 | 17.46 / 17.94 | 251.2 / 263.4 | 13.7 / 14.0 | 0.78 / 0.49 | 4.35 / 4.29 | 110.3 / 112.1 | 60.9 / 53.2 | 240.6 / 254.5 | 25.8 / 16.9 / 1.7 |
+| ff_cold | 2 | 17.97 | 19.70 / 17.97 | 250.8 / 259.8 | 12.3 / 13.4 | 0.00 / 0.20 | 3.39 / 5.35 | 110.3 / 112.1 | 60.9 / 53.2 | 240.6 / 254.5 | 26.2 / 17.5 / 1.6 |
+| ff_hot | 1 | 18.96 | 18.96 / 19.24 | 233.1 / 244.4 | 11.4 / 11.5 | 1.27 / 0.00 | 4.45 / 5.40 | 120.5 / 121.1 | 61.8 / 54.3 | 223.7 / 236.8 | 24.3 / 16.6 / 1.6 |
+| ff_hot | 2 | 18.05 | 20.32 / 18.05 | 232.6 / 242.1 | 10.6 / 11.7 | -0.49 / 0.20 | 4.23 / 6.55 | 120.5 / 121.1 | 61.8 / 54.3 | 223.7 / 236.8 | 24.2 / 16.3 / 1.7 |
+
+The lowest z is 6.57, at ss_cold with sample 1 on port B, above the row's 5.0. The read column gives the same lag, C_bl and dV at both samples of a corner. The two samples' mean dV agree within 3.9% on every port and corner, against the review's bound of 5%:
+
+| Corner | Port A, samples 1, 2 (mV) | Difference (%) | Port B, samples 1, 2 (mV) | Difference (%) |
+|---|---|---|---|---|
+| tt | 235.3, 235.4 | 0.0 | 244.9, 241.3 | 1.5 |
+| ss_cold | 158.5, 159.5 | 0.7 | 160.8, 154.8 | 3.9 |
+| ss_hot | 165.4, 165.9 | 0.3 | 169.5, 164.7 | 2.9 |
+| ff_cold | 251.2, 250.8 | 0.2 | 263.4, 259.8 | 1.4 |
+| ff_hot | 233.1, 232.6 | 0.2 | 244.4, 242.1 | 1.0 |
+
+The difference left is the two sets of 24 copies, whose mean current differs by the spread of a mean of 24: about 13% over the square root of 24, or 2.7%, at ss_cold. Port B at ss_cold has 16.95 and 16.27 uA for samples 1 and 2 (4.1%), the largest such gap, and gives the largest difference.
+
+Against the pattern's dv_sae_mv on the extracted array from the clean-clone CI run of commit 0f26b65 (233, 155, 160, 268 and 237 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot), every port and sample's mean dV lies within 0.94 and 1.06 of it, inside the plan's 15%. Before the nominal read column the range was 0.86 to 1.06 (table below). The ratio of the copies' mean dV to the column's own dV (dv_ratio_a and dv_ratio_b) lies between 0.99 and 1.06. The copies' mean current, taken at the operating point with the bitlines at vdd, runs 2 to 7% above the nominal column's mean current over its shared read, and that sets most of it.
+
+### With a mismatched read column
+
+The single deck with a mismatched read column ran in the clean-clone CI run of commit a6def55 (0.20 um pull-ups, the read column's current as its mean over the shared read). All figures come from the schematic cells with the array's wires from the extraction as typed capacitors, and the last column from the pattern on the extracted array in the same CI run.
 
 | Corner | Seed | z | dV mean A / B (mV) | dV sigma A / B (mV) | Column dV A / B (mV) | Lag A / B (ps) | Column I A / B (uA) | Pattern dv_sae (mV) | Mean dV over dv_sae, A / B |
 |---|---|---|---|---|---|---|---|---|---|
@@ -192,7 +233,7 @@ Fixed seeds give the same mismatch draws at every corner, so a copy or the read 
 
 ### Ratio to the read column
 
-dv_ratio_a and dv_ratio_b are each port's mean dV over the read column's dV_sa from the same run. They stay between 0.89 and 1.04 at every corner and seed, inside the goal of 0.85 to 1.15 that we propose for the configuration. The ratio is near 1 by construction, apart from the read column's own draw of current and window. It guards the bench itself. A lag left out of the post program takes it to about 2, and the peak current of the read column, our first choice, took it down to 0.70 at ss_cold.
+dv_ratio_a and dv_ratio_b are each port's mean dV over the read column's dV_sa from the same run. With the mismatched read column they stayed between 0.89 and 1.04 at every corner and seed, and with the nominal one they lie between 0.99 and 1.06, inside the goal of 0.85 to 1.15 that we propose for the configuration. The ratio is near 1 by construction, apart from the read column's own draw of current and window. It guards the bench itself. A lag left out of the post program takes it to about 2, and the peak current of the read column, our first choice, took it down to 0.70 at ss_cold.
 
 The review asks for the zscore mean dV within 15% of the pattern's dv_sae_mv at every corner. Benches share no results in the sign-off tool, so that ratio cannot be a goal. The pattern column of the table above holds it for comparison by hand.
 
@@ -240,7 +281,19 @@ The doubled latch NMOS is caught as well, in the same CI run, and misses only ou
 
 ## CPU time
 
-Each run is one ngspice process on one core, and the machine was shared with other work. The figures are the user and system CPU time of `signoff sim` for both seeds of a corner, post program included.
+The figures are the user and system CPU time of `signoff sim` for both samples of a corner as /usr/bin/time reports it, decks and post program included, on a machine shared with other work.
+
+| Corner | Single deck, both samples (CPU s) | Three decks, both samples (CPU s) | Three decks, a run (core-minutes) |
+|---|---|---|---|
+| tt | | 86 | 0.72 |
+| ss_cold | 385 | 109 | 0.91 |
+| ss_hot | | 98 | 0.81 |
+| ff_cold | | 91 | 0.76 |
+| ff_hot | | 86 | 0.72 |
+
+The single deck ran at ss_cold in the same session, from commit 107835a with `signoff sim signoff/squent.toml zscore --corner ss_cold --samples 2 -j 2 --out build/runs/before_zscore_ss_cold`, at 3.2 core-minutes a run. The three decks ran as in Results. A run now costs 0.7 to 0.9 core-minutes against the 2.5 of the aim, about a quarter of the single deck, and takes about 30 s of wall time with its three decks at once. The window deck holds about 60% of a run's CPU, the offset deck 35 to 40% and the column deck 4%. The two-deck form, with the read column in the window deck, cost 126 s for both samples at ss_cold.
+
+The table below comes from the earlier single deck, each run one ngspice process on one core, for the faults and the offset bench.
 
 | Corner | zscore (CPU s) | zscore, latch pair at minimum (CPU s) | zscore, latch NMOS doubled (CPU s) | Offset bench (CPU s) |
 |---|---|---|---|---|
@@ -249,10 +302,6 @@ Each run is one ngspice process on one core, and the machine was shared with oth
 | ss_hot | 453 | 571 | 469 | 109 |
 | ff_cold | 398 | 446 | 433 | 112 |
 | ff_hot | 414 | 428 | 449 | 148 |
-
-A run without a fault takes 184 to 230 s against the 2.5 core-minutes a run of the CPU budget (Squent architecture, CPU budget), and K = 24 is already the smallest K allowed. A faulted amplifier resolves more slowly, and the latch pair at minimum size took 417 s a run at ss_cold. The window copies hold 90% of the devices and cost their share at every time point of every decision. The levers we see are:
-- fewer offset decisions (six decisions from +/- 150 mV leave a 4.7 mV bracket);
-- a shorter settling time, which the 2 kohm lines make harder.
 
 ## Problems found
 
@@ -264,6 +313,10 @@ A run without a fault takes 184 to 230 s against the 2.5 core-minutes a run of t
 - C_bl was a constant of 29.4 fF from an AC of the schematic with estimated wires. With the extracted wires the read column's own figure is 58 to 62 fF on port A and 51 to 54 fF on port B, and the deck now measures it in every run.
 - The read column's current was the peak over the window. That peak catches the cell reading on one port alone before the other wordline is up and the lag of the q node behind the wordline, and it put the mean dV 10 to 30% below the read column at ss_cold. It is now taken with both wordlines up, where q peaks.
 - The read column's current was then taken at the instant where q peaks with both wordlines up. On port B at ss_cold that instant ran 11 to 19% above the mean current of the same stretch, and the model's mean dV of port B came to 0.82 of the pattern's dv_sae, outside the plan's 15%. The deck now divides the charge of the shared read by its duration, and the ratio is 0.86 and 0.87 there.
+
+- The read column was one mismatch draw, and its draw entered the lag and so every copy's dV alike, as a bias of the mean rather than a term of sigma_dV. Port A's mean dV at ss_cold was 141 mV with seed 1 and 162 mV with seed 2. The read column now runs on nominal copies of its cells, and the two seeds' mean dV agree within 3.8% at every corner and port (Results).
+- The window copies, 90% of the devices, were solved at every time point of all seven offset decisions, although their windows were read at the second. A run cost 3.2 core-minutes at ss_cold. They now run once in a deck of their own, beside the offset deck, and a run costs under a core-minute.
+- In the first form of the split the nominal read column sat in the window deck, whose transient then waited about 0.8 ns past the copies' isolation at ss_cold for the column's SAE. The column now has its own deck, which costs 2 s.
 
 ### In the circuits
 

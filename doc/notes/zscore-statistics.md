@@ -2,16 +2,18 @@
 
 ## Design
 
-The zscore deck writes one record per Monte Carlo copy with the read current, sensing window and sense amplifier offset of both ports. The post program reads that file, takes the sample mean and the sample standard deviation (n - 1) of each quantity per port, and hands them to the statistics package that the macro model also imports.
+The zscore bench writes one record per Monte Carlo copy with the read current, sensing window and sense amplifier offset of both ports. The post program reads that file, takes the sample mean and the sample standard deviation (n - 1) of each quantity per port, and hands them to the statistics package that the macro model also imports.
 
-For each port we form r = I/C_bl, with each port's C_bl and read-pass lag taken from the deck's transistor read column and written at the head of the file (version 3), and treat dV = r t, where t is the window less the lag, as the product of two independent normal variables, following Dynamic Read VMIN and Yield Estimation for Nanoscale SRAMs, section IV.A:
+For each port we form r = I/C_bl, with each port's C_bl and read-pass lag taken from the bench's nominal read column, a transistor read with every draw of mismatch turned off, and written at the head of the file (version 3), and treat dV = r t, where t is the window less the lag, as the product of two independent normal variables, following Dynamic Read VMIN and Yield Estimation for Nanoscale SRAMs, section IV.A:
 
 - mean of dV is mu_r mu_t
 - variance of dV is mu_r^2 sigma_t^2 + mu_t^2 sigma_r^2 + sigma_r^2 sigma_t^2
 - z is (mu_dV - |mu_Vos|) / sqrt(sigma_dV^2 + sigma_Vos^2)
 - P_FAIL is 0.5 erfc(z / sqrt(2)) and the yield is (1 - P_FAIL)^256
 
-The reported z is the smaller of the two ports, and P_FAIL and the yield are those of that port.
+The reported z is the smaller of the two ports, and P_FAIL and the yield are those of that port. The means of r and t are those of the copies, whose spreads also give sigma_r and sigma_t, so the read column's own draw no longer enters the mean.
+
+The macro model takes the same figures. Its bench runs the zscore bench's decks at the corner with the same seed and the same post program, and hands r_mean, t_mean_ns and the spreads and offset moments of each port to the model, which forms z with the same functions of model/sq_stats_pkg.sv.
 
 ## Figures
 

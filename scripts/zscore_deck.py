@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the zscore decks, whose copies and observer trees are regular, and the nominal copies of the
-product's cells for the read column."""
+"""Types out the zscore decks, whose copies and observer trees are regular, and the read column's nominal cells."""
 
 import argparse
 import os
@@ -49,18 +48,6 @@ def array_wires(nets):
         if a in nets and b in nets:
             out += f"cc_{a}_{b} {a} {b} {value:.2f}f\n"
     return out
-
-
-def wrap(prefix, items, width=100):
-    lines, line = [], prefix
-    for w in items:
-        if len(line) + 1 + len(w) > width:
-            lines.append(line)
-            line = "+ " + w
-        else:
-            line = line + " " + w
-    lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def min_tree(name, terms, scale):

@@ -87,7 +87,18 @@ The read column was one mismatch draw until the nominal column of this note. Its
 | Lag A (ps) | 617 | 546 | 495 | 625 | 438 | 478 |
 | Lag B (ps) | 647 | 632 | 581 | 602 | 597 | 515 |
 
-Their spread is about 45 to 70 ps against a window less lag of about 490 ps, so one column's draw moved the mean dV by about 10% (port A at ss_cold: 141 mV with seed 1, 162 mV with seed 2). The z-score kept that shift in its mean and did not count it in sigma_dV. The nominal read column takes it out of the mean. The mismatch of the read path itself stays in sigma_t through the window copies, whose replica paths, trip, isolation and SAE gates all draw. The row wordline driver, read pass and amplifier of the read column have no copies of their own in the window set, so their draw is left out of sigma_t. The amplifier's own mismatch is the offset set's.
+Their spread is about 45 to 70 ps against a window less lag of about 490 ps, so one column's draw moved the mean dV by about 10% (port A at ss_cold: 141 mV with seed 1, 162 mV with seed 2). The z-score kept that shift in its mean and did not count it in sigma_dV. The nominal read column takes it out of the mean. The mismatch of the read path itself stays in sigma_t through the window copies, whose replica paths, trip, isolation and SAE gates all draw. The row wordline driver, read pass and amplifier of the read column have no copies of their own in the window set, so their draw is not a term of sigma_t. The amplifier's own mismatch is the offset set's.
+
+To see whether that leaves the z-score optimistic, we ran the column deck by hand at ss_cold with its cells drawn: the deck of the bench with the product's cells in place of the nominal copies, under the corner header of sample 1 with seeds 1 to 20, one ngspice run each. Each run is one whole read of one column, cell, replica path, row driver, read pass and amplifier node all drawn.
+
+| Figure, 20 draws | Port A | Port B |
+|---|---|---|
+| Lag, mean / sigma (ps) | 565 / 49 | 560 / 36 |
+| Column dV at SAE, mean / sigma (mV) | 145 / 11.0 | 157 / 15.8 |
+| Nominal column dV (mV) | 150.6 | 157.0 |
+| Copies' sigma_dV, samples 1 and 2 (mV) | 22.1, 17.7 | 24.1, 20.7 |
+
+The spread of a whole drawn read is 11 to 16 mV, under the copies' sigma_dV of 18 to 24 mV, so the z-score does not gain from leaving the read path's own devices out. The lag spreads by 36 to 49 ps, but most of that follows the column's own cell current and window and cancels in its dV. The copies treat r and t as independent and take r from the cell's current at the operating point, which spreads by 13% at ss_cold, and that sets the larger sigma_dV.
 
 ## Run
 

@@ -12,7 +12,7 @@ model/sq_dpram32x8.sv is a timed real-number model with the macro's ports. A rea
 
 The access of a read is the sum of the four delays. A read whose dV does not exceed the amplifier's mean offset returns X. A read of one address on one port that overlaps a write of it on the other returns X, two overlapping writes of one address store X, and a write leaves DOUT as it was.
 
-The read margin is judged on a row read by both ports at once, where the cell and the replica cell both share their pull-down. The model takes r, t and the offset by the zscore bench's definition: r is the cell current over the read column's C_bl, t is the window less the read column's lag, both with their means and spreads over 24 copies, and the read column is a nominal transistor read (doc/notes/zscore-deck.md, doc/notes/zscore-statistics.md). dV then has mean mu_r mu_t and variance mu_r^2 sigma_t^2 + mu_t^2 sigma_r^2 + sigma_r^2 sigma_t^2, and with the amplifier offset this gives z, P_FAIL = 0.5 erfc(z/sqrt(2)) and the yield (1 - P_FAIL)^256 of the 256 bits, all from model/sq_stats_pkg.sv.
+The read margin is judged on a row read by both ports at once, where the cell and the replica cell both share their pull-down. The model takes r, t and the offset by the zscore bench's definition: r is the cell current over the read column's C_bl, t is the window less the read column's lag, both with their means and spreads over 24 copies, and the read column is a nominal transistor read (the notes Read z-score deck and Read z-score statistics). dV then has mean mu_r mu_t and variance mu_r^2 sigma_t^2 + mu_t^2 sigma_r^2 + sigma_r^2 sigma_t^2, and with the amplifier offset this gives z, P_FAIL = 0.5 erfc(z/sqrt(2)) and the yield (1 - P_FAIL)^256 of the 256 bits, all from model/sq_stats_pkg.sv.
 
 | Parameter, per port | From | Used for |
 |---|---|---|

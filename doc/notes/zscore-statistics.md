@@ -23,7 +23,7 @@ The macro model takes the same figures. Its bench runs the zscore bench's decks 
 | z_a, z_b | | Each port's z-score |
 | dv_mean_mv_a, dv_mean_mv_b | mV | Mean differential at the amplifier nodes when the read pass turns off |
 | dv_sigma_mv_a, dv_sigma_mv_b | mV | Its standard deviation |
-| column_dv_mv_a, column_dv_mv_b | mV | The read column's differential at SAE, a transistor run in the same deck |
+| column_dv_mv_a, column_dv_mv_b | mV | The nominal read column's differential at SAE, a transistor run in the bench's column deck |
 | dv_ratio_a, dv_ratio_b | | dv_mean_mv over column_dv_mv |
 | vos_mean_mv_a, vos_mean_mv_b | mV | Mean sense amplifier offset, signed |
 | vos_sigma_mv_a, vos_sigma_mv_b | mV | Its standard deviation |

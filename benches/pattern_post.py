@@ -100,8 +100,15 @@ def read_waves(path, needed=None):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
-def pattern_nodes():
+# The pattern deck biases a read pass and an amplifier tail as diodes on a
+# constant current. The pass's gate sits at VDD - |V_tp| and the tail's at V_tn.
+THRESHOLD_NODES = ("threshold_pass", "threshold_tail")
+
+
+def pattern_nodes(thresholds=False):
     needed = ["vdd"] + [f"{p}_clk" for p in PORTS]
+    if thresholds:
+        needed += list(THRESHOLD_NODES)
     for p in PORTS:
         needed += [f"{p}_dout{b}" for b in range(BITS)]
         needed += [f"xdut.xport_{p}.sae"]
@@ -120,6 +127,23 @@ def node(waves, name):
     if flat in waves:
         return waves[flat]
     raise InputError(f"waves: missing {name}")
+
+
+def threshold_levels(waves, vdd, after):
+    """The read pass's turn-off level and the tail's turn-on level, or None
+    when the deck has no threshold probes. Each must lie between 5 and 95%
+    of the supply from the first clock edge on, or the probe is not biased."""
+    if not all(name in waves for name in THRESHOLD_NODES):
+        return None
+    time = waves["time"]
+    levels = []
+    for name in THRESHOLD_NODES:
+        wave = waves[name]
+        active = wave[time >= after]
+        if not len(active) or np.min(active) <= 0.05 * vdd or np.max(active) >= 0.95 * vdd:
+            raise InputError(f"waves: {name} leaves 5 to 95% of the supply, so its probe is not biased")
+        levels.append(wave)
+    return tuple(levels)
 
 
 def crossings(time, wave, level, rising):
@@ -143,6 +167,7 @@ def check(table, waves, out, record=None):
     for p in PORTS:
         if len(edges[p]) != len(table):
             raise InputError(f"port {p.upper()} clock has {len(edges[p])} rising edges, table has {len(table)} cycles")
+    thresholds = threshold_levels(waves, vdd, min(edges[p][0] for p in PORTS))
 
     memory = {}
     last_read = {p: None for p in PORTS}
@@ -166,8 +191,9 @@ def check(table, waves, out, record=None):
             if op is None:
                 continue
             # Order of events: the selected row closes before bitline
-            # precharge starts, and in a read the isolation line of the
-            # selected half is high before SAE rises.
+            # precharge starts, and in a read the read pass of the selected
+            # half is off (its gate above VDD - |V_tp|) before the tails
+            # conduct (SAE above V_tn).
             wordline = waves[f"xdut.{p}_wl{op[1] >> 1}"]
             closes = crossings(time, wordline, 0.1 * vdd, False)
             closes = closes[(closes > start) & (closes < end)]
@@ -210,19 +236,24 @@ def check(table, waves, out, record=None):
                     if worst_access[p] is None or access > worst_access[p]:
                         worst_access[p] = access
                 last_read[p] = expected
-                sae = crossings(time, waves[f"xdut.xport_{p}.sae"], half, True)
-                sae = sae[(sae > start) & (sae < end)]
-                isolated = crossings(time, waves[f"xdut.xport_{p}.read_b{op[1] & 1}"], half, True)
-                isolated = isolated[(isolated > start) & (isolated < end)]
+                sae_wave = waves[f"xdut.xport_{p}.sae"]
+                isolation_wave = waves[f"xdut.xport_{p}.read_b{op[1] & 1}"]
+                sae = inside(crossings(time, sae_wave, half, True), start, end)
+                isolated = inside(crossings(time, isolation_wave, half, True), start, end)
                 if len(sae) == 0 or len(isolated) == 0:
                     errors += 1
                     out.append(f"error: port {p.upper()} cycle {k + 1} has no SAE or isolation edge")
                     if "same_row" in flags:
                         dv_complete = False
                     continue
-                margin = sae[0] - isolated[0]
-                if isolation_margin is None or margin < isolation_margin:
-                    isolation_margin = margin
+                if thresholds is not None:
+                    margin = order_margin(time, isolation_wave, sae_wave, thresholds, start, end)
+                    if margin is None:
+                        errors += 1
+                        out.append(f"error: port {p.upper()} cycle {k + 1} isolation never passes VDD - |V_tp| "
+                                   f"or SAE never passes V_tn")
+                    elif isolation_margin is None or margin < isolation_margin:
+                        isolation_margin = margin
                 ratio = release_over_resolve(time, waves, p, expected, sae[0], end, vdd, k, out)
                 if ratio is None:
                     errors += 1
@@ -293,6 +324,20 @@ def check(table, waves, out, record=None):
     return errors
 
 
+# ISOLATION BEFORE SAE
+# From the selected isolation line rising past VDD - |V_tp|, where the read
+# pass turns off, to SAE rising past V_tn, where the tails conduct. Both
+# levels are the probes' at each instant.
+
+def order_margin(time, isolation, sae, thresholds, start, end):
+    pass_level, tail_level = thresholds
+    off = inside(crossings(time, isolation - pass_level, 0.0, True), start, end)
+    on = inside(crossings(time, sae - tail_level, 0.0, True), start, end)
+    if not len(off) or not len(on):
+        return None
+    return on[0] - off[0]
+
+
 # WRITE OVERLAP
 # The write lasts while the wordline is open and the written line is driven
 # low. It must exceed three times the cell's flip time, counted from the
@@ -353,7 +398,7 @@ def main(argv):
     table_path = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "pattern_table.txt")
     out = []
     try:
-        check(read_table(table_path), read_waves(waves_path), out)
+        check(read_table(table_path), read_waves(waves_path, pattern_nodes(thresholds=True)), out)
     except InputError as error:
         print(f"pattern_post: {error}", file=sys.stderr)
         return 2

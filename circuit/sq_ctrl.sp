@@ -40,8 +40,20 @@ xtrip_mid trip_mid trip vdd vss sg13g2_dlygate4sd3_1
 xtrip_late trip_late trip_mid vdd vss sg13g2_dlygate4sd3_1
 xreset    busy_reset_b read_mode trip_late trip vdd vss sg13g2_o21ai_1
 xbusy     busy clk en busy_reset_b vdd vss sg13g2_dfrbpq_1
-xdelay    busy_delayed busy vdd vss sg13g2_dlygate4sd1_1
-xenable   wl_enable busy busy_delayed vdd vss sg13g2_and2_2
+
+* REGISTERS SETTLED
+* A dummy of the address and mode registers opens the wordline enable, so
+* the enable waits for the registers at every corner instead of a fixed
+* delay. Same flop, and its Q, the later of the flop's two outputs, carries
+* at least the load of the most loaded Q line (write_mode, 4.4 um of gate):
+* the enable NAND and one AND3 input, 5.2 um. Its D is the access enable
+* rather than a tie high, because a flop loaded in an idle cycle would stay
+* set and let the next access open on busy alone. Busy resets it.
+xready    ready ready_b clk en busy_reset_b vdd vss sg13g2_dfrbp_1
+xready_l  ready_load ready vdd vdd vdd vss sg13g2_and3_2
+* 16.7 um of NAND3 enable gates in the predecoders and the replica
+xenable_b wl_enable_b busy ready vdd vss sg13g2_nand2_2
+xenable   wl_enable wl_enable_b vdd vss sg13g2_inv_4
 
 * REPLICA WORDLINE
 * Same kit NAND3 as the predecoder's, enable on the top input, so the
@@ -62,10 +74,19 @@ xrd0_drv  read_b0 read_on0 vdd vss sg13g2_inv_4
 xrd1_drv  read_b1 read_on1 vdd vss sg13g2_inv_4
 
 * SENSE ENABLE
-* Taken after both isolation lines are high, so the latch fires only once
-* it is cut from the bitlines. Reads only.
-xsae_and  sae_early trip read_mode read_b0 read_b1 vdd vss sg13g2_and4_1
-xsae_drv  sae sae_early vdd vss sg13g2_buf_4
+* One NAND and one inverter from the far end of the isolation lines. The
+* unselected line is already high, so the NAND waits on the selected one.
+* The three-high NMOS stack puts its threshold above half supply, and with
+* the inverter's delay the line is past VDD - |V_tp|, where the read pass
+* is off, before SAE reaches the tails' V_tn. The allow input, set by the
+* trip in a read only, arrives a gate ahead of either line and keeps SAE
+* low in writes and while the select register changes.
+xsae_allow sae_allow trip read_mode vdd vss sg13g2_and2_1
+xsae_gate sae_b read_b0 read_b1 sae_allow vdd vss sg13g2_nand3_1
+* Eight tails of 0.7 um and the wire across the columns, about 20 fF. An
+* inv_4 or inv_8 loads the NAND3 more than it speeds SAE, and both were
+* slower than the inv_2 at ss_cold.
+xsae_drv  sae sae_b vdd vss sg13g2_inv_2
 
 * AMPLIFIER PRECHARGE
 * Off from busy until the trip clears, so it bridges the gap between busy
@@ -85,29 +106,34 @@ xwr0      write0 wl_enable write_mode select0 vdd vss sg13g2_and3_2
 xwr1      write1 wl_enable write_mode select1 vdd vss sg13g2_and3_2
 
 * DOUT LATCHES
-* Set by whichever amplifier node falls, held while both are high.
-xq0   q0 sa_c0 qb0 vdd vss sg13g2_nand2_1
-xqb0  qb0 sa_t0 q0 vdd vss sg13g2_nand2_1
-xout0 dout0 q0 vdd vss sg13g2_buf_2
-xq1   q1 sa_c1 qb1 vdd vss sg13g2_nand2_1
-xqb1  qb1 sa_t1 q1 vdd vss sg13g2_nand2_1
-xout1 dout1 q1 vdd vss sg13g2_buf_2
-xq2   q2 sa_c2 qb2 vdd vss sg13g2_nand2_1
-xqb2  qb2 sa_t2 q2 vdd vss sg13g2_nand2_1
-xout2 dout2 q2 vdd vss sg13g2_buf_2
-xq3   q3 sa_c3 qb3 vdd vss sg13g2_nand2_1
-xqb3  qb3 sa_t3 q3 vdd vss sg13g2_nand2_1
-xout3 dout3 q3 vdd vss sg13g2_buf_2
-xq4   q4 sa_c4 qb4 vdd vss sg13g2_nand2_1
-xqb4  qb4 sa_t4 q4 vdd vss sg13g2_nand2_1
-xout4 dout4 q4 vdd vss sg13g2_buf_2
-xq5   q5 sa_c5 qb5 vdd vss sg13g2_nand2_1
-xqb5  qb5 sa_t5 q5 vdd vss sg13g2_nand2_1
-xout5 dout5 q5 vdd vss sg13g2_buf_2
-xq6   q6 sa_c6 qb6 vdd vss sg13g2_nand2_1
-xqb6  qb6 sa_t6 q6 vdd vss sg13g2_nand2_1
-xout6 dout6 q6 vdd vss sg13g2_buf_2
-xq7   q7 sa_c7 qb7 vdd vss sg13g2_nand2_1
-xqb7  qb7 sa_t7 q7 vdd vss sg13g2_nand2_1
-xout7 dout7 q7 vdd vss sg13g2_buf_2
+* DOUT is the latch node itself, the output of an a21oi. A falling sa_c
+* raises it through the PMOS stack of A1. A falling sa_t lowers it through
+* its inverter and the single NMOS of B1, without waiting for the other
+* half of the latch. The inverter of DOUT holds it while both nodes are
+* high. sa_t and sa_c each see one input of the same device sizes
+* (1.12/0.74 um at 0.13 um), so the amplifier stays balanced.
+xfall0 fall0 sa_t0 vdd vss sg13g2_inv_1
+xq0   dout0 sa_c0 qb0 fall0 vdd vss sg13g2_a21oi_1
+xqb0  qb0 dout0 vdd vss sg13g2_inv_1
+xfall1 fall1 sa_t1 vdd vss sg13g2_inv_1
+xq1   dout1 sa_c1 qb1 fall1 vdd vss sg13g2_a21oi_1
+xqb1  qb1 dout1 vdd vss sg13g2_inv_1
+xfall2 fall2 sa_t2 vdd vss sg13g2_inv_1
+xq2   dout2 sa_c2 qb2 fall2 vdd vss sg13g2_a21oi_1
+xqb2  qb2 dout2 vdd vss sg13g2_inv_1
+xfall3 fall3 sa_t3 vdd vss sg13g2_inv_1
+xq3   dout3 sa_c3 qb3 fall3 vdd vss sg13g2_a21oi_1
+xqb3  qb3 dout3 vdd vss sg13g2_inv_1
+xfall4 fall4 sa_t4 vdd vss sg13g2_inv_1
+xq4   dout4 sa_c4 qb4 fall4 vdd vss sg13g2_a21oi_1
+xqb4  qb4 dout4 vdd vss sg13g2_inv_1
+xfall5 fall5 sa_t5 vdd vss sg13g2_inv_1
+xq5   dout5 sa_c5 qb5 fall5 vdd vss sg13g2_a21oi_1
+xqb5  qb5 dout5 vdd vss sg13g2_inv_1
+xfall6 fall6 sa_t6 vdd vss sg13g2_inv_1
+xq6   dout6 sa_c6 qb6 fall6 vdd vss sg13g2_a21oi_1
+xqb6  qb6 dout6 vdd vss sg13g2_inv_1
+xfall7 fall7 sa_t7 vdd vss sg13g2_inv_1
+xq7   dout7 sa_c7 qb7 fall7 vdd vss sg13g2_a21oi_1
+xqb7  qb7 dout7 vdd vss sg13g2_inv_1
 .ends sq_ctrl

@@ -25,6 +25,11 @@ WRITER_LAG_NS = 0.3
 # The replica time at the fast corners, where a 0.8 ns lead leaves no
 # overlap between the two ports' wordlines.
 SHORT_SKEW_NS = 0.25
+# Threshold probes: a read pass and a tail, each diode-connected on 100 nA
+# per square, switched on once the supply has ramped.
+READ_PASS_W_UM, READ_PASS_L_UM = 1.0, 0.13
+TAIL_W_UM, TAIL_L_UM = 0.7, 0.13
+THRESHOLD_NA_PER_SQUARE = 100.0
 
 # CYCLES
 # (port A op, port B op, A clock offset ns, B clock offset ns, flags)
@@ -105,7 +110,7 @@ def port_inputs(port, cycles):
             **{f"din{b}": data[b] for b in range(8)}}
 
 
-def harness(title, cycles, split_array=False):
+def harness(title, cycles, split_array=False, odd_latch_node="q"):
     lines = [
         title,
         HEADER,
@@ -160,7 +165,7 @@ def harness(title, cycles, split_array=False):
         for b in range(8):
             lines.append(f"x{p}_load{b} {p}_load{b} {p}_dout{b} vdd_bench 0 sg13g2_buf_1")
             lines.append(f"c{p}_load{b} {p}_dout{b} 0 5f")
-    lines += power_up_seeds()
+    lines += power_up_seeds(odd_latch_node)
     return lines
 
 
@@ -170,7 +175,7 @@ def cell_node(row, column, name):
     return f"xdut.xarray.xcell_{row}_{column}_{name}"
 
 
-def power_up_seeds():
+def power_up_seeds(odd_latch_node="q"):
     """Initial conditions that stand in for the mismatch picking each latch's power-up state.
 
     Identical symmetric cells otherwise balance at their metastable point
@@ -186,16 +191,62 @@ def power_up_seeds():
             seeds.append(f"v({cell_node(r, c, node)})=50m")
     for p in "ab":
         for b in range(8):
-            node = "q" if b % 2 else "qb"
-            seeds.append(f"v(xdut.xport_{p}.xctrl.{node}{b})=50m")
+            if b % 2 == 0:
+                seeds.append(f"v(xdut.xport_{p}.xctrl.qb{b})=50m")
+            elif odd_latch_node == "q":
+                seeds.append(f"v(xdut.xport_{p}.xctrl.q{b})=50m")
+            else:
+                seeds.append(f"v({p}_dout{b})=50m")
     for i in range(0, len(seeds), 6):
         lines.append(".ic " + " ".join(seeds[i:i + 6]))
     return lines
 
 
-def deck(cycles=CYCLES, title="Squent pattern bench, both ports at 50 MHz"):
+def threshold_probes():
+    """The read pass and the tail at the run's corner, each diode-connected on
+    a constant current from the bench supply. The pass's gate settles at
+    VDD - |V_tp| and the tail's at V_tn."""
+    on = f"{RAMP_NS + 2:.0f}n"
+    full = f"{RAMP_NS + 4:.0f}n"
+    pass_na = THRESHOLD_NA_PER_SQUARE * READ_PASS_W_UM / READ_PASS_L_UM
+    tail_na = THRESHOLD_NA_PER_SQUARE * TAIL_W_UM / TAIL_L_UM
+    return [
+        "",
+        "* THRESHOLD PROBES",
+        "* A read pass and an amplifier tail, each diode-connected on 100 nA per",
+        "* square. The post program reads VDD - |V_tp| and V_tn from their gates.",
+        f"xthreshold_pass threshold_pass threshold_pass vdd_bench vdd_bench sg13_lv_pmos "
+        f"w={READ_PASS_W_UM:.2f}u l={READ_PASS_L_UM:.2f}u",
+        f"ithreshold_pass threshold_pass 0 pwl 0 0 {on} 0 {full} {pass_na:.0f}n",
+        f"xthreshold_tail threshold_tail threshold_tail 0 0 sg13_lv_nmos w={TAIL_W_UM:.2f}u l={TAIL_L_UM:.2f}u",
+        f"ithreshold_tail vdd_bench threshold_tail pwl 0 0 {on} 0 {full} {tail_na:.0f}n",
+    ]
+
+
+def register_seeds():
+    """50 mV on the slave latch of every other register of sq_ctrl, and on
+    the complement node of busy and of its dummy. Unseeded, a register could
+    still be resolving after the ramp, and a late flip stopped the run on
+    timestep too small (doc/notes/power-up-registers.md)."""
+    registers = ["xreg_sel", "xreg_a1", "xreg_a2", "xreg_a3", "xreg_a4", "xreg_we"]
+    registers += [f"xreg_d{b}" for b in range(8)]
+    seeds = []
+    for p in "ab":
+        seeds += [f"v(xdut.xport_{p}.xctrl.{flop}.net5)=50m" for k, flop in enumerate(registers) if k % 2]
+        seeds += [f"v(xdut.xport_{p}.xctrl.{flop}.net2)=50m" for flop in ("xbusy", "xready")]
+    lines = ["* The slave latches of every other register, and busy and its dummy clear"]
+    for i in range(0, len(seeds), 4):
+        lines.append(".ic " + " ".join(seeds[i:i + 4]))
+    return lines
+
+
+def deck(cycles=CYCLES, title="Squent pattern bench, both ports at 50 MHz", probes=False):
     stop = cycle_start(len(cycles)) + 2.0
-    lines = harness(title, cycles)
+    # The DOUT latch is an a21oi and an inverter with no node q, so the odd
+    # bits take their seed on DOUT itself.
+    lines = harness(title, cycles, odd_latch_node="dout" if probes else "q")
+    if probes:
+        lines += register_seeds() + threshold_probes()
     idd = [k for k, c in enumerate(cycles) if "idd" in c[4]] or [0, len(cycles) - 1]
     saved = ["v(vdd)", "v(a_clk)", "v(b_clk)"]
     for p in "ab":
@@ -211,6 +262,12 @@ def deck(cycles=CYCLES, title="Squent pattern bench, both ports at 50 MHz"):
     written = sorted({op[1] >> 1 for c in cycles for op in c[:2] if op and op[0] == "W"})
     saved += [f"v({cell_node(r, c, n)})" for r in written for c in range(16) for n in ("q", "qb")]
     saved += [f"v(xdut.{p}_{line}{c})" for p in "ab" for line in ("bl", "blb") for c in range(16)]
+    if probes:
+        saved += ["v(threshold_pass)", "v(threshold_tail)"]
+        # The access chain's events, for reading one read by hand
+        saved += [f"v(xdut.xport_{p}.{n})" for p in "ab"
+                  for n in ("xctrl.busy", "xctrl.ready", "wl_enable", "xctrl.trip")]
+        saved += ["v(xdut.a_rbl)", "v(xdut.b_rbl)"]
     wordlines = [f"xdut.{p}_wl{r}" for p in "ab" for r in range(16)] + ["xdut.a_rwl", "xdut.b_rwl"]
     lines += [
         "",
@@ -313,7 +370,7 @@ def table(cycles=CYCLES):
 
 
 def main():
-    pathlib.Path("benches/pattern.sp").write_text(deck())
+    pathlib.Path("benches/pattern.sp").write_text(deck(probes=True))
     pathlib.Path("benches/pattern_table.txt").write_text(table())
     pathlib.Path("benches/standby.sp").write_text(standby())
 

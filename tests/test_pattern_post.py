@@ -14,9 +14,9 @@ EDGES_A = [10e-9, 30e-9, 50e-9, 70e-9]
 EDGES_B = [10e-9, 30e-9, 50.5e-9, 70e-9]
 
 
-def step(time, at, low, high):
-    """A 50 ps ramp from low to high starting at 'at'."""
-    return low + (high - low) * np.clip((time - at) / 50e-12, 0, 1)
+def step(time, at, low, high, duration=50e-12):
+    """A ramp from low to high starting at 'at', 50 ps unless told."""
+    return low + (high - low) * np.clip((time - at) / duration, 0, 1)
 
 
 TABLE_OPS = {"a": [0, 1, 0, 1], "b": [1, 0, 1, 0]}
@@ -28,9 +28,13 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
           isolation_a=100e-12, isolation_b=100e-12, precharge_a=180e-12, precharge_b=180e-12,
           flip_a=200e-12, flip_b=200e-12, bitline_a=-200e-12, bitline_b=-200e-12, stuck_cell=None,
           resolve_a=100e-12, resolve_b=100e-12, release_a=600e-12, release_b=600e-12,
-          unresolved_a=False):
+          unresolved_a=False, ramp=50e-12, pass_level=0.9, tail_level=0.3):
+    """pass_level and tail_level are the probes' VDD - |V_tp| and V_tn. ramp
+    is the rise time of SAE and of the isolation line's return."""
     time = np.arange(0, 90e-9, STEP)
-    columns = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    columns = {"time": time, "v(vdd)": np.full_like(time, VDD),
+               "v(threshold_pass)": np.full_like(time, pass_level),
+               "v(threshold_tail)": np.full_like(time, tail_level)}
     for port, edges in (("a", EDGES_A), ("b", EDGES_B)):
         clock = np.zeros_like(time)
         for t in edges:
@@ -48,7 +52,7 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
     for port, edges, dv, first, second in (("a", EDGES_A, dv_a, 1, -1), ("b", EDGES_B, dv_b, -1, 1)):
         sae = np.zeros_like(time)
         for t in edges[1:3]:
-            sae += step(time, t + 1.5e-9, 0, VDD) - step(time, t + 3e-9, 0, VDD)
+            sae += step(time, t + 1.5e-9, 0, VDD, ramp) - step(time, t + 3e-9, 0, VDD)
         columns[f"v(xdut.xport_{port}.sae)"] = sae
         # Differential sign follows the data read in each cycle.
         sign = np.where(time < edges[2], first, second)
@@ -57,7 +61,7 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
         resolve = resolve_a if port == "a" else resolve_b
         fall = np.zeros_like(time)
         for t in edges[1:3]:
-            crossing = t + SAE_DELAY + 25e-12
+            crossing = t + SAE_DELAY + ramp / 2
             level = VDD - 0.2 - abs(dv) / 2
             # The fall starts 20 ps after the crossing, clear of the sample
             # at which the differential is read.
@@ -79,14 +83,14 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
         for k, t in enumerate(edges):
             address = TABLE_OPS[port][k]
             half = address & 1
-            read_b[half] -= step(time, t + 0.2e-9, 0, VDD) - step(time, t + 1.5e-9 - isolation, 0, VDD)
+            read_b[half] -= step(time, t + 0.2e-9, 0, VDD) - step(time, t + 1.5e-9 - isolation, 0, VDD, ramp)
             lines[address >> 1] += step(time, t + 1.0e-9, 0, VDD) - step(time, t + 2.0e-9, 0, VDD)
             precharge += step(time, t + 0.5e-9, 0, VDD) - step(time, t + 2.0e-9 + gap, 0, VDD)
         # busy_reset_b falls before SAE and rises again 'release' after SAE crosses half supply
         release = release_a if port == "a" else release_b
         trip = np.full_like(time, VDD)
         for t in edges[1:3]:
-            trip -= step(time, t + 1.3e-9, 0, VDD) - step(time, t + SAE_DELAY + 25e-12 + release - 25e-12, 0, VDD)
+            trip -= step(time, t + 1.3e-9, 0, VDD) - step(time, t + SAE_DELAY + ramp / 2 + release - 25e-12, 0, VDD)
         columns[f"v(xdut.xport_{port}.xctrl.busy_reset_b)"] = trip
         columns[f"v(xdut.xport_{port}.read_b0)"] = read_b[0]
         columns[f"v(xdut.xport_{port}.read_b1)"] = read_b[1]
@@ -209,7 +213,9 @@ def test_unresolved_amplifier_is_an_error(tmp_path):
 def test_known_event_order_margins(tmp_path):
     _, figures = run(waves(tmp_path, isolation_a=100e-12, isolation_b=60e-12,
                            precharge_a=180e-12, precharge_b=300e-12))
-    assert figures["isolation_to_sae_ps"] == pytest.approx(60.0, abs=1.0)
+    # The line passes VDD - |V_tp| (75%) 37.5 ps into its 50 ps ramp and SAE
+    # passes V_tn (25%) 12.5 ps into its own.
+    assert figures["isolation_to_sae_ps"] == pytest.approx(35.0, abs=1.0)
     # The wordline is timed at 10% falling, 45 ps into its 50 ps ramp, and
     # precharge at 50%, 25 ps into its ramp.
     assert figures["wordline_to_precharge_ps"] == pytest.approx(160.0, abs=1.0)
@@ -220,13 +226,64 @@ def test_event_order_worst_in_both_orders(tmp_path):
                          precharge_a=300e-12, precharge_b=180e-12))
     _, second = run(waves(tmp_path, isolation_a=100e-12, isolation_b=60e-12,
                           precharge_a=180e-12, precharge_b=300e-12))
+    assert first["isolation_to_sae_ps"] == pytest.approx(35.0, abs=1.0)
     assert first["isolation_to_sae_ps"] == pytest.approx(second["isolation_to_sae_ps"], abs=1.0)
     assert first["wordline_to_precharge_ps"] == pytest.approx(second["wordline_to_precharge_ps"], abs=1.0)
 
 
 def test_sae_before_isolation_reads_negative(tmp_path):
     _, figures = run(waves(tmp_path, isolation_a=-200e-12))
-    assert figures["isolation_to_sae_ps"] == pytest.approx(-200.0, abs=1.0)
+    assert figures["isolation_to_sae_ps"] == pytest.approx(-225.0, abs=1.0)
+
+
+# THRESHOLD ORDER
+# With 400 ps edges the line passes 75% at 300 ps and SAE passes 25% at
+# 100 ps, so a line that starts 300 ps ahead of SAE leads by 100 ps.
+
+def test_order_margin_at_the_thresholds(tmp_path):
+    _, figures = run(waves(tmp_path, isolation_a=300e-12, isolation_b=300e-12, ramp=400e-12))
+    assert figures["isolation_to_sae_ps"] == pytest.approx(100.0, abs=2.0)
+
+
+def test_order_margin_at_half_supply_probes(tmp_path):
+    _, figures = run(waves(tmp_path, isolation_a=300e-12, isolation_b=300e-12, ramp=400e-12,
+                           pass_level=0.6, tail_level=0.6))
+    assert figures["isolation_to_sae_ps"] == pytest.approx(300.0, abs=2.0)
+
+
+def test_order_margin_follows_the_probe_levels(tmp_path):
+    # 0.8 V is passed at 267 ps and 0.4 V at 133 ps
+    _, figures = run(waves(tmp_path, isolation_a=300e-12, isolation_b=300e-12, ramp=400e-12,
+                           pass_level=0.8, tail_level=0.4))
+    assert figures["isolation_to_sae_ps"] == pytest.approx(166.7, abs=2.0)
+
+
+def test_order_margin_worst_in_both_orders(tmp_path):
+    _, first = run(waves(tmp_path, isolation_a=300e-12, isolation_b=200e-12, ramp=400e-12))
+    _, second = run(waves(tmp_path, isolation_a=200e-12, isolation_b=300e-12, ramp=400e-12))
+    assert first["isolation_to_sae_ps"] == pytest.approx(0.0, abs=2.0)
+    assert second["isolation_to_sae_ps"] == pytest.approx(first["isolation_to_sae_ps"], abs=2.0)
+
+
+@pytest.mark.parametrize("levels", [{"pass_level": VDD}, {"tail_level": 0.0}, {"pass_level": 0.01}])
+def test_unbiased_threshold_probe_fails(tmp_path, levels):
+    result, figures = run(waves(tmp_path, **levels))
+    assert result.returncode != 0
+    assert "probe is not biased" in result.stderr
+    assert not figures
+
+
+def test_waves_without_probes_print_no_order_figure(tmp_path):
+    # The model bench's short read has no probes. The figure is then left
+    # out, never printed as a pass.
+    sys.path.insert(0, str(POST.parent))
+    import pattern_post
+    path = waves(tmp_path, drop="v(threshold_pass)")
+    out = []
+    errors = pattern_post.check(pattern_post.read_table(str(TABLE)), pattern_post.read_waves(str(path)), out)
+    assert errors == 0
+    assert not any(line.startswith("isolation_to_sae_ps") for line in out)
+    assert any(line.startswith("t_clk_dout_ns") for line in out)
 
 
 def test_worst_is_the_same_in_both_orders(tmp_path):
@@ -257,7 +314,8 @@ def test_write_that_changes_dout_is_an_error(tmp_path):
 @pytest.mark.parametrize("options", [{"drop": "v(b_dout4)"}, {"drop": "v(xdut.xport_a.sae)"},
                                      {"drop": "v(xdut.xport_b.precharge_b)"}, {"garble": True},
                                      {"drop": "v(xdut.xport_a.xctrl.busy_reset_b)"},
-                                     {"drop": "v(xdut.xarray.xcell_0_3.qb)"}, {"drop": "v(xdut.b_blb6)"}])
+                                     {"drop": "v(xdut.xarray.xcell_0_3.qb)"}, {"drop": "v(xdut.b_blb6)"},
+                                     {"drop": "v(threshold_pass)"}, {"drop": "v(threshold_tail)"}])
 def test_garbled_waves_fail(tmp_path, options):
     result, figures = run(waves(tmp_path, **options))
     assert result.returncode != 0

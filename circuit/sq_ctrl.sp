@@ -74,18 +74,21 @@ xrd0_drv  read_b0 read_on0 vdd vss sg13g2_inv_4
 xrd1_drv  read_b1 read_on1 vdd vss sg13g2_inv_4
 
 * SENSE ENABLE
-* One NAND and one inverter from the far end of the isolation lines. The
-* unselected line is already high, so the NAND waits on the selected one.
-* The three-high NMOS stack puts its threshold above half supply, and with
-* the inverter's delay the line is past VDD - |V_tp|, where the read pass
-* is off, before SAE reaches the tails' V_tn. The allow input, set by the
-* trip in a read only, arrives a gate ahead of either line and keeps SAE
-* low in writes and while the select register changes.
-xsae_allow sae_allow trip read_mode vdd vss sg13g2_and2_1
-xsae_gate sae_b read_b0 read_b1 sae_allow vdd vss sg13g2_nand3_1
+* One gate and one inverter from the far end of the isolation lines. The
+* a22oi waits on the selected line alone, since the allow input of the
+* other half is low. Each branch is a two-high NMOS stack, whose threshold
+* lies above half supply, and with the inverter's delay the line is past
+* VDD - |V_tp|, where the read pass is off, before SAE reaches the tails'
+* V_tn. The allow inputs, set by the trip in a read only, arrive two gates
+* ahead of the line and keep SAE low in writes and while the select
+* register changes. Each line drives the device at the top of its stack
+* (A1 and B2).
+xsae_allow0 sae_allow0 select0 read_mode trip vdd vss sg13g2_and3_1
+xsae_allow1 sae_allow1 select1 read_mode trip vdd vss sg13g2_and3_1
+xsae_gate sae_b read_b0 sae_allow0 sae_allow1 read_b1 vdd vss sg13g2_a22oi_1
 * Eight tails of 0.7 um and the wire across the columns, about 20 fF. An
-* inv_4 or inv_8 loads the NAND3 more than it speeds SAE, and both were
-* slower than the inv_2 at ss_cold.
+* inv_4 or inv_8 loads the first gate more than it speeds SAE, and both
+* were slower than the inv_2 at ss_cold.
 xsae_drv  sae sae_b vdd vss sg13g2_inv_2
 
 * AMPLIFIER PRECHARGE
@@ -110,30 +113,31 @@ xwr1      write1 wl_enable write_mode select1 vdd vss sg13g2_and3_2
 * raises it through the PMOS stack of A1. A falling sa_t lowers it through
 * its inverter and the single NMOS of B1, without waiting for the other
 * half of the latch. The inverter of DOUT holds it while both nodes are
-* high. sa_t and sa_c each see one input of the same device sizes
-* (1.12/0.74 um at 0.13 um), so the amplifier stays balanced.
-xfall0 fall0 sa_t0 vdd vss sg13g2_inv_1
-xq0   dout0 sa_c0 qb0 fall0 vdd vss sg13g2_a21oi_1
+* high. The _2 sizes halve the series PMOS stack that sets a rising bit,
+* and sa_t and sa_c each see one input of the same device sizes
+* (2.24/1.48 um at 0.13 um), so the amplifier stays balanced.
+xfall0 fall0 sa_t0 vdd vss sg13g2_inv_2
+xq0   dout0 sa_c0 qb0 fall0 vdd vss sg13g2_a21oi_2
 xqb0  qb0 dout0 vdd vss sg13g2_inv_1
-xfall1 fall1 sa_t1 vdd vss sg13g2_inv_1
-xq1   dout1 sa_c1 qb1 fall1 vdd vss sg13g2_a21oi_1
+xfall1 fall1 sa_t1 vdd vss sg13g2_inv_2
+xq1   dout1 sa_c1 qb1 fall1 vdd vss sg13g2_a21oi_2
 xqb1  qb1 dout1 vdd vss sg13g2_inv_1
-xfall2 fall2 sa_t2 vdd vss sg13g2_inv_1
-xq2   dout2 sa_c2 qb2 fall2 vdd vss sg13g2_a21oi_1
+xfall2 fall2 sa_t2 vdd vss sg13g2_inv_2
+xq2   dout2 sa_c2 qb2 fall2 vdd vss sg13g2_a21oi_2
 xqb2  qb2 dout2 vdd vss sg13g2_inv_1
-xfall3 fall3 sa_t3 vdd vss sg13g2_inv_1
-xq3   dout3 sa_c3 qb3 fall3 vdd vss sg13g2_a21oi_1
+xfall3 fall3 sa_t3 vdd vss sg13g2_inv_2
+xq3   dout3 sa_c3 qb3 fall3 vdd vss sg13g2_a21oi_2
 xqb3  qb3 dout3 vdd vss sg13g2_inv_1
-xfall4 fall4 sa_t4 vdd vss sg13g2_inv_1
-xq4   dout4 sa_c4 qb4 fall4 vdd vss sg13g2_a21oi_1
+xfall4 fall4 sa_t4 vdd vss sg13g2_inv_2
+xq4   dout4 sa_c4 qb4 fall4 vdd vss sg13g2_a21oi_2
 xqb4  qb4 dout4 vdd vss sg13g2_inv_1
-xfall5 fall5 sa_t5 vdd vss sg13g2_inv_1
-xq5   dout5 sa_c5 qb5 fall5 vdd vss sg13g2_a21oi_1
+xfall5 fall5 sa_t5 vdd vss sg13g2_inv_2
+xq5   dout5 sa_c5 qb5 fall5 vdd vss sg13g2_a21oi_2
 xqb5  qb5 dout5 vdd vss sg13g2_inv_1
-xfall6 fall6 sa_t6 vdd vss sg13g2_inv_1
-xq6   dout6 sa_c6 qb6 fall6 vdd vss sg13g2_a21oi_1
+xfall6 fall6 sa_t6 vdd vss sg13g2_inv_2
+xq6   dout6 sa_c6 qb6 fall6 vdd vss sg13g2_a21oi_2
 xqb6  qb6 dout6 vdd vss sg13g2_inv_1
-xfall7 fall7 sa_t7 vdd vss sg13g2_inv_1
-xq7   dout7 sa_c7 qb7 fall7 vdd vss sg13g2_a21oi_1
+xfall7 fall7 sa_t7 vdd vss sg13g2_inv_2
+xq7   dout7 sa_c7 qb7 fall7 vdd vss sg13g2_a21oi_2
 xqb7  qb7 dout7 vdd vss sg13g2_inv_1
 .ends sq_ctrl

@@ -1,0 +1,99 @@
+# Access chain of the port control
+
+## Design
+
+A read on one port runs through this chain in circuit/sq_ctrl.sp, each step started by the one before it:
+
+1. The clock loads the address, mode and data registers, busy, and a dummy register of the same flop.
+2. The wordline enable rises once busy and the dummy register are set. The predecoders and the selected row driver open the wordline, and the replica wordline leaves with it.
+3. The replica bitline falls to the trip inverter's threshold. The trip turns the selected read pass off through the isolation line.
+4. SAE is taken from the far end of the isolation lines through one gate and one inverter.
+5. The amplifier resolves, and its falling node sets the DOUT latch.
+
+Writes follow the same enable. The write drivers and the write pass wait for the wordline enable, which waits for the registers, so the address, data and select registers have settled before either moves.
+
+### Wordline enable
+
+The fixed delay gate (sg13g2_dlygate4sd1_1) is gone. A dummy register, xready, is the same sg13g2_dfrbp_1 as the address, select and mode registers. Its Q is the later of the flop's two outputs (Q_N drives Q through one more inverter), and it carries 5.2 um of gate, more than the most loaded register line (write_mode, 4.4 um). The enable is a NAND2 of busy and the dummy's Q and an inverter, so it rises at least two gates after the slowest register output has settled, at every corner.
+
+The dummy's D is the access enable, not a tie to vdd. A flop with D high would load a 1 in every idle cycle, and since busy clears it only at the trip, the next access after an idle cycle would open on busy alone. With D on the enable it clears with busy and loads only when busy does.
+
+### Sense enable
+
+SAE stays causal. It is taken from the far end of the isolation lines through an sg13g2_a22oi_1 and an sg13g2_inv_2, in place of the AND4 and buf_4. Each branch of the a22oi is one isolation line over its allow input, which is the half's select, read_mode and the trip (sg13g2_and3_1). Only the selected half's allow is high, so the gate waits on the selected line alone. The allow inputs keep SAE low in writes, where both lines are high, and while the select register changes at the start of a read. They come from the trip two gates before the isolation line does.
+
+The order with the read pass is kept by threshold, not by a matched delay. The read pass turns off when its gate passes V_BL - |V_tp|, while a tail conducts from V_tn. The a22oi's two-high NMOS stacks put its switching point above half supply, and the inverter's delay covers the rest of the line's rise. At ff_hot that leaves 58 ps between the line passing VDD - |V_tp| (81% of the supply there) and SAE passing V_tn (21%).
+
+### DOUT latch
+
+DOUT is the latch node itself, the output of an sg13g2_a21oi_2, with an sg13g2_inv_1 from DOUT back to A2 to hold it. sa_c drives A1 and an sg13g2_inv_2 of sa_t drives B1.
+
+| Amplifier result | Path to DOUT |
+|---|---|
+| sa_c falls (a 1) | the a21oi's PMOS stack of A1 and B1 pulls DOUT up |
+| sa_t falls (a 0) | the inverter of sa_t turns on B1's single NMOS, which pulls DOUT down |
+| both high | the inverter of DOUT holds it through A2 |
+
+A falling bit no longer waits for the other half of an SR latch, and neither edge passes an output buffer. A rising bit passes one gate and a falling bit passes the inverter of sa_t and the same gate. A CMOS gate turns a falling input into a rising output, so a falling DOUT needs two inversions after a falling amplifier node. A write leaves both amplifier nodes high, so DOUT holds through writes, and the nodes fall once per read, so DOUT changes at most once per read. In every run below, no bit of DOUT crossed half supply more than once in a cycle, none crossed in a write cycle, and a held bit moved by at most 35 mV.
+
+sa_t and sa_c each see one input of the same device sizes, 2.24 um PMOS and 1.48 um NMOS at 0.13 um (inv_2 input and a21oi_2 A1 input), so the amplifier stays balanced.
+
+## Sizes
+
+| Instance | Cell | Load | Reason |
+|---|---|---|---|
+| xready | sg13g2_dfrbp_1 | enable NAND2, one AND3 input | Same flop as the registers it stands for, at least their largest load |
+| xenable_b, xenable | sg13g2_nand2_2, sg13g2_inv_4 | 16.7 um of NAND3 enable gates | Two stages at a fanout near 2. The and2_2 took 0.47 ns at ss_cold from its input at half supply, the nand2_2 and inv_4 0.37 ns |
+| xsae_allow0, xsae_allow1 | sg13g2_and3_1 | one a22oi input | Off the critical path |
+| xsae_gate | sg13g2_a22oi_1 | inv_2 input | Two-high stacks. A nand3_1 of both lines and one allow was 0.06 ns slower at ss_cold |
+| xsae_drv | sg13g2_inv_2 | eight tails of 0.7 um and 11.8 fF of wire, about 20 fF | An inv_4 or inv_8 loads the first gate more than it speeds SAE. Isolation to SAE at ss_cold was 0.51 ns with the inv_2, 0.60 with the inv_4 and 0.82 with the inv_8 |
+| xq0 to xq7 | sg13g2_a21oi_2 | DOUT pin, holding inverter | The rising bit crosses its series PMOS stack. The a21oi_1 gave 0.73 ns from SAE to a rising DOUT at ss_cold, the a21oi_2 0.62 ns |
+| xfall0 to xfall7 | sg13g2_inv_2 | B1 of the a21oi_2 | Same input sizes as A1, for a balanced amplifier |
+| xqb0 to xqb7 | sg13g2_inv_1 | A2 | Holds DOUT only |
+
+The timings in this table come from the read slice at ss_cold (benches/model_slice.sp with the corner's models, run by hand in ngspice, schematic column 0 and replica with the extracted wire loads), one variant at a time.
+
+## One read, event by event
+
+Port A, cycle 20 of the pattern, a read of address 31 after a read of address 30, so every bit of DOUT rises. Times from the clock pin at half supply. The runs are `signoff sim signoff/squent.toml pattern --corner ss_cold` and `--corner ff_cold`, array extracted, waveforms read by hand. Levels at half supply unless the row says otherwise.
+
+EVENTS_TABLE
+
+## Isolation before SAE at the thresholds
+
+The pattern deck now carries two probes typed out by scripts/pattern.py: a PMOS of the read pass's size (1.0/0.13 um) and an NMOS of the tail's size (0.7/0.13 um), each diode-connected on a constant current of 100 nA per square from the bench supply, switched on after the ramp. The PMOS's gate sits at VDD - |V_tp| and the NMOS's at V_tn, at the corner and temperature of the run. benches/pattern_post.py times the selected isolation line rising past the first and SAE rising past the second, at each instant's probe level, and prints the smallest difference over the pattern's reads as isolation_to_sae_ps. A probe outside 5 to 95% of the supply fails the run, and a deck without probes (the model bench's short read) prints no such figure.
+
+| Corner | VDD - \|V_tp\| | V_tn |
+|---|---|---|
+| ss_cold | 0.368 V (41%) | 0.521 V (58%) |
+| ff_cold | 0.923 V (70%) | 0.403 V (30%) |
+| ff_hot | 1.064 V (81%) | 0.280 V (21%) |
+
+At ss_cold the thresholds are near half supply and the margin is large. At ff_hot the line must climb to 81% while the tails start at 21%, which is the case of review finding W3. The old AND4 and buf_4 chain, measured at the same thresholds in the read slice, gave 870 ps at ss_cold, 151 ps at ff_cold and 153 ps at ff_hot. The new chain gives less margin at ff because it is faster, and it stays positive at every corner.
+
+## Pattern figures
+
+`signoff sim signoff/squent.toml pattern --corner CORNER --out build/runs/pattern_CORNER`, array extracted, periphery schematic, with the committed deck. "Before" is the extracted column of the README, from the CI run of commit 0f26b65, whose isolation figure was taken at half supply on both edges.
+
+PATTERN_TABLE
+
+dV at SAE does not move, since the path from the trip to isolation is unchanged and the amplifier's nodes freeze at isolation. SAE comes earlier after the trip, so the release ratio at ff rises. The wider DOUT gates add about 2.5 fF to each amplifier node and the two AND3s load the trip, which slows the resolve a little.
+
+## First cut
+
+The first version had an sg13g2_nand3_1 of both lines and one allow (trip and read_mode) before the inv_2, an sg13g2_and2_2 enable, and an a21oi_1 latch with inv_1 inputs. Same commands, array extracted:
+
+| Corner | Clock to DOUT (ns) | dV (mV) | Isolation to SAE at the thresholds (ps) | Row closed to precharge (ps) | Write overlap ratio | Release ratio |
+|---|---|---|---|---|---|---|
+| ss_cold | 4.990 | 155.0 | 539.9 | 591.7 | 4.18 | 3.11 |
+| ff_cold | 1.004 | 269.8 | 78.9 | 126.3 | 4.46 | 3.26 |
+| ff_hot | 1.108 | 239.4 | 69.2 | 138.4 | 4.58 | 2.88 |
+
+All three had 0 errors in 232 bits.
+
+## What is left
+
+Clock to DOUT at ss_cold is REMAINING_SS ns against the 4.5 ns asked, though 1.2 ns shorter than before. In the read above, the part that the control sets is clock to enable, isolation to SAE and SAE to DOUT. The rest lies in blocks that this change does not touch:
+
+- Enable to wordline takes 1.45 ns at ss_cold, 0.59 ns of it in the predecoder's NAND3 (three-high, enable on top, 12 fF of predecode wire and four NOR inputs) and 0.56 ns in the row NOR2's series PMOS (read slice at ss_cold). A NAND2 predecoder or a wider NOR would take several hundred ps off, and the replica's NAND3 in sq_ctrl must then follow it.
+- Trip to isolation takes 0.63 ns. It is most of the window that makes dV, so shortening it costs dV unless the replica is retimed with it.

@@ -113,7 +113,7 @@ xwr1      write1 wl_enable write_mode select1 vdd vss sg13g2_and3_2
 * raises it through the PMOS stack of A1. A falling sa_t lowers it through
 * its inverter and the single NMOS of B1, without waiting for the other
 * half of the latch. The inverter of DOUT holds it while both nodes are
-* high. The _2 sizes halve the series PMOS stack that sets a rising bit,
+* high. The _2 sizes double the series PMOS stack that sets a rising bit,
 * and sa_t and sa_c each see one input of the same device sizes
 * (2.24/1.48 um at 0.13 um), so the amplifier stays balanced.
 xfall0 fall0 sa_t0 vdd vss sg13g2_inv_2

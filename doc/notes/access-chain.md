@@ -34,7 +34,7 @@ DOUT is the latch node itself, the output of an sg13g2_a21oi_2, with an sg13g2_i
 | sa_t falls (a 0) | the inverter of sa_t turns on B1's single NMOS, which pulls DOUT down |
 | both high | the inverter of DOUT holds it through A2 |
 
-A falling bit no longer waits for the other half of an SR latch, and neither edge passes an output buffer. A rising bit passes one gate and a falling bit passes the inverter of sa_t and the same gate. A CMOS gate turns a falling input into a rising output, so a falling DOUT needs two inversions after a falling amplifier node. A write leaves both amplifier nodes high, so DOUT holds through writes, and the nodes fall once per read, so DOUT changes at most once per read. In every run below, no bit of DOUT crossed half supply more than once in a cycle, none crossed in a write cycle, and a held bit moved by at most 35 mV.
+A falling bit no longer waits for the other half of an SR latch, and neither edge passes an output buffer. A rising bit passes one gate and a falling bit passes the inverter of sa_t and the same gate. A CMOS gate turns a falling input into a rising output, so a falling DOUT needs two inversions after a falling amplifier node. A write leaves both amplifier nodes high, so DOUT holds through writes, and the nodes fall once per read, so DOUT changes at most once per read. In every run below, no bit of DOUT crossed half supply more than once in a cycle, none crossed in a write cycle, and a held bit moved by at most 44 mV, counted from the waveforms of the five pattern runs below.
 
 sa_t and sa_c each see one input of the same device sizes, 2.24 um PMOS and 1.48 um NMOS at 0.13 um (inv_2 input and a21oi_2 A1 input), so the amplifier stays balanced.
 
@@ -55,9 +55,21 @@ The timings in this table come from the read slice at ss_cold (benches/model_sli
 
 ## One read, event by event
 
-Port A, cycle 20 of the pattern, a read of address 31 after a read of address 30, so every bit of DOUT rises. Times from the clock pin at half supply. The runs are `signoff sim signoff/squent.toml pattern --corner ss_cold` and `--corner ff_cold`, array extracted, waveforms read by hand. Levels at half supply unless the row says otherwise.
+Port A, cycle 15 of the pattern, reads address 0, which port B wrote to FF in cycle 12, after reading 00 there in cycle 8, so every bit of DOUT rises. Port B reads the same row 0.25 ns later. It is the slowest read of the pattern at ss_cold. Times from the clock pin at half supply. The runs are `signoff sim signoff/squent.toml pattern --corner ss_cold` and `--corner ff_cold`, array extracted, waveforms read by hand. Levels at half supply unless the row says otherwise.
 
-EVENTS_TABLE
+| Event | ss_cold (ns) | ff_cold (ns) |
+|---|---|---|
+| Clock | 0 | 0 |
+| Busy | 0.790 | 0.154 |
+| Dummy register | 0.882 | 0.171 |
+| Wordline enable | 1.238 | 0.250 |
+| Wordline 0 | 2.706 | 0.544 |
+| Trip | 3.080 | 0.606 |
+| Isolation line past VDD - \|V_tp\| | 3.709 | 0.757 |
+| SAE past V_tn | 4.209 | 0.835 |
+| SAE at half supply | 4.188 | 0.849 |
+| Last amplifier node down to half supply | 4.448 | 0.903 |
+| Last DOUT bit | 4.836 | 0.969 |
 
 ## Isolation before SAE at the thresholds
 
@@ -73,11 +85,22 @@ At ss_cold the thresholds are near half supply and the margin is large. At ff_ho
 
 ## Pattern figures
 
-`signoff sim signoff/squent.toml pattern --corner CORNER --out build/runs/pattern_CORNER`, array extracted, periphery schematic, with the committed deck. "Before" is the extracted column of the README, from the CI run of commit 0f26b65, whose isolation figure was taken at half supply on both edges.
+`signoff sim signoff/squent.toml pattern --corner CORNER --out build/runs/pattern_CORNER`, array extracted, periphery schematic, with the committed deck. The figure in brackets is the one before this change, the extracted column of the README from the CI run of commit 0f26b65. Its isolation figure was taken at half supply on both edges, so it is not comparable with the new one.
 
-PATTERN_TABLE
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Errors (bits) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| Bits compared | 232 (232) | 232 (232) | 232 (232) | 232 (232) | 232 (232) |
+| Clock to DOUT (ns) | 1.50 (1.87) | 4.84 (6.03) | 3.97 (4.98) | 0.99 (1.24) | 1.09 (1.38) |
+| dV at SAE, same-row reads (mV) | 237 (233) | 155 (155) | 164 (160) | 272 (268) | 242 (237) |
+| Isolation past VDD - \|V_tp\| to SAE past V_tn (ps) | 108 (251) | 454 (835) | 330 (681) | 67 (168) | 58 (188) |
+| Row closed to precharge (ps) | 184 (183) | 594 (587) | 484 (483) | 127 (126) | 138 (138) |
+| Write overlap over three flip times | 4.61 (4.70) | 4.22 (4.21) | 4.44 (4.49) | 4.52 (4.59) | 4.63 (4.70) |
+| SAE to release over three resolve times | 3.09 (3.39) | 3.12 (3.42) | 2.87 (3.09) | 3.06 (3.39) | 2.63 (2.87) |
+| Idle wordline peak (mV) | 0.0011 (0.001) | 0.0003 (0.0002) | 0.0016 (0.002) | 0.0014 (0.001) | 0.0257 (0.03) |
+| Supply current, both ports reading (uA) | 255 (243) | 179 (172) | 184 (176) | 291 (277) | 326 (306) |
 
-dV at SAE does not move, since the path from the trip to isolation is unchanged and the amplifier's nodes freeze at isolation. SAE comes earlier after the trip, so the release ratio at ff rises. The wider DOUT gates add about 2.5 fF to each amplifier node and the two AND3s load the trip, which slows the resolve a little.
+dV at SAE moves by 4 mV at most, since the path from the trip to isolation is unchanged and the amplifier's nodes freeze at isolation. The release ratio fell, from 2.87 to 2.63 at ff_hot and from 3.39 to 3.06 at ff_cold, and holds its bound of 1 with room. The wider DOUT gates add about 2.5 fF to each amplifier node, which slows the resolve. The first cut below, with the smaller gates, gave 2.88 at ff_hot. The supply current rose by 12 uA at tt (255 against 243 uA, bound 350 uA) for the larger DOUT gates and the allow gates.
 
 ## First cut
 
@@ -93,7 +116,7 @@ All three had 0 errors in 232 bits.
 
 ## What is left
 
-Clock to DOUT at ss_cold is REMAINING_SS ns against the 4.5 ns asked, though 1.2 ns shorter than before. In the read above, the part that the control sets is clock to enable, isolation to SAE and SAE to DOUT. The rest lies in blocks that this change does not touch:
+Clock to DOUT at ss_cold is 4.84 ns against the 4.5 ns asked, though 1.2 ns shorter than before. At ss_hot it is 3.97 ns against 4.98 ns before. In the read above, the control sets clock to enable (1.24 ns), isolation to SAE (0.48 ns) and SAE to DOUT (0.65 ns). The rest lies in blocks that this change does not touch:
 
-- Enable to wordline takes 1.45 ns at ss_cold, 0.59 ns of it in the predecoder's NAND3 (three-high, enable on top, 12 fF of predecode wire and four NOR inputs) and 0.56 ns in the row NOR2's series PMOS (read slice at ss_cold). A NAND2 predecoder or a wider NOR would take several hundred ps off, and the replica's NAND3 in sq_ctrl must then follow it.
+- Enable to wordline takes 1.47 ns at ss_cold, 0.59 ns of it in the predecoder's NAND3 (three-high, enable on top, 12 fF of predecode wire and four NOR inputs) and 0.56 ns in the row NOR2's series PMOS (read slice at ss_cold). A NAND2 predecoder or a wider NOR would take several hundred ps off, and the replica's NAND3 in sq_ctrl must then follow it.
 - Trip to isolation takes 0.63 ns. It is most of the window that makes dV, so shortening it costs dV unless the replica is retimed with it.

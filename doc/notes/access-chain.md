@@ -102,6 +102,8 @@ At ss_cold the thresholds are near half supply and the margin is large. At ff_ho
 
 dV at SAE moves by 4 mV at most, since the path from the trip to isolation is unchanged and the amplifier's nodes freeze at isolation. The release ratio fell, from 2.87 to 2.63 at ff_hot and from 3.39 to 3.06 at ff_cold, and holds its bound of 1 with room. The wider DOUT gates add about 2.5 fF to each amplifier node, which slows the resolve. The first cut below, with the smaller gates, gave 2.88 at ff_hot. The supply current rose by 12 uA at tt (255 against 243 uA, bound 350 uA) for the larger DOUT gates and the allow gates.
 
+The model bench at ss_cold (`signoff sim signoff/squent.toml model --corner ss_cold`, its short read on the extracted array) ran with the new control and gave a transistor access of 4.818 ns on port A and 4.753 ns on port B, a model access of 4.834 ns, an error of 0.65% and a model z of 8.79. Its read deck still seeds the DOUT node q of the odd bits, which no longer exists, and ngspice ignores those eight seeds with a warning.
+
 ## First cut
 
 The first version had an sg13g2_nand3_1 of both lines and one allow (trip and read_mode) before the inv_2, an sg13g2_and2_2 enable, and an a21oi_1 latch with inv_1 inputs. Same commands, array extracted:

@@ -106,7 +106,7 @@ The model bench at ss_cold (`signoff sim signoff/squent.toml model --corner ss_c
 
 ## First cut
 
-The first version had an sg13g2_nand3_1 of both lines and one allow (trip and read_mode) before the inv_2, an sg13g2_and2_2 enable, and an a21oi_1 latch with inv_1 inputs. Same commands, array extracted:
+The first version (commit 74205bf) had an sg13g2_nand3_1 of both lines and one allow (trip and read_mode, an sg13g2_and2_1) before the inv_2, and an a21oi_1 latch with inv_1 inputs. Its pattern deck had the register seeds of busy and the dummy but not the settle grid. Same commands, array extracted:
 
 | Corner | Clock to DOUT (ns) | dV (mV) | Isolation to SAE at the thresholds (ps) | Row closed to precharge (ps) | Write overlap ratio | Release ratio |
 |---|---|---|---|---|---|---|

@@ -191,10 +191,11 @@ def deck_head(title, cells):
 
 # SENSING WINDOW PATH
 # The replica wordline, trip, isolation and SAE lines come from
-# circuit/sq_ctrl.sp itself, with the select and read inputs at vdd and the
-# unselected half's isolation line (read_b1) at vdd, where it stays through
-# a read. The unselected half's own gates are left out.
-CONTROL_TIES = {"select0": "vdd", "read_mode": "vdd", "read_b1": "vdd", "read_b0": "read_b"}
+# circuit/sq_ctrl.sp itself. The selected half's select and the read inputs
+# sit at vdd, the other select at vss, and the unselected half's isolation
+# line (read_b1) at vdd, where it stays through a read. The unselected
+# half's isolation gates are left out.
+CONTROL_TIES = {"select0": "vdd", "select1": "vss", "read_mode": "vdd", "read_b1": "vdd", "read_b0": "read_b"}
 CONTROL_UNSELECTED = {"read_on1", "read_b1"}
 
 

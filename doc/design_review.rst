@@ -23,7 +23,7 @@ First review
    * - R2
      - SAE could fire before the isolation was off, and the wordline stayed open into precharge.
      - critical
-     - One chain from the replica trip: isolation lines high, SAE from the far ends of both isolation lines (sg13g2_and4_1), busy reset. The wordline enable is busy AND delayed busy. Bitline precharge waits for the replica wordline, a copy of the slowest row, to fall.
+     - One chain from the replica trip: isolation lines high, SAE from the far end of the selected isolation line (first an sg13g2_and4_1 of both lines, now an a22oi and an inverter, see N1), busy reset. The wordline enable was busy AND delayed busy, and now waits on a dummy of the input registers. Bitline precharge waits for the replica wordline, a copy of the slowest row, to fall.
      - pattern dv_sae_mv and errors at every corner. The pattern bench also prints the order margins. In the schematic run of the whole configuration, the selected isolation line rose 781 ps (ss_cold) and 161 ps (ff_cold) before SAE, and the accessed row closed 520 ps (ss_cold) and 107 ps (ff_cold) before bitline precharge began. Table below.
    * - R3
      - A write swings a bitline beside the other port's floating read bitline.
@@ -183,13 +183,13 @@ The first landing, the schematic macro green at all five corners, was reviewed b
    * - L8
      - Two thirds of the access at ss_cold ran before the wordline and after the trip, so dV tracked the gates more than the cells.
      - minor
-     - Not done. The enable delay and the trip-to-isolation-to-SAE chain are unchanged.
-     - Not run.
+     - The fixed enable delay is gone. The wordline enable waits on a dummy of the input registers, and SAE comes from the isolation lines through one gate and one inverter in place of the AND4 and buf_4 (doc/notes/access-chain.md). The trip-to-isolation path is unchanged, because it sets the window that makes dV.
+     - pattern t_clk_dout_ns and dv_sae_mv at every corner, array extracted. See N1 below for the figures.
 
 Review of the second landing
 ----------------------------
 
-The drawn-array landing was reviewed by running `.ci/run` on a clean clone and reading the layout script, the netlists, the configurations and the pattern waveforms at ss_cold, ss_hot and ff_hot. No finding is a miss of the specification. None of the fixes is built yet, and each stands in signoff/pending.
+The drawn-array landing was reviewed by running `.ci/run` on a clean clone and reading the layout script, the netlists, the configurations and the pattern waveforms at ss_cold, ss_hot and ff_hot. No finding is a miss of the specification. N1 and N4 are built now. N2 and N3 belong to the redraw of the array and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +203,8 @@ The drawn-array landing was reviewed by running `.ci/run` on a clean clone and r
    * - N1
      - The access at ss_cold (6.03 ns, extracted) holds about 0.7 ns from isolation to SAE through the AND4 of both isolation lines and buf_4, which is dead time once the amplifier is isolated. Two thirds of dV are made by gate delay after the trip, so dV follows the gates rather than the cells.
      - major
-     - SAE fired from the trip through a chain matched to the isolation driver, with isolation still checked before SAE; a shorter enable delay; a faster amplifier-to-DOUT path. Not done.
-     - Not run. It would be covered by the pattern's t_clk_dout_ns at ss_cold (at most 4.5 ns), isolation_before_sae at every corner and the dV spread.
+     - SAE stays causal from the far end of the selected isolation line, through an sg13g2_a22oi_1 and an sg13g2_inv_2 (W3 below). The wordline enable waits on a dummy register. DOUT is the output of an a21oi latch, so a falling bit passes the inverter of sa_t and one gate instead of both NANDs of an SR latch and a buffer. N1_PREDECODE
+     - pattern t_clk_dout_ns, dv_sae_mv and isolation_before_sae at every corner (CI run). N1_FIGURES
    * - N2
      - Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF, so every read loses about a fifth of its split. The replica line has no such partner and does not track the loss.
      - major
@@ -218,5 +218,103 @@ The drawn-array landing was reviewed by running `.ci/run` on a clean clone and r
    * - N4
      - CI took 40.7 minutes against the aim of 30, set by the faults phase, which reruns the zscore bench for the two amplifier faults.
      - major
-     - A model bench whose transistor read is five cycles of the macro (benches/model_read.sp), not a second pattern. The zscore run is not shortened.
-     - CI wall time and core-minutes in the README and doc/notes/ci-time.md.
+     - A model bench whose transistor read is five cycles of the macro (benches/model_read.sp), not a second pattern. The zscore bench runs three decks at once, so the window copies no longer ride through the offset bisection, and a run costs about 0.8 core-minutes instead of 3.2. The two amplifier faults are caught on the amplifier's own offset bench (rows sense_offset_sigma and sense_offset_mean, about half a minute a run) instead of twenty zscore runs.
+     - CI wall time and core-minutes in the README and doc/notes/ci-time.md. N4_FIGURES
+
+Review of the third landing
+---------------------------
+
+The model, controller, flow and datasheet landing was reviewed by running `.ci/run` on a clean clone, reading the model, its bench, the controller, its bench and flow and the datasheet, and running the bench's read slice at ss_cold by hand. No finding is a miss of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's z lay 18 to 39% above read_z at every corner (8.79 against 6.40 at ss_cold), because its mean dV came from one nominal slice and its spreads from six copies.
+     - major
+     - The model bench runs the zscore bench's own decks (24 copies of each kind, the nominal read column, the mismatch models of the corner, seed 1) and its post program, and gives the model the mean slope and window and the spreads of that run. The slice still gives the delays of the access.
+     - model z against read_z at every corner, side by side in the datasheet from one CI run. M1_FIGURES
+   * - M2
+     - The zscore read column was one mismatched draw, so its lag entered the mean: port A's mean dV at ss_cold was 141 mV with seed 1 and 162 mV with seed 2.
+     - major
+     - The read column is a nominal copy. scripts/zscore_deck.py copies the product netlists and the kit's gates statement by statement with mm_ok=0 on every MOS device, which turns the kit's mismatch draw off for that device alone (doc/notes/zscore-deck.md).
+     - zscore mean dV of the two seeds at every corner and port. M2_FIGURES
+   * - M3
+     - The replica wordline runs beside its replica bitline, which is kicked 125 mV above VDD and 234 mV below ground at ss_cold.
+     - major
+     - Belongs to the redraw of the array, which is not built yet.
+     - Not run. The pattern will print the replica bitline's excursion, at most 50 mV at every corner. Listed in signoff/pending.
+   * - M4
+     - A pair twisted with itself keeps the same neighbour, so twisting does not cut the coupling within a pair (N2).
+     - minor
+     - Another layer for one line of each pair, or a supply line between them, in the redraw of the array. Not built yet.
+     - Not run. N2's extracted coupling under 1 fF. Listed in signoff/pending.
+   * - M5
+     - The datasheet gives no setup or hold time, no minimum period and no pulse widths.
+     - major
+     - Not built. No bench finds setup and hold yet.
+     - Not run. Listed in signoff/pending.
+   * - M6
+     - The self-test tested each port alone, so a read disturb of two ports reading one cell, or a write on one port corrupting the other port's read of the same row, escaped.
+     - major
+     - A two-port element after March C- for each background: every cell read by both ports in one cycle holding each value, and each port writing one half of a row while the other port reads the other half (doc/notes/self-test.md).
+     - logic bench, cases of a two-port read disturb and of a write corrupting the other port's read, each caught with its port and address. The controller before the change lets both escape (hand run on a copy of the tree, doc/notes/self-test.md).
+   * - M7
+     - The model's yield printed 1.0000000000 at every corner.
+     - minor
+     - Belongs to the low-supply work, which prints 1 - yield and the model's read VMIN. Not built yet.
+     - Not run. Listed in signoff/pending.
+   * - M8
+     - Solid backgrounds write both bits of a pair alike, so coupling within one word escaped.
+     - major
+     - The backgrounds 0x00, 0x55, 0x33 and 0x0F and their inverses, each under March C- on both ports, so every pair of bits of a word is written to opposite values in both orders.
+     - logic bench, case of bit 3 rising setting bit 4 of the same word, caught with its port and address, and missed by the controller with solid backgrounds (tests/cases/sq_bist_solid_backgrounds.patch in tests/test_logic_bench.py).
+   * - M9
+     - The model bench's spread deck looked the corner's name up in a table and stopped at any other corner.
+     - minor
+     - The model bench and the zscore bench take process, supply and temperature from signoff's header and check them against SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP.
+     - model bench at a corner of our own, ss, 0.85 V, -40 C, from a copy of the configuration that adds it (hand run, doc/notes/model.md): access error 0.21%, model z 5.67.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A write ground shared by a port's eight drivers is drained by the cells that have already flipped, so a weak eighth bit loses its boost.
+     - critical
+     - A write ground, hold device and boost capacitor for each bit. Belongs to the write assist, which is not built yet.
+     - Not run. Listed in signoff/pending.
+   * - W2
+     - The assist's depth follows VDD, so at 1.32 V it passes -0.3 V.
+     - major
+     - The assist is allowed only up to 0.9 V. Belongs to the write assist, which is not built yet.
+     - Not run. Listed in signoff/pending.
+   * - W3
+     - SAE fired from the trip in parallel with isolation would let the latch regenerate with the bitlines still on its nodes at ff, where the read pass turns off at about 75% of VDD and the tail conducts from about 25%.
+     - major
+     - SAE stays causal from the far end of the selected isolation line through one a22oi and one inverter. The pattern deck carries a diode-connected read-pass PMOS and tail NMOS on a constant current, so the post program knows VDD - abs(V_tp) and V_tn at the corner of the run, and isolation_to_sae_ps runs from the isolation line passing the first to SAE passing the second.
+     - row isolation_before_sae at every corner (CI run). W3_FIGURES
+   * - W4
+     - Reads may set the low-supply floor before writes.
+     - major
+     - Read VMIN first, at ss and fs, -40 C, from 0.9 V down. Belongs to the cell redraw and the low-supply work, which are not built yet.
+     - Not run. Listed in signoff/pending.
+   * - W5
+     - A kick timed by gates fires early at low supply.
+     - minor
+     - The kick is fired from a sensed fall. Belongs to the write assist, which is not built yet.
+     - Not run. Listed in signoff/pending.

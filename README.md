@@ -121,18 +121,19 @@ Open items are listed in signoff/pending and printed by CI.
 | rtl/sq_bist.sv | March C- self-test controller for both ports |
 | flow/ | The controller's OpenROAD flow on the kit's stock ihp-sg13g2 platform |
 
-scripts/netlist.py types out the regular netlists, scripts/pattern.py the pattern and standby decks, scripts/zscore_deck.py the zscore deck, scripts/array_deck.py the array bench, scripts/model_deck.py the model bench's decks and scripts/column_deck.py the column benches run outside CI. `make netlists` regenerates them and fails if the committed copies differ.
+scripts/netlist.py types out the regular netlists, scripts/pattern.py the pattern and standby decks, scripts/zscore_deck.py the zscore bench's three decks, scripts/array_deck.py the array bench, scripts/model_deck.py the model bench's decks and scripts/column_deck.py the column benches run outside CI. `make netlists` regenerates them and fails if the committed copies differ.
 
 ## Benches
 
 | Bench | Deck | What it prints |
 |---|---|---|
 | pattern | benches/pattern.sp, checked by benches/pattern_post.py | errors, bits_checked, wl_idle_mv, t_clk_dout_ns, dv_sae_mv, idd_ua, isolation_to_sae_ps, wordline_to_precharge_ps |
-| zscore | benches/zscore.sp, then benches/zscore_post.sh with model/sq_stats_pkg.sv | z and the moments of each port |
+| zscore | benches/zscore_bench.py, which runs benches/zscore_window.sp, zscore_column.sp and zscore_offset.sp at once and then benches/zscore_post.sh with model/sq_stats_pkg.sv | z and the moments of each port |
+| offset | benches/sense_offset.sp, 32 amplifiers with their read load, offset by bisection | vos_mean_mv, vos_sigma_mv, vos_outside, t_resolve_ps, winner_min_pct |
 | rsnm | benches/rsnm.sp, then benches/rsnm_post.py | snm_mv |
 | standby | benches/standby.sp | idd_ua of the array on its own supply, array_supply_ua, macro_idd_ua |
-| model | benches/model_bench.py, with benches/model_slice.sp, the zscore deck at six copies, benches/model_read.sp and benches/model_tb.sv | the model's parameters, transistor_access_a_ns and _b_ns, model_access_a_ns and _b_ns, access_ns, access_error_pct, z, p_fail, yield |
-| logic | benches/logic/run.sh, with benches/logic/sq_bist_tb.sv and the fault wrapper benches/logic/sq_memory_faults.sv | failures, unknown_outputs |
+| model | benches/model_bench.py, with benches/model_slice.sp, the zscore bench's three decks and post program, benches/model_read.sp and benches/model_tb.sv | the model's parameters, transistor_access_a_ns and _b_ns, model_access_a_ns and _b_ns, access_ns, access_error_pct, z, p_fail, yield |
+| logic | benches/logic/run.sh, with benches/logic/sq_bist_tb.sv and the fault wrapper benches/logic/sq_memory_faults.sv | failures, unknown_outputs, run_cycles |
 | flow | flow/run.sh, with flow/measure.py | setup_slack_ns, hold_slack_ns, route_violations |
 | array (squent_array) | benches/array.sp | errors of a checkerboard read on both ports in rows 0 and 15 of the extracted array, through the real wordline drivers, loaded by precharge, column mux and amplifier nodes |
 

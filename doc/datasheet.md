@@ -4,7 +4,7 @@
 
 Squent is a 32-word by 8-bit true dual-port SRAM macro on IHP SG13G2. Both ports read and write independently at 50 MHz from 0.9 to 1.32 V and from -40 to 125 C, on one supply. The array holds 16 rows of 16 8T dual-port cells with a 2:1 column mux on each port. Each port times its own read with a replica bitline, and the replica cells are dual-port cells whose two access pairs share one pull-down, exactly as an array cell's do. There is no trim, so every offset and margin below is untrimmed.
 
-The macro comes with a timed real-number SystemVerilog model (model/sq_dpram32x8.sv) and a March C- self-test controller (rtl/sq_bist.sv) that tests the array through each port in turn.
+The macro comes with a timed real-number SystemVerilog model (model/sq_dpram32x8.sv) and a self-test controller (rtl/sq_bist.sv) that runs March C- through each port in turn with four data backgrounds, followed by an element that uses both ports at once.
 
 ## Pins
 
@@ -18,11 +18,11 @@ The macro comes with a timed real-number SystemVerilog model (model/sq_dpram32x8
 | A_DIN[7:0], B_DIN[7:0] | in | Write data |
 | A_DOUT[7:0], B_DOUT[7:0] | out | Read data, held until the next read of that port |
 
-Bit b of a word lives in column 2b + ADDR[0]. Inputs are captured at the rising clock edge. DOUT drives one sg13g2_buf_1 input and 5 fF in every bench.
+Bit b of a word lives in column 2b + ADDR[0]. Inputs are captured at the rising clock edge. Each DOUT bit is driven by the latch gate itself, an sg13g2_a21oi_2, with no output buffer. Every bench loads it with one sg13g2_buf_1 input and 5 fF, and a larger load should be buffered next to the macro, since it adds to the access and sits on the latch's own node.
 
 ## Operation
 
-A rising clock with EN high sets the port's busy flop, which turns off the bitline, replica and amplifier precharge. The wordline enable follows once the address and data registers have settled. In a read the selected row and the replica wordline open together. When the replica bitline trips, the read pass devices turn off, which isolates the sense amplifier, and SAE fires from the far end of the isolation line. The amplifier sets the DOUT latch, and the wordline closes and precharge begins. A write drives the bitlines of the selected half for the whole wordline pulse, which is held two delay cells past the replica trip.
+A rising clock with EN high sets the port's busy flop, which turns off the bitline, replica and amplifier precharge. The wordline enable follows once a dummy of the input registers has loaded, so it waits for the registers at every corner. In a read the selected row and the replica wordline open together. When the replica bitline trips, the read pass devices turn off, which isolates the sense amplifier, and SAE fires from the far end of the selected isolation line through one gate and one inverter. The amplifier sets the DOUT latch, and the wordline closes and precharge begins. A write drives the bitlines of the selected half for the whole wordline pulse, which is held two delay cells past the replica trip.
 
 ```
             ____________          ____________          ____________
@@ -109,11 +109,13 @@ The reference paper (Dynamic Read VMIN and Yield Estimation for Nanoscale SRAMs,
 
 ## Model
 
-The model forms each read from the corner's clock-to-wordline delay, the window t, the isolation-to-SAE delay and the SAE-to-DOUT delay of a rising or a falling bit, and forms dV = r t at the amplifier. The window and the slope r take their shared values when the other port reads at the same time, and r its same-row value when both ports read one row. The model bench takes these from a slice of the read path at each corner, the spreads of r and t and the amplifier offset from six Monte Carlo copies, and compares the access with a five-cycle read of the whole macro on the extracted array (doc/notes/model.md). The z-score of the model uses the slice's mean dV, which is larger than the zscore bench's mean, so the specification's read_z row stays with the zscore bench.
+The model forms each read from the corner's clock-to-wordline delay, the window, the isolation-to-SAE delay and the SAE-to-DOUT delay of a rising or a falling bit, and forms dV = r t at the amplifier. The window and the slope r take their shared values when the other port reads at the same time, and r its same-row value when both ports read one row. The model bench takes these delays from a slice of the read path at each corner, and compares the access with a five-cycle read of the whole macro on the extracted array (doc/notes/model.md).
+
+For the read margin the model takes r, t and the amplifier offset by the zscore bench's own definition: it runs the zscore bench's decks with the corner's mismatch models and 24 copies of each kind, with the lag and C_bl from a nominal read column, and the means and spreads go into the specification's product-of-Gaussians form. The model's z is therefore the zscore bench's z of the same seed. The bench takes process, supply and temperature from signoff's header, so it runs at any corner that a configuration gives it.
 
 ## Self-test controller
 
-rtl/sq_bist.sv runs March C- {any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); any(r0)} with the backgrounds 0x00 and 0xFF over all 32 words, through port A and then port B. It compares each read two clock edges after it is issued and stops at the first miscompare.
+rtl/sq_bist.sv tests the macro through both ports from one clock. For each of the data backgrounds 0x00, 0x55, 0x33 and 0x0F it runs March C- {any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); any(r0)} over all 32 words on port A and then on port B, where 0 is the background and 1 its complement, and then a two-port element of ten steps on each row. The backgrounds write every pair of bits of a word to opposite values in both orders. The two-port element reads every cell on both ports in one cycle holding each value, and has each port write one half of a row while the other port reads the other half. It never reads and writes one address on the two ports in one cycle. Each port's reads are compared two clock edges after they are issued, and the first miscompare ends the run (doc/notes/self-test.md).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -124,17 +126,11 @@ rtl/sq_bist.sv runs March C- {any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r
 | a_en, a_we, a_addr, a_din, b_en, b_we, b_addr, b_din | out | To the macro's inputs |
 | a_dout, b_dout | in | From the macro's outputs |
 
-A run takes 1282 clock cycles. The self-checking bench (benches/logic/) runs it around the model with a fault-free array and with a stuck-at 0 and 1, a bit that cannot rise and one that cannot fall, a coupling fault whose victim lies below its aggressor, and a fault seen only through port B's read path. Each must be caught with its port and address.
+A run takes 3202 clock cycles, 64.0 us at 50 MHz. The self-checking bench (benches/logic/) runs it around the model with a fault-free array and with nine faults in a wrapper around the model, each of which must be caught with its port and address: a stuck-at 0 and 1, a bit that cannot rise and one that cannot fall, a coupling fault whose victim lies below its aggressor, a fault seen only through port B's read path, bit 3 rising setting bit 4 of the same word, a cell flipped by both ports reading it in one cycle, and a write on one port corrupting the other port's read of the same row. The controller with solid backgrounds and no two-port element misses the last three.
 
-| Figure | Limit | Result (CI run of commit 0f26b65) |
-|---|---|---|
-| Logic bench failures | 0 | 0 |
-| Unknown controller outputs after reset | 0 | 0 |
-| Setup slack, worse of slow and fast, 5% derate (ns) | at least 0 | 14.28 |
-| Hold slack, worse of slow and fast, 5% derate (ns) | at least 0 | 0.128 |
-| Detailed-route violations | 0 | 0 |
+SELFTEST_TABLE
 
-The planted fault that runs the two descending elements ascending lets the coupling fault escape, and the logic bench fails with it. The flow runs on the kit's stock ihp-sg13g2 platform at 50 MHz. Its slow Liberty is at 1.08 V, since the kit has none at 0.9 V (doc/notes/flow.md).
+The planted fault that runs the two descending elements ascending lets the coupling fault escape, and the logic bench fails with it. The flow runs on the kit's stock ihp-sg13g2 platform at 50 MHz, with a core of 150.2 x 151.2 um. Its slow Liberty is at 1.08 V, since the kit has none at 0.9 V (doc/notes/flow.md).
 
 ## Not run and open
 

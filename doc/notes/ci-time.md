@@ -37,3 +37,39 @@ The clean-clone `.ci/run` of commit 0f26b65 adds the model bench at five corners
 The clean-clone `.ci/run` of commit a30bb2b, whose bench scripts share two helpers and give the same figures, took 45.8 minutes and 254.3 core-minutes (252.2 user and 2.1 system), with the rows at 1344 s and the faults at 1319 s. The two runs differ by machine noise.
 
 The core-minutes are now 14 to 28 over the plan's bound of 240, and the wall time 19 minutes over the aim of 30. The model bench is the part of this landing that costs most. The levers of the section above remain: a shorter zscore run, which would shorten both the read_z row and the two amplifier faults, and a shorter pattern.
+
+## Room for the low-supply corners
+
+The low-supply mode will add pattern runs at its floor corners, so CI must first come down to 30 minutes of wall time and 200 core-minutes on the 8-core machine, with every row and fault of the landing before it.
+
+### Where the time went
+
+The run folders of the clean-clone `.ci/run` of commit 0f26b65 give each run's wall time (README, CPU time). Up to eight simulations shared the machine, so each is an upper bound on the run's CPU time.
+
+| Runs | Wall time of the runs (min) | Share |
+|---|---|---|
+| pattern, 5 corners | 102 | 39% |
+| zscore row, 10 runs | 46 | 17% |
+| zscore for the two amplifier faults, 20 runs | about 95 | 36% |
+| model, 5 corners of three decks at once | 25 | 10% |
+| array (squent_array), 5 corners | 13 | 5% |
+
+The rows phase took 1455 s, set by the pattern runs. The faults phase took 1378 s, set by the twenty zscore runs of the two amplifier faults, which start only once the rows are done. With the two phases in series, the faults alone cost as much wall time as the rows.
+
+Before changing anything we measured the pieces one at a time on this machine with the tree of commit 107835a:
+- The pattern at tt took 13.3 core-minutes (`signoff sim signoff/squent.toml pattern --corner tt`, extraction included). Of its 4897 time points, 74% lie in the first 4 ns after a clock edge where the reads happen, 11% around the falling clock edge, 7% in the power-up and only 6% in the quiet part of the cycles, where the step is already 1 ns. A shorter pattern would have to drop cycles that the review asked for, so we left it.
+- A zscore run took 3.2 core-minutes at ss_cold (385 s for both seeds).
+- The amplifier's offset bench, benches/sense_offset.sp, took 35 s a run at ss_cold.
+- The project's own tests took 1 minute.
+
+### Attempts
+
+| Attempt | Change | Result |
+|---|---|---|
+| 4 | The two amplifier faults fail project rows on the amplifier's offset bench (sense_offset_sigma at most 8.8 mV, sense_offset_mean within 3 mV of zero, 32 copies, two seeds at every corner) instead of read_z | The doubled latch NMOS gave a mean of 27.1 to 27.7 mV at ss_cold and the latch pair at minimum size a sigma of 34.7 to 35.7 mV at tt, on patched copies, each in about a minute for two seeds. Twenty zscore runs of the faults phase become ten offset runs a fault |
+| 5 | The zscore bench as a command bench of three decks at once: the cell and window copies, the nominal read column, and the offset bisection with seven steps | 0.72 to 0.91 core-minutes a run instead of 3.2 (doc/notes/zscore-deck.md) |
+| 6 | The model bench runs the zscore decks in place of its six-copy spread deck, and its two macro decks start their first cycle at 40 ns instead of 70 ns | 5.2 to 6.6 core-minutes a corner with 24 copies, against 6.5 with six |
+
+The offset bench also lost a `.temp 27` line, which had held it at 27 C at every corner.
+
+RESULT_CI

@@ -195,18 +195,26 @@ def deck_head(title, cells):
 # sit at vdd, the other select at vss, and the unselected half's isolation
 # line (read_b1) at vdd, where it stays through a read. The unselected
 # half's isolation gates are left out.
+CONTROL = ROOT / "circuit" / "sq_ctrl.sp"
 CONTROL_TIES = {"select0": "vdd", "select1": "vss", "read_mode": "vdd", "read_b1": "vdd", "read_b0": "read_b"}
 CONTROL_UNSELECTED = {"read_on1", "read_b1"}
+SUPPLIES = {"vdd", "vss"}
 
 
-def control_lines(section, path=ROOT / "circuit" / "sq_ctrl.sp"):
-    """Instances of one section of sq_ctrl, whose heading is a comment in
-    capitals, with the ties of the window path."""
-    lines, inside = [], False
+def instance_nets(words):
+    plain = [word for word in words[1:] if "=" not in word]
+    return plain[:-1]
+
+
+def section_instances(section, path=CONTROL):
+    """Instance statements, split into words, of one section of sq_ctrl,
+    whose heading is a comment in capitals."""
+    found, inside, instances = False, False, []
     for line in statements(path.read_text()):
         heading = re.fullmatch(r"\*\s+([A-Z][A-Z0-9 ]+)\s*", line)
         if heading:
             inside = heading.group(1).strip() == section
+            found = found or inside
             continue
         words = line.split()
         if not inside or not words or words[0].startswith("*"):
@@ -214,20 +222,66 @@ def control_lines(section, path=ROOT / "circuit" / "sq_ctrl.sp"):
         if words[0].lower() == ".ends":
             break
         if words[0][0].lower() != "x":
-            raise DeckError(f"{path}: section {section} holds '{line}', which the window path cannot copy")
-        if words[1] in CONTROL_UNSELECTED:
-            continue
-        lines.append(" ".join([words[0]] + [CONTROL_TIES.get(word, word) for word in words[1:]]))
-    if not lines:
+            raise DeckError(f"{path}: section {section} holds '{line}', which a deck cannot copy")
+        instances.append(words)
+    if not found or not instances:
         raise DeckError(f"{path} has no section {section}")
+    return instances
+
+
+def control_lines(section, path=CONTROL, ties=None, dropped=None):
+    """Instances of one section of sq_ctrl with their nets tied or renamed,
+    less those whose output is in dropped. The window path's ties by default."""
+    ties = CONTROL_TIES if ties is None else ties
+    dropped = CONTROL_UNSELECTED if dropped is None else dropped
+    lines = [" ".join([words[0]] + [ties.get(word, word) for word in words[1:]])
+             for words in section_instances(section, path) if words[1] not in dropped]
+    return "".join(line + "\n" for line in lines)
+
+
+def control_instance(name, ties, path=CONTROL):
+    """One instance of sq_ctrl with every net but the supplies renamed by
+    ties, so a change of its connections stops the generator."""
+    for line in statements(path.read_text()):
+        words = line.split()
+        if not words or words[0] != name:
+            continue
+        nets = instance_nets(words)
+        unknown = [net for net in nets if net not in ties and net not in SUPPLIES]
+        if unknown:
+            raise DeckError(f"{path}: {name} connects {', '.join(unknown)}, which the deck does not drive")
+        return " ".join([words[0]] + [ties.get(word, word) for word in words[1:]]) + "\n"
+    raise DeckError(f"{path} has no instance {name}")
+
+
+# AMPLIFIER NODE LOADS
+# Bit 0 of sq_ctrl's DOUT latch on each amplifier node, without the inverter
+# that holds DOUT, whose net (A2 of the a21oi) sits at vdd. A live latch
+# powers up metastable in an amplifier copy, resolves while the copy samples
+# and kicks its nodes. The other gates keep the product's connections.
+LOAD_TIES = {"sa_t0": "sa_t", "sa_c0": "sa_c", "fall0": "sa_t_fall", "dout0": "dout", "qb0": "vdd"}
+
+
+def amplifier_loads(path=CONTROL):
+    lines = []
+    for words in section_instances("DOUT LATCHES", path):
+        nets = instance_nets(words)
+        if not all(net in LOAD_TIES or net in SUPPLIES for net in nets):
+            continue
+        if LOAD_TIES.get(nets[0], nets[0]) in SUPPLIES:
+            continue
+        lines.append(" ".join([words[0]] + [LOAD_TIES.get(word, word) for word in words[1:]]))
+    inputs = {net for line in lines for net in instance_nets(line.split())[1:]}
+    missing = [node for node in ("sa_t", "sa_c") if node not in inputs]
+    if missing:
+        raise DeckError(f"{path}: no gate of the DOUT latch of bit 0 takes {' or '.join(missing)} as input")
     return "".join(line + "\n" for line in lines)
 
 
 # Nodesets of sq_ctrl's gates, for those that the window path holds
 CONTROL_NODESETS = {
     "xrd0": ".nodeset v(read_on0)={vdd} v(xrd0.net1)=0 v(xrd0.net2)=0 v(xrd0.net3)=0\n",
-    "xsae_and": (".nodeset v(sae_early)=0 v(xsae_and.net1)={vdd} v(xsae_and.net15)={0.18*vdd} "
-                 "v(xsae_and.net16)={0.18*vdd}\n.nodeset v(xsae_and.net17)=0\n"),
+    "xsae_gate": ".nodeset v(sae_b)={vdd}\n",
 }
 
 
@@ -291,9 +345,7 @@ xprecharge bl blb precharge_b vdd sq_precharge
 xmux       bl blb sa_t sa_c read_b vdd vdd vss vdd vss sq_colmux
 xmux_idle  vdd vdd sa_t sa_c vdd vdd vdd vss vdd vss sq_colmux
 xsense     sa_t sa_c sae vdd vdd vss sq_sense
-xnand_t    out_t sa_t vdd vdd vss sg13g2_nand2_1
-xnand_c    out_c sa_c vdd vdd vss sg13g2_nand2_1
-cwire_t    sa_t vss 3f
+{amplifier_loads()}cwire_t    sa_t vss 3f
 cwire_c    sa_c vss 3f
 """
     out += """
@@ -309,7 +361,7 @@ cwire_c    sa_c vss 3f
     out += control_nodesets()
     if column:
         out += """.nodeset v(row_select_b)={vdd} v(wl)=0 v(xrow.row)=0 v(xrow.row_b)={vdd} v(xrow.nor_m)={0.15*vdd}
-.nodeset v(bl)={vdd} v(blb)={vdd} v(sa_t)={vdd} v(sa_c)={vdd} v(out_t)=0 v(out_c)=0
+.nodeset v(bl)={vdd} v(blb)={vdd} v(sa_t)={vdd} v(sa_c)={vdd} v(sa_t_fall)=0 v(dout)=0
 """
     out += f".ends {name}\n\n"
     return out
@@ -820,12 +872,12 @@ echo "column_current_b_ua = $&column_current_b_ua"
 
 def offset_deck(K):
     s = deck_head("Squent read z-score, sense amplifier offset", ["sq_sense"])
-    s += """
+    s += f"""
 * OFFSET COPY
 * The load of the offset bench on each node: the read pass device, the idle
-* pass device of the other column, a DOUT NAND input with its other input
-* high and 3 fF of wire, and behind the pass device the bench bitline of
-* 20 fF fed through 2 kohm.
+* pass device of the other column, the DOUT gate input that sq_ctrl gives it
+* (an inverter on sa_t, A1 of the a21oi on sa_c) and 3 fF of wire, and
+* behind the pass device the bench bitline of 20 fF fed through 2 kohm.
 .subckt zscore_offset_copy bit_t bit_c read_b sae sa_precharge_b vdd vss
 rsource_t bit_t line_t 2k
 rsource_c bit_c line_c 2k
@@ -835,31 +887,31 @@ xpass_t sa_t read_b line_t vdd sg13_lv_pmos w=1.0u l=0.13u
 xpass_c sa_c read_b line_c vdd sg13_lv_pmos w=1.0u l=0.13u
 xidle_t sa_t vdd vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xidle_c sa_c vdd vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-xnand_t out_t sa_t vdd vdd vss sg13g2_nand2_1
-xnand_c out_c sa_c vdd vdd vss sg13g2_nand2_1
-cwire_t sa_t vss 3f
+{amplifier_loads()}cwire_t sa_t vss 3f
 cwire_c sa_c vss 3f
 xsense sa_t sa_c sae sa_precharge_b vdd vss sq_sense
-.nodeset v(sa_t)={vdd-0.06} v(sa_c)={vdd-0.06} v(line_t)={vdd-0.06} v(line_c)={vdd-0.06}
-.nodeset v(out_t)=0 v(out_c)=0
+.nodeset v(sa_t)={{vdd-0.06}} v(sa_c)={{vdd-0.06}} v(line_t)={{vdd-0.06}} v(line_c)={{vdd-0.06}}
+.nodeset v(sa_t_fall)=0 v(dout)=0
 .ends zscore_offset_copy
 
 * OFFSET DRIVERS
 * sq_ctrl's drivers of the isolation line, SAE and amplifier precharge, for
-* eight amplifiers. SAE is timed by the bench rather than through the AND4,
-* because the time from isolation to SAE does not move the offset and a
-* shorter cycle saves CPU time.
-.subckt zscore_offset_driver read_on sense precharge_on read_b sae sa_precharge_b vdd vdd_bench vss
+* eight amplifiers. SAE is timed by the bench rather than through the
+* isolation line's a22oi, because the time from isolation to SAE does not
+* move the offset and a shorter cycle saves CPU time. The SAE driver is an
+* inverter, so the bench drives its input low to sense.
+.subckt zscore_offset_driver read_on sense_b precharge_on read_b sae sa_precharge_b vdd vdd_bench vss
 xread_buf      read_on_in read_on vdd_bench vss sg13g2_buf_2
-xsense_buf     sae_early sense vdd_bench vss sg13g2_buf_2
+xsense_buf     sae_b sense_b vdd_bench vss sg13g2_buf_2
 xprecharge_buf precharge_in precharge_on vdd_bench vss sg13g2_buf_2
-xrd_drv        read_b read_on_in vdd vss sg13g2_inv_4
-xsae_drv       sae sae_early vdd vss sg13g2_buf_4
-xsap_drv       sa_precharge_b precharge_in vdd vss sg13g2_inv_4
-.nodeset v(read_on_in)={vdd} v(read_b)=0 v(sae_early)=0 v(sae)=0
-.nodeset v(precharge_in)=0 v(sa_precharge_b)={vdd}
+{control_instance("xrd0_drv", {"read_b0": "read_b", "read_on0": "read_on_in"})}\
+{control_instance("xsae_drv", {"sae": "sae", "sae_b": "sae_b"})}\
+{control_instance("xsap_drv", {"sa_precharge_b": "sa_precharge_b", "sa_precharge_on": "precharge_in"})}\
+.nodeset v(read_on_in)={{vdd}} v(read_b)=0 v(sae_b)={{vdd}} v(sae)=0
+.nodeset v(precharge_in)=0 v(sa_precharge_b)={{vdd}}
 .ends zscore_offset_driver
-
+"""
+    s += """
 * SUPPLIES
 vdd vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
@@ -869,13 +921,13 @@ vbench vdd_bench 0 {vdd}
 * bitline pair sits at vdd - 60 mV +/- dv/2, and the control block sets dv
 * for every bisection step.
 vread_on read_on 0 pwl 0 {vdd} 20p {vdd} 70p 0
-vsense sense 0 pwl 0 0 200p 0 250p {vdd}
+vsense_b sense_b 0 pwl 0 {vdd} 200p {vdd} 250p 0
 vprecharge_on precharge_on 0 pwl 0 0
 """
     copies = [(p, k) for p in "ab" for k in range(1, K + 1)]
     groups = (len(copies) + GROUP - 1) // GROUP
     for g in range(1, groups + 1):
-        s += (f"xdriver{g} read_on sense precharge_on read_b{g} sae{g} sa_precharge_b{g} vdd vdd_bench 0 "
+        s += (f"xdriver{g} read_on sense_b precharge_on read_b{g} sae{g} sa_precharge_b{g} vdd vdd_bench 0 "
               "zscore_offset_driver\n")
     for n, (p, k) in enumerate(copies):
         g = n // GROUP + 1
@@ -956,7 +1008,7 @@ while d <= decisions
 * then settled too slowly for the check behind 2 kohm.
     alter @vread_on[pwl] = [ 0 0 $&c3 0 $&c4 $&vdd_cs $&c5 $&vdd_cs $&c6 0 ]
     alter @vprecharge_on[pwl] = [ 0 0 $&c0 0 $&c1 $&vdd_cs $&c2 $&vdd_cs $&c3 0 ]
-    alter @vsense[pwl] = [ 0 $&vdd_cs $&c0 $&vdd_cs $&c1 0 $&sense_time 0 $&c7 $&vdd_cs ]
+    alter @vsense_b[pwl] = [ 0 0 $&c0 0 $&c1 $&vdd_cs $&sense_time $&vdd_cs $&c7 0 ]
   end
 
 * PAUSE AND SAVES

@@ -213,3 +213,53 @@ def test_window_path_holds_the_product_control_lines():
     for section in ("REPLICA WORDLINE", "REPLICA TRIP", "ISOLATION", "SENSE ENABLE"):
         for line in zscore_deck.control_lines(section).splitlines():
             assert line in window
+
+
+# AMPLIFIER NODE LOADS
+
+def test_amplifier_loads_take_bit_zero_without_its_holding_inverter():
+    assert zscore_deck.amplifier_loads(CASES / "zscore_bench_latch.sp").splitlines() == [
+        "xfall0 sa_t_fall sa_t vdd vss sg13g2_inv_2",
+        "xq0 dout sa_c vdd sa_t_fall vdd vss sg13g2_a21oi_2",
+    ]
+
+
+def test_amplifier_loads_of_the_product_load_both_nodes_once():
+    loads = [line.split() for line in zscore_deck.amplifier_loads().splitlines()]
+    inputs = [net for words in loads for net in zscore_deck.instance_nets(words)[1:]]
+    assert inputs.count("sa_t") == 1 and inputs.count("sa_c") == 1
+    assert "qb0" not in " ".join(" ".join(words) for words in loads)
+    for deck in (zscore_deck.offset_deck(2), zscore_deck.column_deck()):
+        assert "nand2" not in deck
+        assert "xq0 dout sa_c vdd sa_t_fall" in deck
+
+
+def test_amplifier_loads_without_a_gate_on_one_node_fail():
+    with pytest.raises(zscore_deck.DeckError, match="takes sa_t as input"):
+        zscore_deck.amplifier_loads(CASES / "zscore_bench_latch_one_side.sp")
+
+
+def test_amplifier_loads_of_an_old_latch_fail():
+    with pytest.raises(zscore_deck.DeckError, match="takes sa_t or sa_c as input"):
+        zscore_deck.amplifier_loads(CASES / "zscore_bench_ctrl.sp")
+
+
+def test_control_instance_renames_every_net():
+    path = CASES / "zscore_bench_latch.sp"
+    assert zscore_deck.control_instance("xsae_drv", {"sae": "sae1", "sae_b": "sae_in"}, path) == \
+        "xsae_drv sae1 sae_in vdd vss sg13g2_inv_2\n"
+
+
+def test_control_instance_with_an_undriven_net_or_missing_fails():
+    path = CASES / "zscore_bench_latch.sp"
+    with pytest.raises(zscore_deck.DeckError, match="connects sae_b"):
+        zscore_deck.control_instance("xsae_drv", {"sae": "sae"}, path)
+    with pytest.raises(zscore_deck.DeckError, match="no instance xsae_buf"):
+        zscore_deck.control_instance("xsae_buf", {"sae": "sae"}, path)
+
+
+def test_offset_driver_senses_on_a_falling_input():
+    deck = zscore_deck.offset_deck(2)
+    assert "xsae_drv sae sae_b vdd vss sg13g2_inv_2" in deck
+    assert "vsense_b sense_b 0 pwl 0 {vdd} 200p {vdd} 250p 0" in deck
+    assert "alter @vsense_b[pwl] = [ 0 0 $&c0 0 $&c1 $&vdd_cs $&sense_time $&vdd_cs $&c7 0 ]" in deck

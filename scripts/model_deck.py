@@ -173,8 +173,8 @@ def slice_deck():
         ".option method=gear reltol=5e-4 klu",
         "",
         "* SUPPLIES",
-        f"vmacro vdd 0 pwl {pattern.ramp()}",
-        f"vbench vdd_bench 0 pwl {pattern.ramp()}",
+        f"vmacro vdd 0 pwl {pattern.ramp(settle=True)}",
+        f"vbench vdd_bench 0 pwl {pattern.ramp(settle=True)}",
         "",
         "* COLUMN 0 AND THE REPLICA COLUMN",
     ]
@@ -204,6 +204,7 @@ def slice_deck():
             seeds.append(f"v(x{p}_ctrl.qb{b})=50m")
     for i in range(0, len(seeds), 6):
         lines.append(".ic " + " ".join(seeds[i:i + 6]))
+    lines += slice_register_seeds()
 
     saved = ["v(vdd)"]
     for p in "ab":
@@ -228,9 +229,39 @@ def slice_deck():
     return "\n".join(lines)
 
 
+def slice_register_seeds():
+    """The pattern's register seeds, on the slice's control instances."""
+    lines = pattern.register_seeds()
+    for p in "ab":
+        prefix = f"xdut.xport_{p}.xctrl."
+        if not any(prefix in line for line in lines):
+            raise ValueError(f"the pattern's register seeds name no {prefix}")
+        lines = [line.replace(prefix, f"x{p}_ctrl.") for line in lines]
+    if any("xdut." in line for line in lines):
+        raise ValueError("a register seed of the pattern names a node outside the port control")
+    return lines
+
+
+def without_threshold_probes(text):
+    """The pattern deck less its threshold probes and their saves."""
+    text, count = re.subn(r"\n\* THRESHOLD PROBES\n(?:[^\n]+\n)+", "", text)
+    if count != 1:
+        raise ValueError(f"the pattern deck holds {count} threshold probe sections, expected one")
+    for name in ("threshold_pass", "threshold_tail"):
+        text = text.replace(f" v({name})", "")
+    if "threshold" in text:
+        raise ValueError("the pattern deck names a threshold probe outside its section and saves")
+    return text
+
+
 def read_deck():
+    # The read powers up as the pattern does, with its register seeds and
+    # settle grid. The threshold probes are left out, so the model bench's
+    # check of the read gives no isolation figure.
     with first_edge(FIRST_EDGE_NS):
-        text = pattern.deck(READ_CYCLES, "Squent short read of the macro for the model's access time")
+        text = pattern.deck(READ_CYCLES, "Squent short read of the macro for the model's access time",
+                            pattern_bench=True)
+    text = without_threshold_probes(text)
     text = text.replace("pattern_waves.txt", "model_read_waves.txt")
     # The model bench reads only the waves. The pattern's idle wordline window
     # starts 50 ns after the ramp, after this deck's first edge, so its

@@ -10,7 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
+import model_deck  # noqa: E402
 import pattern_post  # noqa: E402
 
 VDD = 1.2
@@ -299,3 +301,52 @@ def test_model_bench_garbled_table_fails(tmp_path):
     table.write_text("squent-pattern 1\nperiod_ns 20.0\ncycles 2\n1 R0 R0 -\n")
     with pytest.raises(model_bench.BenchError, match="cycle 2 is missing"):
         model_bench.run_model(tmp_path, {}, table)
+
+
+# POWER-UP OF THE MODEL'S DECKS
+
+
+def test_read_deck_powers_up_as_the_pattern_without_probes():
+    deck = model_deck.read_deck()
+    assert "threshold" not in deck
+    assert not any(f"xctrl.q{b})" in deck for b in range(8))
+    for p in "ab":
+        assert f"v(xdut.xport_{p}.xctrl.xbusy.net2)=50m" in deck
+        assert f"v(xdut.xport_{p}.xctrl.xready.net2)=50m" in deck
+        assert f"v({p}_dout1)=50m" in deck
+    supply = next(line for line in deck.splitlines() if line.startswith("vmacro "))
+    assert supply.endswith(f"{model_deck.pattern.SETTLE_NS:.1f}n {{vdd}}")
+    assert model_deck.FIRST_EDGE_NS > model_deck.pattern.SETTLE_NS
+
+
+def test_slice_deck_takes_the_register_seeds_on_its_own_instances():
+    deck = model_deck.slice_deck()
+    assert "xdut." not in deck
+    for p in "ab":
+        assert f"v(x{p}_ctrl.xbusy.net2)=50m" in deck
+        assert f"v(x{p}_ctrl.xready.net2)=50m" in deck
+
+
+def test_threshold_probes_are_taken_out_with_their_saves():
+    deck = ("* SEEDS\n.ic v(a)=50m\n\n* THRESHOLD PROBES\n* two probes\nxthreshold_pass p p vdd vdd pmos\n"
+            "ithreshold_pass p 0 100n\n\n.tran 1n 10n\nsave v(a) v(threshold_pass) v(threshold_tail) v(b)\n")
+    assert model_deck.without_threshold_probes(deck) == \
+        "* SEEDS\n.ic v(a)=50m\n\n.tran 1n 10n\nsave v(a) v(b)\n"
+
+
+def test_deck_without_or_with_stray_threshold_probes_fails():
+    with pytest.raises(ValueError, match="0 threshold probe sections"):
+        model_deck.without_threshold_probes(".tran 1n 10n\nsave v(a)\n")
+    with pytest.raises(ValueError, match="outside its section"):
+        model_deck.without_threshold_probes("\n* THRESHOLD PROBES\nx1 a b c\n\nmeas tran t when v(threshold_gate)=1\n")
+
+
+def test_register_seeds_outside_the_port_control_fail(monkeypatch):
+    monkeypatch.setattr(model_deck.pattern, "register_seeds",
+                        lambda: [".ic v(xdut.xport_a.xctrl.xbusy.net2)=50m v(xdut.xport_b.xctrl.xbusy.net2)=50m",
+                                 ".ic v(xdut.xarray.x1)=50m"])
+    with pytest.raises(ValueError, match="outside the port control"):
+        model_deck.slice_register_seeds()
+    monkeypatch.setattr(model_deck.pattern, "register_seeds", lambda: [".ic v(xdut.xport_a.xctrl.x)=50m"])
+    with pytest.raises(ValueError, match="name no xdut.xport_b.xctrl."):
+        model_deck.slice_register_seeds()

@@ -4,6 +4,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from zscore_deck import DeckError, instance_nets, section_instances, section_names  # noqa: E402
+
 ROWS = 16
 COLUMNS = 16
 BITS = 8
@@ -41,6 +44,35 @@ OTHER_AMPLIFIER_PRECHARGE_WIDTH = (BITS - 1) * 3 * 0.50
 
 BLOCKS = ("sq_cell8t", "sq_cellrep", "sq_repcol", "sq_predec", "sq_wldrv", "sq_precharge",
           "sq_colmux", "sq_sense", "sq_wdrv")
+
+# PORT A CONTROL
+# Every section of circuit/sq_ctrl.sp but the registers, whose outputs are
+# bench drivers here, and bit 0 of the DOUT latches.
+REGISTER_SECTIONS = ("ADDRESS AND MODE REGISTERS", "DATA REGISTERS")
+LATCH_SECTION = "DOUT LATCHES"
+CONTROL_TIES = {"rbl": "a_rbl", "rwl": "a_rwl", "vss": "0", "sa_t0": "sa_t", "sa_c0": "sa_c"}
+
+
+def renamed(words):
+    return " ".join([words[0]] + [CONTROL_TIES.get(word, word) for word in words[1:]])
+
+
+def control_cells(path=ROOT / "circuit" / "sq_ctrl.sp"):
+    sections = [name for name in section_names(path) if name not in REGISTER_SECTIONS + (LATCH_SECTION,)]
+    return [renamed(words) for name in sections for words in section_instances(name, path)]
+
+
+def latch_cells(path=ROOT / "circuit" / "sq_ctrl.sp"):
+    """The DOUT latch of bit 0: every instance whose numbered nets all end in 0."""
+    lines = []
+    for words in section_instances(LATCH_SECTION, path):
+        numbered = [net for net in instance_nets(words) if net[-1].isdigit()]
+        if numbered and all(net.endswith("0") and not net[-2:-1].isdigit() for net in numbered):
+            lines.append(renamed(words))
+    if not any("sa_t" in line.split() for line in lines) or not any("sa_c" in line.split() for line in lines):
+        raise DeckError(f"{path}: the DOUT latch of bit 0 does not take both amplifier nodes")
+    return lines
+
 
 # BENCH TIMING, ns
 CLOCK_EDGE = 1.0
@@ -119,40 +151,14 @@ def deck(mode):
     lines.append("")
 
     lines.append("* PORT A CONTROL")
-    lines.append("* The cycle path of sq_ctrl, gate for gate, from the busy flop to the")
-    lines.append("* replica trip that resets it.")
-    add([
-        "xtrip_mid trip_mid trip vdd 0 sg13g2_dlygate4sd3_1",
-        "xtrip_late trip_late trip_mid vdd 0 sg13g2_dlygate4sd3_1",
-        "xreset busy_reset_b read_mode trip_late trip vdd 0 sg13g2_o21ai_1",
-        "xbusy busy clk en busy_reset_b vdd 0 sg13g2_dfrbpq_1",
-        "xdelay busy_delayed busy vdd 0 sg13g2_dlygate4sd1_1",
-        "xenable wl_enable busy busy_delayed vdd 0 sg13g2_and2_2",
-        "xrep_nand replica_select_b wl_enable vdd vdd vdd 0 sg13g2_nand3_1",
-        "xtrip trip a_rbl vdd 0 sg13g2_inv_1",
-        "xtrip_b trip_b trip vdd 0 sg13g2_inv_1",
-        "xrd0 read_on0 select0 read_mode trip_b vdd 0 sg13g2_and3_2",
-        "xrd1 read_on1 select1 read_mode trip_b vdd 0 sg13g2_and3_2",
-        "xrd0_drv read_b0 read_on0 vdd 0 sg13g2_inv_4",
-        "xrd1_drv read_b1 read_on1 vdd 0 sg13g2_inv_4",
-        "xsae_and sae_early trip read_mode read_b0 read_b1 vdd 0 sg13g2_and4_1",
-        "xsae_drv sae sae_early vdd 0 sg13g2_buf_4",
-        "xsap_gate sa_precharge_on busy trip read_mode vdd 0 sg13g2_o21ai_1",
-        "xsap_drv sa_precharge_b sa_precharge_on vdd 0 sg13g2_inv_4",
-        "xpre_gate precharge_off busy a_rwl vdd 0 sg13g2_or2_1",
-        "xpre_drv precharge_b precharge_off vdd 0 sg13g2_buf_8",
-        "xwr_and write_pulse wl_enable write_mode vdd 0 sg13g2_and2_1",
-        "xwr_drv write_enable write_pulse vdd 0 sg13g2_buf_4",
-        "xwr0 write0 wl_enable write_mode select0 vdd 0 sg13g2_and3_2",
-        "xwr1 write1 wl_enable write_mode select1 vdd 0 sg13g2_and3_2",
-    ])
+    lines.append("* sq_ctrl's sections from circuit/sq_ctrl.sp, the registers aside, from the")
+    lines.append("* busy flop through the replica trip that resets it to the write pass.")
+    add(control_cells())
     lines.append("")
 
     lines.append("* PORT A DOUT LATCH, bit 0")
+    add(latch_cells())
     add([
-        "xq0 q0 sa_c qb0 vdd 0 sg13g2_nand2_1",
-        "xqb0 qb0 sa_t q0 vdd 0 sg13g2_nand2_1",
-        "xout0 dout0 q0 vdd 0 sg13g2_buf_2",
         "xload0 load0 dout0 vdd_bench 0 sg13g2_buf_1",
         "cload0 dout0 0 5f",
     ])
@@ -578,8 +584,13 @@ def main(arguments):
     parser.add_argument("--output", default=str(ROOT / "benches"))
     options = parser.parse_args(arguments)
     folder = Path(options.output)
-    for mode in ("write", "read"):
-        (folder / f"{mode}_column.sp").write_text(deck(mode))
+    try:
+        decks = {mode: deck(mode) for mode in ("write", "read")}
+    except DeckError as error:
+        print(f"column_deck: {error}", file=sys.stderr)
+        return 1
+    for mode, text in decks.items():
+        (folder / f"{mode}_column.sp").write_text(text)
     return 0
 
 

@@ -206,12 +206,20 @@ def instance_nets(words):
     return plain[:-1]
 
 
+HEADING = re.compile(r"\*\s+([A-Z][A-Z0-9 ]+)\s*")
+
+
+def section_names(path=CONTROL):
+    """Headings of sq_ctrl's sections, comments in capitals, in order."""
+    return [match.group(1).strip() for match in map(HEADING.fullmatch, statements(path.read_text())) if match]
+
+
 def section_instances(section, path=CONTROL):
     """Instance statements, split into words, of one section of sq_ctrl,
     whose heading is a comment in capitals."""
     found, inside, instances = False, False, []
     for line in statements(path.read_text()):
-        heading = re.fullmatch(r"\*\s+([A-Z][A-Z0-9 ]+)\s*", line)
+        heading = HEADING.fullmatch(line)
         if heading:
             inside = heading.group(1).strip() == section
             found = found or inside

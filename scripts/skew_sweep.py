@@ -95,7 +95,10 @@ def deck(corner, skews=SKEWS_NS, array=None):
     """The reduced pattern deck on the extracted array with the schematic periphery."""
     array = array or extracted_netlist()
     process, rc, vdd, temp = CORNERS[corner]
-    text = pattern.deck(cycles(skews), f"Squent clock skew sweep at {corner}, extracted array")
+    # The pattern bench's power-up, register seeds and settle grid, and its
+    # threshold probes, so the checker gives the isolation margin as well.
+    text = pattern.deck(cycles(skews), f"Squent clock skew sweep at {corner}, extracted array",
+                        pattern_bench=True)
     header = [f".lib {MODELS}/cornerMOSlv.lib mos_{process}", f".lib {MODELS}/cornerRES.lib res_{rc}",
               f".lib {MODELS}/cornerCAP.lib cap_{rc}", f".temp {temp}"]
     text = replace_once(text, ".lib cornerMOSlv.lib mos_tt", "\n".join(header))

@@ -272,6 +272,16 @@ def test_deck_simulates_the_extracted_array(tmp_path):
     assert "mos_ss" in text and ".temp -40" in text and ".param vdd=0.9" in text
 
 
+def test_deck_powers_up_as_the_pattern(tmp_path):
+    text = skew_sweep.deck("ff_hot", SKEWS, array=tmp_path / "sq_array.spice")
+    for p in "ab":
+        assert f"v(xdut.xport_{p}.xctrl.xready.net2)=50m" in text
+        assert f"v({p}_dout1)=50m" in text
+        assert "xctrl.q1)" not in text
+    assert "xthreshold_pass" in text and "xthreshold_tail" in text
+    assert f"{pattern.SETTLE_NS:.1f}n {{vdd}}" in text
+
+
 # REPORT
 
 def test_skew_ranges_join_neighbours():

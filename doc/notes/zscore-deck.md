@@ -15,17 +15,17 @@ Every copy is a separate instance, so it draws its own mismatch. All three decks
 
 Both wordlines are high in the cell copies, so the two ports share the pull-down, which is the untracked same-row case. The operating point must leave every q below vdd/4, and the run stops with an error otherwise.
 
-The replica path, zscore_window_path, takes sq_ctrl's replica lines from circuit/sq_ctrl.sp itself: the sections REPLICA WORDLINE, REPLICA TRIP, ISOLATION and SENSE ENABLE, today the NAND3 on the wordline enable, the trip inverters, the AND3 and INV4 of the isolation line and the AND4 and BUF4 of SAE. The select and read inputs are tied to vdd, the unselected half's isolation line is tied high, where it stays through a read, and the unselected half's own gates are left out. A change of those sections in sq_ctrl reaches the deck when `make netlists` types it out again. The nodesets of the AND3 and the AND4 are written only while those instances are there. The path also carries sq_port's replica wordline driver and replica bitline load, a precharge with both sides on the line, the dummy mux pair and the dummy amplifier. The isolation line drives the read pass devices of eight columns and SAE drives eight amplifier tails. The wordline enable comes from a bench PWL with a 100 ps edge through an sg13g2_buf_2 on the bench supply. The window t runs from the replica wordline crossing vdd/2 rising to the selected isolation line crossing vdd/2 rising, where the read pass turns off.
+The replica path, zscore_window_path, takes sq_ctrl's replica lines from circuit/sq_ctrl.sp itself: the sections REPLICA WORDLINE, REPLICA TRIP, ISOLATION and SENSE ENABLE, today the NAND3 on the wordline enable, the trip inverters, the AND3 and INV4 of the isolation line, and the two AND3 allow gates, the A22OI and the INV2 of SAE. The selected half's select and the read inputs are tied to vdd and the other half's select to vss, the unselected half's isolation line is tied high, where it stays through a read, and the unselected half's isolation gates are left out. A change of those sections in sq_ctrl reaches the deck when `make netlists` types it out again. The nodesets of the AND3 and of the A22OI's output are written only while those instances are there. The path also carries sq_port's replica wordline driver and replica bitline load, a precharge with both sides on the line, the dummy mux pair and the dummy amplifier. The isolation line drives the read pass devices of eight columns and SAE drives eight amplifier tails. The wordline enable comes from a bench PWL with a 100 ps edge through an sg13g2_buf_2 on the bench supply. The window t runs from the replica wordline crossing vdd/2 rising to the selected isolation line crossing vdd/2 rising, where the read pass turns off.
 
 The read column, zscore_column_copy, holds one replica column with both ports' paths, as a window copy does, and in each path a row wordline driver from the same enable, a precharge, the selected and the idle column mux, and an amplifier with the offset bench's load on its nodes. Its column holds 16 cells. Row 0 holds 0 and is read on both ports at once, and the other rows alternate. Zero-volt sources give row 0's read current on each port.
 
-The amplifier copies take the offset bench's load on each node: the read pass device, the idle pass device of the other column, a DOUT NAND input with its other input high and 3 fF of wire. Behind the pass device each line has 20 fF fed through 2 kohm from its source, as in benches/sense_offset.sp. The pair sits at vdd - 60 mV +/- dv/2, eight amplifiers share the drivers of sq_ctrl for isolation, SAE and amplifier precharge, and the sign of v(sa_t) - v(sa_c) after SAE gives the decision. vos is the dv at which the decision flips, positive when sa_t needs the higher voltage.
+The amplifier copies take the offset bench's load on each node: the read pass device, the idle pass device of the other column, the DOUT gate input and 3 fF of wire. The DOUT gates are bit 0 of sq_ctrl's DOUT LATCHES section, taken from circuit/sq_ctrl.sp: the inverter on sa_t, whose output drives B1 of the a21oi, and the a21oi with sa_c on A1. The inverter that holds DOUT is left out and its net, A2 of the a21oi, is tied to vdd, so the copy carries no latch state (the note Sense amplifier, section "Design problems found"). The read column's amplifier nodes carry the same gates. Behind the pass device each line has 20 fF fed through 2 kohm from its source, as in benches/sense_offset.sp. The pair sits at vdd - 60 mV +/- dv/2, eight amplifiers share the drivers of sq_ctrl for isolation, SAE and amplifier precharge, and the sign of v(sa_t) - v(sa_c) after SAE gives the decision. vos is the dv at which the decision flips, positive when sa_t needs the higher voltage.
 
 ## Nominal read column
 
 The read column fixes C_bl and the lag of every copy, so its own draw would move every copy's dV alike (see Lag below). It therefore runs without mismatch, in a deck of its own under the same corner header. The kit's mismatch models take an instance parameter mm_ok, and mm_ok=0 turns the draw off for that device. The product's cells carry no mm_ok, so the read column gets its own copies of its cells.
 
-The generator takes each cell that the read column instantiates (sq_repcol, sq_cell8t, sq_cellrep, sq_wldrv, sq_precharge, sq_colmux, sq_sense and the kit gates sg13g2_buf_2, nand3_1, inv_1, and3_2, inv_4, and4_1, buf_4 and nand2_1), and every cell below them, from the product's netlists statement by statement. It adds mm_ok=0 to every MOS device, renames the subcircuit and its calls with the suffix _nominal, and changes nothing else. signoff drops a deck's own copies of the cells it lists, and the new names keep the copies out of that. The bench takes the cells from $SIGNOFF_NETLIST first, then circuit/ and the kit's sg13g2_stdcell.spice, as ngspice keeps a subcircuit's first definition, so a faulted cell reaches the read column too. The column's own lumped loads get mm_ok=0 as well. The window copies, the cell copies and the amplifier copies keep their mismatch.
+The generator takes each cell that the read column instantiates (sq_repcol, sq_cell8t, sq_cellrep, sq_wldrv, sq_precharge, sq_colmux, sq_sense and the kit gates sg13g2_buf_2, nand3_1, inv_1, and3_2, inv_4, and3_1, a22oi_1, inv_2 and a21oi_2), and every cell below them, from the product's netlists statement by statement. It adds mm_ok=0 to every MOS device, renames the subcircuit and its calls with the suffix _nominal, and changes nothing else. signoff drops a deck's own copies of the cells it lists, and the new names keep the copies out of that. The bench takes the cells from $SIGNOFF_NETLIST first, then circuit/ and the kit's sg13g2_stdcell.spice, as ngspice keeps a subcircuit's first definition, so a faulted cell reaches the read column too. The column's own lumped loads get mm_ok=0 as well. The window copies, the cell copies and the amplifier copies keep their mismatch.
 
 A device with mm_ok=0 under the mismatch models gives the nominal models' current to the last digit (one sg13_lv_nmos, 0.3/0.13 um, at 1.2 V: 116.947 uA under both, against 122.574 uA for a drawn device under seed 3). In its own deck the read column gives the same figures at both seeds of a corner. While it shared the window deck's transient, its lag moved by up to 2.5 ps (ff_hot, port B) between seeds through the time steps that the copies chose.
 
@@ -113,10 +113,10 @@ At each pause the offset deck checks that the offset SAE is high and measures ho
 Against the offset bench the method differs as follows:
 - seven decisions from +/- 150 mV instead of twelve, for CPU time;
 - pauses and `alter` instead of alterparam and reset, since reset expands the netlist again;
-- sq_ctrl's INV4 and BUF4 drivers instead of bench BUF2s;
+- sq_ctrl's INV4 drivers of isolation and amplifier precharge and its INV2 of SAE, each taken from circuit/sq_ctrl.sp, instead of bench BUF2s;
 - a decision taken once every latch has split, rather than at a fixed time after SAE.
 
-SAE follows the isolation by a bench delay instead of the AND4, since that delay does not move the offset.
+SAE follows the isolation by a bench delay instead of the A22OI, since that delay does not move the offset. The SAE driver is an inverter, so the bench drives its input with the complement of the old SAE waveform. The generator stops when one of the three drivers in sq_ctrl connects a net that the deck does not drive.
 
 The largest step is 20 ps at 1.2 V and grows as (1.2/vdd)^2 in both decks. A deck fails with `zscore: error:` and exit status 1, and leaves no valid file, when a cell state is wrong, a replica wordline, isolation line or SAE never crosses vdd/2, the read column gives no capacitance or current, a transient runs to its end, an offset SAE stays low, or an offset bound never left the bracket. The bench then stops with `zscore_bench:` and exit status 1. It also stops when the corner header loads no mismatch models (the row runs only as samples), or when the header's process, supply or temperature differ from SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP.
 
@@ -182,6 +182,25 @@ The lowest z is 6.57, at ss_cold with sample 1 on port B, above the row's 5.0. T
 The difference left is the two sets of 24 copies, whose mean current differs by the spread of a mean of 24: about 13% over the square root of 24, or 2.7%, at ss_cold. Port B at ss_cold has 16.95 and 16.27 uA for samples 1 and 2 (4.1%), the largest such gap, and gives the largest difference.
 
 Against the pattern's dv_sae_mv on the extracted array from the clean-clone CI run of commit 0f26b65 (233, 155, 160, 268 and 237 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot), every port and sample's mean dV lies within 0.94 and 1.06 of it, inside the plan's 15%. Before the nominal read column the range was 0.86 to 1.06 (table below). The ratio of the copies' mean dV to the column's own dV (dv_ratio_a and dv_ratio_b) lies between 0.99 and 1.06. The copies' mean current, taken at the operating point with the bitlines at vdd, runs 2 to 7% above the nominal column's mean current over its shared read, and that sets most of it.
+
+### With the new access chain
+
+sq_ctrl now takes SAE from an a22oi of the isolation lines and an inv_2, and DOUT from an a21oi_2 latch. The window path and the read column take the new SAE gates from circuit/sq_ctrl.sp, and every amplifier copy and the read column's amplifiers carry the new DOUT gate inputs. At commit 128d643 each corner ran with `signoff sim signoff/squent.toml zscore --corner C --samples 2 -j 1 --out build/runs/zscore_C`, samples one after the other, on the schematic cells with the typed array wires. The columns are those of the first table.
+
+| Corner | Sample | z | z_a / z_b | dV mean (mV) | dV sigma (mV) | vos mean (mV) | vos sigma (mV) | Lag (ps) | C_bl (fF) | Column dV (mV) | CPU of the decks (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 6.56 | 6.93 / 6.56 | 161.4 / 164.7 | 23.0 / 24.6 | -0.29 / -1.46 | 3.71 / 3.87 | 577.7 / 588.6 | 60.2 / 52.6 | 152.9 / 159.3 | 46.3 / 21.2 / 3.1 |
+| ss_cold | 2 | 7.42 | 8.71 / 7.42 | 162.3 / 154.5 | 18.2 / 20.2 | -0.88 / 1.95 | 3.41 / 3.76 | 577.7 / 588.6 | 60.2 / 52.6 | 152.9 / 159.3 | 44.9 / 21.5 / 2.0 |
+| ff_hot | 1 | 19.59 | 19.59 / 19.98 | 244.2 / 253.3 | 11.8 / 11.7 | -0.98 / -2.25 | 3.97 / 4.58 | 122.8 / 124.7 | 63.1 / 56.0 | 234.0 / 244.3 | 48.5 / 19.4 / 1.9 |
+| ff_hot | 2 | 19.36 | 21.08 / 19.36 | 242.6 / 248.5 | 11.0 / 12.1 | -0.68 / 2.05 | 3.38 / 3.84 | 122.8 / 124.7 | 63.1 / 56.0 | 234.0 / 244.3 | 42.2 / 16.1 / 1.8 |
+
+The lowest z is 6.56, at ss_cold with sample 1 on port B, against 6.57 at commit 2db453e, and read_z holds its 5.0 at both corners. Against the pattern's dv_sae_mv of the new control on the extracted array (155 mV at ss_cold and 242 mV at ff_hot, the note Access chain of the port control, section "Pattern figures"), every port and sample's mean dV lies within 1.00 and 1.06 of it. The read column gives the same lag, C_bl and dV at both samples. The two samples' mean dV agree within 0.7% on port A at both corners and within 1.9% on port B at ff_hot, but differ by 6.6% on port B at ss_cold (164.7 and 154.5 mV), over the review's bound of 5%, where the run at commit 2db453e had 3.9%. The difference is the two sets of 24 copies: their mean current on port B differs by 4.2% (16.95 and 16.27 uA) and their mean window less the lag by 2.3% (511 and 499 ps).
+
+Against the run at commit 2db453e:
+- C_bl grew by 1.0 to 1.7 fF on each port, from the wider DOUT gate inputs on the amplifier node behind the open read pass.
+- The copies' window less the lag, the model's t, grew from 0.541 / 0.489 ns to 0.559 / 0.511 ns at ss_cold and from 0.138 / 0.129 ns to 0.148 / 0.138 ns at ff_hot (sample 1). The trip now drives the two AND3 allow gates of SAE where it drove one AND4 input, and the isolation line drives an A22OI input. We have not separated the two.
+- The mean dV therefore moved by -0.2 to +2.4% at ss_cold and by +2.6 to +4.8% at ff_hot, and z by -0.01 and +0.14 at ss_cold and by +0.63 and +1.31 at ff_hot.
+- A run of both samples took 141 CPU s at ss_cold and 132 CPU s at ff_hot (user and system time of `signoff sim` from /usr/bin/time, load average near 3), against 109 and 86 s. The window deck took 42 to 49 s against 24 to 32 s, since each window path now holds two AND3, an A22OI and an INV2 in place of an AND4 and a BUF4.
 
 ### With a mismatched read column
 
@@ -317,6 +336,8 @@ The table below comes from the earlier single deck, each run one ngspice process
 ## Problems found
 
 ### In the deck, with cause and fix
+
+- When sq_ctrl changed its access chain, the amplifier copies and the read column still carried a DOUT NAND2 input on each node, and the offset drivers still typed out the BUF4 of SAE, both copies of cells that sq_ctrl no longer has. The generator now takes the DOUT gates of bit 0 and the three offset drivers from circuit/sq_ctrl.sp and stops when their connections differ from what the deck drives, so the next change of those cells reaches the decks through `make netlists` or stops it.
 
 - The doubled-NMOS fault stopped the deck on the settling check in earlier runs, and two causes made the split drift. The read pass of the offset copies was open during the amplifier precharge, since the isolation PWL turned on with the precharge although the comment said otherwise, so the resolved latch kicked the lines through the open pass. The pass now opens after the precharge, and because a 150 ps precharge then left 200 mV of split on the latch at tt, the precharge is 300 ps. The second cause belongs to the faulted amplifier itself. Its widened device pulls its node while the floating tail recovers. The deck does not stop on it. An unsettled copy's offset is moved away from zero by its drift, and the run completes and reports the amplifier with that bound. Without a fault the worst settling change is now 0.77 of its limit at tt and 0.32 or less at the other corners, and no copy was unsettled.
 - The offset copies fed their 20 fF lines through 1 kohm while the comment and the offset bench say 2 kohm. They now use 2 kohm.

@@ -40,6 +40,12 @@ The zscore decks take the corner header with the MOS models switched to their mi
 
 The bench takes process, supply and temperature from signoff's corner header, and stops when they differ from SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP. It holds no table of corner names, so it runs at any corner that a configuration gives it. The spread deck of the earlier bench looked the corner's name up in a table of the five corners and stopped with a key error at any other.
 
+## Power-up of the model's decks
+
+The macro read is typed out by scripts/model_deck.py from the pattern bench's deck function with pattern_bench set, so it powers up as the pattern does (the note Power-up stops with the register-timed enable): 50 mV seeds on the slave latch of every other register and on the complement node of busy and of the dummy register, the DOUT seed of the odd bits on DOUT itself, since the a21oi latch has no node q, and the supply's 0.2 ns breakpoints up to 30 ns. Its first cycle stays at 40 ns, after the settle grid. The pattern's threshold probes and their saves are taken out, so the bench's check of the read gives no isolation_to_sae_ps, and the bench prints none. The generator stops if the pattern deck holds no probe section or names a probe outside it. The read slice takes the same register seeds on its own control instances (xa_ctrl and xb_ctrl) and the same grid. Its DOUT seeds sit on qb, which the a21oi latch still has.
+
+Before this, the read deck seeded the node q of the odd DOUT bits, which the new latch does not have, and ngspice ignored those eight seeds with a warning. The read at ss_cold below ran with no warning.
+
 ## Findings
 
 - The DOUT latch switches about 110 ps later for a falling bit than for a rising one at tt (348 against 226 ps) and about 300 ps later at ss_cold, because a falling DOUT needs both NANDs of the latch. One SAE-to-DOUT delay would have put the model 3% off at tt. The model has a delay for each edge.
@@ -70,6 +76,22 @@ The model's access lies within 0.17 to 0.47% of the transistors', against the 10
 | ff_cold | 2052 / 2318 | 0.122 / 0.114 | 0.050 / 0.048 | 0.021 / 0.024 |
 | ff_hot | 1686 / 1891 | 0.138 / 0.129 | 0.045 / 0.040 | 0.020 / 0.024 |
 | ss_cold_085 | 211 / 237 | 0.689 / 0.621 | 0.152 / 0.167 | 0.052 / 0.048 |
+
+### With the new access chain
+
+At commit 128d643, with the access chain of the note Access chain of the port control and the decks above, `signoff sim signoff/squent.toml model --corner ss_cold --out build/runs/model_ss_cold` gave these figures, the macro read on the extracted array and the periphery from its schematics, the margin from the zscore decks on schematic cells with the typed array wires.
+
+| Figure | ss_cold | ss_cold at commit 2db453e |
+|---|---|---|
+| Transistors' access, port A / B (ns) | 4.818 / 4.757 | 5.960 / 5.969 |
+| Model's access, port A / B (ns) | 4.833 / 4.784 | 5.965 / 5.997 |
+| Access error (%) | 0.57 | 0.47 |
+| Model z | 6.5621 | 6.5708 |
+| read_z, sample 1 of the zscore bench at commit 128d643 | 6.5621 | |
+| CPU of the run (s) | 407 | 396 |
+| CPU of the slice / read / window / offset / column decks (s) | 91 / 240 / 45 / 24 / 2 | 86 / 241 / 35 / 26 / 3 |
+
+The access error stays under our aim of 3% and the row's 10%. The model's z equals the zscore bench's sample 1 at the same corner. The run took 6.8 core-minutes at a load average near 4, and the window deck grew by 10 s with the larger window path (the note Read z-score deck, section "With the new access chain").
 
 ### A corner of our own
 

@@ -13,11 +13,13 @@ Sense amplifier offset by per-copy bisection
 * ONE COPY WITH ITS READ LOAD
 * The bitline sources fall from vdd to vdd - 60 mV +/- dv/2 by 0.6 ns and
 * settle through 2 kohm long before the pass devices turn off near 1.1 ns.
-* Each node drives its DOUT gate input as in sq_ctrl: sa_t an inv_2, whose
-* output drives B1 of the a21oi_2, and sa_c its A1. The inverter that holds
-* DOUT is left out and A2 is held high. A live DOUT latch is left
-* metastable by the operating point, resolves during sampling and kicks the
-* nodes, which moved the flip point by about 20 mV.
+* Each node drives its DOUT gates as in sq_ctrl: sa_t an inv_1, whose output
+* drives B1 of the a21oi_2, and sa_c its A1, with the mirror of both on the
+* other node. The inverter that holds DOUT is left out and A2 is held low,
+* the state in which the latch without its mirror gave the larger offset.
+* A live DOUT latch is left metastable by the operating point, resolves
+* during sampling and kicks the nodes, which moved the flip point by about
+* 20 mV.
 .subckt sense_copy sa_t sa_c sae isolate precharge_b vdd vss dv=0
 vsource_t source_t vss pwl(0 {vdd} 0.2n {vdd} 0.6n {vdd-0.06+dv/2})
 vsource_c source_c vss pwl(0 {vdd} 0.2n {vdd} 0.6n {vdd-0.06-dv/2})
@@ -29,8 +31,10 @@ xpass_t sa_t isolate bit_t vdd sg13_lv_pmos w=1.0u l=0.13u
 xpass_c sa_c isolate bit_c vdd sg13_lv_pmos w=1.0u l=0.13u
 xidle_t sa_t vdd vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xidle_c sa_c vdd vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-xfall fall sa_t vdd vss sg13g2_inv_2
-xdout dout sa_c vdd fall vdd vss sg13g2_a21oi_2
+xfall fall sa_t vdd vss sg13g2_inv_1
+xdout dout sa_c vss fall vdd vss sg13g2_a21oi_2
+xmirror_fall mirror_fall sa_c vdd vss sg13g2_inv_1
+xmirror_dout mirror_dout sa_t vss mirror_fall vdd vss sg13g2_a21oi_2
 cwire_t sa_t vss 3f
 cwire_c sa_c vss 3f
 xsense sa_t sa_c sae precharge_b vdd vss sq_sense

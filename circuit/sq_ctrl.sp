@@ -113,31 +113,50 @@ xwr1      write1 wl_enable write_mode select1 vdd vss sg13g2_and3_2
 * raises it through the PMOS stack of A1. A falling sa_t lowers it through
 * its inverter and the single NMOS of B1, without waiting for the other
 * half of the latch. The inverter of DOUT holds it while both nodes are
-* high. The _2 sizes double the series PMOS stack that sets a rising bit,
-* and sa_t and sa_c each see one input of the same device sizes
-* (2.24/1.48 um at 0.13 um), so the amplifier stays balanced.
-xfall0 fall0 sa_t0 vdd vss sg13g2_inv_2
+* high. The _2 size doubles the series PMOS stack that sets a rising bit.
+* The input of A1 looks different with A2 high or low, so a latch seen
+* from one node only gave the amplifier an offset that followed the stored
+* bit, -24 mV at tt and -37 mV at ff_hot with A2 low. Each node therefore
+* carries a mirror of the other node's gates with the same A2, and sa_t and
+* sa_c see the same load in every state and through every edge.
+xfall0 fall0 sa_t0 vdd vss sg13g2_inv_1
 xq0   dout0 sa_c0 qb0 fall0 vdd vss sg13g2_a21oi_2
 xqb0  qb0 dout0 vdd vss sg13g2_inv_1
-xfall1 fall1 sa_t1 vdd vss sg13g2_inv_2
+xmirror_fall0 mirror_fall0 sa_c0 vdd vss sg13g2_inv_1
+xmirror_q0 mirror_q0 sa_t0 qb0 mirror_fall0 vdd vss sg13g2_a21oi_2
+xfall1 fall1 sa_t1 vdd vss sg13g2_inv_1
 xq1   dout1 sa_c1 qb1 fall1 vdd vss sg13g2_a21oi_2
 xqb1  qb1 dout1 vdd vss sg13g2_inv_1
-xfall2 fall2 sa_t2 vdd vss sg13g2_inv_2
+xmirror_fall1 mirror_fall1 sa_c1 vdd vss sg13g2_inv_1
+xmirror_q1 mirror_q1 sa_t1 qb1 mirror_fall1 vdd vss sg13g2_a21oi_2
+xfall2 fall2 sa_t2 vdd vss sg13g2_inv_1
 xq2   dout2 sa_c2 qb2 fall2 vdd vss sg13g2_a21oi_2
 xqb2  qb2 dout2 vdd vss sg13g2_inv_1
-xfall3 fall3 sa_t3 vdd vss sg13g2_inv_2
+xmirror_fall2 mirror_fall2 sa_c2 vdd vss sg13g2_inv_1
+xmirror_q2 mirror_q2 sa_t2 qb2 mirror_fall2 vdd vss sg13g2_a21oi_2
+xfall3 fall3 sa_t3 vdd vss sg13g2_inv_1
 xq3   dout3 sa_c3 qb3 fall3 vdd vss sg13g2_a21oi_2
 xqb3  qb3 dout3 vdd vss sg13g2_inv_1
-xfall4 fall4 sa_t4 vdd vss sg13g2_inv_2
+xmirror_fall3 mirror_fall3 sa_c3 vdd vss sg13g2_inv_1
+xmirror_q3 mirror_q3 sa_t3 qb3 mirror_fall3 vdd vss sg13g2_a21oi_2
+xfall4 fall4 sa_t4 vdd vss sg13g2_inv_1
 xq4   dout4 sa_c4 qb4 fall4 vdd vss sg13g2_a21oi_2
 xqb4  qb4 dout4 vdd vss sg13g2_inv_1
-xfall5 fall5 sa_t5 vdd vss sg13g2_inv_2
+xmirror_fall4 mirror_fall4 sa_c4 vdd vss sg13g2_inv_1
+xmirror_q4 mirror_q4 sa_t4 qb4 mirror_fall4 vdd vss sg13g2_a21oi_2
+xfall5 fall5 sa_t5 vdd vss sg13g2_inv_1
 xq5   dout5 sa_c5 qb5 fall5 vdd vss sg13g2_a21oi_2
 xqb5  qb5 dout5 vdd vss sg13g2_inv_1
-xfall6 fall6 sa_t6 vdd vss sg13g2_inv_2
+xmirror_fall5 mirror_fall5 sa_c5 vdd vss sg13g2_inv_1
+xmirror_q5 mirror_q5 sa_t5 qb5 mirror_fall5 vdd vss sg13g2_a21oi_2
+xfall6 fall6 sa_t6 vdd vss sg13g2_inv_1
 xq6   dout6 sa_c6 qb6 fall6 vdd vss sg13g2_a21oi_2
 xqb6  qb6 dout6 vdd vss sg13g2_inv_1
-xfall7 fall7 sa_t7 vdd vss sg13g2_inv_2
+xmirror_fall6 mirror_fall6 sa_c6 vdd vss sg13g2_inv_1
+xmirror_q6 mirror_q6 sa_t6 qb6 mirror_fall6 vdd vss sg13g2_a21oi_2
+xfall7 fall7 sa_t7 vdd vss sg13g2_inv_1
 xq7   dout7 sa_c7 qb7 fall7 vdd vss sg13g2_a21oi_2
 xqb7  qb7 dout7 vdd vss sg13g2_inv_1
+xmirror_fall7 mirror_fall7 sa_c7 vdd vss sg13g2_inv_1
+xmirror_q7 mirror_q7 sa_t7 qb7 mirror_fall7 vdd vss sg13g2_a21oi_2
 .ends sq_ctrl

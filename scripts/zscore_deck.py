@@ -263,11 +263,13 @@ def control_instance(name, ties, path=CONTROL):
 
 
 # AMPLIFIER NODE LOADS
-# Bit 0 of sq_ctrl's DOUT latch on each amplifier node, without the inverter
-# that holds DOUT, whose net (A2 of the a21oi) sits at vdd. A live latch
-# powers up metastable in an amplifier copy, resolves while the copy samples
-# and kicks its nodes. The other gates keep the product's connections.
-LOAD_TIES = {"sa_t0": "sa_t", "sa_c0": "sa_c", "fall0": "sa_t_fall", "dout0": "dout", "qb0": "vdd"}
+# Bit 0 of sq_ctrl's DOUT latch and its mirror on each amplifier node,
+# without the inverter that holds DOUT, whose net (A2 of both a21oi) sits at
+# vdd. A live latch powers up metastable in an amplifier copy, resolves while
+# the copy samples and kicks its nodes. The other gates keep the product's
+# connections.
+LOAD_TIES = {"sa_t0": "sa_t", "sa_c0": "sa_c", "fall0": "sa_t_fall", "dout0": "dout", "qb0": "vdd",
+             "mirror_fall0": "sa_c_fall", "mirror_q0": "mirror_dout"}
 
 
 def amplifier_loads(path=CONTROL):

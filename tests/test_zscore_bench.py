@@ -224,10 +224,13 @@ def test_amplifier_loads_take_bit_zero_without_its_holding_inverter():
     ]
 
 
-def test_amplifier_loads_of_the_product_load_both_nodes_once():
+def test_amplifier_loads_of_the_product_load_both_nodes_alike():
     loads = [line.split() for line in zscore_deck.amplifier_loads().splitlines()]
     inputs = [net for words in loads for net in zscore_deck.instance_nets(words)[1:]]
-    assert inputs.count("sa_t") == 1 and inputs.count("sa_c") == 1
+    assert inputs.count("sa_t") == 2 and inputs.count("sa_c") == 2
+    cells = {node: sorted(words[-1] for words in loads if node in zscore_deck.instance_nets(words)[1:])
+             for node in ("sa_t", "sa_c")}
+    assert cells["sa_t"] == cells["sa_c"] == ["sg13g2_a21oi_2", "sg13g2_inv_1"]
     assert "qb0" not in " ".join(" ".join(words) for words in loads)
     for deck in (zscore_deck.offset_deck(2), zscore_deck.column_deck()):
         assert "nand2" not in deck

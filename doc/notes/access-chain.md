@@ -26,7 +26,7 @@ The order with the read pass is kept by threshold, not by a matched delay. The r
 
 ### DOUT latch
 
-DOUT is the latch node itself, the output of an sg13g2_a21oi_2, with an sg13g2_inv_1 from DOUT back to A2 to hold it. sa_c drives A1 and an sg13g2_inv_2 of sa_t drives B1.
+DOUT is the latch node itself, the output of an sg13g2_a21oi_2, with an sg13g2_inv_1 from DOUT back to A2 to hold it. sa_c drives A1 and an sg13g2_inv_1 of sa_t drives B1.
 
 | Amplifier result | Path to DOUT |
 |---|---|
@@ -36,7 +36,7 @@ DOUT is the latch node itself, the output of an sg13g2_a21oi_2, with an sg13g2_i
 
 A falling bit no longer waits for the other half of an SR latch, and neither edge passes an output buffer. A rising bit passes one gate and a falling bit passes the inverter of sa_t and the same gate. A CMOS gate turns a falling input into a rising output, so a falling DOUT needs two inversions after a falling amplifier node. A write leaves both amplifier nodes high, so DOUT holds through writes, and the nodes fall once per read, so DOUT changes at most once per read. In every run below, no bit of DOUT crossed half supply more than once in a cycle, none crossed in a write cycle, and a held bit moved by at most 44 mV, counted from the waveforms of the five pattern runs below.
 
-sa_t and sa_c each see one input of the same device sizes, 2.24 um PMOS and 1.48 um NMOS at 0.13 um (inv_2 input and a21oi_2 A1 input), so the amplifier stays balanced.
+Each node also carries a mirror of the other node's gates: sa_c drives an inv_1 into B1 of a second a21oi_2, and sa_t drives that gate's A1, with A2 on the same holding net. Without the mirror the latch loaded the two nodes with different gates in a state that followed the stored bit, which gave the amplifier an offset of up to -37 mV at ff_hot (doc/notes/dout-latch-offset.md). With it the two nodes see the same gates in the same state.
 
 ## Sizes
 
@@ -48,7 +48,8 @@ sa_t and sa_c each see one input of the same device sizes, 2.24 um PMOS and 1.48
 | xsae_gate | sg13g2_a22oi_1 | inv_2 input | Two-high stacks. A nand3_1 of both lines and one allow was 0.06 ns slower at ss_cold |
 | xsae_drv | sg13g2_inv_2 | eight tails of 0.7 um and 11.8 fF of wire, about 20 fF | An inv_4 or inv_8 loads the first gate more than it speeds SAE. Isolation to SAE at ss_cold was 0.51 ns with the inv_2, 0.60 with the inv_4 and 0.82 with the inv_8 |
 | xq0 to xq7 | sg13g2_a21oi_2 | DOUT pin, holding inverter | The rising bit crosses its series PMOS stack. The a21oi_1 gave 0.73 ns from SAE to a rising DOUT at ss_cold, the a21oi_2 0.62 ns |
-| xfall0 to xfall7 | sg13g2_inv_2 | B1 of the a21oi_2 | Same input sizes as A1, for a balanced amplifier |
+| xfall0 to xfall7 | sg13g2_inv_1 | B1 of the a21oi_2 | One inv_1 and one a21oi_2 input on each node with the mirror, 5.6 um of gate |
+| xmirror_fall0 to 7, xmirror_q0 to 7 | sg13g2_inv_1, sg13g2_a21oi_2 | nothing | The other node's gates, so both nodes carry the same load in every state |
 | xqb0 to xqb7 | sg13g2_inv_1 | A2 | Holds DOUT only |
 
 The timings in this table come from the read slice at ss_cold (benches/model_slice.sp with the corner's models, run by hand in ngspice, schematic column 0 and replica with the extracted wire loads), one variant at a time.

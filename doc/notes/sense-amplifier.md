@@ -4,7 +4,7 @@
 
 sq_sense is a latch-type sense amplifier whose latch nodes are its inputs. Each node carries the drains of two PMOS read pass devices of the column mux, one per column of the pair. The pass devices connect the selected bitline pair to the nodes while the cell discharges one line, and they turn off just before SAE rises. The latch then resolves on the charge it holds, so the bitlines never see the latch swing.
 
-The latch is a cross-coupled NMOS pair over one NMOS tail on SAE, with a cross-coupled PMOS pair to restore the winning node. Each node has its own PMOS precharge, and an equalizer joins the two nodes. All three are on while sa_precharge_b is low, which the control holds while idle and in writes, and they are off from the start of a read until SAE falls. Each node drives one gate input of the DOUT latch and carries about 3 fF of wire. sa_t drives an sg13g2_inv_2, whose output drives B1 of the latch's sg13g2_a21oi_2, and sa_c drives A1 of that a21oi_2. Both inputs have 2.24 um of PMOS and 1.48 um of NMOS at 0.13 um (the note Access chain of the port control, section "DOUT latch").
+The latch is a cross-coupled NMOS pair over one NMOS tail on SAE, with a cross-coupled PMOS pair to restore the winning node. Each node has its own PMOS precharge, and an equalizer joins the two nodes. All three are on while sa_precharge_b is low, which the control holds while idle and in writes, and they are off from the start of a read until SAE falls. Each node drives one gate input of the DOUT latch and carries about 3 fF of wire. sa_t drives an sg13g2_inv_1, whose output drives B1 of the latch's sg13g2_a21oi_2, and sa_c drives A1 of that a21oi_2. Each node also drives the mirror of the other node's gates, so both see one inv_1 and one a21oi_2 A1 input with the same A2 (the notes Access chain of the port control, section "DOUT latch", and Offset from the DOUT latch).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -30,7 +30,7 @@ The pair decides close to threshold. The tail node idles near vdd - Vt, so when 
 
 ## Offset bench
 
-benches/sense_offset.sp holds 32 separate copies of sq_sense, so each draws its own mismatch. Every copy has its real load: two pass devices per node (one on during sampling, one off), the DOUT gate input of the node and 3 fF per node. The DOUT gates are those of sq_ctrl, the inv_2 on sa_t driving B1 of the a21oi_2 and sa_c on its A1, without the inverter that holds DOUT. A2 of the a21oi_2 is held high, so the copy carries no latch state (Design problems found). Two bench bitlines of 20 fF per copy fall from vdd to vdd - 60 mV +/- dv/2 through 2 kohm from ideal sources. The pass devices then turn off, and SAE rises from an sg13g2_buf_2 with a 100 ps input edge. Eight copies share one SAE driver and one isolation driver, as the eight amplifiers of a port do. The bench drivers have their own supply source.
+benches/sense_offset.sp holds 32 separate copies of sq_sense, so each draws its own mismatch. Every copy has its real load: two pass devices per node (one on during sampling, one off), the DOUT gate input of the node and 3 fF per node. The DOUT gates are those of sq_ctrl with their mirror, without the inverter that holds DOUT. A2 of both a21oi_2 is held low, the state in which the latch without its mirror gave the larger offset, so the copy carries no latch state (Design problems found). Two bench bitlines of 20 fF per copy fall from vdd to vdd - 60 mV +/- dv/2 through 2 kohm from ideal sources. The pass devices then turn off, and SAE rises from an sg13g2_buf_2 with a 100 ps input edge. Eight copies share one SAE driver and one isolation driver, as the eight amplifiers of a port do. The bench drivers have their own supply source.
 
 The .control block bisects one parameter per copy (dv1 to dv32) with alterparam and reset. It starts from a bracket of +/- 150 mV and runs 12 iterations, with all copies updated in each transient run. The sign of v(sa_t) - v(sa_c) at 2.4 ns, 1.0 to 1.1 ns after SAE, gives the decision. The offset is the dv at which the decision flips. It is positive when sa_t needs the higher voltage. One line per copy (k and the offset in volts) goes to sense_offset_vos.txt. A last run puts 100 mV on every copy and measures the resolve time from SAE at half supply to the losing node at half supply, worst over the copies, together with the lowest point of the winning node.
 
@@ -69,7 +69,7 @@ Two checks were run on the bench:
 
 The fault moves the mean far less than the 0.1 to 0.2 V of a strong-inversion estimate, because the pair decides near threshold, where a 2:1 current ratio is worth only a few thermal voltages. A stronger tail (2 um) left it at 51.7 mV at tt. Against a 110 mV differential such a fault lowers the read z-score but may not push it below 5.0 at every corner.
 
-### With the DOUT gates of the a21oi latch
+### With the DOUT gates of the a21oi latch, before its mirror
 
 With each node loaded by the new DOUT gate inputs (benches/sense_offset.sp of commit 9864b25, unchanged at 128d643), `signoff sim signoff/squent.toml offset --corner C --samples 2 -j 1 --out build/runs/offset_C` gave these figures on the schematic, samples one after the other, at ss_cold and ff_hot from commit 9864b25 and at tt from 128d643. The last column is the same deck without mismatch, run by hand in ngspice under the corner's models, where every copy gives the same offset, the systematic part.
 
@@ -91,10 +91,10 @@ The new load is not symmetric in its bias. While the amplifier samples, fall (th
 - The first sizing (NMOS pair 2.0/0.5 um, PMOS pair 0.6/0.3 um, tail 2 um) gave 6.1 to 7.3 mV at tt. The pair had only 1 um2 of gate, and the winning node fell to 56% of vdd at tt. We doubled the pair area and widened the PMOS pair.
 - A longer pair (L = 0.75 and 1.0 um at 4 um width) raised sigma at ff_hot to 6.2 and 7.4 mV against 5.7 mV for the same draws. The slower pair let the PMOS pair decide more of the offset, whose share grew from 2.8 to 4.5 mV. We kept L = 0.5 um.
 - A 6 um pair lowered sigma at ff_hot by 13% but raised the node to 22.5 fF. With a fixed sensing window the bitline differential then falls by 8%, so the read z-score hardly changes. We kept 4 um.
-- In the first offset bench the two NANDs formed the real cross-coupled DOUT latch. The operating point left it metastable, it resolved during sampling and kicked the nodes, and identical copies reported offsets of +/- 22 mV. The bench now holds the other NAND input high, which keeps the input load and removes the state. With the a21oi_2 latch of DOUT the bench keeps the same rule: it carries the inverter on sa_t and the a21oi_2, leaves out the inverter that holds DOUT and ties A2 high.
+- In the first offset bench the two NANDs formed the real cross-coupled DOUT latch. The operating point left it metastable, it resolved during sampling and kicked the nodes, and identical copies reported offsets of +/- 22 mV. The bench now holds the other NAND input high, which keeps the input load and removes the state. With the a21oi_2 latch of DOUT the bench keeps the same rule: it carries the latch's gates and their mirror and leaves out the inverter that holds DOUT.
+- The a21oi_2 latch without its mirror loaded sa_t and sa_c alike in size but not in bias, so the amplifier's systematic offset followed the last value read: -3.0 mV at tt after a 0, -23.8 mV after a 1 and -37.3 mV at ff_hot after a 1 (Results above). The mirror of the other node's gates on each node removed it. With A2 low the mean is now -0.02 and 0.28 mV at tt and 0.33 and 0.51 mV at ff_hot, and with A2 high 0.27 and 0.41 mV at ff_hot (doc/notes/dout-latch-offset.md).
 
 ## Open points
 
-- The DOUT latch loads sa_t and sa_c alike in size but not in bias, and the amplifier's systematic offset follows the last value read: -3.0 mV at tt after a 0 and -23.8 mV after a 1, -37.3 mV at ff_hot after a 1 (Results). The offset benches hold A2 high, the milder state. sense_offset_mean fails at tt in that state already. The latch belongs to sq_ctrl, and a load on sa_c in the same bias as sa_t's inverter, whatever DOUT holds, would remove it.
 - The winning node dipped to 56 to 58% of vdd at tt and ff with the NAND2 load, and dips to 57.6 to 60.1% with the new gates. A dip of sa_c does nothing while B1 holds DOUT low. A dip of sa_t below its inverter's threshold turns B1's NMOS on against a rising DOUT and can show a short runt. We have not compared the dip with the inverter's threshold at each corner.
 - The amplifier adds 11.7 fF to each bitline during the read. The replica bitline must carry the same load.

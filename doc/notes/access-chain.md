@@ -103,7 +103,7 @@ At ss_cold the thresholds are near half supply and the margin is large. At ff_ho
 
 dV at SAE moves by 4 mV at most, since the path from the trip to isolation is unchanged and the amplifier's nodes freeze at isolation. The release ratio fell, from 2.87 to 2.63 at ff_hot and from 3.39 to 3.06 at ff_cold, and holds its bound of 1 with room. The wider DOUT gates add about 2.5 fF to each amplifier node, which slows the resolve. The first cut below, with the smaller gates, gave 2.88 at ff_hot. The supply current rose by 12 uA at tt (255 against 243 uA, bound 350 uA) for the larger DOUT gates and the allow gates.
 
-The model bench at ss_cold (`signoff sim signoff/squent.toml model --corner ss_cold`, its short read on the extracted array) ran with the new control and gave a transistor access of 4.818 ns on port A and 4.753 ns on port B, a model access of 4.834 ns, an error of 0.65% and a model z of 8.79. Its read deck still seeds the DOUT node q of the odd bits, which no longer exists, and ngspice ignores those eight seeds with a warning.
+The model bench at ss_cold (`signoff sim signoff/squent.toml model --corner ss_cold`, its short read on the extracted array) ran with the new control and gave a transistor access of 4.818 ns on port A and 4.753 ns on port B, a model access of 4.834 ns and an error of 0.65%. That bench still took its margin from the slice, before it took the zscore decks. Its read deck still seeds the DOUT node q of the odd bits, which no longer exists, and ngspice ignores those eight seeds with a warning.
 
 ## First cut
 
@@ -117,9 +117,124 @@ The first version (commit 74205bf) had an sg13g2_nand3_1 of both lines and one a
 
 All three had 0 errors in 232 bits.
 
+## With the mirror on the DOUT latch
+
+The DOUT latch now carries a mirror of the other node's gates on each amplifier node (doc/notes/dout-latch-offset.md), and the inverter of sa_t is an inv_1. `signoff sim signoff/squent.toml pattern --corner ss_cold`, array extracted, gave 0 errors in 232 bits, a clock to DOUT of 4.89 ns (4.84 ns without the mirror), dV at SAE of 152.8 mV (154.7 mV), isolation to SAE of 454 ps, row closed to precharge of 590 ps, a write overlap ratio of 4.21 and a release ratio of 2.96. The other corners come from the CI run (README).
+
+## Faster wordline path, tried and left out
+
+We tried a faster predecoder and row driver on a branch of the design. It met the 4.5 ns at ss_cold, but it cut the write margin by a factor of three, so the design keeps the NAND3 predecoder. This section records the attempt.
+
+### Design tried
+
+Enable to wordline took 1.47 ns of the 4.84 ns at ss_cold, through four gates: the predecoder's NAND3, the row NOR2, the buffer and the driver. The read's access time follows the replica wordline, not the row's, since the replica trip starts isolation and SAE. The row's wordline sets the window that makes dV. So the replica path must get faster, and the row path must get faster by at least as much.
+
+- Each predecoder output became a static NOR2 of two address bits and a NAND2 of that decoded bit and the enable (circuit/sq_predec.sp). The decoded bit settles while the enable waits for the registers, so only the NAND2 sits on the enable path. It is a two-high stack with the enable on top, sized as the kit's sg13g2_nand2_2 (2.24/1.44 um).
+- Each address line drives two NOR2 inputs of 1.12/0.74 um, the 3.72 um of gate that its two NAND3 inputs were. The dummy register of sq_ctrl still carries more than any address register.
+- The row NOR2's series PMOS pair went to 2.24 um each, twice as wide (circuit/sq_wldrv.sp). The buffer and the 8 um driver kept their sizes.
+- The replica wordline started in an sg13g2_nand2_2 with the enable on its top input and the bottom input on vdd, as a selected output's decoded bit is (REPLICA WORDLINE of circuit/sq_ctrl.sp). It drives the same sq_wldrv as a row, so the replica follows the row gate for gate.
+
+The port lists of sq_predec and sq_wldrv stayed the same.
+
+### Replica against the row
+
+In the design as it stands the replica wordline does not leave with a row's. It rises 200 to 266 ps ahead of the selected row at ss_cold in the read slice. A predecode line carries four NOR inputs and the replica select one, and a selected row's NOR has both inputs falling while the replica's has one input on vss. With the NAND2 the lead fell to 107 to 147 ps at ss_cold and to 24 to 37 ps at ff. The row opened earlier within the window, and dV rose at every corner.
+
+### Decoded bit before the enable
+
+The decoded bit adds one gate on the address path, against the NAND2 and inverter of the enable. An output that is deselected must fall before the enable rises, or the old row opens for a moment. In the read slice (benches/model_slice.sp with the corner's models, run by hand in ngspice, schematic column 0 and replica with the extracted wire loads), at half supply:
+
+| Corner | Deselected bit falls before the enable (ps) | Selected bit rises before the enable (ps) |
+|---|---|---|
+| ss_cold | 287 to 394 | 233 to 275 |
+| ss_hot | 236 to 327 | 201 to 225 |
+| ff_hot | 73 to 97 | 60 to 68 |
+| ff_cold | 66 to 91 | 58 to 61 |
+
+At ff_hot the deselected predecode line dips by at most 24 mV. The 55 to 61 mV on port A's idle row 0 in the slice's third cycle is coupling from port B's wordline of the same row, the same before and after the change.
+
+### Attempts
+
+Each row is a hand run in ngspice of a short deck of our own at ss_cold (mos_ss, 0.9 V, -40 C): the enable NAND2 and inverter of sq_ctrl with their other loads, both predecoders with their wire, the 16 row drivers, row 0 with 16 schematic cells and its extracted wire load, and the replica wordline on sq_repcol with its extracted loads. Times run from the enable NAND2's input at half supply. The replica gate is the kit cell of the predecoder's size in each row.
+
+| Predecoder gate and row NOR2 | Enable NAND2 input to enable (ps) | to row 0 (ps) | to replica wordline (ps) | Replica less row (ps) | Row rise 10-90% (ps) | Row fall (ps) |
+|---|---|---|---|---|---|---|
+| NAND3 1.12/0.74, NOR2 PMOS 1.12 (before) | 314 | 1807 | 1545 | -263 | 126 | 131 |
+| NAND3 1.12/0.74, NOR2 PMOS 2.24 | 314 | 1776 | 1433 | -342 | 119 | 130 |
+| NAND2 1.12/0.74, NOR2 PMOS 1.12 | 314 | 1477 | 1297 | -181 | 124 | 130 |
+| NAND2 2.24/1.44, NOR2 PMOS 1.12 | 348 | 1281 | 1174 | -107 | 123 | 129 |
+| NAND2 2.24/1.44, NOR2 PMOS 1.68 | 348 | 1235 | 1106 | -129 | 119 | 129 |
+| NAND2 2.24/1.44, NOR2 PMOS 2.24 (chosen) | 348 | 1205 | 1062 | -143 | 117 | 129 |
+| NAND2 2.24/1.44, NOR2 PMOS 3.0 | 348 | 1212 | 1043 | -169 | 116 | 129 |
+| NAND2 4.48/2.88 (two nand2_2 for the replica), NOR2 PMOS 2.24 | 415 | 1175 | 1087 | -87 | 117 | 129 |
+| NAND2 2.24/1.44, NOR2 PMOS 2.24, buffer 2.0/1.5 um, driver 8/2.5 um | 348 | 1205 | 1028 | -142 | 109 | 157 |
+
+- The NAND3 with a wider NOR gains 112 ps on the replica but puts the row 342 ps behind it, which would cost dV.
+- The NAND2 at the kit's nand2_2 size takes 371 ps off the replica. Its enable gates double the enable's load (33.1 um against 16.7 um), which costs 34 ps in the enable's inverter.
+- A NAND2 twice as wide again is slower in all, because the enable's sg13g2_inv_4 then takes 67 ps more.
+- A NOR PMOS of 3.0 um gains 19 ps and puts the row 26 ps further behind the replica.
+- A smaller buffer and driver NMOS gain 34 ps and slow the row's fall to 157 ps. We kept the driver of the wordline rise note.
+
+### Read slice
+
+benches/model_slice.sp with the corner's models, run by hand in ngspice, schematic column 0 and replica with the extracted wire loads. Worst read of each corner, before and after, with the worst dV at isolation of the four reads of each port.
+
+| Corner | Clock to DOUT before (ns) | after (ns) | Enable to row, after (ns) | Lowest dV before (mV) | after (mV) |
+|---|---|---|---|---|---|
+| ss_cold | 4.852 | 4.361 | 0.82 to 0.86 | 157.4 | 163.5 |
+| ss_hot | 3.989 | 3.599 | 0.68 to 0.71 | 174.7 | 189.1 |
+| ff_cold | 0.989 | 0.904 | 0.17 to 0.18 | 269.0 | 297.7 |
+| ff_hot | 1.094 | 1.000 | 0.19 to 0.20 | 248.9 | 278.5 |
+
+### Pattern figures
+
+`signoff sim signoff/squent.toml pattern --corner CORNER --out build/runs/pattern_CORNER` on a copy of the tree with the attempt, array extracted, periphery schematic. The figure in brackets is that of the pattern figures above, without the attempt.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Errors (bits) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| Bits compared | 232 (232) | 232 (232) | 232 (232) | 232 (232) | 232 (232) |
+| Clock to DOUT (ns) | 1.37 (1.50) | 4.35 (4.84) | 3.59 (3.97) | 0.90 (0.99) | 1.00 (1.09) |
+| dV at SAE, same-row reads (mV) | 266 (237) | 163 (155) | 182 (164) | 309 (272) | 273 (242) |
+| Isolation past VDD - \|V_tp\| to SAE past V_tn (ps) | 108 (108) | 452 (454) | 330 (330) | 67 (67) | 57 (58) |
+| Row closed to precharge (ps) | 194 (184) | 625 (594) | 512 (484) | 133 (127) | 145 (138) |
+| Write overlap over three flip times | 1.72 (4.61) | 1.34 (4.22) | 1.55 (4.44) | 1.71 (4.52) | 1.86 (4.63) |
+| SAE to release over three resolve times | 3.23 (3.09) | 3.18 (3.12) | 2.99 (2.87) | 3.24 (3.06) | 2.84 (2.63) |
+| Idle wordline peak (mV) | 0.0011 (0.0011) | 0.0003 (0.0003) | 0.0016 (0.0016) | 0.0014 (0.0014) | 0.0257 (0.0257) |
+| Supply current, both ports reading (uA) | 261 (255) | 183 (179) | 188 (184) | 298 (291) | 334 (326) |
+
+Every run gave 0 errors in 232 bits.
+
+Clock to DOUT at ss_cold was 4.35 ns, inside the 4.5 ns asked, and 3.59 ns at ss_hot. These runs had the DOUT latch without its mirror. dV rose at every corner, since the row opened closer to the replica. Isolation to SAE moved by 2 ps at most, as the path from the trip on is unchanged. The supply current rose by 6 uA at tt (261 against 255 uA, bound 350 uA) for the wider predecoder and NOR gates.
+
+The write overlap ratio fell from 4.22 to 1.34 at ss_cold and from 4.44 to 1.55 at ss_hot, though it still held its bound of 1. The overlap itself stayed near 3.5 ns. The write drivers take the wordline enable through an AND2, a buffer and sq_wdrv, about 1.2 ns at ss_cold. The old row path took 1.47 ns from the enable and opened after the bitline had fallen. The new one took 0.83 ns and opened first, so the cell waited for the driver with its row open. In the worst write at ss_cold (port A, cycle 13, times from the clock edge) the wordline opened at 2.095 ns, the driven bitline reached half supply at 2.473 ns, the cell flipped at 2.967 ns and the wordline closed at 5.980 ns. Starting the write drivers from an earlier signal than the wordline enable would restore the order. We left the change out, because the write margin at the slow corners is what the low-supply mode will spend, and the five-sigma write at sf was recorded with the old order.
+
+### Read z-score
+
+The zscore bench's read column types its own row path, a kit NAND3 with three idle NOR inputs of 1.12 um on its select line, in scripts/zscore_deck.py. With the attempt and that generator unchanged, the row opened about 370 ps later than the replica, and `signoff sim signoff/squent.toml zscore --corner ss_cold` gave a worst z of 5.90 over both seeds (6.41 at best), against 6.62 (7.44) on the tree without the attempt in the same session. Both runs are schematic with extracted wire loads. With the row of that deck changed to an sg13g2_nand2_2 with its bottom input on vdd and the idle NOR PMOS load to 6.72 um, as the predecoder of the attempt is, the same run gave 6.68 (7.57), in a copy of the tree under build/. The deck would have had to follow the predecoder.
+
+### Wordline driver bench
+
+benches/wordline_driver.sp, with sq_ctrl's enable NAND2 and inverter and the replica NAND2 of the attempt, run the way the wordline rise note says, on the crossing deck of ss_cold (scripts/crossings.py's deck at mos_ss, 0.9 V, -40 C, run by hand in ngspice), schematic with row 0's extracted load:
+
+| Circuits | Rise 10-90% (ps) | Fall (ps) | Enable to wordline (ps) |
+|---|---|---|---|
+| Before | 118.9 | 120.4 | 1487 |
+| Attempt | 110.7 | 119.3 | 853 |
+
+The rise stayed inside its 150 ps budget. The committed bench keeps the design's gates.
+
 ## What is left
 
-Clock to DOUT at ss_cold is 4.84 ns against the 4.5 ns asked, though 1.2 ns shorter than before. At ss_hot it is 3.97 ns against 4.98 ns before. In the read above, the control sets clock to enable (1.24 ns), isolation to SAE (0.48 ns) and SAE to DOUT (0.65 ns). The rest lies in blocks that this change does not touch:
+Clock to DOUT at ss_cold is 4.89 ns with the mirror, against the 4.5 ns asked, 1.1 ns shorter than the 6.03 ns before. We made these attempts, each recorded above:
 
-- Enable to wordline takes 1.47 ns at ss_cold, 0.59 ns of it in the predecoder's NAND3 (three-high, enable on top, 12 fF of predecode wire and four NOR inputs) and 0.56 ns in the row NOR2's series PMOS (read slice at ss_cold). A NAND2 predecoder or a wider NOR would take several hundred ps off, and the replica's NAND3 in sq_ctrl must then follow it.
+| Attempt | Clock to DOUT at ss_cold (ns) | Why it is not the design |
+|---|---|---|
+| First cut: enable from a dummy register, SAE through a NAND3 and an inverter, a21oi_1 latch | 4.99 | Slower than the second |
+| SAE through an a22oi, a21oi_2 latch | 4.84 | Its amplifier offset followed the stored bit, up to -37 mV |
+| The same with the mirror on the DOUT latch | 4.89 | The design |
+| NAND2 predecoder and wider row NOR2, on the second attempt | 4.35 | Write overlap ratio 1.34 at ss_cold against 4.22 |
+
+The access aim stays in signoff/pending. The way to it is the faster row path together with write drivers that start ahead of the wordline, so the write keeps its order. Two more points remain:
 - Trip to isolation takes 0.63 ns. It is most of the window that makes dV, so shortening it costs dV unless the replica is retimed with it.
+- The replica wordline leaves 200 to 266 ps ahead of a row at ss_cold. Matching it closer would add dV.

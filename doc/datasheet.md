@@ -138,8 +138,8 @@ These were not run or stay open. signoff/pending lists each.
 
 - The periphery is not drawn, so every transistor figure has a schematic periphery with estimated wire loads.
 - The model compares its access with the transistors on one five-cycle read at each corner, with aligned clocks. Skewed clocks and same-row reads are judged by the pattern bench, not by the model.
-- The model's z-score takes its mean dV from one nominal slice of the read path and its spreads from six Monte Carlo copies, so it is higher than the zscore bench's figure (8.79 against 6.40 at ss_cold). The specification's read_z row is judged on the zscore bench.
 - The controller's flow times the routed controller at the kit's 1.08 V slow corner, not at 0.9 V.
-- CI takes longer than its aim of 30 minutes (doc/notes/ci-time.md).
-- The review findings L8 and N1 to N3 (a shorter SAE chain and enable delay, the bitline pairs off one metal layer, a denser cell) are not built. N1 would bring the access at ss_cold from 6.0 to about 4.5 ns, and N2 would recover about a fifth of dV.
-- Write assist to take VMIN below 0.9 V is not part of this macro.
+- Clock to DOUT at ss_cold is 4.89 ns, short of the 4.5 ns that the access-chain work aimed at. A faster predecoder reached 4.35 ns but opened the row before the write driver had pulled the bitline, and cut the write overlap over three flip times from 4.2 to 1.34 at ss_cold, so it was left out (doc/notes/access-chain.md).
+- No setup or hold time, minimum clock period or pulse width is given. The benches change the inputs half a period ahead of the rising edge and run at 50 MHz with a 50% duty cycle.
+- The bitline pairs still couple 8.5 fF within each pair, and the replica wordline runs beside its replica bitline. The redraw of the array that removes both is not built.
+- Write assist to take VMIN below 0.9 V is not built, and nothing below 0.9 V is part of the sign-off.

@@ -48,7 +48,7 @@ Before this, the read deck seeded the node q of the odd DOUT bits, which the new
 
 ## Findings
 
-- The DOUT latch switches about 110 ps later for a falling bit than for a rising one at tt (348 against 226 ps) and about 300 ps later at ss_cold, because a falling DOUT needs both NANDs of the latch. One SAE-to-DOUT delay would have put the model 3% off at tt. The model has a delay for each edge.
+- The NAND2 SR latch of DOUT, before the a21oi latch, switched about 110 ps later for a falling bit than for a rising one at tt (348 against 226 ps) and about 300 ps later at ss_cold, because a falling DOUT needed both NANDs of the latch. One SAE-to-DOUT delay would have put the model 3% off at tt. The model has a delay for each edge.
 - In its first form the model chose the window at the clock edge. With aligned clocks the port whose always block ran first did not yet see the other port's read and took the window of a port alone, 0.2 ns short in the test case. The model now decides the window when the row opens, so a read on the other port that starts up to one wordline delay later is counted. tests/test_model_bench.py holds the case.
 - The first run of the bench stopped after its decks had run, because the slice's waveforms were read with the pattern checker's list of nodes, which the slice does not save. The wave reader now takes the list of nodes that each deck saves.
 - The model's z lay 18 to 39% above the zscore bench's read_z at every corner (ss_cold 8.79 against 6.40). Its mean dV came from the slice's same-row read, 166 mV on port A at ss_cold against the zscore copies' 133 to 162 mV, and its spreads from six zscore copies, which gave port A an r spread of 10.1% and port B 6.0% on identical circuits. The model now takes r, t and the offset from the zscore bench's own decks and post program at 24 copies, and its z equals the zscore bench's sample 1 to four digits at every corner.

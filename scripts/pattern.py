@@ -174,7 +174,7 @@ def harness(title, cycles, split_array=False, pattern_bench=False):
             lines.append(f"c{p}_load{b} {p}_dout{b} 0 5f")
     # The DOUT latch is an a21oi and an inverter with no node q, so the odd
     # bits of the pattern bench take their seed on DOUT itself.
-    lines += power_up_seeds("dout" if pattern_bench else "q")
+    lines += power_up_seeds()
     return lines
 
 
@@ -184,7 +184,7 @@ def cell_node(row, column, name):
     return f"xdut.xarray.xcell_{row}_{column}_{name}"
 
 
-def power_up_seeds(odd_latch_node="q"):
+def power_up_seeds():
     """Initial conditions that stand in for the mismatch picking each latch's power-up state.
 
     Identical symmetric cells otherwise balance at their metastable point
@@ -202,8 +202,6 @@ def power_up_seeds(odd_latch_node="q"):
         for b in range(8):
             if b % 2 == 0:
                 seeds.append(f"v(xdut.xport_{p}.xctrl.qb{b})=50m")
-            elif odd_latch_node == "q":
-                seeds.append(f"v(xdut.xport_{p}.xctrl.q{b})=50m")
             else:
                 seeds.append(f"v({p}_dout{b})=50m")
     for i in range(0, len(seeds), 6):

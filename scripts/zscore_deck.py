@@ -292,6 +292,8 @@ def amplifier_loads(path=CONTROL):
 CONTROL_NODESETS = {
     "xrd0": ".nodeset v(read_on0)={vdd} v(xrd0.net1)=0 v(xrd0.net2)=0 v(xrd0.net3)=0\n",
     "xsae_gate": ".nodeset v(sae_b)={vdd}\n",
+    "xsae_allow0": ".nodeset v(sae_allow0)=0\n",
+    "xsae_allow1": ".nodeset v(sae_allow1)=0\n",
 }
 
 

@@ -105,13 +105,15 @@ end
 save vdd sae1 sae2 sae3 sae4
 
 * BISECTION
+* Nine steps from +/- 150 mV leave a step of 0.59 mV, a tenth of the
+* smallest sigma. Twelve steps cost a third more for nothing the rows see.
 * The decision is taken at the last point, 1.0 to 1.1 ns after SAE. Old
 * plots are dropped first, so a run that makes no plot leaves finish at 0.
 let lo = vector(copies)*0 - 0.15
 let hi = vector(copies)*0 + 0.15
 let failed = 0
 let iteration = 0
-while iteration lt 12
+while iteration lt 9
   destroy all
   let mid = (lo + hi)/2
   let k = 1

@@ -288,12 +288,14 @@ def amplifier_loads(path=CONTROL):
     return "".join(line + "\n" for line in lines)
 
 
-# Nodesets of sq_ctrl's gates, for those that the window path holds
+# Nodesets of sq_ctrl's gates, for those that the window path holds. Without
+# those of the SAE gates' inner nodes the operating point at ss_hot fell to
+# gmin stepping, which left a cell copy's q near vdd/3 for one seed or the other.
 CONTROL_NODESETS = {
     "xrd0": ".nodeset v(read_on0)={vdd} v(xrd0.net1)=0 v(xrd0.net2)=0 v(xrd0.net3)=0\n",
-    "xsae_gate": ".nodeset v(sae_b)={vdd}\n",
-    "xsae_allow0": ".nodeset v(sae_allow0)=0\n",
-    "xsae_allow1": ".nodeset v(sae_allow1)=0\n",
+    "xsae_gate": ".nodeset v(sae_b)={vdd} v(xsae_gate.net3)={vdd} v(xsae_gate.net1)=0 v(xsae_gate.net2)=0\n",
+    "xsae_allow0": ".nodeset v(sae_allow0)=0 v(xsae_allow0.net2)={vdd} v(xsae_allow0.net1)=0 v(xsae_allow0.net3)=0\n",
+    "xsae_allow1": ".nodeset v(sae_allow1)=0 v(xsae_allow1.net2)={vdd} v(xsae_allow1.net1)=0 v(xsae_allow1.net3)=0\n",
 }
 
 

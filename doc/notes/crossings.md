@@ -228,7 +228,7 @@ ff at 0.9 V, 125 C is now the lowest, then fs at 125 C. The two lobes are equal 
 
 ### Sense amplifier
 
-benches/sense_offset.sp finds the offset of 32 amplifier copies by bisection. Without mismatch the offsets are zero to within the bisection step of 73 uV, so the nominal run gives only the resolve time.
+benches/sense_offset.sp finds the offset of 32 amplifier copies by bisection. Without mismatch the offsets were zero to within the bisection step of 73 uV of the twelve steps that the bench then took, so the nominal run gives only the resolve time.
 
 | Crossing | t_resolve_ps | winner_min_pct |
 |---|---|---|

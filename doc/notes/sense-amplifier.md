@@ -32,7 +32,7 @@ The pair decides close to threshold. The tail node idles near vdd - Vt, so when 
 
 benches/sense_offset.sp holds 32 separate copies of sq_sense, so each draws its own mismatch. Every copy has its real load: two pass devices per node (one on during sampling, one off), the DOUT gate input of the node and 3 fF per node. The DOUT gates are those of sq_ctrl with their mirror, without the inverter that holds DOUT. A2 of both a21oi_2 is held low, the state in which the latch without its mirror gave the larger offset, so the copy carries no latch state (Design problems found). Two bench bitlines of 20 fF per copy fall from vdd to vdd - 60 mV +/- dv/2 through 2 kohm from ideal sources. The pass devices then turn off, and SAE rises from an sg13g2_buf_2 with a 100 ps input edge. Eight copies share one SAE driver and one isolation driver, as the eight amplifiers of a port do. The bench drivers have their own supply source.
 
-The .control block bisects one parameter per copy (dv1 to dv32) with alterparam and reset. It starts from a bracket of +/- 150 mV and runs 12 iterations, with all copies updated in each transient run. The sign of v(sa_t) - v(sa_c) at 2.4 ns, 1.0 to 1.1 ns after SAE, gives the decision. The offset is the dv at which the decision flips. It is positive when sa_t needs the higher voltage. One line per copy (k and the offset in volts) goes to sense_offset_vos.txt. A last run puts 100 mV on every copy and measures the resolve time from SAE at half supply to the losing node at half supply, worst over the copies, together with the lowest point of the winning node.
+The .control block bisects one parameter per copy (dv1 to dv32) with alterparam and reset. It starts from a bracket of +/- 150 mV and runs 9 iterations (12 before the configuration ran the bench at every corner), which leave a step of 0.59 mV, with all copies updated in each transient run. The sign of v(sa_t) - v(sa_c) at 2.4 ns, 1.0 to 1.1 ns after SAE, gives the decision. The offset is the dv at which the decision flips. It is positive when sa_t needs the higher voltage. One line per copy (k and the offset in volts) goes to sense_offset_vos.txt. A last run puts 100 mV on every copy and measures the resolve time from SAE at half supply to the losing node at half supply, worst over the copies, together with the lowest point of the winning node.
 
 | Figure | Meaning |
 |---|---|

@@ -202,6 +202,20 @@ Against the run at commit 2db453e:
 - The mean dV therefore moved by -0.2 to +2.4% at ss_cold and by +2.6 to +4.8% at ff_hot, and z by -0.01 and +0.14 at ss_cold and by +0.63 and +1.31 at ff_hot.
 - A run of both samples took 141 CPU s at ss_cold and 132 CPU s at ff_hot (user and system time of `signoff sim` from /usr/bin/time, load average near 3), against 109 and 86 s. The window deck took 42 to 49 s against 24 to 32 s, since each window path now holds two AND3, an A22OI and an INV2 in place of an AND4 and a BUF4.
 
+### With the new DOUT latch and SAE gates
+
+`signoff sim signoff/squent.toml zscore --corner C --samples 2 -j 1` at commit e343b79, with the a22oi SAE gate in the window path and the DOUT latch with its mirror on the amplifier copies and the read column. Schematic cells with the array's wires from the extraction as typed capacitors.
+
+| Corner | z, samples 1 / 2 | Port A mean dV, samples 1, 2 (mV) | Difference (%) | Port B mean dV, samples 1, 2 (mV) | Difference (%) |
+|---|---|---|---|---|---|
+| tt | 12.79 / 13.77 | 232.9, 231.8 | 0.5 | 241.4, 235.1 | 2.7 |
+| ss_cold | 6.57 / 7.39 | 156.8, 157.6 | 0.5 | 159.4, 149.5 | 6.6 |
+| ss_hot | 8.79 / 9.61 | 163.4, 163.8 | 0.2 | 167.5, 160.0 | 4.7 |
+| ff_cold | 17.43 / 17.81 | 249.1, 248.3 | 0.3 | 259.2, 253.6 | 2.2 |
+| ff_hot | 18.17 / 18.96 | 232.4, 230.8 | 0.7 | 240.4, 235.8 | 2.0 |
+
+Port B at ss_cold now misses the 5% that review finding M2 asks, where the commit before the latch change gave 3.9%. The read column is nominal and gives the same lag to both samples, so what is left is the two sets of 24 copies. Their mean current on port B differs by 4.2% at ss_cold, against a spread of the difference of about 13% times the square root of 2/24, or 3.8%, so a gap above 5% is no outlier. The latch change moved the window less lag of the two sets by different amounts, which took the gap from 3.9 to 6.6%. Holding 5% at every corner with confidence would take about four times the copies. We list it in signoff/pending.
+
 ### With a mismatched read column
 
 The single deck with a mismatched read column ran in the clean-clone CI run of commit a6def55 (0.20 um pull-ups, the read column's current as its mean over the shared read). All figures come from the schematic cells with the array's wires from the extraction as typed capacitors, and the last column from the pattern on the extracted array in the same CI run.
@@ -337,6 +351,7 @@ The table below comes from the earlier single deck, each run one ngspice process
 
 ### In the deck, with cause and fix
 
+- With the SAE gates of the new access chain (an a22oi over two and3 allow gates), the window deck's operating point at ss_hot failed to converge for seed 1 in the clean-clone CI run of commit bda7fb4, fell to gmin stepping, and left cell copy 1 holding q at 0.40 V, so the deck stopped on its check. Nodesets on the allow outputs alone moved the failure to seed 2 (q at 0.45 V). The window path now carries nodesets on the allow outputs and on the inner nodes of the a22oi and both and3 gates, at their idle levels, and all ten runs of the five corners converge directly (`signoff sim signoff/squent.toml zscore --corner C --samples 2` at commit e343b79).
 - When sq_ctrl changed its access chain, the amplifier copies and the read column still carried a DOUT NAND2 input on each node, and the offset drivers still typed out the BUF4 of SAE, both copies of cells that sq_ctrl no longer has. The generator now takes the DOUT gates of bit 0 and the three offset drivers from circuit/sq_ctrl.sp and stops when their connections differ from what the deck drives, so the next change of those cells reaches the decks through `make netlists` or stops it.
 
 - The doubled-NMOS fault stopped the deck on the settling check in earlier runs, and two causes made the split drift. The read pass of the offset copies was open during the amplifier precharge, since the isolation PWL turned on with the precharge although the comment said otherwise, so the resolved latch kicked the lines through the open pass. The pass now opens after the precharge, and because a 150 ps precharge then left 200 mV of split on the latch at tt, the precharge is 300 ps. The second cause belongs to the faulted amplifier itself. Its widened device pulls its node while the floating tail recovers. The deck does not stop on it. An unsettled copy's offset is moved away from zero by its drift, and the run completes and reports the amplifier with that bound. Without a fault the worst settling change is now 0.77 of its limit at tt and 0.32 or less at the other corners, and no copy was unsettled.

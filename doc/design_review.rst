@@ -203,8 +203,8 @@ The drawn-array landing was reviewed by running `.ci/run` on a clean clone and r
    * - N1
      - The access at ss_cold (6.03 ns, extracted) holds about 0.7 ns from isolation to SAE through the AND4 of both isolation lines and buf_4, which is dead time once the amplifier is isolated. Two thirds of dV are made by gate delay after the trip, so dV follows the gates rather than the cells.
      - major
-     - SAE stays causal from the far end of the selected isolation line, through an sg13g2_a22oi_1 and an sg13g2_inv_2 (W3 below). The wordline enable waits on a dummy register. DOUT is the output of an a21oi latch, so a falling bit passes the inverter of sa_t and one gate instead of both NANDs of an SR latch and a buffer. N1_PREDECODE
-     - pattern t_clk_dout_ns, dv_sae_mv and isolation_before_sae at every corner (CI run). N1_FIGURES
+     - SAE stays causal from the far end of the selected isolation line, through an sg13g2_a22oi_1 and an sg13g2_inv_2 (W3 below). The wordline enable waits on a dummy register. DOUT is the output of an a21oi latch, so a falling bit passes the inverter of sa_t and one gate instead of both NANDs of an SR latch and a buffer. A faster predecoder (a static NOR2 decode and a NAND2 with the enable) and a wider row NOR2 reached 4.35 ns but opened the row before the write driver had pulled the bitline and cut the write overlap over three flip times from 4.2 to 1.34 at ss_cold, so it was left out (doc/notes/access-chain.md).
+     - pattern t_clk_dout_ns, dv_sae_mv and isolation_before_sae at every corner (CI run). In the clean-clone `.ci/run` of commit e343b79, clock to DOUT is 4.89 ns at ss_cold (6.03 before) and 4.03 ns at ss_hot (4.98), dV at SAE 153 mV at ss_cold (155), and the largest dV over the smallest 1.73. The 4.5 ns aim is missed and stands in signoff/pending with its attempts. The event order of one read at ss_cold and ff_cold, read from the pattern waveforms of hand runs before the mirror on the DOUT latch, is in doc/notes/access-chain.md: at ss_cold the wordline enable rises 1.24 ns after the clock, the wordline 2.71 ns, the trip 3.08 ns, the isolation line passes VDD - abs(V_tp) at 3.71 ns, SAE passes V_tn at 4.21 ns and DOUT settles at 4.84 ns; at ff_cold the same events fall at 0.25, 0.54, 0.61, 0.76, 0.84 and 0.97 ns.
    * - N2
      - Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF, so every read loses about a fifth of its split. The replica line has no such partner and does not track the loss.
      - major
@@ -219,7 +219,7 @@ The drawn-array landing was reviewed by running `.ci/run` on a clean clone and r
      - CI took 40.7 minutes against the aim of 30, set by the faults phase, which reruns the zscore bench for the two amplifier faults.
      - major
      - A model bench whose transistor read is five cycles of the macro (benches/model_read.sp), not a second pattern. The zscore bench runs three decks at once, so the window copies no longer ride through the offset bisection, and a run costs about 0.8 core-minutes instead of 3.2. The two amplifier faults are caught on the amplifier's own offset bench (rows sense_offset_sigma and sense_offset_mean, about half a minute a run) instead of twenty zscore runs.
-     - CI wall time and core-minutes in the README and doc/notes/ci-time.md. N4_FIGURES
+     - CI wall time and core-minutes in the README and doc/notes/ci-time.md. The clean-clone `.ci/run` of commit e343b79 took 28.4 minutes of wall time and 185.0 core-minutes, against 45.8 minutes and 254.3 core-minutes for commit a30bb2b.
 
 Review of the third landing
 ---------------------------
@@ -239,12 +239,12 @@ The model, controller, flow and datasheet landing was reviewed by running `.ci/r
      - The model's z lay 18 to 39% above read_z at every corner (8.79 against 6.40 at ss_cold), because its mean dV came from one nominal slice and its spreads from six copies.
      - major
      - The model bench runs the zscore bench's own decks (24 copies of each kind, the nominal read column, the mismatch models of the corner, seed 1) and its post program, and gives the model the mean slope and window and the spreads of that run. The slice still gives the delays of the access.
-     - model z against read_z at every corner, side by side in the datasheet from one CI run. M1_FIGURES
+     - model z against read_z at every corner, side by side in the datasheet from one CI run. In the clean-clone `.ci/run` of commit e343b79 the model's z equals the zscore bench's sample 1 at every corner (6.57 at ss_cold, 8.79 at ss_hot, 12.79 at tt, 17.43 at ff_cold, 18.17 at ff_hot), and its access error is 0.26 to 0.57%.
    * - M2
      - The zscore read column was one mismatched draw, so its lag entered the mean: port A's mean dV at ss_cold was 141 mV with seed 1 and 162 mV with seed 2.
      - major
      - The read column is a nominal copy. scripts/zscore_deck.py copies the product netlists and the kit's gates statement by statement with mm_ok=0 on every MOS device, which turns the kit's mismatch draw off for that device alone (doc/notes/zscore-deck.md).
-     - zscore mean dV of the two seeds at every corner and port. M2_FIGURES
+     - zscore mean dV of the two seeds at every corner and port. In the clean-clone `.ci/run` of commit e343b79 port A's two seeds agree within 0.7% at every corner and port B's within 2.0 to 4.7%, except at ss_cold, where they differ by 6.6% (159.4 and 149.5 mV). The read column is the same for both seeds, and the gap is the sampling of two sets of 24 copies, whose mean current differs by 4.2% there. It stands in signoff/pending.
    * - M3
      - The replica wordline runs beside its replica bitline, which is kicked 125 mV above VDD and 234 mV below ground at ss_cold.
      - major
@@ -307,7 +307,7 @@ Review of the plan beyond the specification
      - SAE fired from the trip in parallel with isolation would let the latch regenerate with the bitlines still on its nodes at ff, where the read pass turns off at about 75% of VDD and the tail conducts from about 25%.
      - major
      - SAE stays causal from the far end of the selected isolation line through one a22oi and one inverter. The pattern deck carries a diode-connected read-pass PMOS and tail NMOS on a constant current, so the post program knows VDD - abs(V_tp) and V_tn at the corner of the run, and isolation_to_sae_ps runs from the isolation line passing the first to SAE passing the second.
-     - row isolation_before_sae at every corner (CI run). W3_FIGURES
+     - row isolation_before_sae at every corner (CI run). In the clean-clone `.ci/run` of commit e343b79 the isolation line passes VDD - abs(V_tp) before SAE passes V_tn by 454 ps at ss_cold, 330 ps at ss_hot, 108 ps at tt, 67 ps at ff_cold and 57 ps at ff_hot, where the thresholds are 81% and 21% of the supply at ff_hot.
    * - W4
      - Reads may set the low-supply floor before writes.
      - major

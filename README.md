@@ -38,46 +38,46 @@ A write does not change DOUT. DOUT is unknown from power-up to the first read. A
 
 ## Results
 
-The limits are the specification's. "Extracted" figures come from the `.ci/run` of commit 0f26b65 on a clean clone, whose every figure the clean-clone `.ci/run` of commit a30bb2b repeated, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Schematic" figures come from the `.ci/run` of the first landing (commit f9a5420), where the whole macro was schematic with estimated wire loads and before the later changes (wire loads on the control nets, the wider wordline driver, the longer write wordline, the longer pull-ups). signoff's own table marks every row "met on the schematic", since the periphery has no layout.
+The limits are the specification's. "Extracted" figures come from the clean-clone `.ci/run` of commit e343b79, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Before" is the same column from the clean-clone `.ci/run` of commit 0f26b65, with the old access chain (fixed enable delay, AND4 and buf_4 to SAE, NAND2 SR latch and buffer on DOUT). signoff's own table marks every row "met on the schematic", since the periphery has no layout.
 
-| Figure | Limit | Schematic tt | ss_cold | ss_hot | ff_cold | ff_hot | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read bits compared | at least 128 | 216 | 216 | 216 | 216 | 216 | 232 | 232 | 232 | 232 | 232 |
-| Clock to DOUT (ns) | at most 8 at 0.9 V | 1.68 | 5.43 | 4.40 | 1.11 | 1.23 | 1.87 | 6.03 | 4.98 | 1.24 | 1.38 |
-| dV at SAE, same-row reads (mV) | at least 90 | 299 | 201 | 208 | 327 | 270 | 233 | 155 | 160 | 268 | 237 |
-| Idle wordline peak (mV) | at most 50 | 0.0002 | 0.00004 | 0.001 | 0.0002 | 0.02 | 0.001 | 0.0002 | 0.002 | 0.001 | 0.03 |
-| Supply current, both ports reading (uA) | at most 350 at tt | 193 | 135 | 139 | 220 | 247 | 243 | 172 | 176 | 277 | 306 |
-| Read z-score, worse port and seed | at least 5.0 | 16.6 | 6.86 | 9.21 | 19.5 | 21.9 | 15.0 | 6.40 | 8.58 | 17.3 | 18.6 |
-| RSNM mean / sigma, 50 samples | at least 5 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 | 26.8 | 29.0 | 24.1 | 26.1 | 13.3 |
-| RSNM mean (mV) | at least 0 | 211 | 195 | 166 | 219 | 138 | 196 | 204 | 163 | 194 | 100 |
-| Isolation high to SAE (ps) | at least 0 | 239 | 781 | 645 | 161 | 180 | 251 | 835 | 681 | 168 | 188 |
-| Row closed to precharge (ps) | at least 0 | 161 | 520 | 413 | 107 | 116 | 183 | 587 | 483 | 126 | 138 |
-| Write overlap over three flip times | at least 1 at ss | | | | | | 4.70 | 4.21 | 4.49 | 4.59 | 4.70 |
-| SAE to release over three resolve times | at least 1 at ff | | | | | | 3.39 | 3.42 | 3.09 | 3.39 | 2.87 |
-| Standby current of the array (uA), stretch | at most 5 at ff_hot | | | | | 11.0, whole macro | | | | | 3.34 |
-| Model access against the transistors (%) | at most 10 | | | | | | 0.30 | 0.58 | 0.16 | 0.35 | 0.35 |
-| Model read z-score, stretch record | | | | | | | 19.4 | 8.79 | 11.9 | 20.5 | 23.7 |
+| Figure | Limit | Before, ss_cold | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read bits compared | at least 128 | 232 | 232 | 232 | 232 | 232 | 232 |
+| Clock to DOUT (ns) | at most 8 at 0.9 V | 6.03 | 1.52 | 4.89 | 4.03 | 1.00 | 1.12 |
+| dV at SAE, same-row reads (mV) | at least 90 | 155 | 230 | 153 | 161 | 265 | 233 |
+| Idle wordline peak (mV) | at most 50 | 0.0002 | 0.001 | 0.0003 | 0.002 | 0.001 | 0.026 |
+| Supply current, both ports reading (uA) | at most 350 at tt | 172 | 268 | 189 | 194 | 306 | 343 |
+| Read z-score, worse port and seed | at least 5.0 | 6.40 | 12.79 | 6.57 | 8.79 | 17.43 | 18.17 |
+| RSNM mean / sigma, 50 samples | at least 5 | 29.0 | 26.8 | 29.0 | 24.1 | 26.1 | 13.3 |
+| RSNM mean (mV) | at least 0 | 204 | 196 | 204 | 163 | 194 | 100 |
+| Isolation past VDD - abs(V_tp) to SAE past V_tn (ps) | at least 0 | | 108 | 454 | 330 | 67 | 57 |
+| Row closed to precharge (ps) | at least 0 | 587 | 184 | 590 | 485 | 126 | 138 |
+| Write overlap over three flip times | at least 1 at ss | 4.21 | 4.61 | 4.21 | 4.44 | 4.51 | 4.63 |
+| SAE to release over three resolve times | at least 1 at ff | 3.42 | 2.79 | 2.96 | 2.65 | 2.74 | 2.31 |
+| Amplifier offset sigma, 32 copies, worse seed (mV) | at most 8.8 (own row) | | 4.33 | 4.14 | 4.13 | 4.38 | 4.63 |
+| Amplifier mean offset, worse seed (mV) | within 3 of 0 (own row) | | 0.24 | -0.29 | 0.22 | 0.33 | 0.57 |
+| Standby current of the array (uA), stretch | at most 5 at ff_hot | | | | | | 3.34 |
+| Model access against the transistors (%) | at most 10 | 0.58 | 0.48 | 0.57 | 0.26 | 0.52 | 0.39 |
+| Model read z-score, stretch record | | 8.79 | 12.79 | 6.57 | 8.79 | 17.43 | 18.17 |
 
-The RSNM rows simulate one cell from its schematic in both runs. They differ because the pull-ups grew from 0.13 to 0.20 um long for the write at five sigma, which costs 38 mV of mean at ff_hot (doc/notes/pull-up-length.md). The pattern has 21 cycles, two fewer supply-current cycles than before, so it compares 232 bits. The clock to DOUT is judged at the slow corners, the supply current at tt and the write and release ratios at the corners named, and the other corners are printed for reference. The first landing printed neither ratio.
+The clock to DOUT is judged at the slow corners, the supply current at tt and the write and release ratios at the corners named, and the other corners are printed for reference. The isolation-to-SAE figure now runs between the thresholds of the read pass and the tail at the corner of the run, read from two diode-connected probe devices in the pattern deck, where it ran between half-supply crossings before (doc/notes/access-chain.md). The access at ss_cold is 4.89 ns, 1.14 ns shorter than before but short of the 4.5 ns aim, which stands in signoff/pending. The supply current rose by 25 uA at tt for the larger DOUT gates and their mirror, and the release ratio fell with the heavier amplifier nodes. The largest dV over the smallest is 265/153 = 1.73, against the stretch bound of 2.0.
 
-The model's figures come from the model bench of the same run, which compares the model with a five-cycle read of the macro on the extracted array (doc/notes/model.md). The March C- controller's bench around the model gave 0 failures and 0 unknown outputs after reset, and its flow a setup slack of 14.28 ns, a hold slack of 0.128 ns and no route violation at the slow and fast corners with a 5% derate (doc/notes/flow.md). The datasheet is doc/datasheet.md.
+The model's figures come from the model bench of the same run. It compares the model with a five-cycle read of the macro on the extracted array and takes its read margin from the zscore bench's own decks at seed 1, so its z equals the zscore bench's sample 1 (doc/notes/model.md). The self-test controller's bench around the model gave 0 failures and 0 unknown outputs after reset in 3202 cycles a run, and its flow a setup slack of 13.19 ns, a hold slack of 0.121 ns and no route violation at the slow and fast corners with a 5% derate (doc/notes/flow.md, doc/notes/self-test.md). The datasheet is doc/datasheet.md.
 
-In the CI run with the array extracted, the largest dV over the smallest is 268/155 = 1.72, against the stretch bound of 2.0. The extracted array lost about a quarter of the schematic's dV. Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF (doc/notes/bitline-neighbour-coupling.md).
+In the standby bench of the CI run at ff_hot, array extracted, the array draws 3.34 uA out of its own ground and the whole macro 14.6 uA.
 
-In the standby bench of the CI run at ff_hot, array extracted, the array draws 3.34 uA out of its own ground and the whole macro 13.0 uA, so the periphery holds about 74% of the macro's leakage.
+The z-score takes its moments from 24 copies each of cell current, sensing window and amplifier offset per run, two seeds per corner, and its lag and C_bl from a nominal read column (doc/notes/zscore-deck.md). Its mean dV against the pattern's dv_sae (same CI run):
 
-The z-score takes its moments from 24 copies each of cell current, sensing window and amplifier offset per run, two seeds per corner. Its window ends where the isolation line turns the read pass off, less the read-pass lag that a transistor read column in the same deck gives. Its mean dV against the pattern's dv_sae (extracted, same CI run):
+| Corner | Pattern dv_sae (mV) | zscore mean dV, port A, seeds 1 and 2 (mV) | port B (mV) | Largest gap between seeds | Lowest ratio to dv_sae | Highest ratio |
+|---|---|---|---|---|---|---|
+| tt | 230 | 232.9, 231.8 | 241.4, 235.1 | 2.7% | 1.01 | 1.05 |
+| ss_cold | 153 | 156.8, 157.6 | 159.4, 149.5 | 6.6% | 0.98 | 1.04 |
+| ss_hot | 161 | 163.4, 163.8 | 167.5, 160.0 | 4.7% | 0.99 | 1.04 |
+| ff_cold | 265 | 249.1, 248.3 | 259.2, 253.6 | 2.2% | 0.94 | 0.98 |
+| ff_hot | 233 | 232.4, 230.8 | 240.4, 235.8 | 2.0% | 0.99 | 1.03 |
 
-| Corner | Pattern dv_sae (mV) | zscore mean dV, port A, seeds 1 and 2 (mV) | port B (mV) | Lowest ratio | Highest ratio |
-|---|---|---|---|---|---|
-| tt | 233 | 231, 238 | 231, 229 | 0.99 | 1.02 |
-| ss_cold | 155 | 141, 162 | 133, 134 | 0.86 | 1.04 |
-| ss_hot | 160 | 156, 169 | 151, 149 | 0.93 | 1.06 |
-| ff_cold | 268 | 250, 259 | 255, 253 | 0.93 | 0.97 |
-| ff_hot | 237 | 234, 244 | 235, 236 | 0.99 | 1.03 |
-
-Every port and seed lies within 15% of the pattern's figure, the plan's bound. Port B at ss_cold is the lowest, 14% under. The pattern's figure is the worst amplifier of every same-row read, while the zscore figure is a mean, so the z-score errs low there. The read column that sets the lag is one mismatch draw, and its draw moves the mean dV by about 10% from seed to seed (doc/notes/zscore-deck.md).
+Every port and seed lies within 6% of the pattern's figure, inside the plan's 15%. The two seeds agree within 5% everywhere but on port B at ss_cold, 6.6%, where the two sets of 24 copies differ in mean current by 4.2%. That gap stands in signoff/pending.
 
 ### Drawn array
 
@@ -159,14 +159,12 @@ make check        # the project's own tests and rule measures, then signoff run 
 
 ## CPU time
 
-Wall time of each run in the clean-clone `.ci/run` of commit 0f26b65, taken from its run folders. Both configurations ran at once on this 8-core machine with no other work, and up to eight simulations shared it, so a figure is an upper bound on the run's own CPU time.
+The clean-clone `.ci/run` of commit e343b79 ran on this 8-core machine with no other work. It took 28.4 minutes of wall time and 185.0 core-minutes (183.2 user and 1.8 system, as `/usr/bin/time` reports the run and all it started), against the aim of 30 minutes and the bound of 200 core-minutes that the low-supply corners need. signoff's rows took 1244 s, set by the five pattern runs, and its faults 324 s. The clean-clone `.ci/run` of commit a30bb2b took 45.8 minutes and 254.3 core-minutes, and three levers account for the difference:
 
-| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| pattern, one run (min) | 21.0 | 20.9 | 18.8 | 21.4 | 20.0 |
-| zscore, seeds 1 and 2 (min) | 4.9, 5.2 | 6.2, 4.8 | 4.5, 4.4 | 3.8, 3.9 | 3.6, 4.3 |
-| model, three decks at once (min) | 5.9 | 6.1 | 4.5 | 4.8 | 4.1 |
-| array, squent_array (min) | 2.8 | 2.9 | 2.2 | 2.8 | 2.7 |
-| standby (min) | | | | | 2.5 |
+| Change | Before | After |
+|---|---|---|
+| Amplifier faults | twenty zscore runs of 3 to 7 minutes | twenty offset runs of about half a minute |
+| zscore run | 3.2 core-minutes, one deck | about 1 core-minute, three decks at once |
+| model bench, a corner | 6.5 core-minutes with six copies | 5 to 7 core-minutes with the zscore decks at 24 copies |
 
-The logic bench takes seconds and the flow 1.8 minutes on 4 cores, once each. A hand run of the model bench alone took 6.3 to 6.7 core-minutes a corner. The rows took 1455 s and the faults 1378 s, and the faults of logic and layout take seconds. The whole `.ci/run` took 48.9 minutes of wall time and 267.6 core-minutes (265.4 user and 2.2 system, as `/usr/bin/time` reports the run and all it started), against the aim of 30 minutes and the plan's bound of 240 core-minutes. The clean-clone `.ci/run` of commit a30bb2b, whose benches differ only in how their scripts are shared, took 45.8 minutes and 254.3 core-minutes with every figure the same. The earlier run of commit 4018a0c, without the model, logic and flow benches, took 41.4 minutes and 209.5 core-minutes (doc/notes/ci-time.md).
+A pattern run at one corner takes 13 to 16 core-minutes, and the five of them are most of the rows phase. The run before, at commit bda7fb4, took 31.3 minutes and 204.9 core-minutes and failed on the zscore bench at ss_hot, which the nodesets of commit e343b79 mended. doc/notes/ci-time.md has the attempts.

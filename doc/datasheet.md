@@ -50,33 +50,42 @@ tACC is the clock-to-DOUT access of the table below, at most 8 ns at 0.9 V. Inpu
 
 ## Electrical characteristics
 
-We give two sets of figures. "Extracted" figures come from the clean-clone `.ci/run` of commit 0f26b65 (`signoff run` on both configurations), and the clean-clone `.ci/run` of commit a30bb2b gave every one of them again, where sq_array is simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics with estimated wire loads. "Schematic" figures come from the `.ci/run` of commit f9a5420, where the whole macro was schematic with estimated wire loads, before the wider wordline driver, the longer write wordline and the longer pull-ups. Model figures come from the model bench of the extracted run. signoff's own table marks every transistor row "met on the schematic", since the periphery has no layout. The limits are the specification's, and the limit column says where a row binds.
+"Extracted" figures come from the clean-clone `.ci/run` of commit e343b79 (`signoff run` on both configurations), where sq_array is simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics with estimated wire loads. "Before" is the ss_cold figure of the clean-clone `.ci/run` of commit 0f26b65, with the old access chain. Model figures come from the model bench of the extracted run. signoff's own table marks every transistor row "met on the schematic", since the periphery has no layout. The limits are the specification's, except the two amplifier offset rows, which are the project's own, and the limit column says where a row binds.
 
-| Figure | Limit | Schematic tt | ss_cold | ss_hot | ff_cold | ff_hot | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read bits compared | at least 128 | 216 | 216 | 216 | 216 | 216 | 232 | 232 | 232 | 232 | 232 |
-| Idle wordline peak after power-up (mV) | at most 50 | 0.0002 | 0.00004 | 0.001 | 0.0002 | 0.02 | 0.001 | 0.0002 | 0.002 | 0.001 | 0.03 |
-| Clock to DOUT (ns) | at most 8 at 0.9 V | 1.68 | 5.43 | 4.40 | 1.11 | 1.23 | 1.87 | 6.03 | 4.98 | 1.24 | 1.38 |
-| dV at SAE, same-row reads (mV) | at least 90 | 299 | 201 | 208 | 327 | 270 | 233 | 155 | 160 | 268 | 237 |
-| Read z-score, worse port and seed | at least 5.0 | 16.6 | 6.86 | 9.21 | 19.5 | 21.9 | 15.0 | 6.40 | 8.58 | 17.3 | 18.6 |
-| RSNM mean over sigma, 50 samples | at least 5 | 28.0 | 25.7 | 23.3 | 28.3 | 18.1 | 26.8 | 29.0 | 24.1 | 26.1 | 13.3 |
-| RSNM mean (mV) | at least 0 | 211 | 195 | 166 | 219 | 138 | 196 | 204 | 163 | 194 | 100 |
-| Supply current, both ports reading (uA) | at most 350 at tt | 193 | 135 | 139 | 220 | 247 | 243 | 172 | 176 | 277 | 306 |
-| Isolation high to SAE (ps) | at least 0 | 239 | 781 | 645 | 161 | 180 | 251 | 835 | 681 | 168 | 188 |
-| Row closed to precharge (ps) | at least 0 | 161 | 520 | 413 | 107 | 116 | 183 | 587 | 483 | 126 | 138 |
-| Write overlap over three flip times | at least 1 at ss | | | | | | 4.70 | 4.21 | 4.49 | 4.59 | 4.70 |
-| SAE to release over three resolve times | at least 1 at ff | | | | | | 3.39 | 3.42 | 3.09 | 3.39 | 2.87 |
-| Array standby current (uA), stretch | at most 5 at ff_hot | | | | | 11.0, whole macro | | | | | 3.34 |
-| Model access against the transistors (%) | at most 10 | | | | | | 0.30 | 0.58 | 0.16 | 0.35 | 0.35 |
-| Model clock to DOUT, worse port (ns) | | | | | | | 1.86 | 6.00 | 4.93 | 1.23 | 1.37 |
-| Model read z-score | | | | | | | 19.4 | 8.79 | 11.9 | 20.5 | 23.7 |
-| Model P_FAIL per bit | | | | | | | 5.5e-84 | 7.4e-19 | 3.6e-33 | 1.8e-93 | 4.0e-124 |
-| Model yield of 256 bits, to ten digits | | | | | | | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| Figure | Limit | Before, ss_cold | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read bits compared | at least 128 | 232 | 232 | 232 | 232 | 232 | 232 |
+| Clock to DOUT (ns) | at most 8 at 0.9 V | 6.03 | 1.52 | 4.89 | 4.03 | 1.00 | 1.12 |
+| dV at SAE, same-row reads (mV) | at least 90 | 155 | 230 | 153 | 161 | 265 | 233 |
+| Idle wordline peak (mV) | at most 50 | 0.0002 | 0.001 | 0.0003 | 0.002 | 0.001 | 0.026 |
+| Supply current, both ports reading (uA) | at most 350 at tt | 172 | 268 | 189 | 194 | 306 | 343 |
+| Read z-score, worse port and seed | at least 5.0 | 6.40 | 12.79 | 6.57 | 8.79 | 17.43 | 18.17 |
+| RSNM mean / sigma, 50 samples | at least 5 | 29.0 | 26.8 | 29.0 | 24.1 | 26.1 | 13.3 |
+| RSNM mean (mV) | at least 0 | 204 | 196 | 204 | 163 | 194 | 100 |
+| Isolation past VDD - abs(V_tp) to SAE past V_tn (ps) | at least 0 | | 108 | 454 | 330 | 67 | 57 |
+| Row closed to precharge (ps) | at least 0 | 587 | 184 | 590 | 485 | 126 | 138 |
+| Write overlap over three flip times | at least 1 at ss | 4.21 | 4.61 | 4.21 | 4.44 | 4.51 | 4.63 |
+| SAE to release over three resolve times | at least 1 at ff | 3.42 | 2.79 | 2.96 | 2.65 | 2.74 | 2.31 |
+| Amplifier offset sigma, 32 copies, worse seed (mV) | at most 8.8 (own row) | | 4.33 | 4.14 | 4.13 | 4.38 | 4.63 |
+| Amplifier mean offset, worse seed (mV) | within 3 of 0 (own row) | | 0.24 | -0.29 | 0.22 | 0.33 | 0.57 |
+| Standby current of the array (uA), stretch | at most 5 at ff_hot | | | | | | 3.34 |
+| Model access against the transistors (%) | at most 10 | 0.58 | 0.48 | 0.57 | 0.26 | 0.52 | 0.39 |
+| Model read z-score, stretch record | | 8.79 | 12.79 | 6.57 | 8.79 | 17.43 | 18.17 |
 
-The clock to DOUT binds at ss_cold and ss_hot, the supply current at tt, the write overlap at the slow corners and the release at the fast ones. The other corners are printed for reference. The largest dV over the smallest is 268/155 = 1.72 in the extracted run, against the stretch bound of 2.0. In the standby bench of the extracted run the array alone draws 3.34 uA at ff_hot when idle, and the whole macro 13.0 uA. The RSNM rows simulate one cell from its schematic. The schematic run had shorter pull-ups (0.13 um), which explains its higher RSNM at ff_hot.
+The clock to DOUT binds at ss_cold and ss_hot, the supply current at tt, the write overlap at the slow corners and the release at the fast ones. The other corners are printed for reference. The largest dV over the smallest is 265/153 = 1.73 in the extracted run, against the stretch bound of 2.0. In the standby bench of the extracted run the array alone draws 3.34 uA at ff_hot when idle, and the whole macro 14.6 uA. The RSNM rows simulate one cell from its schematic.
 
-The model's access comes from the model bench's five-cycle read, whose worst read at ss_cold takes 5.97 ns on the transistors. The pattern's 6.03 ns is the worst of its 21 cycles, skewed same-row reads among them.
+The model's read z-score is the zscore bench's own z of seed 1, since the model takes r, t and the offset from the same decks. The two stand side by side below, with the model's failure probability per bit and its yield deficit of 256 bits, 1 - (1 - P_FAIL)^256, which is about 256 P_FAIL.
+
+| Corner | read_z, worse seed | Model z | Model P_FAIL per bit | Model 1 - yield of 256 bits |
+|---|---|---|---|---|
+| tt | 12.79 | 12.79 | 9.2e-38 | 2.3e-35 |
+| ss_cold | 6.57 | 6.57 | 2.5e-11 | 6.4e-9 |
+| ss_hot | 8.79 | 8.79 | 7.7e-19 | 2.0e-16 |
+| ff_cold | 17.43 | 17.43 | 2.4e-68 | 6.1e-66 |
+| ff_hot | 18.17 | 18.17 | 4.7e-74 | 1.2e-71 |
+
+The model's access comes from the model bench's five-cycle read, whose worst read at ss_cold takes 4.86 ns on the transistors. The pattern's 4.89 ns is the worst of its 21 cycles, skewed same-row reads among them.
 
 ![Access and dV at SAE over the corners](access_dv.png)
 
@@ -84,7 +93,7 @@ The model's access comes from the model bench's five-cycle read, whose worst rea
 
 ![Butterfly of the read SNM at tt, both wordlines high](butterfly.png)
 
-The plots are drawn by `python3 doc/plots.py VALUES CURVES doc --run "the clean-clone CI run of commit 0f26b65"` from build/signoff/squent/spec/values.csv of that run and the rsnm curves of its tt sample 1.
+The plots are drawn by `python3 doc/plots.py VALUES CURVES doc --run "the clean-clone CI run of commit e343b79"` from build/signoff/squent/spec/values.csv of that run and the rsnm curves of its tt sample 1.
 
 ## Layout of the array
 
@@ -128,7 +137,15 @@ rtl/sq_bist.sv tests the macro through both ports from one clock. For each of th
 
 A run takes 3202 clock cycles, 64.0 us at 50 MHz. The self-checking bench (benches/logic/) runs it around the model with a fault-free array and with nine faults in a wrapper around the model, each of which must be caught with its port and address: a stuck-at 0 and 1, a bit that cannot rise and one that cannot fall, a coupling fault whose victim lies below its aggressor, a fault seen only through port B's read path, bit 3 rising setting bit 4 of the same word, a cell flipped by both ports reading it in one cycle, and a write on one port corrupting the other port's read of the same row. The controller with solid backgrounds and no two-port element misses the last three.
 
-SELFTEST_TABLE
+| Figure | Limit | Result (clean-clone CI run of commit e343b79) |
+|---|---|---|
+| Logic bench failures | 0 | 0 |
+| Unknown controller outputs after reset | 0 | 0 |
+| Clock cycles of a whole run | | 3202 |
+| Setup slack, worse of slow and fast, 5% derate (ns) | at least 0 | 13.19 |
+| Hold slack, worse of slow and fast, 5% derate (ns) | at least 0 | 0.121 |
+| Detailed-route violations | 0 | 0 |
+| Cells before fill (hand run of the flow, doc/notes/flow.md) | | 706, 89 of them flip-flops |
 
 The planted fault that runs the two descending elements ascending lets the coupling fault escape, and the logic bench fails with it. The flow runs on the kit's stock ihp-sg13g2 platform at 50 MHz, with a core of 150.2 x 151.2 um. Its slow Liberty is at 1.08 V, since the kit has none at 0.9 V (doc/notes/flow.md).
 

@@ -72,4 +72,12 @@ Before changing anything we measured the pieces one at a time on this machine wi
 
 The offset bench also lost a `.temp 27` line, which had held it at 27 C at every corner.
 
-RESULT_CI
+### Result
+
+The clean-clone `.ci/run` of commit bda7fb4, with every change above, took 31.3 minutes of wall time and 204.9 core-minutes. It failed on the zscore bench's operating point at ss_hot (doc/notes/zscore-deck.md) and on the standby deck's seeds of a DOUT node that the new latch no longer has.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 7 | The offset bench bisects in nine steps instead of twelve, a step of 0.59 mV | A quarter less for the offset row and its two faults |
+
+The clean-clone `.ci/run` of commit e343b79, with attempt 7 and both repairs, ran on the idle machine and ended with status 0 and SIGNOFF PASS on both configurations. It took 28.4 minutes of wall time and 185.0 core-minutes (183.2 user and 1.8 system). signoff's rows took 1244 s and its faults 324 s. Both bounds hold, with about 1.6 minutes and 15 core-minutes to spare, which is not yet room for the low-supply corners' pattern runs. The pattern, at 13 to 16 core-minutes a corner, is now most of what is left.

@@ -119,6 +119,8 @@ xwr1      write1 wl_enable write_mode select1 vdd vss sg13g2_and3_2
 * bit, -24 mV at tt and -37 mV at ff_hot with A2 low. Each node therefore
 * carries a mirror of the other node's gates with the same A2, and sa_t and
 * sa_c see the same load in every state and through every edge.
+* The inverters are inv_1, since each drives one B1 input, and with the
+* mirror every node carries 5.6 um of gate against 3.7 um without it.
 xfall0 fall0 sa_t0 vdd vss sg13g2_inv_1
 xq0   dout0 sa_c0 qb0 fall0 vdd vss sg13g2_a21oi_2
 xqb0  qb0 dout0 vdd vss sg13g2_inv_1

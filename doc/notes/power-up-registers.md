@@ -19,3 +19,5 @@ Two changes to the pattern deck, both in scripts/pattern.py:
 The seeds pick a power-up state and the grid keeps the integrator on it. Neither keeps busy low through the ramp, so the rows still open once at power-up. Clearing busy at power-up would need a reset that the macro does not have.
 
 The model bench's read deck is typed out from the same harness by scripts/model_deck.py, which now takes the pattern bench's form of it, with the register seeds, the DOUT seeds on the latch node and the settle grid, less the threshold probes. The read slice takes the same register seeds on its own control instances and the same grid, and the clock skew sweep takes the pattern bench's deck whole (the note Timed model and its bench, section "Power-up of the model's decks").
+
+The standby deck, typed out by the same script without the pattern bench's additions, still seeded the node q of the odd bits of the old NAND2 latch. ngspice ignored those eight seeds with a warning, and signoff voided the standby run for it in the clean-clone CI run of commit bda7fb4. Every deck of the script now seeds the DOUT node of the odd bits.

@@ -94,6 +94,8 @@ The new load is not symmetric in its bias. While the amplifier samples, fall (th
 - In the first offset bench the two NANDs formed the real cross-coupled DOUT latch. The operating point left it metastable, it resolved during sampling and kicked the nodes, and identical copies reported offsets of +/- 22 mV. The bench now holds the other NAND input high, which keeps the input load and removes the state. With the a21oi_2 latch of DOUT the bench keeps the same rule: it carries the latch's gates and their mirror and leaves out the inverter that holds DOUT.
 - The a21oi_2 latch without its mirror loaded sa_t and sa_c alike in size but not in bias, so the amplifier's systematic offset followed the last value read: -3.0 mV at tt after a 0, -23.8 mV after a 1 and -37.3 mV at ff_hot after a 1 (Results above). The mirror of the other node's gates on each node removed it. With A2 low the mean is now -0.02 and 0.28 mV at tt and 0.33 and 0.51 mV at ff_hot, and with A2 high 0.27 and 0.41 mV at ff_hot (doc/notes/dout-latch-offset.md).
 
+- With the latch pair at minimum size, some copies at ss_cold never brought their losing node down through half supply in the resolve run, so the measure t_fall found nothing. signoff voided those runs, and in the clean-clone CI run of commit bda7fb4 the fault counted as caught by three runs without a value rather than by a figure. The bench now lists t_sae, t_fall and winner_min as measures that may fail, the deck still suppresses the resolve figures itself, and in the run of commit e343b79 the fault was caught by offset sigmas of 30.9 to 41.3 mV in all ten runs.
+
 ## Open points
 
 - The winning node dipped to 56 to 58% of vdd at tt and ff with the NAND2 load, and dips to 57.6 to 60.1% with the new gates. A dip of sa_c does nothing while B1 holds DOUT low. A dip of sa_t below its inverter's threshold turns B1's NMOS on against a rising DOUT and can show a short runt. We have not compared the dip with the inverter's threshold at each corner.

@@ -105,10 +105,16 @@ def read_waves(path, needed=None):
 THRESHOLD_NODES = ("threshold_pass", "threshold_tail")
 
 
-def pattern_nodes(thresholds=False):
+# Replica bitlines, for their excursion beyond the rails
+REPLICA_NODES = tuple(f"xdut.{p}_rbl" for p in PORTS)
+
+
+def pattern_nodes(thresholds=False, replicas=False):
     needed = ["vdd"] + [f"{p}_clk" for p in PORTS]
     if thresholds:
         needed += list(THRESHOLD_NODES)
+    if replicas:
+        needed += list(REPLICA_NODES)
     for p in PORTS:
         needed += [f"{p}_dout{b}" for b in range(BITS)]
         needed += [f"xdut.xport_{p}.sae"]
@@ -146,6 +152,20 @@ def threshold_levels(waves, vdd, after):
     return tuple(levels)
 
 
+def replica_excursion(waves, after):
+    """Largest rise of either replica bitline above the supply and largest
+    fall below ground from 'after' on, in volts, or None when the deck saved
+    no replica bitline. Both are 0 for a line that stays within the rails."""
+    if not all(name in waves for name in REPLICA_NODES):
+        return None
+    time = waves["time"]
+    active = time >= after
+    supply = waves["vdd"][active]
+    above = max(float(np.max(waves[name][active] - supply)) for name in REPLICA_NODES)
+    below = max(float(np.max(-waves[name][active])) for name in REPLICA_NODES)
+    return max(above, 0.0), max(below, 0.0)
+
+
 def crossings(time, wave, level, rising):
     above = wave > level
     index = np.nonzero(above[1:] != above[:-1])[0]
@@ -168,6 +188,7 @@ def check(table, waves, out, record=None):
         if len(edges[p]) != len(table):
             raise InputError(f"port {p.upper()} clock has {len(edges[p])} rising edges, table has {len(table)} cycles")
     thresholds = threshold_levels(waves, vdd, min(edges[p][0] for p in PORTS))
+    excursion = replica_excursion(waves, min(edges[p][0] for p in PORTS))
 
     memory = {}
     last_read = {p: None for p in PORTS}
@@ -321,6 +342,10 @@ def check(table, waves, out, record=None):
         out.append(f"write_overlap_ratio = {write_ratio:.3f}")
     if release_ratio is not None:
         out.append(f"release_ratio = {release_ratio:.3f}")
+    if excursion is not None:
+        out.append(f"replica_above_mv = {excursion[0] * 1e3:.1f}")
+        out.append(f"replica_below_mv = {excursion[1] * 1e3:.1f}")
+        out.append(f"replica_excursion_mv = {max(excursion) * 1e3:.1f}")
     return errors
 
 
@@ -398,7 +423,7 @@ def main(argv):
     table_path = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "pattern_table.txt")
     out = []
     try:
-        check(read_table(table_path), read_waves(waves_path, pattern_nodes(thresholds=True)), out)
+        check(read_table(table_path), read_waves(waves_path, pattern_nodes(thresholds=True, replicas=True)), out)
     except InputError as error:
         print(f"pattern_post: {error}", file=sys.stderr)
         return 2

@@ -987,7 +987,9 @@ let hi_b = vector(copies)*0 + range
 let slow = (1.2/vdd_cs)^4
 let slow = slow + (1 - slow)*(slow lt 1)
 let step = {STEP_PS}e-12*(1.2/vdd_cs)^2
-let stop_time = 100e-9
+* Below 0.9 V the decisions outlast 100 ns, so the end of the transient
+* moves out with the cycle. At 0.9 V and above it stays at 100 ns.
+let stop_time = 100e-9*(1 + (slow/3.2 - 1)*(slow gt 3.2))
 let precharge_time = {PRECHARGE_PS}e-12*slow
 let settle_time = {SETTLE_PS}e-12*slow
 let sense_gap = 60e-12

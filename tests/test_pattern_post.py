@@ -28,9 +28,11 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
           isolation_a=100e-12, isolation_b=100e-12, precharge_a=180e-12, precharge_b=180e-12,
           flip_a=200e-12, flip_b=200e-12, bitline_a=-200e-12, bitline_b=-200e-12, stuck_cell=None,
           resolve_a=100e-12, resolve_b=100e-12, release_a=600e-12, release_b=600e-12,
-          unresolved_a=False, ramp=50e-12, pass_level=0.9, tail_level=0.3):
+          unresolved_a=False, ramp=50e-12, pass_level=0.9, tail_level=0.3, replica_kicks=()):
     """pass_level and tail_level are the probes' VDD - |V_tp| and V_tn. ramp
-    is the rise time of SAE and of the isolation line's return."""
+    is the rise time of SAE and of the isolation line's return.
+    replica_kicks holds (port, time, volts) steps of 1 ns added to a replica
+    bitline, which otherwise swings from VDD to 0.3 V in each read."""
     time = np.arange(0, 90e-9, STEP)
     columns = {"time": time, "v(vdd)": np.full_like(time, VDD),
                "v(threshold_pass)": np.full_like(time, pass_level),
@@ -97,6 +99,14 @@ def waves(tmp_path, access_a=3e-9, access_b=4e-9, dv_a=0.120, dv_b=0.095,
         columns[f"v(xdut.xport_{port}.precharge_b)"] = precharge
         for r in range(16):
             columns[f"v(xdut.{port}_wl{r})"] = lines[r]
+    for port, edges in (("a", EDGES_A), ("b", EDGES_B)):
+        replica = np.full_like(time, VDD)
+        for t in edges:
+            replica -= step(time, t + 1.0e-9, 0, VDD - 0.3, 500e-12) - step(time, t + 2.0e-9, 0, VDD - 0.3)
+        for kick_port, at, volts in replica_kicks:
+            if kick_port == port:
+                replica += step(time, at, 0, volts) - step(time, at + 1e-9, 0, volts)
+        columns[f"v(xdut.{port}_rbl)"] = replica
     # Cycle 4 writes row 0: A writes 00 into half 1 (held FF) and B writes FF
     # into half 0 (held 00). Each driven line falls 'bitline' after the
     # wordline starts to rise, and each cell crosses 'flip' after the
@@ -341,3 +351,43 @@ def test_clock_with_missing_edge_fails(tmp_path):
     result, _ = run(waves(tmp_path), table)
     assert result.returncode != 0
     assert "rising edges" in result.stderr
+
+
+def test_replica_within_the_rails_reads_zero(tmp_path):
+    _, figures = run(waves(tmp_path))
+    assert figures["replica_above_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["replica_below_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["replica_excursion_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_known_replica_excursion(tmp_path):
+    # A kick of 40 mV above VDD while precharged, and one of 340 mV down
+    # while the line sits at 0.3 V, which ends 40 mV below ground.
+    kicks = (("a", 25e-9, 0.040), ("b", EDGES_B[1] + 1.6e-9, -0.340))
+    _, figures = run(waves(tmp_path, replica_kicks=kicks))
+    assert figures["replica_above_mv"] == pytest.approx(40.0, abs=0.2)
+    assert figures["replica_below_mv"] == pytest.approx(40.0, abs=0.2)
+    assert figures["replica_excursion_mv"] == pytest.approx(40.0, abs=0.2)
+
+
+def test_replica_excursion_worst_in_both_orders(tmp_path):
+    first = (("a", 25e-9, 0.030), ("b", 26e-9, 0.070), ("a", EDGES_A[1] + 1.6e-9, -0.320))
+    second = (("a", 25e-9, 0.070), ("b", 26e-9, 0.030), ("b", EDGES_B[1] + 1.6e-9, -0.320))
+    _, one = run(waves(tmp_path, replica_kicks=first))
+    _, two = run(waves(tmp_path, replica_kicks=second))
+    for figures in (one, two):
+        assert figures["replica_above_mv"] == pytest.approx(70.0, abs=0.2)
+        assert figures["replica_below_mv"] == pytest.approx(20.0, abs=0.2)
+        assert figures["replica_excursion_mv"] == pytest.approx(70.0, abs=0.2)
+
+
+def test_replica_kick_before_the_first_edge_is_left_out(tmp_path):
+    _, figures = run(waves(tmp_path, replica_kicks=(("a", 2e-9, 0.200),)))
+    assert figures["replica_above_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_missing_replica_bitline_fails(tmp_path):
+    result, figures = run(waves(tmp_path, drop="v(xdut.b_rbl)"))
+    assert result.returncode != 0
+    assert "xdut.b_rbl" in result.stderr
+    assert not figures

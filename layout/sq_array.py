@@ -14,6 +14,9 @@ METAL2_PIN = (10, 2)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
 PSD = (14, 0)
 NWELL = (31, 0)
 
@@ -22,15 +25,12 @@ COLUMNS = 16
 # Replica cells with their wordlines on, counted from row 0.
 REPLICA_ON = 6
 
-# Cell pitch and the outline of the cell's features, um. The cell is drawn
-# with port A on the left, port B on the right and its NWell at the top.
-# Mirrored columns put the same port's bitlines of two columns side by side,
-# which coupled 10.8 fF between them. EDGE on each side of the features
-# makes room for a vss shield on every column boundary.
-FEATURES = 2.67
-EDGE = 0.2
-WIDTH = FEATURES + 2 * EDGE
-HEIGHT = 3.53
+# Cell pitch, um. The cell is drawn with port A on the left, port B on the
+# right and its NWell at the top. Its features reach 0.105 um from each side,
+# so mirrored neighbours keep the Activ, GatPoly and Metal1 spaces without
+# any margin.
+WIDTH = 2.81
+HEIGHT = 3.48
 # Well tie column between columns 7 and 8 (LU.a)
 MID_TAP = 0.6
 # Substrate tie rows below row 0, between rows 7 and 8, and above row 15
@@ -38,13 +38,29 @@ TIE_HEIGHT = 1.0
 TAP_WIDTH = 1.6
 # NWell and pSD reach this far on each side of a row pair's shared edge.
 WELL_HALF = 1.07
-# Pull-up contacts, spaced for 0.20 um gates with 0.07 um from gate to
-# the widened Activ at each contact
-PULL_UP_CONTACTS = (0.695, 1.335, 1.975)
 
-# Metal3 tracks of a cell in schematic order
-TRACKS = {"a_bl": 0.255, "a_blb": 0.795, "vss": 1.335, "b_bl": 1.875, "b_blb": 2.415}
-REPLICA_TRACKS = {"a_rbl": 0.255, "a_rwl": 0.795, "vss": 1.335, "b_rbl": 1.875, "b_rwl": 2.415}
+# TRACK PLAN
+# Five tracks a column at a pitch of WIDTH / 6, and a Metal3 vss shield on
+# every column boundary. Each bitline has vss beside it on its own layer and
+# vss or nothing above or below it on the other layer.
+TRACK_X = (0.47, 0.935, 1.405, 1.875, 2.34)
+METAL3_TRACKS = ("a_bl", "vss", "vss", "vss", "b_bl")
+METAL4_TRACKS = ("vss", "a_blb", "vss", "b_blb", "vss")
+REPLICA_METAL3_TRACKS = ("a_rbl", "vss", "vss", "vss", "b_rbl")
+REPLICA_METAL4_TRACKS = ("vss", "a_rwl", "vss", "b_rwl", "vss")
+MIDDLE = TRACK_X[2]
+# Landing pads of the complement lines (and the replica wordlines) on the
+# Metal3 vss tracks below them, cell y
+PAD_HALF = 0.24
+BLB_PADS = {TRACK_X[1]: 0.48, TRACK_X[3]: 1.32}
+RWL_PADS = {TRACK_X[1]: 1.74, TRACK_X[3]: 2.19}
+# Storage strip rows, cell y: lower access strip, upper strip, wordline heads
+LOWER = 0.48
+UPPER = 1.32
+A_WORDLINE = 1.74
+B_WORDLINE = 2.19
+# Pull-up contacts, with 0.08 um from each 0.20 um gate to the widened Activ
+PULL_UP_CONTACTS = (0.755, 1.405, 2.055)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -62,7 +78,7 @@ def um(value):
 
 
 def rect(cell, spec, x1, y1, x2, y2):
-    cell.shapes(layer(spec)).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+    cell.shapes(layer(spec)).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
 
 
 def square(cell, spec, x, y, size):
@@ -81,13 +97,41 @@ def via2(cell, x, y):
     square(cell, VIA2, x, y, 0.19)
 
 
-def pad_stack(cell, x, y, up=True):
+def via3(cell, x, y):
+    square(cell, VIA3, x, y, 0.19)
+
+
+def landing(cell, spec, x, y):
+    """A 0.30 x 0.48 um pad around a via at (x, y), the smallest that meets the area rule."""
+    rect(cell, spec, x - 0.15, y - PAD_HALF, x + 0.15, y + PAD_HALF)
+
+
+def contact_stack(cell, x, y):
+    """Diffusion or gate contact with Via1, Metal1 ends in x."""
     contact(cell, x, y)
-    square(cell, METAL1, x, y, 0.30)
-    if up:
-        via1(cell, x, y)
-        rect(cell, METAL2, x - 0.15, y - 0.335, x + 0.15, y + 0.145)
-        via2(cell, x, y)
+    # Metal1 reaches inward to 0.43 um for the area rule.
+    if x < WIDTH / 2:
+        rect(cell, METAL1, x - 0.145, y - 0.105, x + 0.285, y + 0.105)
+    else:
+        rect(cell, METAL1, x - 0.285, y - 0.105, x + 0.145, y + 0.105)
+    via1(cell, x, y)
+
+
+def strap(cell, y, x_from, x_to):
+    """Metal2 from the Via1 at x_from to a Via2 at x_to, at least 0.72 um long for the area rule."""
+    x1, x2 = min(x_from, x_to) - 0.145, max(x_from, x_to) + 0.145
+    if x2 - x1 < 0.72:
+        if x_from < x_to:
+            x2 = x1 + 0.72
+        else:
+            x1 = x2 - 0.72
+    rect(cell, METAL2, x1, y - 0.1, x2, y + 0.1)
+    via2(cell, x_to, y)
+
+
+def up_to_metal4(cell, x, y):
+    landing(cell, METAL3, x, y)
+    via3(cell, x, y)
 
 
 def label(cell, spec, name, x1, y1, x2, y2):
@@ -99,105 +143,103 @@ def label(cell, spec, name, x1, y1, x2, y2):
 def draw_cell(name, replica=False, replica_on=False):
     cell = layout.create_cell(name)
     # Lower strip: port A complement access on the left, port B true access on the right
-    rect(cell, ACTIV, 0.105, 0.28, 0.915, 0.58)
-    rect(cell, ACTIV, 1.755, 0.28, 2.565, 0.58)
+    rect(cell, ACTIV, 0.105, 0.28, 0.985, 0.68)
+    rect(cell, ACTIV, 1.825, 0.28, 2.705, 0.68)
     # Upper strip: port A true access, both pull-downs, port B complement access
-    rect(cell, ACTIV, 0.105, 1.07, 2.565, 1.37)
-    rect(cell, ACTIV, 0.685, 1.07, 1.985, 1.97)
+    rect(cell, ACTIV, 0.105, 1.12, 2.705, 1.52)
+    rect(cell, ACTIV, 0.755, 1.12, 2.055, 2.02)
     # Pull-ups, 0.15 um at the gates and widened at the contacts
-    rect(cell, ACTIV, 0.545, 3.015, 2.125, 3.165)
+    rect(cell, ACTIV, 0.605, 3.015, 2.205, 3.165)
     for x in PULL_UP_CONTACTS:
         rect(cell, ACTIV, x - 0.15, 2.94, x + 0.15, 3.24)
 
-    # Port wordline gates with their contact heads
-    rect(cell, GATPOLY, 0.445, 0.10, 0.575, 1.87)
-    rect(cell, GATPOLY, 0.105, 1.57, 0.575, 1.87)
-    rect(cell, GATPOLY, 2.095, 0.10, 2.225, 2.32)
-    rect(cell, GATPOLY, 2.095, 2.02, 2.565, 2.32)
+    # Port wordline gates, 0.20 um long, with their contact heads
+    rect(cell, GATPOLY, 0.445, 0.10, 0.645, A_WORDLINE + 0.15)
+    rect(cell, GATPOLY, 0.105, A_WORDLINE - 0.15, 0.645, A_WORDLINE + 0.15)
+    rect(cell, GATPOLY, 2.165, 0.10, 2.365, B_WORDLINE + 0.15)
+    rect(cell, GATPOLY, 2.165, B_WORDLINE - 0.15, 2.705, B_WORDLINE + 0.15)
     # Inverter gates: qb drives the left pair, q the right pair
-    rect(cell, GATPOLY, 0.955, 0.665, 1.085, 3.345)
-    rect(cell, GATPOLY, 0.76, 0.665, 1.085, 0.965)
-    rect(cell, GATPOLY, 0.955, 2.54, 1.305, 2.84)
-    rect(cell, GATPOLY, 1.585, 0.665, 1.715, 3.345)
-    rect(cell, GATPOLY, 1.585, 0.665, 1.91, 0.965)
-    rect(cell, GATPOLY, 1.285, 2.06, 1.715, 2.36)
+    rect(cell, GATPOLY, 1.025, 0.75, 1.155, 3.345)
+    rect(cell, GATPOLY, 0.83, 0.75, 1.155, 1.05)
+    rect(cell, GATPOLY, 1.025, 2.57, 1.375, 2.87)
+    rect(cell, GATPOLY, 1.655, 0.75, 1.785, 3.345)
+    rect(cell, GATPOLY, 1.655, 0.75, 1.98, 1.05)
+    rect(cell, GATPOLY, 1.355, 2.09, 1.785, 2.39)
     # Pull-up gates 0.20 um long, with their end caps
-    rect(cell, GATPOLY, 0.915, 2.835, 1.115, 3.345)
-    rect(cell, GATPOLY, 1.555, 2.835, 1.755, 3.345)
+    rect(cell, GATPOLY, 0.975, 2.835, 1.175, 3.345)
+    rect(cell, GATPOLY, 1.635, 2.835, 1.835, 3.345)
 
     # Diffusion contacts
-    for x in (0.765, 1.905):
-        contact(cell, x, 0.43)
-        contact(cell, x, 1.22)
+    for x in (0.835, 1.975):
+        contact(cell, x, LOWER)
+        contact(cell, x, UPPER)
     for x in PULL_UP_CONTACTS:
         contact(cell, x, 3.09)
     # Gate contacts
-    contact(cell, 0.91, 0.815)
-    contact(cell, 1.76, 0.815)
-    contact(cell, 1.435, 2.21)
-    contact(cell, 1.155, 2.69)
-    contact(cell, 2.415, 2.17)
+    contact(cell, 0.98, 0.90)
+    contact(cell, 1.83, 0.90)
+    contact(cell, 1.505, 2.24)
+    contact(cell, 1.225, 2.72)
 
     # Storage nodes: q on the left, qb on the right
-    rect(cell, METAL1, 0.685, 1.09, 0.845, 3.22)
-    rect(cell, METAL1, 0.685, 2.13, 1.565, 2.29)
-    rect(cell, METAL1, 1.825, 1.09, 1.985, HEIGHT if replica else 3.22)
-    rect(cell, METAL1, 1.025, 2.61, 1.985, 2.77)
-    rect(cell, METAL1, 0.585, 2.96, 0.845, 3.22)
-    rect(cell, METAL1, 1.825, 2.96, 2.085, 3.22)
+    rect(cell, METAL1, 0.755, 1.19, 0.915, 3.22)
+    rect(cell, METAL1, 0.755, 2.16, 1.635, 2.32)
+    rect(cell, METAL1, 1.895, 1.19, 2.055, HEIGHT if replica else 3.22)
+    rect(cell, METAL1, 1.095, 2.64, 2.055, 2.80)
+    rect(cell, METAL1, 0.675, 2.96, 0.915, 3.22)
+    rect(cell, METAL1, 1.895, 2.96, 2.135, 3.22)
     # Lower strip nodes to the inverter gates
-    rect(cell, METAL1, 0.685, 0.30, 0.845, 0.895)
-    rect(cell, METAL1, 0.685, 0.735, 1.04, 0.895)
-    rect(cell, METAL1, 1.825, 0.30, 1.985, 0.895)
-    rect(cell, METAL1, 1.63, 0.735, 1.985, 0.895)
-    # Pull-up source to the VDD rail on the cell's top edge
-    rect(cell, METAL1, 1.255, 2.96, 1.415, HEIGHT)
-    # Pull-down sources to the VSS track
-    contact(cell, 1.335, 1.22)
-    rect(cell, METAL1, 1.23, 1.075, 1.44, 1.52)
-    via1(cell, 1.335, 1.22)
-    rect(cell, METAL2, 1.185, 0.885, 1.485, 1.365)
-    via2(cell, 1.335, 1.22)
+    rect(cell, METAL1, 0.755, 0.35, 0.915, 0.98)
+    rect(cell, METAL1, 0.755, 0.82, 1.11, 0.98)
+    rect(cell, METAL1, 1.895, 0.35, 2.055, 0.98)
+    rect(cell, METAL1, 1.70, 0.82, 2.055, 0.98)
+    # Pull-up source to the vdd rail on the cell's top edge
+    rect(cell, METAL1, 1.275, 3.01, 1.535, HEIGHT)
+    # Pull-down sources down to a via stack onto the middle vss track
+    contact(cell, MIDDLE, UPPER)
+    rect(cell, METAL1, MIDDLE - 0.105, 0.855, MIDDLE + 0.105, 1.45)
+    via1(cell, MIDDLE, 1.0)
+    rect(cell, METAL2, MIDDLE - 0.1, 0.64, MIDDLE + 0.1, 1.36)
+    via2(cell, MIDDLE, 1.0)
 
-    # Bitline contacts
-    pad_stack(cell, 0.255, 1.22)
-    pad_stack(cell, 2.415, 1.22, up=not replica)
-    for x, track in ((0.255, 0.795), (2.415, 1.875)):
-        replica_complement = replica and x == 0.255
-        pad_stack(cell, x, 0.43, up=False)
-        if not replica_complement:
-            via1(cell, x, 0.43)
-            rect(cell, METAL2, min(x, track) - 0.145, 0.33, max(x, track) + 0.145, 0.53)
-            via2(cell, track, 0.43)
+    # Bitline contacts: a_bl and b_bl onto their Metal3 tracks, a_blb and
+    # b_blb through a pad in the Metal3 vss track below onto Metal4
     if replica:
         # The complement node and both complement bitline contacts of a
         # replica cell sit on vdd.
-        rect(cell, METAL1, 0.105, 0.35, 0.845, 0.51)
-        rect(cell, METAL1, 1.825, 1.14, 2.565, 1.30)
+        for x, y in ((0.255, LOWER), (2.555, UPPER)):
+            contact(cell, x, y)
+            rect(cell, METAL1, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+        rect(cell, METAL1, 0.11, LOWER - 0.08, 0.915, LOWER + 0.08)
+        rect(cell, METAL1, 1.895, UPPER - 0.08, 2.70, UPPER + 0.08)
+    else:
+        contact_stack(cell, 0.255, LOWER)
+        strap(cell, LOWER, 0.255, TRACK_X[1])
+        up_to_metal4(cell, TRACK_X[1], LOWER)
+        contact_stack(cell, 2.555, UPPER)
+        strap(cell, UPPER, 2.555, TRACK_X[3])
+        up_to_metal4(cell, TRACK_X[3], UPPER)
+    contact_stack(cell, 0.255, UPPER)
+    strap(cell, UPPER, 0.255, TRACK_X[0])
+    contact_stack(cell, 2.555, LOWER)
+    strap(cell, LOWER, 2.555, TRACK_X[4])
 
     # Wordline contacts
-    contact(cell, 0.255, 1.72)
-    square(cell, METAL1, 0.255, 1.72, 0.30)
-    via1(cell, 0.255, 1.72)
-    square(cell, METAL1, 2.415, 2.17, 0.30)
-    via1(cell, 2.415, 2.17)
+    contact(cell, 0.255, A_WORDLINE)
+    rect(cell, METAL1, 0.11, A_WORDLINE - 0.105, 0.54, A_WORDLINE + 0.105)
+    via1(cell, 0.255, A_WORDLINE)
+    contact_stack(cell, 2.555, B_WORDLINE)
     if replica_on:
-        rect(cell, METAL2, 0.11, 1.62, 0.94, 1.82)
-        via2(cell, 0.795, 1.72)
-        rect(cell, METAL2, 2.265, 1.93, 2.565, 2.41)
-        via2(cell, 2.415, 2.17)
+        strap(cell, A_WORDLINE, 0.255, TRACK_X[1])
+        up_to_metal4(cell, TRACK_X[1], A_WORDLINE)
+        strap(cell, B_WORDLINE, 2.555, TRACK_X[3])
+        up_to_metal4(cell, TRACK_X[3], B_WORDLINE)
     elif replica:
-        rect(cell, METAL2, 0.11, 1.62, 1.48, 1.82)
-        via2(cell, 1.335, 1.72)
-        rect(cell, METAL2, 1.19, 2.07, 2.56, 2.27)
-        via2(cell, 1.335, 2.17)
-
-    # Shift inside the pitch
-    for index in layers.values():
-        cell.shapes(index).transform(db.Trans(um(EDGE), 0))
-    if not replica:
-        rect(cell, METAL2, 0, 1.62, WIDTH, 1.82)
-        rect(cell, METAL2, 0, 2.07, WIDTH, 2.27)
+        strap(cell, A_WORDLINE, 0.255, MIDDLE)
+        strap(cell, B_WORDLINE, 2.555, MIDDLE)
+    else:
+        rect(cell, METAL2, 0, A_WORDLINE - 0.1, WIDTH, A_WORDLINE + 0.1)
+        rect(cell, METAL2, 0, B_WORDLINE - 0.1, WIDTH, B_WORDLINE + 0.1)
     return cell
 
 
@@ -218,7 +260,7 @@ def column_x(column):
 
 
 def cell_x(column, offset):
-    return column_x(column) + (WIDTH - EDGE - offset if column % 2 else EDGE + offset)
+    return column_x(column) + (WIDTH - offset if column % 2 else offset)
 
 
 def cell_y(row, offset):
@@ -234,7 +276,10 @@ for row in range(ROWS):
     for column in range(COLUMNS):
         place(top, bit_cell, column_x(column), row_y(row), column % 2 == 1, row % 2 == 1)
 
-x_replica = column_x(COLUMNS)
+# A gap before the replica column keeps the Metal2 space between the row
+# wordlines of column 15 and the replica cell's wordline straps.
+REPLICA_GAP = 0.1
+x_replica = column_x(COLUMNS) + REPLICA_GAP
 for row in range(ROWS):
     place(top, replica_on if row < REPLICA_ON else replica_off, x_replica, row_y(row), False, row % 2 == 1)
 
@@ -249,7 +294,7 @@ for pair in range(ROWS // 2):
     rect(top, NWELL, x_left + 0.2, y - WELL_HALF, x_right - 0.2, y + WELL_HALF)
     rect(top, PSD, 0, y - WELL_HALF, column_x(COLUMNS // 2) - MID_TAP, y + WELL_HALF)
     rect(top, PSD, column_x(COLUMNS // 2), y - WELL_HALF, x_replica + WIDTH, y + WELL_HALF)
-    rect(top, METAL1, x_left + 0.4, y - 0.13, x_right - 0.45, y + 0.13)
+    rect(top, METAL1, x_left + 0.4, y - 0.08, x_right - 0.45, y + 0.08)
     for x in (x_left + 0.7, column_x(COLUMNS // 2) - MID_TAP / 2, x_replica + WIDTH + 0.8):
         rect(top, ACTIV, x - 0.25, y - 0.33, x + 0.25, y + 0.33)
         contact(top, x, y - 0.17)
@@ -258,18 +303,92 @@ for pair in range(ROWS // 2):
 rect(top, METAL1, x_left + 0.4, y_bottom, x_left + 1.0, y_top)
 label(top, METAL1_PIN, "vdd", x_left + 0.4, y_bottom, x_left + 1.0, y_bottom + 0.4)
 
-# SUBSTRATE TIES
-# Tie rows below row 0, between rows 7 and 8 and above row 15 keep every
-# NMOS within 14 um of a tie (LU.b allows 20 um).
-tie_rows = (y_bottom, row_y(ROWS // 2) - TIE_HEIGHT, row_y(ROWS - 1) + HEIGHT)
+# COLUMN TRACKS
+# (x, layer, name, column) of every vertical line; the replica column is
+# column COLUMNS.
+columns = list(range(COLUMNS + 1))
+
+
+def track_x(column, index):
+    if column == COLUMNS:
+        return x_replica + TRACK_X[index]
+    return cell_x(column, TRACK_X[index])
+
+
+def track_names(column, metal):
+    if column == COLUMNS:
+        return REPLICA_METAL3_TRACKS if metal == 3 else REPLICA_METAL4_TRACKS
+    return METAL3_TRACKS if metal == 3 else METAL4_TRACKS
+
+
+def pad_rows(column, index):
+    """Cell y of the pads a track holds in each row, or None."""
+    if column == COLUMNS:
+        return [RWL_PADS[TRACK_X[index]] if row < REPLICA_ON else None for row in range(ROWS)]
+    return [BLB_PADS[TRACK_X[index]]] * ROWS
+
+
 # Shields on the column boundaries, the one between columns 7 and 8 in the
 # middle of the well tie column
-shields = [column_x(column) for column in range(COLUMNS + 1) if column != COLUMNS // 2]
-shields.append(column_x(COLUMNS // 2) - MID_TAP / 2)
-vss_tracks = [cell_x(column, TRACKS["vss"]) for column in range(COLUMNS)]
-vss_tracks += shields + [x_replica + EDGE + REPLICA_TRACKS["vss"]]
+shields = [column_x(column) for column in range(COLUMNS) if column != COLUMNS // 2]
+shields += [column_x(COLUMNS // 2) - MID_TAP / 2, x_replica - REPLICA_GAP / 2, x_replica + WIDTH]
+tie_rows = (y_bottom, row_y(ROWS // 2) - TIE_HEIGHT, row_y(ROWS - 1) + HEIGHT)
+track_bottom = y_bottom + 0.2
+bitline_bottom = 0.2
+# Replica wordline loads below the column: gate heads of port A and port B
+load_y = {TRACK_X[1]: y_bottom - 0.875, TRACK_X[3]: y_bottom - 1.7}
+
+for x in shields:
+    rect(top, METAL3, x - 0.1, track_bottom, x + 0.1, y_top)
+
+for column in columns:
+    # Metal3: bitlines and the unbroken middle vss track
+    for index, name in enumerate(track_names(column, 3)):
+        x = track_x(column, index)
+        if name != "vss":
+            rect(top, METAL3, x - 0.1, bitline_bottom, x + 0.1, y_top)
+            label(top, METAL3_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
+        elif index == 2:
+            rect(top, METAL3, x - 0.1, track_bottom, x + 0.1, y_top)
+    # Metal3 vss under a complement line, broken around its pads. Each piece
+    # is tied to the middle track by a Metal3 strap; pieces too short for
+    # the area rule are left out.
+    for index in (1, 3):
+        x = track_x(column, index)
+        breaks = sorted(cell_y(row, offset) for row, offset in enumerate(pad_rows(column, index)) if offset is not None)
+        start = track_bottom
+        pieces = []
+        for y in breaks:
+            pieces.append((start, y - PAD_HALF - 0.21))
+            start = y + PAD_HALF + 0.21
+        pieces.append((start, y_top))
+        for y1, y2 in pieces:
+            if y2 - y1 < 0.75:
+                continue
+            rect(top, METAL3, x - 0.1, y1, x + 0.1, y2)
+            middle = round((y1 + y2) / 2, 2)
+            rect(top, METAL3, x, middle - 0.15, track_x(column, 2), middle + 0.15)
+    # Metal4: vss over the bitlines and the middle track, complement lines
+    # (replica wordlines) over the broken tracks
+    for index, name in enumerate(track_names(column, 4)):
+        x = track_x(column, index)
+        if name == "vss":
+            rect(top, METAL4, x - 0.1, track_bottom, x + 0.1, y_top)
+            continue
+        lowest = min(cell_y(row, offset) for row, offset in enumerate(pad_rows(column, index)) if offset is not None)
+        if column == COLUMNS:
+            lowest = load_y[TRACK_X[index]]
+        rect(top, METAL4, x - 0.1, lowest - PAD_HALF, x + 0.1, y_top)
+        label(top, METAL4_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
+
+# SUBSTRATE TIES
+# Tie rows below row 0, between rows 7 and 8 and above row 15 keep every
+# NMOS within 14 um of a tie (LU.b allows 20 um). Each row carries a Metal2
+# strip that ties every vss track down to it, and the middle tracks up to
+# their Metal4 vss line.
+middle_tracks = [track_x(column, 2) for column in columns]
 for index, y in enumerate(tie_rows):
-    x_end = x_replica + (7.5 if index == 0 else WIDTH - 0.1)
+    x_end = x_replica + (7.5 if index == 0 else WIDTH + 0.25)
     rect(top, PSD, 0.07, y + 0.25, x_end + 0.03, y + 0.75)
     rect(top, ACTIV, 0.1, y + 0.28, x_end, y + 0.72)
     rect(top, METAL1, -0.3, y + 0.3, x_end, y + 0.7)
@@ -277,15 +396,28 @@ for index, y in enumerate(tie_rows):
     while x < x_end - 0.2:
         contact(top, x, y + 0.5)
         x += 0.5
-    for x in vss_tracks:
+    rect(top, METAL2, -0.3, y + 0.4, x_replica + WIDTH + 0.15, y + 0.6)
+    for x in shields + middle_tracks:
         via1(top, x, y + 0.5)
-        rect(top, METAL2, x - 0.24, y + 0.35, x + 0.24, y + 0.65)
         via2(top, x, y + 0.5)
+    for x in middle_tracks:
+        via3(top, x, y + 0.5)
+# The Metal4 vss lines over the bitlines reach Metal3 only below row 0,
+# where the bitlines end.
+for column in columns:
+    for index in (0, 4):
+        x = track_x(column, index)
+        via1(top, x, y_bottom + 0.5)
+        via2(top, x, y_bottom + 0.5)
+        landing(top, METAL3, x, y_bottom + 0.5)
+        via3(top, x, y_bottom + 0.5)
 label(top, METAL1_PIN, "vss", 0.0, y_bottom + 0.3, 0.4, y_bottom + 0.7)
 
 # REPLICA WORDLINE LOADS
 # Two 6 um NMOS under the replica column, gates across a shared vss strip.
-x = x_replica + EDGE
+# Their gates reach the replica wordlines on Metal4 through pads in the
+# Metal3 tracks below them.
+x = x_replica
 rect(top, ACTIV, x + 1.1, y_bottom - 1.79, x + 7.1, y_bottom - 0.45)
 rect(top, GATPOLY, x + 0.645, y_bottom - 0.94, x + 7.28, y_bottom - 0.81)
 rect(top, GATPOLY, x + 0.645, y_bottom - 1.025, x + 0.945, y_bottom - 0.725)
@@ -301,28 +433,15 @@ for gate_x, gate_y in ((x + 0.795, y_bottom - 0.875), (x + 0.295, y_bottom - 1.7
     square(top, METAL1, gate_x, gate_y, 0.30)
     via1(top, gate_x, gate_y)
 rect(top, METAL2, x + 0.645, y_bottom - 1.115, x + 0.945, y_bottom - 0.635)
-via2(top, x + 0.795, y_bottom - 0.875)
-rect(top, METAL2, x + 0.15, y_bottom - 1.8, x + 2.56, y_bottom - 1.6)
-via2(top, x + 2.415, y_bottom - 1.7)
+strap(top, load_y[TRACK_X[1]], x + 0.795, x + TRACK_X[1])
+rect(top, METAL2, x + 0.15, y_bottom - 1.8, x + TRACK_X[3] + 0.145, y_bottom - 1.6)
+via2(top, x + TRACK_X[3], load_y[TRACK_X[3]])
+for offset in (TRACK_X[1], TRACK_X[3]):
+    up_to_metal4(top, x + offset, load_y[offset])
 
-# BITLINES, SUPPLY TRACKS AND PORT LABELS
-for column in range(COLUMNS):
-    for name, offset in TRACKS.items():
-        x = cell_x(column, offset)
-        y1 = y_bottom + 0.2 if name == "vss" else 0.2
-        rect(top, METAL3, x - 0.1, y1, x + 0.1, y_top)
-        if name != "vss":
-            label(top, METAL3_PIN, f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
-for x in shields:
-    rect(top, METAL3, x - 0.1, y_bottom + 0.2, x + 0.1, y_top)
-for name, offset in REPLICA_TRACKS.items():
-    x = x_replica + EDGE + offset
-    y1 = {"a_rwl": y_bottom - 1.02, "b_rwl": y_bottom - 1.845}.get(name, y_bottom + 0.2)
-    rect(top, METAL3, x - 0.1, y1, x + 0.1, y_top)
-    if name != "vss":
-        label(top, METAL3_PIN, name, x - 0.1, y_top - 0.4, x + 0.1, y_top)
+# WORDLINE PORTS
 for row in range(ROWS):
-    for port, offset in (("a_wl", 1.72), ("b_wl", 2.17)):
+    for port, offset in (("a_wl", A_WORDLINE), ("b_wl", B_WORDLINE)):
         y = cell_y(row, offset)
         label(top, METAL2_PIN, f"{port}{row}", 0.0, y - 0.1, 0.4, y + 0.1)
         rect(top, METAL2, column_x(COLUMNS // 2) - MID_TAP, y - 0.1, column_x(COLUMNS // 2), y + 0.1)

@@ -27,12 +27,15 @@ REPLICA_ON = 6
 
 # Cell pitch, um. The cell is drawn with port A on the left, port B on the
 # right and its NWell at the top. Its features reach 0.105 um from each side,
-# so mirrored neighbours keep the Activ, GatPoly and Metal1 spaces without
-# any margin.
+# so mirrored neighbours keep the Activ, GatPoly and Metal1 spaces with no
+# margin.
 WIDTH = 2.81
 HEIGHT = 3.48
 # Well tie column between columns 7 and 8 (LU.a)
 MID_TAP = 0.6
+# A gap before the replica column keeps the Metal2 space between the row
+# wordlines of column 15 and the replica cell's wordline straps.
+REPLICA_GAP = 0.1
 # Substrate tie rows below row 0, between rows 7 and 8, and above row 15
 TIE_HEIGHT = 1.0
 TAP_WIDTH = 1.6
@@ -48,19 +51,41 @@ METAL3_TRACKS = ("a_bl", "vss", "vss", "vss", "b_bl")
 METAL4_TRACKS = ("vss", "a_blb", "vss", "b_blb", "vss")
 REPLICA_METAL3_TRACKS = ("a_rbl", "vss", "vss", "vss", "b_rbl")
 REPLICA_METAL4_TRACKS = ("vss", "a_rwl", "vss", "b_rwl", "vss")
-MIDDLE = TRACK_X[2]
-# Landing pads of the complement lines (and the replica wordlines) on the
-# Metal3 vss tracks below them, cell y
-PAD_HALF = 0.24
-BLB_PADS = {TRACK_X[1]: 0.48, TRACK_X[3]: 1.32}
-RWL_PADS = {TRACK_X[1]: 1.74, TRACK_X[3]: 2.19}
-# Storage strip rows, cell y: lower access strip, upper strip, wordline heads
+# Storage strip rows and wordline heads, cell y
 LOWER = 0.48
 UPPER = 1.32
-A_WORDLINE = 1.74
-B_WORDLINE = 2.19
+A_WORDLINE = 2.15
+B_WORDLINE = 2.60
 # Pull-up contacts, with 0.08 um from each 0.20 um gate to the widened Activ
 PULL_UP_CONTACTS = (0.755, 1.405, 2.055)
+PULL_DOWN_SOURCE = 1.405
+
+# LANDINGS
+# A complement line (or replica wordline) comes down from Metal4 through a
+# Metal3 bar that runs across the middle track, away from the true line
+# beside it, and meets the Metal3 area rule with only its 0.2 um end facing
+# that line. The Metal4 line widens over the bar so that the Via3 sits
+# 0.06 um further from the true line. Bars: port, Via3 x, bar x1, bar x2,
+# Metal4 widening x1, x2.
+BARS = {
+    "a": (0.995, 0.85, 1.56, 0.835, 1.095),
+    "b": (1.815, 1.25, 1.96, 1.715, 1.975),
+}
+BAR_HALF = 0.105
+# Vias of the bitline connections and the Metal2 vss line, cell y
+LOWER_VIA = 0.47
+UPPER_VIA = 1.31
+UPPER_B_VIA = 1.325
+LOWER_B_VIA = 0.45
+VSS_LINE = 0.895
+UPPER_VSS_LINE = 1.74
+# Landing rows, cell y
+CELL_BARS = (("a", LOWER_VIA), ("b", UPPER_B_VIA))
+REPLICA_BARS = (("a", B_WORDLINE), ("b", A_WORDLINE))
+# Space of the vss tracks from a bar
+BAR_SPACE = 0.21
+# Metal3 pad under the Via3 of a Metal4 vss line or replica wordline load
+PAD_HALF = 0.24
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -107,9 +132,8 @@ def landing(cell, spec, x, y):
 
 
 def contact_stack(cell, x, y):
-    """Diffusion or gate contact with Via1, Metal1 ends in x."""
+    """Diffusion or gate contact with Via1, Metal1 reaching inward to 0.43 um for the area rule."""
     contact(cell, x, y)
-    # Metal1 reaches inward to 0.43 um for the area rule.
     if x < WIDTH / 2:
         rect(cell, METAL1, x - 0.145, y - 0.105, x + 0.285, y + 0.105)
     else:
@@ -129,9 +153,12 @@ def strap(cell, y, x_from, x_to):
     via2(cell, x_to, y)
 
 
-def up_to_metal4(cell, x, y):
-    landing(cell, METAL3, x, y)
-    via3(cell, x, y)
+def bar(cell, port, y):
+    """Landing bar from Metal2 at its Via3 up to the widened Metal4 line."""
+    x_via, x1, x2, m4_x1, m4_x2 = BARS[port]
+    rect(cell, METAL3, x1, y - BAR_HALF, x2, y + BAR_HALF)
+    via3(cell, x_via, y)
+    rect(cell, METAL4, m4_x1, y - 0.2, m4_x2, y + 0.2)
 
 
 def label(cell, spec, name, x1, y1, x2, y2):
@@ -169,10 +196,13 @@ def draw_cell(name, replica=False, replica_on=False):
     rect(cell, GATPOLY, 0.975, 2.835, 1.175, 3.345)
     rect(cell, GATPOLY, 1.635, 2.835, 1.835, 3.345)
 
-    # Diffusion contacts
-    for x in (0.835, 1.975):
-        contact(cell, x, LOWER)
-        contact(cell, x, UPPER)
+    # Diffusion contacts. The port A complement device has its bitline on
+    # the inner side, right of the a_bl track, so that its strap does not
+    # pass under a_bl.
+    contact(cell, 0.255, LOWER)
+    contact(cell, 1.975, LOWER)
+    contact(cell, 0.835, UPPER)
+    contact(cell, 1.975, UPPER)
     for x in PULL_UP_CONTACTS:
         contact(cell, x, 3.09)
     # Gate contacts
@@ -189,54 +219,82 @@ def draw_cell(name, replica=False, replica_on=False):
     rect(cell, METAL1, 0.675, 2.96, 0.915, 3.22)
     rect(cell, METAL1, 1.895, 2.96, 2.135, 3.22)
     # Lower strip nodes to the inverter gates
-    rect(cell, METAL1, 0.755, 0.35, 0.915, 0.98)
-    rect(cell, METAL1, 0.755, 0.82, 1.11, 0.98)
+    rect(cell, METAL1, 0.175, 0.35, 0.335, 0.98)
+    rect(cell, METAL1, 0.175, 0.82, 1.11, 0.98)
     rect(cell, METAL1, 1.895, 0.35, 2.055, 0.98)
     rect(cell, METAL1, 1.70, 0.82, 2.055, 0.98)
     # Pull-up source to the vdd rail on the cell's top edge
     rect(cell, METAL1, 1.275, 3.01, 1.535, HEIGHT)
-    # Pull-down sources down to a via stack onto the middle vss track
-    contact(cell, MIDDLE, UPPER)
-    rect(cell, METAL1, MIDDLE - 0.105, 0.855, MIDDLE + 0.105, 1.45)
-    via1(cell, MIDDLE, 1.0)
-    rect(cell, METAL2, MIDDLE - 0.1, 0.64, MIDDLE + 0.1, 1.36)
-    via2(cell, MIDDLE, 1.0)
+    # Pull-down sources to two Metal2 vss lines across the cell, one between
+    # the lower and upper bitline connections and one between those and
+    # the wordlines
+    contact(cell, PULL_DOWN_SOURCE, UPPER)
+    rect(cell, METAL1, PULL_DOWN_SOURCE - 0.105, VSS_LINE - 0.145, PULL_DOWN_SOURCE + 0.105, UPPER_VSS_LINE + 0.145)
+    for y in (VSS_LINE, UPPER_VSS_LINE):
+        via1(cell, PULL_DOWN_SOURCE, y)
+        rect(cell, METAL2, 0, y - 0.1, WIDTH, y + 0.1)
 
-    # Bitline contacts: a_bl and b_bl onto their Metal3 tracks, a_blb and
-    # b_blb through a pad in the Metal3 vss track below onto Metal4
+    # TRUE BITLINES
+    # Each goes up through a Via1 under its own track, so that no Metal2 of
+    # a bitline reaches the column edge, where it would face the same
+    # line of the mirrored column.
+    contact(cell, 0.255, UPPER)
+    rect(cell, METAL1, 0.175, 1.165, 0.575, 1.455)
+    via1(cell, TRACK_X[0], UPPER_VIA)
+    rect(cell, METAL2, 0.32, 1.205, 1.0, 1.43)
+    via2(cell, TRACK_X[0], UPPER_VIA)
+    contact(cell, 2.555, LOWER)
+    rect(cell, METAL1, 2.235, 0.305, 2.635, 0.61)
+    via1(cell, TRACK_X[4], LOWER_B_VIA)
+    rect(cell, METAL2, 1.80, 0.30, 2.485, 0.57)
+    via2(cell, TRACK_X[4], LOWER_B_VIA)
+    # Metal1 vss between the two port B contacts
+    rect(cell, METAL1, 2.235, VSS_LINE - 0.105, 2.665, VSS_LINE + 0.105)
+    via1(cell, 2.45, VSS_LINE)
+
+    # COMPLEMENT BITLINES
+    contact(cell, 0.835, LOWER)
+    rect(cell, METAL1, 0.73, 0.195, 0.94, 0.625)
+    contact(cell, 2.555, UPPER)
     if replica:
         # The complement node and both complement bitline contacts of a
         # replica cell sit on vdd.
-        for x, y in ((0.255, LOWER), (2.555, UPPER)):
-            contact(cell, x, y)
-            rect(cell, METAL1, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-        rect(cell, METAL1, 0.11, LOWER - 0.08, 0.915, LOWER + 0.08)
+        rect(cell, METAL1, 0.175, LOWER - 0.08, 0.94, LOWER + 0.08)
+        rect(cell, METAL1, 2.41, UPPER - 0.105, 2.70, UPPER + 0.105)
         rect(cell, METAL1, 1.895, UPPER - 0.08, 2.70, UPPER + 0.08)
     else:
-        contact_stack(cell, 0.255, LOWER)
-        strap(cell, LOWER, 0.255, TRACK_X[1])
-        up_to_metal4(cell, TRACK_X[1], LOWER)
-        contact_stack(cell, 2.555, UPPER)
-        strap(cell, UPPER, 2.555, TRACK_X[3])
-        up_to_metal4(cell, TRACK_X[3], UPPER)
-    contact_stack(cell, 0.255, UPPER)
-    strap(cell, UPPER, 0.255, TRACK_X[0])
-    contact_stack(cell, 2.555, LOWER)
-    strap(cell, LOWER, 2.555, TRACK_X[4])
+        via1(cell, 0.835, LOWER_VIA)
+        rect(cell, METAL2, 0.69, LOWER_VIA - 0.1, 1.41, LOWER_VIA + 0.1)
+        via2(cell, BARS["a"][0], LOWER_VIA)
+        rect(cell, METAL1, 2.235, 1.18, 2.635, 1.47)
+        via1(cell, TRACK_X[4], UPPER_B_VIA)
+        rect(cell, METAL2, 1.67, UPPER_B_VIA - 0.1, 2.485, UPPER_B_VIA + 0.1)
+        via2(cell, BARS["b"][0], UPPER_B_VIA)
+        for port, y in CELL_BARS:
+            bar(cell, port, y)
 
-    # Wordline contacts
+    # WORDLINE CONTACTS
     contact(cell, 0.255, A_WORDLINE)
     rect(cell, METAL1, 0.11, A_WORDLINE - 0.105, 0.54, A_WORDLINE + 0.105)
     via1(cell, 0.255, A_WORDLINE)
     contact_stack(cell, 2.555, B_WORDLINE)
-    if replica_on:
-        strap(cell, A_WORDLINE, 0.255, TRACK_X[1])
-        up_to_metal4(cell, TRACK_X[1], A_WORDLINE)
-        strap(cell, B_WORDLINE, 2.555, TRACK_X[3])
-        up_to_metal4(cell, TRACK_X[3], B_WORDLINE)
-    elif replica:
-        strap(cell, A_WORDLINE, 0.255, MIDDLE)
-        strap(cell, B_WORDLINE, 2.555, MIDDLE)
+    if replica:
+        # Port A's head turns up to B_WORDLINE and port B's down to
+        # A_WORDLINE, clear of the replica bitlines' Metal2.
+        rect(cell, METAL2, 0.11, A_WORDLINE - 0.1, 0.40, B_WORDLINE + 0.1)
+        rect(cell, METAL2, 2.455, A_WORDLINE - 0.1, 2.655, B_WORDLINE + 0.145)
+        if replica_on:
+            rect(cell, METAL2, 0.155, B_WORDLINE - 0.1, BARS["a"][0] + 0.145, B_WORDLINE + 0.1)
+            via2(cell, BARS["a"][0], B_WORDLINE)
+            rect(cell, METAL2, BARS["b"][0] - 0.145, A_WORDLINE - 0.1, 2.655, A_WORDLINE + 0.1)
+            via2(cell, BARS["b"][0], A_WORDLINE)
+            for port, y in REPLICA_BARS:
+                bar(cell, port, y)
+        else:
+            rect(cell, METAL2, 0.155, B_WORDLINE - 0.1, TRACK_X[1] + 0.145, B_WORDLINE + 0.1)
+            via2(cell, TRACK_X[1], B_WORDLINE)
+            rect(cell, METAL2, TRACK_X[3] - 0.145, A_WORDLINE - 0.1, 2.655, A_WORDLINE + 0.1)
+            via2(cell, TRACK_X[3], A_WORDLINE)
     else:
         rect(cell, METAL2, 0, A_WORDLINE - 0.1, WIDTH, A_WORDLINE + 0.1)
         rect(cell, METAL2, 0, B_WORDLINE - 0.1, WIDTH, B_WORDLINE + 0.1)
@@ -276,9 +334,6 @@ for row in range(ROWS):
     for column in range(COLUMNS):
         place(top, bit_cell, column_x(column), row_y(row), column % 2 == 1, row % 2 == 1)
 
-# A gap before the replica column keeps the Metal2 space between the row
-# wordlines of column 15 and the replica cell's wordline straps.
-REPLICA_GAP = 0.1
 x_replica = column_x(COLUMNS) + REPLICA_GAP
 for row in range(ROWS):
     place(top, replica_on if row < REPLICA_ON else replica_off, x_replica, row_y(row), False, row % 2 == 1)
@@ -287,10 +342,41 @@ x_left = -TAP_WIDTH
 x_right = x_replica + WIDTH + TAP_WIDTH
 y_bottom = -TIE_HEIGHT
 y_top = row_y(ROWS - 1) + HEIGHT + TIE_HEIGHT
+columns = list(range(COLUMNS + 1))
+
+
+def column_left(column):
+    return x_replica if column == COLUMNS else column_x(column)
+
+
+def track_x(column, index):
+    if column == COLUMNS:
+        return x_replica + TRACK_X[index]
+    return cell_x(column, TRACK_X[index])
+
+
+def to_array_x(column, offset):
+    if column == COLUMNS:
+        return x_replica + offset
+    return cell_x(column, offset)
+
+
+def bars(column):
+    """(port, y) of every landing bar in a column."""
+    if column == COLUMNS:
+        return [(port, cell_y(row, y)) for row in range(REPLICA_ON) for port, y in REPLICA_BARS]
+    return [(port, cell_y(row, y)) for row in range(ROWS) for port, y in CELL_BARS]
+
+
+def track_names(column, metal):
+    if column == COLUMNS:
+        return REPLICA_METAL3_TRACKS if metal == 3 else REPLICA_METAL4_TRACKS
+    return METAL3_TRACKS if metal == 3 else METAL4_TRACKS
+
 
 # WELLS, PULL-UP RAILS AND WELL TIES
-for pair in range(ROWS // 2):
-    y = row_y(2 * pair) + HEIGHT
+pair_middles = [row_y(2 * pair) + HEIGHT for pair in range(ROWS // 2)]
+for y in pair_middles:
     rect(top, NWELL, x_left + 0.2, y - WELL_HALF, x_right - 0.2, y + WELL_HALF)
     rect(top, PSD, 0, y - WELL_HALF, column_x(COLUMNS // 2) - MID_TAP, y + WELL_HALF)
     rect(top, PSD, column_x(COLUMNS // 2), y - WELL_HALF, x_replica + WIDTH, y + WELL_HALF)
@@ -303,90 +389,23 @@ for pair in range(ROWS // 2):
 rect(top, METAL1, x_left + 0.4, y_bottom, x_left + 1.0, y_top)
 label(top, METAL1_PIN, "vdd", x_left + 0.4, y_bottom, x_left + 1.0, y_bottom + 0.4)
 
-# COLUMN TRACKS
-# (x, layer, name, column) of every vertical line; the replica column is
-# column COLUMNS.
-columns = list(range(COLUMNS + 1))
-
-
-def track_x(column, index):
-    if column == COLUMNS:
-        return x_replica + TRACK_X[index]
-    return cell_x(column, TRACK_X[index])
-
-
-def track_names(column, metal):
-    if column == COLUMNS:
-        return REPLICA_METAL3_TRACKS if metal == 3 else REPLICA_METAL4_TRACKS
-    return METAL3_TRACKS if metal == 3 else METAL4_TRACKS
-
-
-def pad_rows(column, index):
-    """Cell y of the pads a track holds in each row, or None."""
-    if column == COLUMNS:
-        return [RWL_PADS[TRACK_X[index]] if row < REPLICA_ON else None for row in range(ROWS)]
-    return [BLB_PADS[TRACK_X[index]]] * ROWS
-
-
 # Shields on the column boundaries, the one between columns 7 and 8 in the
 # middle of the well tie column
 shields = [column_x(column) for column in range(COLUMNS) if column != COLUMNS // 2]
 shields += [column_x(COLUMNS // 2) - MID_TAP / 2, x_replica - REPLICA_GAP / 2, x_replica + WIDTH]
 tie_rows = (y_bottom, row_y(ROWS // 2) - TIE_HEIGHT, row_y(ROWS - 1) + HEIGHT)
+tie_middles = [y + TIE_HEIGHT / 2 for y in tie_rows]
+# Metal2 vss line of every row
+vss_lines = [cell_y(row, y) for row in range(ROWS) for y in (VSS_LINE, UPPER_VSS_LINE)]
 track_bottom = y_bottom + 0.2
 bitline_bottom = 0.2
 # Replica wordline loads below the column: gate heads of port A and port B
-load_y = {TRACK_X[1]: y_bottom - 0.875, TRACK_X[3]: y_bottom - 1.7}
-
-for x in shields:
-    rect(top, METAL3, x - 0.1, track_bottom, x + 0.1, y_top)
-
-for column in columns:
-    # Metal3: bitlines and the unbroken middle vss track
-    for index, name in enumerate(track_names(column, 3)):
-        x = track_x(column, index)
-        if name != "vss":
-            rect(top, METAL3, x - 0.1, bitline_bottom, x + 0.1, y_top)
-            label(top, METAL3_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
-        elif index == 2:
-            rect(top, METAL3, x - 0.1, track_bottom, x + 0.1, y_top)
-    # Metal3 vss under a complement line, broken around its pads. Each piece
-    # is tied to the middle track by a Metal3 strap; pieces too short for
-    # the area rule are left out.
-    for index in (1, 3):
-        x = track_x(column, index)
-        breaks = sorted(cell_y(row, offset) for row, offset in enumerate(pad_rows(column, index)) if offset is not None)
-        start = track_bottom
-        pieces = []
-        for y in breaks:
-            pieces.append((start, y - PAD_HALF - 0.21))
-            start = y + PAD_HALF + 0.21
-        pieces.append((start, y_top))
-        for y1, y2 in pieces:
-            if y2 - y1 < 0.75:
-                continue
-            rect(top, METAL3, x - 0.1, y1, x + 0.1, y2)
-            middle = round((y1 + y2) / 2, 2)
-            rect(top, METAL3, x, middle - 0.15, track_x(column, 2), middle + 0.15)
-    # Metal4: vss over the bitlines and the middle track, complement lines
-    # (replica wordlines) over the broken tracks
-    for index, name in enumerate(track_names(column, 4)):
-        x = track_x(column, index)
-        if name == "vss":
-            rect(top, METAL4, x - 0.1, track_bottom, x + 0.1, y_top)
-            continue
-        lowest = min(cell_y(row, offset) for row, offset in enumerate(pad_rows(column, index)) if offset is not None)
-        if column == COLUMNS:
-            lowest = load_y[TRACK_X[index]]
-        rect(top, METAL4, x - 0.1, lowest - PAD_HALF, x + 0.1, y_top)
-        label(top, METAL4_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
+load_y = {1: y_bottom - 0.875, 3: y_bottom - 1.7}
 
 # SUBSTRATE TIES
 # Tie rows below row 0, between rows 7 and 8 and above row 15 keep every
-# NMOS within 14 um of a tie (LU.b allows 20 um). Each row carries a Metal2
-# strip that ties every vss track down to it, and the middle tracks up to
-# their Metal4 vss line.
-middle_tracks = [track_x(column, 2) for column in columns]
+# NMOS within 14 um of a tie (LU.b allows 20 um). Each carries a Metal2 strip
+# under the vss tracks.
 for index, y in enumerate(tie_rows):
     x_end = x_replica + (7.5 if index == 0 else WIDTH + 0.25)
     rect(top, PSD, 0.07, y + 0.25, x_end + 0.03, y + 0.75)
@@ -397,21 +416,88 @@ for index, y in enumerate(tie_rows):
         contact(top, x, y + 0.5)
         x += 0.5
     rect(top, METAL2, -0.3, y + 0.4, x_replica + WIDTH + 0.15, y + 0.6)
-    for x in shields + middle_tracks:
-        via1(top, x, y + 0.5)
-        via2(top, x, y + 0.5)
-    for x in middle_tracks:
-        via3(top, x, y + 0.5)
-# The Metal4 vss lines over the bitlines reach Metal3 only below row 0,
-# where the bitlines end.
-for column in columns:
-    for index in (0, 4):
-        x = track_x(column, index)
-        via1(top, x, y_bottom + 0.5)
-        via2(top, x, y_bottom + 0.5)
-        landing(top, METAL3, x, y_bottom + 0.5)
-        via3(top, x, y_bottom + 0.5)
 label(top, METAL1_PIN, "vss", 0.0, y_bottom + 0.3, 0.4, y_bottom + 0.7)
+
+
+def tie_down(x, y):
+    """Via2 onto the Metal2 of a vss line or tie row, and Via1 on to a tie row's Metal1."""
+    via2(top, x, y)
+    if y in tie_middles:
+        via1(top, x, y)
+
+
+for x in shields:
+    rect(top, METAL3, x - 0.1, track_bottom, x + 0.1, y_top)
+    for y in tie_middles + (vss_lines if x < x_replica + WIDTH else []):
+        tie_down(x, y)
+for y in vss_lines:
+    rect(top, METAL2, -0.15, y - 0.1, 0, y + 0.1)
+    rect(top, METAL2, column_x(COLUMNS // 2) - MID_TAP, y - 0.1, column_x(COLUMNS // 2), y + 0.1)
+    rect(top, METAL2, x_replica - REPLICA_GAP, y - 0.1, x_replica, y + 0.1)
+
+# COLUMN TRACKS
+for column in columns:
+    # Metal3 bitlines
+    for index, name in enumerate(track_names(column, 3)):
+        x = track_x(column, index)
+        if name != "vss":
+            rect(top, METAL3, x - 0.1, bitline_bottom, x + 0.1, y_top)
+            label(top, METAL3_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
+    # Metal3 vss tracks between them, broken around the bars that cross
+    # them. A piece too short for the area rule is left out. Each piece
+    # reaches vss through a tie row, a rail, or a strap across the three
+    # tracks in the middle of a row pair, whose middle track has a Via3 to
+    # the Metal4 vss line above.
+    for index in (1, 2, 3):
+        x = track_x(column, index)
+        breaks = sorted(y for port, y in bars(column)
+                        if min(to_array_x(column, BARS[port][1]), to_array_x(column, BARS[port][2])) < x + 0.1
+                        and max(to_array_x(column, BARS[port][1]), to_array_x(column, BARS[port][2])) > x - 0.1)
+        start, pieces = track_bottom, []
+        for y in breaks:
+            pieces.append((start, y - BAR_HALF - BAR_SPACE))
+            start = y + BAR_HALF + BAR_SPACE
+        pieces.append((start, y_top))
+        for y1, y2 in pieces:
+            if y2 - y1 < 0.75:
+                continue
+            rect(top, METAL3, x - 0.1, y1, x + 0.1, y2)
+            ties = [y for y in tie_middles + vss_lines if y1 + 0.145 <= y <= y2 - 0.145]
+            straps = [y for y in pair_middles if y1 + 0.15 < y < y2 - 0.15]
+            for y in ties:
+                tie_down(x, y)
+            if ties or straps:
+                continue
+            # A piece that ends close to its only vss line widens around
+            # the via there.
+            ends = [y for y in vss_lines if y1 + 0.1 <= y <= y2 - 0.1]
+            if not ends:
+                raise SystemExit(f"floating vss piece at x {x:.3f}, y {y1:.3f} to {y2:.3f}")
+            for y in ends:
+                tie_down(x, y)
+                rect(top, METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    for y in pair_middles:
+        rect(top, METAL3, track_x(column, 1), y - 0.15, track_x(column, 3), y + 0.15)
+        via3(top, track_x(column, 2), y)
+    # Metal4: vss over the bitlines and the middle track, complement lines
+    # (replica wordlines) over the outer vss tracks
+    for index, name in enumerate(track_names(column, 4)):
+        x = track_x(column, index)
+        if name == "vss":
+            rect(top, METAL4, x - 0.1, track_bottom, x + 0.1, y_top)
+            if index == 2:
+                for y in tie_middles:
+                    via3(top, x, y)
+            else:
+                # The Metal4 vss lines over the bitlines reach Metal3 only
+                # below row 0, where the bitlines end.
+                tie_down(x, tie_middles[0])
+                landing(top, METAL3, x, tie_middles[0])
+                via3(top, x, tie_middles[0])
+            continue
+        lowest = load_y[index] - 0.145 if column == COLUMNS else min(y for port, y in bars(column)) - 0.2
+        rect(top, METAL4, x - 0.1, lowest, x + 0.1, y_top)
+        label(top, METAL4_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
 
 # REPLICA WORDLINE LOADS
 # Two 6 um NMOS under the replica column, gates across a shared vss strip.
@@ -433,11 +519,12 @@ for gate_x, gate_y in ((x + 0.795, y_bottom - 0.875), (x + 0.295, y_bottom - 1.7
     square(top, METAL1, gate_x, gate_y, 0.30)
     via1(top, gate_x, gate_y)
 rect(top, METAL2, x + 0.645, y_bottom - 1.115, x + 0.945, y_bottom - 0.635)
-strap(top, load_y[TRACK_X[1]], x + 0.795, x + TRACK_X[1])
+strap(top, load_y[1], x + 0.795, x + TRACK_X[1])
 rect(top, METAL2, x + 0.15, y_bottom - 1.8, x + TRACK_X[3] + 0.145, y_bottom - 1.6)
-via2(top, x + TRACK_X[3], load_y[TRACK_X[3]])
-for offset in (TRACK_X[1], TRACK_X[3]):
-    up_to_metal4(top, x + offset, load_y[offset])
+via2(top, x + TRACK_X[3], load_y[3])
+for index in (1, 3):
+    landing(top, METAL3, x + TRACK_X[index], load_y[index])
+    via3(top, x + TRACK_X[index], load_y[index])
 
 # WORDLINE PORTS
 for row in range(ROWS):

@@ -7,7 +7,7 @@ import klayout.lay as lay
 GDS = "build/gds/sq_array.gds"
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 # Drawn layers only. Pins and text would hide the cell at this scale.
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (14, 0), (31, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (14, 0), (31, 0)}
 
 
 def plot(cell_name, path, width, margin):

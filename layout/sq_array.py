@@ -30,7 +30,7 @@ REPLICA_ON = 6
 # so mirrored neighbours keep the Activ, GatPoly and Metal1 spaces with no
 # margin.
 WIDTH = 2.81
-HEIGHT = 3.48
+HEIGHT = 3.435
 # Well tie column between columns 7 and 8 (LU.a)
 MID_TAP = 0.6
 # A gap before the replica column keeps the Metal2 space between the row
@@ -44,8 +44,9 @@ WELL_HALF = 1.07
 
 # TRACK PLAN
 # Five tracks a column at a pitch of WIDTH / 6, and a Metal3 vss shield on
-# every column boundary. Each bitline has vss beside it on its own layer and
-# vss or nothing above or below it on the other layer.
+# every column boundary. The true bitlines run on Metal3 and the complement
+# lines on Metal4 above a Metal3 vss track. Each bitline has vss beside it
+# on its own layer and vss or nothing above or below it on the other layer.
 TRACK_X = (0.47, 0.935, 1.405, 1.875, 2.34)
 METAL3_TRACKS = ("a_bl", "vss", "vss", "vss", "b_bl")
 METAL4_TRACKS = ("vss", "a_blb", "vss", "b_blb", "vss")
@@ -72,7 +73,7 @@ BARS = {
     "b": (1.815, 1.25, 1.96, 1.715, 1.975),
 }
 BAR_HALF = 0.105
-# Vias of the bitline connections and the Metal2 vss line, cell y
+# Vias of the bitline connections and the Metal2 vss lines, cell y
 LOWER_VIA = 0.47
 UPPER_VIA = 1.31
 UPPER_B_VIA = 1.325
@@ -196,9 +197,9 @@ def draw_cell(name, replica=False, replica_on=False):
     rect(cell, GATPOLY, 0.975, 2.835, 1.175, 3.345)
     rect(cell, GATPOLY, 1.635, 2.835, 1.835, 3.345)
 
-    # Diffusion contacts. The port A complement device has its bitline on
-    # the inner side, right of the a_bl track, so that its strap does not
-    # pass under a_bl.
+    # Storage node contacts. The port A complement device has its node on
+    # the outer side and its bitline on the inner side, right of the a_bl
+    # track, so that no Metal2 of a_blb passes under a_bl.
     contact(cell, 0.255, LOWER)
     contact(cell, 1.975, LOWER)
     contact(cell, 0.835, UPPER)
@@ -212,12 +213,14 @@ def draw_cell(name, replica=False, replica_on=False):
     contact(cell, 1.225, 2.72)
 
     # Storage nodes: q on the left, qb on the right
-    rect(cell, METAL1, 0.755, 1.19, 0.915, 3.22)
+    rect(cell, METAL1, 0.755, 1.19, 0.915, 3.17)
     rect(cell, METAL1, 0.755, 2.16, 1.635, 2.32)
-    rect(cell, METAL1, 1.895, 1.19, 2.055, HEIGHT if replica else 3.22)
+    rect(cell, METAL1, 1.895, 1.19, 2.055, HEIGHT if replica else 3.17)
     rect(cell, METAL1, 1.095, 2.64, 2.055, 2.80)
-    rect(cell, METAL1, 0.675, 2.96, 0.915, 3.22)
-    rect(cell, METAL1, 1.895, 2.96, 2.135, 3.22)
+    # Pull-up contact pads end 0.05 um beyond the contact in x, so that the
+    # vdd rail can sit 0.18 um above them.
+    rect(cell, METAL1, 0.625, 3.01, 0.915, 3.17)
+    rect(cell, METAL1, 1.895, 3.01, 2.185, 3.17)
     # Lower strip nodes to the inverter gates
     rect(cell, METAL1, 0.175, 0.35, 0.335, 0.98)
     rect(cell, METAL1, 0.175, 0.82, 1.11, 0.98)
@@ -345,10 +348,6 @@ y_top = row_y(ROWS - 1) + HEIGHT + TIE_HEIGHT
 columns = list(range(COLUMNS + 1))
 
 
-def column_left(column):
-    return x_replica if column == COLUMNS else column_x(column)
-
-
 def track_x(column, index):
     if column == COLUMNS:
         return x_replica + TRACK_X[index]
@@ -390,12 +389,12 @@ rect(top, METAL1, x_left + 0.4, y_bottom, x_left + 1.0, y_top)
 label(top, METAL1_PIN, "vdd", x_left + 0.4, y_bottom, x_left + 1.0, y_bottom + 0.4)
 
 # Shields on the column boundaries, the one between columns 7 and 8 in the
-# middle of the well tie column
+# middle of the well tie column, and on both sides of the replica column
 shields = [column_x(column) for column in range(COLUMNS) if column != COLUMNS // 2]
 shields += [column_x(COLUMNS // 2) - MID_TAP / 2, x_replica - REPLICA_GAP / 2, x_replica + WIDTH]
 tie_rows = (y_bottom, row_y(ROWS // 2) - TIE_HEIGHT, row_y(ROWS - 1) + HEIGHT)
 tie_middles = [y + TIE_HEIGHT / 2 for y in tie_rows]
-# Metal2 vss line of every row
+# Metal2 vss lines of every row
 vss_lines = [cell_y(row, y) for row in range(ROWS) for y in (VSS_LINE, UPPER_VSS_LINE)]
 track_bottom = y_bottom + 0.2
 bitline_bottom = 0.2
@@ -445,9 +444,9 @@ for column in columns:
             label(top, METAL3_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
     # Metal3 vss tracks between them, broken around the bars that cross
     # them. A piece too short for the area rule is left out. Each piece
-    # reaches vss through a tie row, a rail, or a strap across the three
-    # tracks in the middle of a row pair, whose middle track has a Via3 to
-    # the Metal4 vss line above.
+    # reaches vss through a tie row, a Metal2 vss line, or a strap across
+    # the three tracks in the middle of a row pair, whose middle track has a
+    # Via3 to the Metal4 vss line above.
     for index in (1, 2, 3):
         x = track_x(column, index)
         breaks = sorted(y for port, y in bars(column)

@@ -55,8 +55,8 @@ REPLICA_METAL4_TRACKS = ("vss", "a_rwl", "vss", "b_rwl", "vss")
 # Storage strip rows and wordline heads, cell y
 LOWER = 0.48
 UPPER = 1.32
-A_WORDLINE = 2.15
-B_WORDLINE = 2.60
+A_WORDLINE = 2.25
+B_WORDLINE = 2.70
 # Pull-up contacts, with 0.08 um from each 0.20 um gate to the widened Activ
 PULL_UP_CONTACTS = (0.755, 1.405, 2.055)
 PULL_DOWN_SOURCE = 1.405
@@ -73,13 +73,12 @@ BARS = {
     "b": (1.815, 1.25, 1.96, 1.715, 1.975),
 }
 BAR_HALF = 0.105
-# Vias of the bitline connections and the Metal2 vss lines, cell y
+# Vias of the bitline connections and the Metal2 vss line, cell y
 LOWER_VIA = 0.47
 UPPER_VIA = 1.31
 UPPER_B_VIA = 1.325
 LOWER_B_VIA = 0.45
 VSS_LINE = 0.895
-UPPER_VSS_LINE = 1.74
 # Landing rows, cell y
 CELL_BARS = (("a", LOWER_VIA), ("b", UPPER_B_VIA))
 REPLICA_BARS = (("a", B_WORDLINE), ("b", A_WORDLINE))
@@ -228,14 +227,12 @@ def draw_cell(name, replica=False, replica_on=False):
     rect(cell, METAL1, 1.70, 0.82, 2.055, 0.98)
     # Pull-up source to the vdd rail on the cell's top edge
     rect(cell, METAL1, 1.275, 3.01, 1.535, HEIGHT)
-    # Pull-down sources to two Metal2 vss lines across the cell, one between
-    # the lower and upper bitline connections and one between those and
-    # the wordlines
+    # Pull-down sources to a Metal2 vss line across the cell between the
+    # lower and upper bitline connections
     contact(cell, PULL_DOWN_SOURCE, UPPER)
-    rect(cell, METAL1, PULL_DOWN_SOURCE - 0.105, VSS_LINE - 0.145, PULL_DOWN_SOURCE + 0.105, UPPER_VSS_LINE + 0.145)
-    for y in (VSS_LINE, UPPER_VSS_LINE):
-        via1(cell, PULL_DOWN_SOURCE, y)
-        rect(cell, METAL2, 0, y - 0.1, WIDTH, y + 0.1)
+    rect(cell, METAL1, PULL_DOWN_SOURCE - 0.105, VSS_LINE - 0.145, PULL_DOWN_SOURCE + 0.105, 1.45)
+    via1(cell, PULL_DOWN_SOURCE, VSS_LINE)
+    rect(cell, METAL2, 0, VSS_LINE - 0.1, WIDTH, VSS_LINE + 0.1)
 
     # TRUE BITLINES
     # Each goes up through a Via1 under its own track, so that no Metal2 of
@@ -394,8 +391,8 @@ shields = [column_x(column) for column in range(COLUMNS) if column != COLUMNS //
 shields += [column_x(COLUMNS // 2) - MID_TAP / 2, x_replica - REPLICA_GAP / 2, x_replica + WIDTH]
 tie_rows = (y_bottom, row_y(ROWS // 2) - TIE_HEIGHT, row_y(ROWS - 1) + HEIGHT)
 tie_middles = [y + TIE_HEIGHT / 2 for y in tie_rows]
-# Metal2 vss lines of every row
-vss_lines = [cell_y(row, y) for row in range(ROWS) for y in (VSS_LINE, UPPER_VSS_LINE)]
+# Metal2 vss line of every row
+vss_lines = [cell_y(row, VSS_LINE) for row in range(ROWS)]
 track_bottom = y_bottom + 0.2
 bitline_bottom = 0.2
 # Replica wordline loads below the column: gate heads of port A and port B

@@ -83,9 +83,10 @@ Every port and seed lies within 6% of the pattern's figure, inside the plan's 15
 
 | Item | Value |
 |---|---|
-| Cell pitch | 3.07 x 3.53 um, 10.8 um2 |
-| Cell features | 2.67 um wide, 0.2 um in from each side for the column shields |
-| Array with replica column, ties and replica loads | 58.8 x 61.3 um, 3607 um2 |
+| Cell pitch | 2.81 x 3.435 um, 9.65 um2 |
+| Cell features | 0.105 um in from each side |
+| Bitlines | true lines on Metal3, complement lines on Metal4, vss beside, above and below each |
+| Array with replica column, ties and replica loads | 54.6 x 59.9 um, 3270 um2 |
 | DRC (kit deck), LVS, extraction | clean, match, capacitance only (squent_array in the CI run) |
 | array_read errors | 0 at all five corners |
 
@@ -93,7 +94,7 @@ Every port and seed lies within 6% of the pattern's figure, inside the plan's 15
 
 ![Cell](doc/sq_cell8t.png)
 
-layout/sq_array.py draws the cell and the two replica cells by hand-placed shapes, mirrors them in pairs of rows and columns, and writes build/gds/sq_array.gds. A vss line runs between the two ports' bitline pairs of every column and on every column boundary. Tie rows below row 0, between rows 7 and 8 and above row 15 keep every N+ area within 14 um of a substrate tie. scripts/rules.py measures LU.b and the wide-line spaces on the GDS, and `make check` runs it.
+layout/sq_array.py draws the cell and the two replica cells by hand-placed shapes, mirrors them in pairs of rows and columns, and writes build/gds/sq_array.gds. The true bitlines run on Metal3 and the complement lines on Metal4, with vss beside each on its own layer, vss above or below it on the other, a vss line between the two ports and a Metal3 vss shield on every column boundary (doc/notes/array-track-plan.md). Tie rows below row 0, between rows 7 and 8 and above row 15 keep every N+ area within 14 um of a substrate tie. scripts/rules.py measures LU.b and the wide-line spaces on the GDS, and `make check` runs it.
 
 Open items are listed in signoff/pending and printed by CI.
 

@@ -1,0 +1,75 @@
+# Array track plan
+
+## Design
+The drawn array keeps each port's true bitline on Metal3 and moves its complement line to Metal4, over a Metal3 vss track. Every bitline has vss beside it on its own layer, and vss on the other layer directly above or below it. A vss line runs between the two ports on both layers and on every column boundary on Metal3, so the same port's lines of two mirrored columns never face each other. The cell has five track positions at a pitch of one sixth of its width, and the sixth position is the boundary shield it shares with its neighbour.
+
+| Track, cell x (um) | 0 (boundary) | 0.470 | 0.935 | 1.405 | 1.875 | 2.340 |
+|---|---|---|---|---|---|---|
+| Metal3 | vss | a_bl | vss, broken at the a_blb landing | vss, broken at both landings | vss, broken at the b_blb landing | b_bl |
+| Metal4 | | vss | a_blb | vss | b_blb | vss |
+| Metal3, replica column | vss | a_rbl | vss | vss | vss | b_rbl |
+| Metal4, replica column | | vss | a_rwl | vss | b_rwl | vss |
+
+The wordlines run across the cell on Metal2 at 2.25 um (port A) and 2.70 um (port B). A Metal2 vss line at 0.895 um runs across every cell between the lower strip's bitline connections (a_blb, b_bl) and the upper strip's (a_bl, b_blb). It takes the pull-down sources to the shields and keeps those connections from facing each other. A Metal1 vss piece on it sits between the two port B contacts.
+
+### Landings
+A complement line reaches its cell through a Metal3 bar under its Metal4 line. The bar is 0.21 x 0.71 um, the smallest that meets the Metal3 area rule, and runs from below the Metal4 line across the middle vss track, away from the true line. Only its 0.21 um end faces the true line, 0.28 um away. The Metal4 line widens over the bar by 0.06 um toward the middle track, so that its Via3 sits that much further from the true line. The vss tracks under the complement lines and the middle track break 0.21 um around each bar. Each piece of them reaches vss through a tie row, through a Via2 onto the Metal2 vss line, or through a Metal3 strap across the three inner tracks in the middle of each row pair, whose middle track has a Via3 to the Metal4 vss line above. A piece too short for the area rule is left out.
+
+The port A complement device has its bitline contact on the inner side of its gate, right of the a_bl track, so that no a_blb metal passes under a_bl. The port B complement contact sits at the outer end of the upper strip, so its Metal2 passes once under b_bl on the way to its bar. Each true bitline drops to its contact through a Via1 under its own track, and its Metal2 reaches inward, so that no bitline Metal1 or Metal2 comes within 0.175 um of the column edge, or 0.35 um of the mirrored column's.
+
+### Replica column
+The replica wordlines take the place of the complement lines: a_rwl and b_rwl run on Metal4 over Metal3 vss tracks, and reach each of the six cells that are on through a bar. Port A's wordline head turns up to 2.70 um and port B's down to 2.25 um before their bars, clear of the replica bitlines' Metal2. The two wordline load devices stay below the column and reach the Metal4 lines through 0.30 x 0.48 um Metal3 pads.
+
+## Size
+The cell's features reach 0.105 um from each side, so mirrored neighbours keep the Activ, GatPoly, Metal1 and Metal2 spaces with no margin, and the track plan sets no width of its own. The width is set by the upper strip: bitline contact, access gate, node contact, pull-down gate and the shared vss contact on each side. The height is set by the two stacked cross-coupling gate contacts between the pull-downs and the pull-ups, by the 0.16 um vdd rail 0.18 um above the pull-up contact pads, which end in x for that reason, and by the pull-up gates' end caps, 0.18 um from the mirrored row's.
+
+| Item | Before | Now |
+|---|---|---|
+| Access devices | 0.30 / 0.13 um | 0.40 / 0.20 um |
+| Cell pitch | 3.07 x 3.53 um, 10.84 um2 | 2.81 x 3.435 um, 9.65 um2 |
+| Array bounding box, with ties and replica loads | 58.82 x 61.33 um, 3607 um2 | 54.59 x 59.90 um, 3270 um2 |
+
+The array spans x from -1.40 to 53.19 um and y from -2.94 to 56.96 um. A gap of 0.1 um before the replica column keeps the Metal2 space between column 15's wordlines and the replica cell's wordline straps. The tie rows stay below row 0, between rows 7 and 8 and above row 15, and every NMOS lies within 14 um of one. `make rules` finds no LU.b or wide-line violation.
+
+## Extracted couplings
+The figures come from the extracted array, `signoff extract signoff/squent_array.toml sq_array` (capacitance only, no corner), summed over all capacitors between each pair of nets of build/extracted/sq_array.spice. `signoff extract` stops at the previous layout, whose devices no longer match the schematic, so its figures come from Magic with the same extraction script run on the GDS of commit d6c8643.
+
+| Coupling | Previous layout (fF) | Now (fF) |
+|---|---|---|
+| a_bl to a_blb, every column | 8.52 | 0.65 |
+| b_bl to b_blb, every column | 8.52 | 0.79 |
+| Port A to port B lines of one column, largest (a_blb to b_bl) | 0.18 | 0.41 |
+| a_bl to b_blb, a_blb to b_blb, a_bl to b_bl | 0.00, 0.00, 0.00 | 0.24, 0.32, 0.00 |
+| Same-port lines of neighbouring columns, largest | 0.79 (a_bl, b_blb) | 0.81 (b_bl8 to b_bl9) |
+| a_bl, a_blb, b_blb of neighbouring columns, largest | 0.79, 0.47, 0.79 | 0.74, 0.15, 0.71 |
+| a_rbl to a_rwl | 8.31 | 0.76 |
+| b_rbl to b_rwl | 7.85 | 0.47 |
+| a_rbl to b_rwl, b_rbl to a_rwl | 0.007, 0.012 | 0.006, 0.007 |
+| a_rbl to a_bl15 | 0.79 | 0.59 |
+| a_rbl to b_rbl | 0.004 | 0.04 |
+| a_bl to one row's a_wl | 0.13 | 0.09 |
+| a_wl to b_wl, one row | 9.43 | 8.66 |
+
+The replica bitlines couple to nothing else that switches: to no row wordline, and 0.07 fF to each replica cell's storage node, which stays low. The pair figures are the same in every column to 0.01 fF.
+
+| Capacitance (fF) | a_bl | a_blb | b_bl | b_blb | a_rbl | b_rbl | a_rwl | b_rwl | a_wl | b_wl |
+|---|---|---|---|---|---|---|---|---|---|---|
+| To vss, column 2 or row 3 | 21.2 | 27.3 | 23.0 | 30.0 | 21.6 | 24.6 | 25.3 | 25.8 | 4.2 | 3.2 |
+| To vss, over the columns | 16.0 to 21.3 | 27.3 to 27.4 | 23.0 | 30.0 | | | | | | |
+| Total wire capacitance | 27.2 | 30.5 | 26.9 | 34.7 | 25.9 | 26.5 | 29.1 | 28.9 | 19.1 | 19.6 |
+| Total, previous layout | 23.5 | 19.2 | 19.2 | 22.9 | 23.0 | 18.4 | 19.1 | 13.3 | 20.4 | 18.4 |
+
+a_bl has less capacitance to vss in columns 0, 7, 8 and 15, whose a_bl lies beside the array edge, the well tie column or the replica column. The bitlines carry 16 to 59% more wire capacitance than before. About 6 fF of it on each complement line comes from the Metal4 vss lines 0.27 um beside it, as the variant with those lines on the column edges showed (below). The 8.5 fF inside each pair, which lowered every read split by about a fifth, is gone. The macro's dV at SAE and access time need a pattern run on this extraction to tell the net effect.
+
+## Failures on the way
+
+### Landing pads beside the true line
+The first cut put a 0.30 x 0.48 um Metal3 pad in the vss track under each complement line, ran Metal2 straps from the outer bitline contacts to the tracks, and put each true line's Via1 at its contact near the column edge. Extraction gave 3.10 and 3.06 fF within the pairs and 1.26 fF between same-port lines of neighbouring columns. Shrinking the pads to 0.20 x 0.29 um, below the area rule, removed 0.86 fF, so the pads beside the true line were about half of the pair coupling. The rest came from the a_blb strap passing under a_bl and from the lower and upper contacts' Metal1 and Metal2 facing each other 0.6 um apart.
+
+The bars, the inner a_blb contact and a Metal2 vss rail between mirrored rows brought the pairs to 0.64 and 1.94 fF. Port B still had its complement strap under b_bl and its two straps facing each other, and the a_bl lines of neighbouring columns rose to 1.85 fF, since a_bl's Metal2, made taller for the area rule, faced its mirror 0.22 um across the column edge. The Metal2 vss line between the strips, in place of the rail, and the Vias under the tracks brought the pairs to 0.65 and 0.74 fF and the neighbours to 0.74 and 1.04 fF. Moving b_bl's Metal2 inward, under the vss track next to it, brought the b_bl neighbours to 0.81 fF.
+
+### Replica wordline through the row wordline coupling
+With the pairs fixed, a_rbl to a_rwl was still 1.32 fF. Every cell couples its a_bl to its own row's a_wl by 0.26 fF, mostly between the a_bl Metal2 and Metal1 and the wordline Metal2 and head 0.21 and 0.18 um above them. In the array that spreads over 16 wordlines, but six replica cells share one replica wordline. A second Metal2 vss line between the bitline connections and the wordlines brought it to 0.59 fF but raised each wordline's capacitance to vss from 3.8 to 13.6 fF. Moving the wordlines up from 1.74 and 2.19 um to 2.25 and 2.70 um instead, the highest the port B head allows below the pull-up Activ, gave 0.76 fF with the wordlines at 19 to 20 fF as before.
+
+### Metal4 vss on the column edges
+Moving the Metal4 vss lines from over the true bitlines to the column edges cut the complement lines to 24 and 28 fF, but raised the pairs to 1.04 and 1.18 fF and a_rbl to a_rwl to 1.16 fF. The Metal4 vss over each true line stays.

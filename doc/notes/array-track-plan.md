@@ -32,7 +32,7 @@ The cell's features reach 0.105 um from each side, so mirrored neighbours keep t
 The array spans x from -1.40 to 53.19 um and y from -2.94 to 56.96 um. A gap of 0.1 um before the replica column keeps the Metal2 space between column 15's wordlines and the replica cell's wordline straps. The tie rows stay below row 0, between rows 7 and 8 and above row 15, and every NMOS lies within 14 um of one. `make rules` finds no LU.b or wide-line violation.
 
 ## Extracted couplings
-The figures come from the extracted array, `signoff extract signoff/squent_array.toml sq_array` (capacitance only, no corner), summed over all capacitors between each pair of nets of build/extracted/sq_array.spice. `signoff extract` stops at the previous layout, whose devices no longer match the schematic, so its figures come from Magic with the same extraction script run on the GDS of commit d6c8643.
+The figures come from the extracted array, `signoff extract signoff/squent_array.toml sq_array` (capacitance only, no corner). We summed all capacitors between each pair of nets of build/extracted/sq_array.spice. `signoff extract` stops at the previous layout, whose devices no longer match the schematic, so we ran Magic with the same extraction script on the GDS of commit d6c8643 for its figures.
 
 | Coupling | Previous layout (fF) | Now (fF) |
 |---|---|---|
@@ -50,7 +50,7 @@ The figures come from the extracted array, `signoff extract signoff/squent_array
 | a_bl to one row's a_wl | 0.13 | 0.09 |
 | a_wl to b_wl, one row | 9.43 | 8.66 |
 
-The replica bitlines couple to nothing else that switches: to no row wordline, and 0.07 fF to each replica cell's storage node, which stays low. The pair figures are the same in every column to 0.01 fF.
+Besides their own replica wordline and a_bl15, the replica bitlines couple to nothing that switches: to no row wordline, and 0.07 fF to each replica cell's storage node, which stays low. The pair figures are the same in every column to 0.01 fF.
 
 | Capacitance (fF) | a_bl | a_blb | b_bl | b_blb | a_rbl | b_rbl | a_rwl | b_rwl | a_wl | b_wl |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -60,6 +60,9 @@ The replica bitlines couple to nothing else that switches: to no row wordline, a
 | Total, previous layout | 23.5 | 19.2 | 19.2 | 22.9 | 23.0 | 18.4 | 19.1 | 13.3 | 20.4 | 18.4 |
 
 a_bl has less capacitance to vss in columns 0, 7, 8 and 15, whose a_bl lies beside the array edge, the well tie column or the replica column. The bitlines carry 16 to 59% more wire capacitance than before. About 6 fF of it on each complement line comes from the Metal4 vss lines 0.27 um beside it, as the variant with those lines on the column edges showed (below). The 8.5 fF inside each pair, which lowered every read split by about a fifth, is gone. The macro's dV at SAE and access time need a pattern run on this extraction to tell the net effect.
+
+## Sign-off
+`signoff run -j 2 signoff/squent_array.toml` ended SIGNOFF PASS: DRC clean with the kit's deck, LVS matched, 0 errors of array_read at all five corners on this extraction, and the planted fault (the cell in row 5, column 9 without its port A wordline contact) failed LVS as it should. It reports the array at 3269.9 um2.
 
 ## Failures on the way
 

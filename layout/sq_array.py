@@ -14,6 +14,9 @@ METAL2_PIN = (10, 2)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
 PSD = (14, 0)
 NWELL = (31, 0)
 
@@ -22,29 +25,67 @@ COLUMNS = 16
 # Replica cells with their wordlines on, counted from row 0.
 REPLICA_ON = 6
 
-# Cell pitch and the outline of the cell's features, um. The cell is drawn
-# with port A on the left, port B on the right and its NWell at the top.
-# Mirrored columns put the same port's bitlines of two columns side by side,
-# which coupled 10.8 fF between them. EDGE on each side of the features
-# makes room for a vss shield on every column boundary.
-FEATURES = 2.67
-EDGE = 0.2
-WIDTH = FEATURES + 2 * EDGE
-HEIGHT = 3.53
+# Cell pitch, um. The cell is drawn with port A on the left, port B on the
+# right and its NWell at the top. Its features reach 0.105 um from each side,
+# so mirrored neighbours keep the Activ, GatPoly and Metal1 spaces with no
+# margin.
+WIDTH = 2.81
+HEIGHT = 3.435
 # Well tie column between columns 7 and 8 (LU.a)
 MID_TAP = 0.6
+# A gap before the replica column keeps the Metal2 space between the row
+# wordlines of column 15 and the replica cell's wordline straps.
+REPLICA_GAP = 0.1
 # Substrate tie rows below row 0, between rows 7 and 8, and above row 15
 TIE_HEIGHT = 1.0
 TAP_WIDTH = 1.6
 # NWell and pSD reach this far on each side of a row pair's shared edge.
 WELL_HALF = 1.07
-# Pull-up contacts, spaced for 0.20 um gates with 0.07 um from gate to
-# the widened Activ at each contact
-PULL_UP_CONTACTS = (0.695, 1.335, 1.975)
 
-# Metal3 tracks of a cell in schematic order
-TRACKS = {"a_bl": 0.255, "a_blb": 0.795, "vss": 1.335, "b_bl": 1.875, "b_blb": 2.415}
-REPLICA_TRACKS = {"a_rbl": 0.255, "a_rwl": 0.795, "vss": 1.335, "b_rbl": 1.875, "b_rwl": 2.415}
+# TRACK PLAN
+# Five tracks a column at a pitch of WIDTH / 6, and a Metal3 vss shield on
+# every column boundary. The true bitlines run on Metal3 and the complement
+# lines on Metal4 above a Metal3 vss track. Each bitline has vss beside it
+# on its own layer and vss or nothing above or below it on the other layer.
+TRACK_X = (0.47, 0.935, 1.405, 1.875, 2.34)
+METAL3_TRACKS = ("a_bl", "vss", "vss", "vss", "b_bl")
+METAL4_TRACKS = ("vss", "a_blb", "vss", "b_blb", "vss")
+REPLICA_METAL3_TRACKS = ("a_rbl", "vss", "vss", "vss", "b_rbl")
+REPLICA_METAL4_TRACKS = ("vss", "a_rwl", "vss", "b_rwl", "vss")
+# Storage strip rows and wordline heads, cell y
+LOWER = 0.48
+UPPER = 1.32
+A_WORDLINE = 2.25
+B_WORDLINE = 2.70
+# Pull-up contacts, with 0.08 um from each 0.20 um gate to the widened Activ
+PULL_UP_CONTACTS = (0.755, 1.405, 2.055)
+PULL_DOWN_SOURCE = 1.405
+
+# LANDINGS
+# A complement line (or replica wordline) comes down from Metal4 through a
+# Metal3 bar that runs across the middle track, away from the true line
+# beside it, and meets the Metal3 area rule with only its 0.2 um end facing
+# that line. The Metal4 line widens over the bar so that the Via3 sits
+# 0.06 um further from the true line. Bars: port, Via3 x, bar x1, bar x2,
+# Metal4 widening x1, x2.
+BARS = {
+    "a": (0.995, 0.85, 1.56, 0.835, 1.095),
+    "b": (1.815, 1.25, 1.96, 1.715, 1.975),
+}
+BAR_HALF = 0.105
+# Vias of the bitline connections and the Metal2 vss line, cell y
+LOWER_VIA = 0.47
+UPPER_VIA = 1.31
+UPPER_B_VIA = 1.325
+LOWER_B_VIA = 0.45
+VSS_LINE = 0.895
+# Landing rows, cell y
+CELL_BARS = (("a", LOWER_VIA), ("b", UPPER_B_VIA))
+REPLICA_BARS = (("a", B_WORDLINE), ("b", A_WORDLINE))
+# Space of the vss tracks from a bar
+BAR_SPACE = 0.21
+# Metal3 pad under the Via3 of a Metal4 vss line or replica wordline load
+PAD_HALF = 0.24
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -62,7 +103,7 @@ def um(value):
 
 
 def rect(cell, spec, x1, y1, x2, y2):
-    cell.shapes(layer(spec)).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+    cell.shapes(layer(spec)).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
 
 
 def square(cell, spec, x, y, size):
@@ -81,13 +122,43 @@ def via2(cell, x, y):
     square(cell, VIA2, x, y, 0.19)
 
 
-def pad_stack(cell, x, y, up=True):
+def via3(cell, x, y):
+    square(cell, VIA3, x, y, 0.19)
+
+
+def landing(cell, spec, x, y):
+    """A 0.30 x 0.48 um pad around a via at (x, y), the smallest that meets the area rule."""
+    rect(cell, spec, x - 0.15, y - PAD_HALF, x + 0.15, y + PAD_HALF)
+
+
+def contact_stack(cell, x, y):
+    """Diffusion or gate contact with Via1, Metal1 reaching inward to 0.43 um for the area rule."""
     contact(cell, x, y)
-    square(cell, METAL1, x, y, 0.30)
-    if up:
-        via1(cell, x, y)
-        rect(cell, METAL2, x - 0.15, y - 0.335, x + 0.15, y + 0.145)
-        via2(cell, x, y)
+    if x < WIDTH / 2:
+        rect(cell, METAL1, x - 0.145, y - 0.105, x + 0.285, y + 0.105)
+    else:
+        rect(cell, METAL1, x - 0.285, y - 0.105, x + 0.145, y + 0.105)
+    via1(cell, x, y)
+
+
+def strap(cell, y, x_from, x_to):
+    """Metal2 from the Via1 at x_from to a Via2 at x_to, at least 0.72 um long for the area rule."""
+    x1, x2 = min(x_from, x_to) - 0.145, max(x_from, x_to) + 0.145
+    if x2 - x1 < 0.72:
+        if x_from < x_to:
+            x2 = x1 + 0.72
+        else:
+            x1 = x2 - 0.72
+    rect(cell, METAL2, x1, y - 0.1, x2, y + 0.1)
+    via2(cell, x_to, y)
+
+
+def bar(cell, port, y):
+    """Landing bar from Metal2 at its Via3 up to the widened Metal4 line."""
+    x_via, x1, x2, m4_x1, m4_x2 = BARS[port]
+    rect(cell, METAL3, x1, y - BAR_HALF, x2, y + BAR_HALF)
+    via3(cell, x_via, y)
+    rect(cell, METAL4, m4_x1, y - 0.2, m4_x2, y + 0.2)
 
 
 def label(cell, spec, name, x1, y1, x2, y2):
@@ -99,105 +170,134 @@ def label(cell, spec, name, x1, y1, x2, y2):
 def draw_cell(name, replica=False, replica_on=False):
     cell = layout.create_cell(name)
     # Lower strip: port A complement access on the left, port B true access on the right
-    rect(cell, ACTIV, 0.105, 0.28, 0.915, 0.58)
-    rect(cell, ACTIV, 1.755, 0.28, 2.565, 0.58)
+    rect(cell, ACTIV, 0.105, 0.28, 0.985, 0.68)
+    rect(cell, ACTIV, 1.825, 0.28, 2.705, 0.68)
     # Upper strip: port A true access, both pull-downs, port B complement access
-    rect(cell, ACTIV, 0.105, 1.07, 2.565, 1.37)
-    rect(cell, ACTIV, 0.685, 1.07, 1.985, 1.97)
+    rect(cell, ACTIV, 0.105, 1.12, 2.705, 1.52)
+    rect(cell, ACTIV, 0.755, 1.12, 2.055, 2.02)
     # Pull-ups, 0.15 um at the gates and widened at the contacts
-    rect(cell, ACTIV, 0.545, 3.015, 2.125, 3.165)
+    rect(cell, ACTIV, 0.605, 3.015, 2.205, 3.165)
     for x in PULL_UP_CONTACTS:
         rect(cell, ACTIV, x - 0.15, 2.94, x + 0.15, 3.24)
 
-    # Port wordline gates with their contact heads
-    rect(cell, GATPOLY, 0.445, 0.10, 0.575, 1.87)
-    rect(cell, GATPOLY, 0.105, 1.57, 0.575, 1.87)
-    rect(cell, GATPOLY, 2.095, 0.10, 2.225, 2.32)
-    rect(cell, GATPOLY, 2.095, 2.02, 2.565, 2.32)
+    # Port wordline gates, 0.20 um long, with their contact heads
+    rect(cell, GATPOLY, 0.445, 0.10, 0.645, A_WORDLINE + 0.15)
+    rect(cell, GATPOLY, 0.105, A_WORDLINE - 0.15, 0.645, A_WORDLINE + 0.15)
+    rect(cell, GATPOLY, 2.165, 0.10, 2.365, B_WORDLINE + 0.15)
+    rect(cell, GATPOLY, 2.165, B_WORDLINE - 0.15, 2.705, B_WORDLINE + 0.15)
     # Inverter gates: qb drives the left pair, q the right pair
-    rect(cell, GATPOLY, 0.955, 0.665, 1.085, 3.345)
-    rect(cell, GATPOLY, 0.76, 0.665, 1.085, 0.965)
-    rect(cell, GATPOLY, 0.955, 2.54, 1.305, 2.84)
-    rect(cell, GATPOLY, 1.585, 0.665, 1.715, 3.345)
-    rect(cell, GATPOLY, 1.585, 0.665, 1.91, 0.965)
-    rect(cell, GATPOLY, 1.285, 2.06, 1.715, 2.36)
+    rect(cell, GATPOLY, 1.025, 0.75, 1.155, 3.345)
+    rect(cell, GATPOLY, 0.83, 0.75, 1.155, 1.05)
+    rect(cell, GATPOLY, 1.025, 2.57, 1.375, 2.87)
+    rect(cell, GATPOLY, 1.655, 0.75, 1.785, 3.345)
+    rect(cell, GATPOLY, 1.655, 0.75, 1.98, 1.05)
+    rect(cell, GATPOLY, 1.355, 2.09, 1.785, 2.39)
     # Pull-up gates 0.20 um long, with their end caps
-    rect(cell, GATPOLY, 0.915, 2.835, 1.115, 3.345)
-    rect(cell, GATPOLY, 1.555, 2.835, 1.755, 3.345)
+    rect(cell, GATPOLY, 0.975, 2.835, 1.175, 3.345)
+    rect(cell, GATPOLY, 1.635, 2.835, 1.835, 3.345)
 
-    # Diffusion contacts
-    for x in (0.765, 1.905):
-        contact(cell, x, 0.43)
-        contact(cell, x, 1.22)
+    # Storage node contacts. The port A complement device has its node on
+    # the outer side and its bitline on the inner side, right of the a_bl
+    # track, so that no Metal2 of a_blb passes under a_bl.
+    contact(cell, 0.255, LOWER)
+    contact(cell, 1.975, LOWER)
+    contact(cell, 0.835, UPPER)
+    contact(cell, 1.975, UPPER)
     for x in PULL_UP_CONTACTS:
         contact(cell, x, 3.09)
     # Gate contacts
-    contact(cell, 0.91, 0.815)
-    contact(cell, 1.76, 0.815)
-    contact(cell, 1.435, 2.21)
-    contact(cell, 1.155, 2.69)
-    contact(cell, 2.415, 2.17)
+    contact(cell, 0.98, 0.90)
+    contact(cell, 1.83, 0.90)
+    contact(cell, 1.505, 2.24)
+    contact(cell, 1.225, 2.72)
 
     # Storage nodes: q on the left, qb on the right
-    rect(cell, METAL1, 0.685, 1.09, 0.845, 3.22)
-    rect(cell, METAL1, 0.685, 2.13, 1.565, 2.29)
-    rect(cell, METAL1, 1.825, 1.09, 1.985, HEIGHT if replica else 3.22)
-    rect(cell, METAL1, 1.025, 2.61, 1.985, 2.77)
-    rect(cell, METAL1, 0.585, 2.96, 0.845, 3.22)
-    rect(cell, METAL1, 1.825, 2.96, 2.085, 3.22)
+    rect(cell, METAL1, 0.755, 1.19, 0.915, 3.17)
+    rect(cell, METAL1, 0.755, 2.16, 1.635, 2.32)
+    rect(cell, METAL1, 1.895, 1.19, 2.055, HEIGHT if replica else 3.17)
+    rect(cell, METAL1, 1.095, 2.64, 2.055, 2.80)
+    # Pull-up contact pads end 0.05 um beyond the contact in x, so that the
+    # vdd rail can sit 0.18 um above them.
+    rect(cell, METAL1, 0.625, 3.01, 0.915, 3.17)
+    rect(cell, METAL1, 1.895, 3.01, 2.185, 3.17)
     # Lower strip nodes to the inverter gates
-    rect(cell, METAL1, 0.685, 0.30, 0.845, 0.895)
-    rect(cell, METAL1, 0.685, 0.735, 1.04, 0.895)
-    rect(cell, METAL1, 1.825, 0.30, 1.985, 0.895)
-    rect(cell, METAL1, 1.63, 0.735, 1.985, 0.895)
-    # Pull-up source to the VDD rail on the cell's top edge
-    rect(cell, METAL1, 1.255, 2.96, 1.415, HEIGHT)
-    # Pull-down sources to the VSS track
-    contact(cell, 1.335, 1.22)
-    rect(cell, METAL1, 1.23, 1.075, 1.44, 1.52)
-    via1(cell, 1.335, 1.22)
-    rect(cell, METAL2, 1.185, 0.885, 1.485, 1.365)
-    via2(cell, 1.335, 1.22)
+    rect(cell, METAL1, 0.175, 0.35, 0.335, 0.98)
+    rect(cell, METAL1, 0.175, 0.82, 1.11, 0.98)
+    rect(cell, METAL1, 1.895, 0.35, 2.055, 0.98)
+    rect(cell, METAL1, 1.70, 0.82, 2.055, 0.98)
+    # Pull-up source to the vdd rail on the cell's top edge
+    rect(cell, METAL1, 1.275, 3.01, 1.535, HEIGHT)
+    # Pull-down sources to a Metal2 vss line across the cell between the
+    # lower and upper bitline connections
+    contact(cell, PULL_DOWN_SOURCE, UPPER)
+    rect(cell, METAL1, PULL_DOWN_SOURCE - 0.105, VSS_LINE - 0.145, PULL_DOWN_SOURCE + 0.105, 1.45)
+    via1(cell, PULL_DOWN_SOURCE, VSS_LINE)
+    rect(cell, METAL2, 0, VSS_LINE - 0.1, WIDTH, VSS_LINE + 0.1)
 
-    # Bitline contacts
-    pad_stack(cell, 0.255, 1.22)
-    pad_stack(cell, 2.415, 1.22, up=not replica)
-    for x, track in ((0.255, 0.795), (2.415, 1.875)):
-        replica_complement = replica and x == 0.255
-        pad_stack(cell, x, 0.43, up=False)
-        if not replica_complement:
-            via1(cell, x, 0.43)
-            rect(cell, METAL2, min(x, track) - 0.145, 0.33, max(x, track) + 0.145, 0.53)
-            via2(cell, track, 0.43)
+    # TRUE BITLINES
+    # Each goes up through a Via1 under its own track, so that no Metal2 of
+    # a bitline reaches the column edge, where it would face the same
+    # line of the mirrored column.
+    contact(cell, 0.255, UPPER)
+    rect(cell, METAL1, 0.175, 1.165, 0.575, 1.455)
+    via1(cell, TRACK_X[0], UPPER_VIA)
+    rect(cell, METAL2, 0.32, 1.205, 1.0, 1.43)
+    via2(cell, TRACK_X[0], UPPER_VIA)
+    contact(cell, 2.555, LOWER)
+    rect(cell, METAL1, 2.235, 0.305, 2.635, 0.61)
+    via1(cell, TRACK_X[4], LOWER_B_VIA)
+    rect(cell, METAL2, 1.80, 0.30, 2.485, 0.57)
+    via2(cell, TRACK_X[4], LOWER_B_VIA)
+    # Metal1 vss between the two port B contacts
+    rect(cell, METAL1, 2.235, VSS_LINE - 0.105, 2.665, VSS_LINE + 0.105)
+    via1(cell, 2.45, VSS_LINE)
+
+    # COMPLEMENT BITLINES
+    contact(cell, 0.835, LOWER)
+    rect(cell, METAL1, 0.73, 0.195, 0.94, 0.625)
+    contact(cell, 2.555, UPPER)
     if replica:
         # The complement node and both complement bitline contacts of a
         # replica cell sit on vdd.
-        rect(cell, METAL1, 0.105, 0.35, 0.845, 0.51)
-        rect(cell, METAL1, 1.825, 1.14, 2.565, 1.30)
+        rect(cell, METAL1, 0.175, LOWER - 0.08, 0.94, LOWER + 0.08)
+        rect(cell, METAL1, 2.41, UPPER - 0.105, 2.70, UPPER + 0.105)
+        rect(cell, METAL1, 1.895, UPPER - 0.08, 2.70, UPPER + 0.08)
+    else:
+        via1(cell, 0.835, LOWER_VIA)
+        rect(cell, METAL2, 0.69, LOWER_VIA - 0.1, 1.41, LOWER_VIA + 0.1)
+        via2(cell, BARS["a"][0], LOWER_VIA)
+        rect(cell, METAL1, 2.235, 1.18, 2.635, 1.47)
+        via1(cell, TRACK_X[4], UPPER_B_VIA)
+        rect(cell, METAL2, 1.67, UPPER_B_VIA - 0.1, 2.485, UPPER_B_VIA + 0.1)
+        via2(cell, BARS["b"][0], UPPER_B_VIA)
+        for port, y in CELL_BARS:
+            bar(cell, port, y)
 
-    # Wordline contacts
-    contact(cell, 0.255, 1.72)
-    square(cell, METAL1, 0.255, 1.72, 0.30)
-    via1(cell, 0.255, 1.72)
-    square(cell, METAL1, 2.415, 2.17, 0.30)
-    via1(cell, 2.415, 2.17)
-    if replica_on:
-        rect(cell, METAL2, 0.11, 1.62, 0.94, 1.82)
-        via2(cell, 0.795, 1.72)
-        rect(cell, METAL2, 2.265, 1.93, 2.565, 2.41)
-        via2(cell, 2.415, 2.17)
-    elif replica:
-        rect(cell, METAL2, 0.11, 1.62, 1.48, 1.82)
-        via2(cell, 1.335, 1.72)
-        rect(cell, METAL2, 1.19, 2.07, 2.56, 2.27)
-        via2(cell, 1.335, 2.17)
-
-    # Shift inside the pitch
-    for index in layers.values():
-        cell.shapes(index).transform(db.Trans(um(EDGE), 0))
-    if not replica:
-        rect(cell, METAL2, 0, 1.62, WIDTH, 1.82)
-        rect(cell, METAL2, 0, 2.07, WIDTH, 2.27)
+    # WORDLINE CONTACTS
+    contact(cell, 0.255, A_WORDLINE)
+    rect(cell, METAL1, 0.11, A_WORDLINE - 0.105, 0.54, A_WORDLINE + 0.105)
+    via1(cell, 0.255, A_WORDLINE)
+    contact_stack(cell, 2.555, B_WORDLINE)
+    if replica:
+        # Port A's head turns up to B_WORDLINE and port B's down to
+        # A_WORDLINE, clear of the replica bitlines' Metal2.
+        rect(cell, METAL2, 0.11, A_WORDLINE - 0.1, 0.40, B_WORDLINE + 0.1)
+        rect(cell, METAL2, 2.455, A_WORDLINE - 0.1, 2.655, B_WORDLINE + 0.145)
+        if replica_on:
+            rect(cell, METAL2, 0.155, B_WORDLINE - 0.1, BARS["a"][0] + 0.145, B_WORDLINE + 0.1)
+            via2(cell, BARS["a"][0], B_WORDLINE)
+            rect(cell, METAL2, BARS["b"][0] - 0.145, A_WORDLINE - 0.1, 2.655, A_WORDLINE + 0.1)
+            via2(cell, BARS["b"][0], A_WORDLINE)
+            for port, y in REPLICA_BARS:
+                bar(cell, port, y)
+        else:
+            rect(cell, METAL2, 0.155, B_WORDLINE - 0.1, TRACK_X[1] + 0.145, B_WORDLINE + 0.1)
+            via2(cell, TRACK_X[1], B_WORDLINE)
+            rect(cell, METAL2, TRACK_X[3] - 0.145, A_WORDLINE - 0.1, 2.655, A_WORDLINE + 0.1)
+            via2(cell, TRACK_X[3], A_WORDLINE)
+    else:
+        rect(cell, METAL2, 0, A_WORDLINE - 0.1, WIDTH, A_WORDLINE + 0.1)
+        rect(cell, METAL2, 0, B_WORDLINE - 0.1, WIDTH, B_WORDLINE + 0.1)
     return cell
 
 
@@ -218,7 +318,7 @@ def column_x(column):
 
 
 def cell_x(column, offset):
-    return column_x(column) + (WIDTH - EDGE - offset if column % 2 else EDGE + offset)
+    return column_x(column) + (WIDTH - offset if column % 2 else offset)
 
 
 def cell_y(row, offset):
@@ -234,7 +334,7 @@ for row in range(ROWS):
     for column in range(COLUMNS):
         place(top, bit_cell, column_x(column), row_y(row), column % 2 == 1, row % 2 == 1)
 
-x_replica = column_x(COLUMNS)
+x_replica = column_x(COLUMNS) + REPLICA_GAP
 for row in range(ROWS):
     place(top, replica_on if row < REPLICA_ON else replica_off, x_replica, row_y(row), False, row % 2 == 1)
 
@@ -242,14 +342,41 @@ x_left = -TAP_WIDTH
 x_right = x_replica + WIDTH + TAP_WIDTH
 y_bottom = -TIE_HEIGHT
 y_top = row_y(ROWS - 1) + HEIGHT + TIE_HEIGHT
+columns = list(range(COLUMNS + 1))
+
+
+def track_x(column, index):
+    if column == COLUMNS:
+        return x_replica + TRACK_X[index]
+    return cell_x(column, TRACK_X[index])
+
+
+def to_array_x(column, offset):
+    if column == COLUMNS:
+        return x_replica + offset
+    return cell_x(column, offset)
+
+
+def bars(column):
+    """(port, y) of every landing bar in a column."""
+    if column == COLUMNS:
+        return [(port, cell_y(row, y)) for row in range(REPLICA_ON) for port, y in REPLICA_BARS]
+    return [(port, cell_y(row, y)) for row in range(ROWS) for port, y in CELL_BARS]
+
+
+def track_names(column, metal):
+    if column == COLUMNS:
+        return REPLICA_METAL3_TRACKS if metal == 3 else REPLICA_METAL4_TRACKS
+    return METAL3_TRACKS if metal == 3 else METAL4_TRACKS
+
 
 # WELLS, PULL-UP RAILS AND WELL TIES
-for pair in range(ROWS // 2):
-    y = row_y(2 * pair) + HEIGHT
+pair_middles = [row_y(2 * pair) + HEIGHT for pair in range(ROWS // 2)]
+for y in pair_middles:
     rect(top, NWELL, x_left + 0.2, y - WELL_HALF, x_right - 0.2, y + WELL_HALF)
     rect(top, PSD, 0, y - WELL_HALF, column_x(COLUMNS // 2) - MID_TAP, y + WELL_HALF)
     rect(top, PSD, column_x(COLUMNS // 2), y - WELL_HALF, x_replica + WIDTH, y + WELL_HALF)
-    rect(top, METAL1, x_left + 0.4, y - 0.13, x_right - 0.45, y + 0.13)
+    rect(top, METAL1, x_left + 0.4, y - 0.08, x_right - 0.45, y + 0.08)
     for x in (x_left + 0.7, column_x(COLUMNS // 2) - MID_TAP / 2, x_replica + WIDTH + 0.8):
         rect(top, ACTIV, x - 0.25, y - 0.33, x + 0.25, y + 0.33)
         contact(top, x, y - 0.17)
@@ -258,18 +385,25 @@ for pair in range(ROWS // 2):
 rect(top, METAL1, x_left + 0.4, y_bottom, x_left + 1.0, y_top)
 label(top, METAL1_PIN, "vdd", x_left + 0.4, y_bottom, x_left + 1.0, y_bottom + 0.4)
 
+# Shields on the column boundaries, the one between columns 7 and 8 in the
+# middle of the well tie column, and on both sides of the replica column
+shields = [column_x(column) for column in range(COLUMNS) if column != COLUMNS // 2]
+shields += [column_x(COLUMNS // 2) - MID_TAP / 2, x_replica - REPLICA_GAP / 2, x_replica + WIDTH]
+tie_rows = (y_bottom, row_y(ROWS // 2) - TIE_HEIGHT, row_y(ROWS - 1) + HEIGHT)
+tie_middles = [y + TIE_HEIGHT / 2 for y in tie_rows]
+# Metal2 vss line of every row
+vss_lines = [cell_y(row, VSS_LINE) for row in range(ROWS)]
+track_bottom = y_bottom + 0.2
+bitline_bottom = 0.2
+# Replica wordline loads below the column: gate heads of port A and port B
+load_y = {1: y_bottom - 0.875, 3: y_bottom - 1.7}
+
 # SUBSTRATE TIES
 # Tie rows below row 0, between rows 7 and 8 and above row 15 keep every
-# NMOS within 14 um of a tie (LU.b allows 20 um).
-tie_rows = (y_bottom, row_y(ROWS // 2) - TIE_HEIGHT, row_y(ROWS - 1) + HEIGHT)
-# Shields on the column boundaries, the one between columns 7 and 8 in the
-# middle of the well tie column
-shields = [column_x(column) for column in range(COLUMNS + 1) if column != COLUMNS // 2]
-shields.append(column_x(COLUMNS // 2) - MID_TAP / 2)
-vss_tracks = [cell_x(column, TRACKS["vss"]) for column in range(COLUMNS)]
-vss_tracks += shields + [x_replica + EDGE + REPLICA_TRACKS["vss"]]
+# NMOS within 14 um of a tie (LU.b allows 20 um). Each carries a Metal2 strip
+# under the vss tracks.
 for index, y in enumerate(tie_rows):
-    x_end = x_replica + (7.5 if index == 0 else WIDTH - 0.1)
+    x_end = x_replica + (7.5 if index == 0 else WIDTH + 0.25)
     rect(top, PSD, 0.07, y + 0.25, x_end + 0.03, y + 0.75)
     rect(top, ACTIV, 0.1, y + 0.28, x_end, y + 0.72)
     rect(top, METAL1, -0.3, y + 0.3, x_end, y + 0.7)
@@ -277,15 +411,95 @@ for index, y in enumerate(tie_rows):
     while x < x_end - 0.2:
         contact(top, x, y + 0.5)
         x += 0.5
-    for x in vss_tracks:
-        via1(top, x, y + 0.5)
-        rect(top, METAL2, x - 0.24, y + 0.35, x + 0.24, y + 0.65)
-        via2(top, x, y + 0.5)
+    rect(top, METAL2, -0.3, y + 0.4, x_replica + WIDTH + 0.15, y + 0.6)
 label(top, METAL1_PIN, "vss", 0.0, y_bottom + 0.3, 0.4, y_bottom + 0.7)
+
+
+def tie_down(x, y):
+    """Via2 onto the Metal2 of a vss line or tie row, and Via1 on to a tie row's Metal1."""
+    via2(top, x, y)
+    if y in tie_middles:
+        via1(top, x, y)
+
+
+for x in shields:
+    rect(top, METAL3, x - 0.1, track_bottom, x + 0.1, y_top)
+    for y in tie_middles + (vss_lines if x < x_replica + WIDTH else []):
+        tie_down(x, y)
+for y in vss_lines:
+    rect(top, METAL2, -0.15, y - 0.1, 0, y + 0.1)
+    rect(top, METAL2, column_x(COLUMNS // 2) - MID_TAP, y - 0.1, column_x(COLUMNS // 2), y + 0.1)
+    rect(top, METAL2, x_replica - REPLICA_GAP, y - 0.1, x_replica, y + 0.1)
+
+# COLUMN TRACKS
+for column in columns:
+    # Metal3 bitlines
+    for index, name in enumerate(track_names(column, 3)):
+        x = track_x(column, index)
+        if name != "vss":
+            rect(top, METAL3, x - 0.1, bitline_bottom, x + 0.1, y_top)
+            label(top, METAL3_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
+    # Metal3 vss tracks between them, broken around the bars that cross
+    # them. A piece too short for the area rule is left out. Each piece
+    # reaches vss through a tie row, a Metal2 vss line, or a strap across
+    # the three tracks in the middle of a row pair, whose middle track has a
+    # Via3 to the Metal4 vss line above.
+    for index in (1, 2, 3):
+        x = track_x(column, index)
+        breaks = sorted(y for port, y in bars(column)
+                        if min(to_array_x(column, BARS[port][1]), to_array_x(column, BARS[port][2])) < x + 0.1
+                        and max(to_array_x(column, BARS[port][1]), to_array_x(column, BARS[port][2])) > x - 0.1)
+        start, pieces = track_bottom, []
+        for y in breaks:
+            pieces.append((start, y - BAR_HALF - BAR_SPACE))
+            start = y + BAR_HALF + BAR_SPACE
+        pieces.append((start, y_top))
+        for y1, y2 in pieces:
+            if y2 - y1 < 0.75:
+                continue
+            rect(top, METAL3, x - 0.1, y1, x + 0.1, y2)
+            ties = [y for y in tie_middles + vss_lines if y1 + 0.145 <= y <= y2 - 0.145]
+            straps = [y for y in pair_middles if y1 + 0.15 < y < y2 - 0.15]
+            for y in ties:
+                tie_down(x, y)
+            if ties or straps:
+                continue
+            # A piece that ends close to its only vss line widens around
+            # the via there.
+            ends = [y for y in vss_lines if y1 + 0.1 <= y <= y2 - 0.1]
+            if not ends:
+                raise SystemExit(f"floating vss piece at x {x:.3f}, y {y1:.3f} to {y2:.3f}")
+            for y in ends:
+                tie_down(x, y)
+                rect(top, METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    for y in pair_middles:
+        rect(top, METAL3, track_x(column, 1), y - 0.15, track_x(column, 3), y + 0.15)
+        via3(top, track_x(column, 2), y)
+    # Metal4: vss over the bitlines and the middle track, complement lines
+    # (replica wordlines) over the outer vss tracks
+    for index, name in enumerate(track_names(column, 4)):
+        x = track_x(column, index)
+        if name == "vss":
+            rect(top, METAL4, x - 0.1, track_bottom, x + 0.1, y_top)
+            if index == 2:
+                for y in tie_middles:
+                    via3(top, x, y)
+            else:
+                # The Metal4 vss lines over the bitlines reach Metal3 only
+                # below row 0, where the bitlines end.
+                tie_down(x, tie_middles[0])
+                landing(top, METAL3, x, tie_middles[0])
+                via3(top, x, tie_middles[0])
+            continue
+        lowest = load_y[index] - 0.145 if column == COLUMNS else min(y for port, y in bars(column)) - 0.2
+        rect(top, METAL4, x - 0.1, lowest, x + 0.1, y_top)
+        label(top, METAL4_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
 
 # REPLICA WORDLINE LOADS
 # Two 6 um NMOS under the replica column, gates across a shared vss strip.
-x = x_replica + EDGE
+# Their gates reach the replica wordlines on Metal4 through pads in the
+# Metal3 tracks below them.
+x = x_replica
 rect(top, ACTIV, x + 1.1, y_bottom - 1.79, x + 7.1, y_bottom - 0.45)
 rect(top, GATPOLY, x + 0.645, y_bottom - 0.94, x + 7.28, y_bottom - 0.81)
 rect(top, GATPOLY, x + 0.645, y_bottom - 1.025, x + 0.945, y_bottom - 0.725)
@@ -301,28 +515,16 @@ for gate_x, gate_y in ((x + 0.795, y_bottom - 0.875), (x + 0.295, y_bottom - 1.7
     square(top, METAL1, gate_x, gate_y, 0.30)
     via1(top, gate_x, gate_y)
 rect(top, METAL2, x + 0.645, y_bottom - 1.115, x + 0.945, y_bottom - 0.635)
-via2(top, x + 0.795, y_bottom - 0.875)
-rect(top, METAL2, x + 0.15, y_bottom - 1.8, x + 2.56, y_bottom - 1.6)
-via2(top, x + 2.415, y_bottom - 1.7)
+strap(top, load_y[1], x + 0.795, x + TRACK_X[1])
+rect(top, METAL2, x + 0.15, y_bottom - 1.8, x + TRACK_X[3] + 0.145, y_bottom - 1.6)
+via2(top, x + TRACK_X[3], load_y[3])
+for index in (1, 3):
+    landing(top, METAL3, x + TRACK_X[index], load_y[index])
+    via3(top, x + TRACK_X[index], load_y[index])
 
-# BITLINES, SUPPLY TRACKS AND PORT LABELS
-for column in range(COLUMNS):
-    for name, offset in TRACKS.items():
-        x = cell_x(column, offset)
-        y1 = y_bottom + 0.2 if name == "vss" else 0.2
-        rect(top, METAL3, x - 0.1, y1, x + 0.1, y_top)
-        if name != "vss":
-            label(top, METAL3_PIN, f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
-for x in shields:
-    rect(top, METAL3, x - 0.1, y_bottom + 0.2, x + 0.1, y_top)
-for name, offset in REPLICA_TRACKS.items():
-    x = x_replica + EDGE + offset
-    y1 = {"a_rwl": y_bottom - 1.02, "b_rwl": y_bottom - 1.845}.get(name, y_bottom + 0.2)
-    rect(top, METAL3, x - 0.1, y1, x + 0.1, y_top)
-    if name != "vss":
-        label(top, METAL3_PIN, name, x - 0.1, y_top - 0.4, x + 0.1, y_top)
+# WORDLINE PORTS
 for row in range(ROWS):
-    for port, offset in (("a_wl", 1.72), ("b_wl", 2.17)):
+    for port, offset in (("a_wl", A_WORDLINE), ("b_wl", B_WORDLINE)):
         y = cell_y(row, offset)
         label(top, METAL2_PIN, f"{port}{row}", 0.0, y - 0.1, 0.4, y + 0.1)
         rect(top, METAL2, column_x(COLUMNS // 2) - MID_TAP, y - 0.1, column_x(COLUMNS // 2), y + 0.1)

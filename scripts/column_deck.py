@@ -5,29 +5,46 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from netlist import ARRAY_HEIGHT, ARRAY_WIDTH, WIRE_FF_PER_UM  # noqa: E402
 from zscore_deck import DeckError, instance_nets, section_instances, section_names  # noqa: E402
+from extracted_loads import (ARRAY_COUPLING, ARRAY_GROUND, ARRAY_SUPPLY,  # noqa: E402
+                             BITLINE_STUB, WORDLINE_STUB)
 
 ROWS = 16
 COLUMNS = 16
 BITS = 8
 
 # WIRE LOADS
-# Column 0 and row 0 of the extracted sq_array (build/extracted/sq_array.spice
-# from `signoff extract`), in fF, with the stubs of sq_array_wires outside the
-# array. Each port's true and complement lines run side by side and couple
-# 8.5 fF. The other couplings, all under 1 fF, go to ground.
-BITLINE_GROUND = {"a_bl": "12.26f", "a_blb": "9.04f", "b_bl": "9.41f", "b_blb": "12.87f"}
-PAIR_COUPLING = "8.52f"
-CROSS_PORT_COUPLING = "0.18f"
-WORDLINE_GROUND = {"a_wl0": "5.04f", "b_wl0": "5.69f"}
-WORDLINE_COUPLING = "9.43f"
-REPLICA_GROUND = {"a_rbl": "14.29f", "a_rwl": "10.14f", "b_rbl": "10.70f"}
-REPLICA_COUPLING = "8.31f"
+# Column 0 and row 0 of the extracted sq_array, as scripts/extracted_loads.py
+# holds them, with the stubs of sq_array_wires outside the array. The deck
+# keeps the couplings within a pair, across the ports, between the two
+# wordlines and between each replica bitline and its wordline. Supply
+# capacitance and the other couplings go to ground.
+KEPT = {("a_bl", "a_blb"), ("b_bl", "b_blb"), ("a_blb", "b_bl"), ("a_wl", "b_wl"), ("a_rbl", "a_rwl")}
+
+
+def ground_ff(net):
+    stub = WORDLINE_STUB if "wl" in net else BITLINE_STUB
+    dropped = sum(value for pair, value in ARRAY_COUPLING.items() if net in pair and pair not in KEPT)
+    return f"{ARRAY_GROUND[net] + ARRAY_SUPPLY[net] + dropped + stub:.2f}f"
+
+
+def coupling_ff(first, second):
+    return f"{ARRAY_COUPLING.get((first, second), 0.0):.2f}f"
+
+
+BITLINE_GROUND = {line: ground_ff(line) for line in ("a_bl", "a_blb", "b_bl", "b_blb")}
+PAIR_COUPLING = {"a": coupling_ff("a_bl", "a_blb"), "b": coupling_ff("b_bl", "b_blb")}
+CROSS_PORT_COUPLING = coupling_ff("a_blb", "b_bl")
+WORDLINE_GROUND = {"a_wl0": ground_ff("a_wl"), "b_wl0": ground_ff("b_wl")}
+WORDLINE_COUPLING = coupling_ff("a_wl", "b_wl")
+REPLICA_GROUND = {"a_rbl": ground_ff("a_rbl"), "a_rwl": ground_ff("a_rwl"), "b_rbl": ground_ff("b_rbl")}
+REPLICA_COUPLING = coupling_ff("a_rbl", "a_rwl")
 
 # Control lines across the columns and predecode lines along the rows, as
 # sq_port carries them
-CONTROL_WIRE = "11.76f"
-PREDECODE_WIRE = "12.26f"
+CONTROL_WIRE = f"{WIRE_FF_PER_UM * ARRAY_WIDTH:.2f}f"
+PREDECODE_WIRE = f"{WIRE_FF_PER_UM * ARRAY_HEIGHT:.2f}f"
 AMPLIFIER_NODE_WIRE = "3f"
 
 # GATE LOADS
@@ -251,8 +268,8 @@ def deck(mode):
     lines.append("* COLUMN AND ROW WIRES")
     add([
         *(f"cw_{line} {line} 0 {value}" for line, value in BITLINE_GROUND.items()),
-        f"cp_a a_bl a_blb {PAIR_COUPLING}",
-        f"cp_b b_bl b_blb {PAIR_COUPLING}",
+        f"cp_a a_bl a_blb {PAIR_COUPLING['a']}",
+        f"cp_b b_bl b_blb {PAIR_COUPLING['b']}",
         f"cx_port a_blb b_bl {CROSS_PORT_COUPLING}",
         *(f"cw_{line} {line} 0 {value}" for line, value in WORDLINE_GROUND.items()),
         f"cp_wl0 a_wl0 b_wl0 {WORDLINE_COUPLING}",

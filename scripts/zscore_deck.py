@@ -987,11 +987,14 @@ let hi_b = vector(copies)*0 + range
 let slow = (1.2/vdd_cs)^4
 let slow = slow + (1 - slow)*(slow lt 1)
 let step = {STEP_PS}e-12*(1.2/vdd_cs)^2
-* Below 0.9 V the decisions outlast 100 ns, so the end of the transient
-* moves out with the cycle. At 0.9 V and above it stays at 100 ns.
-let stop_time = 100e-9*(1 + (slow/3.2 - 1)*(slow gt 3.2))
+* Below 0.9 V the read pass settles the nodes more slowly than the cycle
+* stretches, and the decisions outlast 100 ns. The settle time and the end
+* of the transient take a further factor there, which is 1 at 0.9 V and
+* above.
+let low_supply = 1 + (slow/3.2 - 1)*(slow gt 3.2)
+let stop_time = 100e-9*low_supply^2
 let precharge_time = {PRECHARGE_PS}e-12*slow
-let settle_time = {SETTLE_PS}e-12*slow
+let settle_time = {SETTLE_PS}e-12*slow*low_supply
 let sense_gap = 60e-12
 let resolve_limit = 2e-9*slow
 let settle_error = 0

@@ -11,7 +11,7 @@ RECOVER_NS = 3.0
 # inside it, or the read counts as an error.
 WINDOW_NS = 2.0
 LIMIT_MV = 20
-LOADS = ("sq_wldrv", "sq_precharge", "sq_colmux", "sq_sense", "sq_wdrv")
+LOADS = ("sq_wldrv", "sq_rwldrv", "sq_precharge", "sq_colmux", "sq_sense", "sq_wdrv")
 OUT = pathlib.Path(__file__).resolve().parent.parent / "benches" / "array.sp"
 
 # Signals of each port, their level at t = 0 and the cells they feed
@@ -125,7 +125,7 @@ for port in PORTS:
     for row in range(ROWS):
         select = f"{port}_row{row}_b" if row in (0, ROWS - 1) else f"{port}_rows_b"
         deck.append(f"x{port}_row{row} {select} {port}_wlen_b {port}_wl{row} vdd 0 sq_wldrv\n")
-    deck.append(f"x{port}_row_replica {port}_replica_b 0 {port}_rwl vdd 0 sq_wldrv\n")
+    deck.append(f"x{port}_row_replica {port}_replica_b 0 {port}_rwl vdd 0 sq_rwldrv\n")
 
     deck.append(f"\n* PORT {name} COLUMNS, bit b in column 2b + addr0\n")
     for column in range(COLUMNS):
@@ -140,7 +140,7 @@ for port in PORTS:
                     f"vdd 0 sq_wdrv\n")
 
     deck.append(f"\n* PORT {name} REPLICA BITLINE LOAD, as in sq_port\n")
-    deck.append(f"x{port}_precharge_replica {port}_rbl {port}_rbl {port}_precharge_b vdd sq_precharge\n")
+    deck.append(f"x{port}_precharge_replica {port}_rbl {port}_rbl_pair {port}_precharge_b vdd sq_precharge\n")
     deck.append(f"x{port}_mux_replica {port}_rbl vdd {port}_replica_sa vdd 0 vdd vdd 0 vdd 0 sq_colmux\n")
     deck.append(f"x{port}_mux_replica_off vdd vdd {port}_replica_sa vdd vdd vdd vdd 0 vdd 0 sq_colmux\n")
     deck.append(f"x{port}_sense_replica {port}_replica_sa vdd 0 vdd vdd 0 sq_sense\n")

@@ -59,7 +59,7 @@ OTHER_DRIVER_ENABLE_N = (BITS - 1) * 2 * 2.00
 OTHER_TAIL_WIDTH = (BITS - 1) * 0.70
 OTHER_AMPLIFIER_PRECHARGE_WIDTH = (BITS - 1) * 3 * 0.50
 
-BLOCKS = ("sq_cell8t", "sq_cellrep", "sq_repcol", "sq_predec", "sq_wldrv", "sq_precharge",
+BLOCKS = ("sq_cell8t", "sq_cellrep", "sq_repcol", "sq_predec", "sq_wldrv", "sq_rwldrv", "sq_precharge",
           "sq_colmux", "sq_sense", "sq_wdrv")
 
 # PORT A CONTROL
@@ -199,13 +199,13 @@ def deck(mode):
 
     lines.append("* PORT A REPLICA")
     add([
-        "xrow_replica replica_select_b 0 a_rwl vdd 0 sq_wldrv",
+        "xrow_replica replica_select_b 0 a_rwl vdd 0 sq_rwldrv",
         f"cw_replica_select_b replica_select_b 0 {PREDECODE_WIRE}",
         "xreplica a_rbl b_rbl a_rwl 0 vdd 0 sq_repcol",
         f"cw_a_rbl a_rbl 0 {REPLICA_GROUND['a_rbl']}",
         f"cw_a_rwl a_rwl 0 {REPLICA_GROUND['a_rwl']}",
         f"cp_a_replica a_rbl a_rwl {REPLICA_COUPLING}",
-        "xprecharge_replica a_rbl a_rbl precharge_b vdd sq_precharge",
+        "xprecharge_replica a_rbl a_rbl_pair precharge_b vdd sq_precharge",
         "xmux_replica a_rbl vdd replica_sa vdd 0 vdd vdd 0 vdd 0 sq_colmux",
         "xmux_replica_off vdd vdd replica_sa vdd vdd vdd vdd 0 vdd 0 sq_colmux",
         "xsense_replica replica_sa vdd 0 vdd vdd 0 sq_sense",

@@ -111,7 +111,7 @@ def control(p):
     for i in range(4):
         lines.append(f"cw_{p}_pa{i}_b {p}_pa{i}_b 0 {PREDECODE_WIRE}")
         lines.append(f"cw_{p}_pb{i}_b {p}_pb{i}_b 0 {PREDECODE_WIRE}")
-    lines.append(f"x{p}_row_replica {p}_replica_select_b 0 {p}_rwl vdd 0 sq_wldrv")
+    lines.append(f"x{p}_row_replica {p}_replica_select_b 0 {p}_rwl vdd 0 sq_rwldrv")
     lines.append(f"cw_{p}_replica_select_b {p}_replica_select_b 0 {PREDECODE_WIRE}")
     lines += ["* The 15 other cells of each row, two access gates of 0.3 um each"]
     for r in range(ROWS):
@@ -129,7 +129,7 @@ def control(p):
         lines.append(f"v{p}_sa_c{b} {p}_sa_c{b} vdd 0")
 
     lines += ["", f"* PORT {p.upper()} REPLICA BITLINE LOAD"]
-    lines.append(f"x{p}_precharge_replica {p}_rbl {p}_rbl {p}_precharge_b vdd sq_precharge")
+    lines.append(f"x{p}_precharge_replica {p}_rbl {p}_rbl_pair {p}_precharge_b vdd sq_precharge")
     lines.append(f"x{p}_mux_replica {p}_rbl vdd {p}_replica_sa vdd 0 vdd vdd 0 vdd 0 sq_colmux")
     lines.append(f"x{p}_mux_replica_off vdd vdd {p}_replica_sa vdd vdd vdd vdd 0 vdd 0 sq_colmux")
     lines.append(f"x{p}_sense_replica {p}_replica_sa vdd 0 vdd vdd 0 sq_sense")
@@ -165,6 +165,7 @@ def slice_deck():
         ".include ../circuit/sq_repcol.sp",
         ".include ../circuit/sq_predec.sp",
         ".include ../circuit/sq_wldrv.sp",
+        ".include ../circuit/sq_rwldrv.sp",
         ".include ../circuit/sq_precharge.sp",
         ".include ../circuit/sq_colmux.sp",
         ".include ../circuit/sq_sense.sp",

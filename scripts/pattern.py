@@ -130,6 +130,7 @@ def harness(title, cycles, split_array=False, pattern_bench=False):
         ".include ../circuit/sq_array_wires.sp",
         ".include ../circuit/sq_predec.sp",
         ".include ../circuit/sq_wldrv.sp",
+        ".include ../circuit/sq_rwldrv.sp",
         ".include ../circuit/sq_precharge.sp",
         ".include ../circuit/sq_colmux.sp",
         ".include ../circuit/sq_sense.sp",

@@ -20,7 +20,7 @@ PREDECODE_WIRE = "12.26f"
 
 # PRODUCT CELLS
 # The cells the decks include from circuit/, and the kit's cell library
-PRODUCT_CELLS = ["sq_cell8t", "sq_cellrep", "sq_repcol", "sq_wldrv", "sq_precharge", "sq_colmux", "sq_sense"]
+PRODUCT_CELLS = ["sq_cell8t", "sq_cellrep", "sq_repcol", "sq_wldrv", "sq_rwldrv", "sq_precharge", "sq_colmux", "sq_sense"]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" \
     / "spice" / "sg13g2_stdcell.spice"
 
@@ -317,11 +317,11 @@ xenable_buf wl_enable enable vdd_bench vss sg13g2_buf_2
 xprecharge_buf precharge_b precharge_off vdd_bench vss sg13g2_buf_2
 
 * REPLICA WORDLINE
-{control_lines("REPLICA WORDLINE")}xrow_replica replica_select_b vss rwl vdd vss sq_wldrv
+{control_lines("REPLICA WORDLINE")}xrow_replica replica_select_b vss rwl vdd vss sq_rwldrv
 cw_replica_select replica_select_b vss {PREDECODE_WIRE}
 
 * REPLICA BITLINE LOAD
-xprecharge_replica rbl rbl precharge_b vdd sq_precharge
+xprecharge_replica rbl rbl_pair precharge_b vdd sq_precharge
 xmux_replica rbl vdd replica_sa vdd vss vdd vdd vss vdd vss sq_colmux
 xmux_replica_off vdd vdd replica_sa vdd vdd vdd vdd vss vdd vss sq_colmux
 xsense_replica replica_sa vdd vss vdd vdd vss sq_sense

@@ -23,7 +23,7 @@ NWELL = (31, 0)
 ROWS = 16
 COLUMNS = 16
 # Replica cells with their wordlines on, counted from row 0.
-REPLICA_ON = 6
+REPLICA_ON = 5
 
 # Cell pitch, um. The cell is drawn with port A on the left, port B on the
 # right and its NWell at the top. Its features reach 0.105 um from each side,
@@ -395,15 +395,20 @@ tie_middles = [y + TIE_HEIGHT / 2 for y in tie_rows]
 vss_lines = [cell_y(row, VSS_LINE) for row in range(ROWS)]
 track_bottom = y_bottom + 0.2
 bitline_bottom = 0.2
-# Replica wordline loads below the column: gate heads of port A and port B
-load_y = {1: y_bottom - 0.875, 3: y_bottom - 1.7}
+# Replica wordline loads below the column: gate heads of port A and port B.
+# The top of their Activ keeps pSD.d (0.18 um) to the tie row's pSD above.
+LOAD_WIDTH = 8.80
+LOAD_LENGTH = 0.20
+load_top = y_bottom + 0.25 - 0.18
+load_contacts = [load_top - 0.15 - step * (0.16 + 2 * 0.11 + LOAD_LENGTH) for step in range(3)]
+load_y = {1: (load_contacts[0] + load_contacts[1]) / 2, 3: (load_contacts[1] + load_contacts[2]) / 2}
 
 # SUBSTRATE TIES
 # Tie rows below row 0, between rows 7 and 8 and above row 15 keep every
 # NMOS within 14 um of a tie (LU.b allows 20 um). Each carries a Metal2 strip
 # under the vss tracks.
 for index, y in enumerate(tie_rows):
-    x_end = x_replica + (7.5 if index == 0 else WIDTH + 0.25)
+    x_end = x_replica + WIDTH + 0.25
     rect(top, PSD, 0.07, y + 0.25, x_end + 0.03, y + 0.75)
     rect(top, ACTIV, 0.1, y + 0.28, x_end, y + 0.72)
     rect(top, METAL1, -0.3, y + 0.3, x_end, y + 0.7)
@@ -496,31 +501,32 @@ for column in columns:
         label(top, METAL4_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
 
 # REPLICA WORDLINE LOADS
-# Two 6 um NMOS under the replica column, gates across a shared vss strip.
-# Their gates reach the replica wordlines on Metal4 through pads in the
-# Metal3 tracks below them.
-x = x_replica
-rect(top, ACTIV, x + 1.1, y_bottom - 1.79, x + 7.1, y_bottom - 0.45)
-rect(top, GATPOLY, x + 0.645, y_bottom - 0.94, x + 7.28, y_bottom - 0.81)
-rect(top, GATPOLY, x + 0.645, y_bottom - 1.025, x + 0.945, y_bottom - 0.725)
-rect(top, GATPOLY, x + 0.145, y_bottom - 1.45, x + 7.28, y_bottom - 1.32)
-rect(top, GATPOLY, x + 0.145, y_bottom - 1.85, x + 0.445, y_bottom - 1.32)
-for y in (-0.62, -1.13, -1.64):
-    for step in range(15):
-        contact(top, x + 1.30 + 0.38 * step, y_bottom + y)
-    rect(top, METAL1, x + 1.17, y_bottom + y - 0.1, x + 7.5, y_bottom + y + 0.1)
-rect(top, METAL1, x + 7.2, y_bottom - 1.74, x + 7.5, y_bottom + 0.5)
-for gate_x, gate_y in ((x + 0.795, y_bottom - 0.875), (x + 0.295, y_bottom - 1.7)):
-    contact(top, gate_x, gate_y)
-    square(top, METAL1, gate_x, gate_y, 0.30)
-    via1(top, gate_x, gate_y)
-rect(top, METAL2, x + 0.645, y_bottom - 1.115, x + 0.945, y_bottom - 0.635)
-strap(top, load_y[1], x + 0.795, x + TRACK_X[1])
-rect(top, METAL2, x + 0.15, y_bottom - 1.8, x + TRACK_X[3] + 0.145, y_bottom - 1.6)
-via2(top, x + TRACK_X[3], load_y[3])
+# Two 8.8 um NMOS of one finger each under columns 13 to 15 and the replica
+# column, gates across a shared vss strip, so that they add no width to the
+# array. Their gate heads sit right of the Activ, under the replica column,
+# and reach the replica wordlines on Metal4 through pads in the Metal3
+# tracks below them.
+head_x = x_replica + 0.795
+load_right = head_x - 0.305
+load_left = load_right - LOAD_WIDTH
+rect(top, ACTIV, load_left, load_contacts[2] - 0.15, load_right, load_top)
 for index in (1, 3):
-    landing(top, METAL3, x + TRACK_X[index], load_y[index])
-    via3(top, x + TRACK_X[index], load_y[index])
+    y = load_y[index]
+    rect(top, GATPOLY, load_left - 0.18, y - LOAD_LENGTH / 2, head_x, y + LOAD_LENGTH / 2)
+    square(top, GATPOLY, head_x, y, 0.30)
+    contact(top, head_x, y)
+    square(top, METAL1, head_x, y, 0.30)
+    via1(top, head_x, y)
+    strap(top, y, head_x, x_replica + TRACK_X[index])
+    landing(top, METAL3, x_replica + TRACK_X[index], y)
+    via3(top, x_replica + TRACK_X[index], y)
+count = int((LOAD_WIDTH - 0.4) / 0.38) + 1
+for y in load_contacts:
+    for step in range(count):
+        contact(top, load_left + 0.2 + 0.38 * step, y)
+    rect(top, METAL1, load_left - 0.4, y - 0.1, load_right - 0.07, y + 0.1)
+# Sources, drains and bodies to the tie row's Metal1
+rect(top, METAL1, load_left - 0.4, load_contacts[2] - 0.1, load_left - 0.1, y_bottom + 0.5)
 
 # WORDLINE PORTS
 for row in range(ROWS):

@@ -86,7 +86,7 @@ Every port and seed lies within 6% of the pattern's figure, inside the plan's 15
 | Cell pitch | 2.81 x 3.435 um, 9.65 um2 |
 | Cell features | 0.105 um in from each side |
 | Bitlines | true lines on Metal3, complement lines on Metal4, vss beside, above and below each |
-| Array with replica column, ties and replica loads | 54.6 x 59.9 um, 3270 um2 |
+| Array with replica column, ties and replica loads | 51.3 x 59.4 um, 3043 um2 |
 | DRC (kit deck), LVS, extraction | clean, match, capacitance only (squent_array in the CI run) |
 | array_read errors | 0 at all five corners |
 
@@ -104,7 +104,7 @@ Open items are listed in signoff/pending and printed by CI.
 |---|---|
 | circuit/sq_cell8t.sp | 8T dual-port bitcell |
 | circuit/sq_cellrep.sp | Replica cell, complement node on vdd |
-| circuit/sq_repcol.sp | Replica column, 6 cells on, 10 off |
+| circuit/sq_repcol.sp | Replica column, 5 cells on, 11 off |
 | circuit/sq_array.sp | 16 x 16 cells and the replica column, the schematic of the drawn array (generated) |
 | circuit/sq_array_wires.sp | Wire stubs between the drawn array and the periphery (generated) |
 | layout/sq_array.py | The drawn array, cell and replica cells by hand-placed shapes |

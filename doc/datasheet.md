@@ -100,7 +100,7 @@ The plots are drawn by `python3 doc/plots.py VALUES CURVES doc --run "the clean-
 | Item | Value |
 |---|---|
 | Cell pitch | 2.81 x 3.435 um, 9.65 um2 |
-| Array with replica column, ties and replica loads | 54.6 x 59.9 um, 3270 um2 |
+| Array with replica column, ties and replica loads | 51.3 x 59.4 um, 3043 um2 |
 | DRC (kit deck), LVS, extraction | clean, match, capacitance only (squent_array, SIGNOFF PASS in the extracted run) |
 | array_read errors | 0 at all five corners |
 

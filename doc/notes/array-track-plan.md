@@ -18,7 +18,9 @@ A complement line reaches its cell through a Metal3 bar under its Metal4 line. T
 The port A complement device has its bitline contact on the inner side of its gate, right of the a_bl track, so that no a_blb metal passes under a_bl. The port B complement contact sits at the outer end of the upper strip, so its Metal2 passes once under b_bl on the way to its bar. Each true bitline drops to its contact through a Via1 under its own track, and its Metal2 reaches inward, so that no bitline Metal1 or Metal2 comes within 0.175 um of the column edge, or 0.35 um of the mirrored column's.
 
 ### Replica column
-The replica wordlines take the place of the complement lines: a_rwl and b_rwl run on Metal4 over Metal3 vss tracks, and reach each of the six cells that are on through a bar. Port A's wordline head turns up to 2.70 um and port B's down to 2.25 um before their bars, clear of the replica bitlines' Metal2. The two wordline load devices stay below the column and reach the Metal4 lines through 0.30 x 0.48 um Metal3 pads.
+The replica wordlines take the place of the complement lines: a_rwl and b_rwl run on Metal4 over Metal3 vss tracks, and reach each of the five cells that are on, rows 0 to 4, through a bar. Port A's wordline head turns up to 2.70 um and port B's down to 2.25 um before their bars, clear of the replica bitlines' Metal2. The other eleven cells have both wordline heads on the vss tracks beside them.
+
+The two wordline load devices are 8.80/0.20 um NMOS of one finger each, with gate, drain, source and body on vss but for the gate on the replica wordline. They lie below the bottom tie row, one above the other with a shared middle source strip, and reach left from the replica column under columns 13 to 15, so that they add no width to the array. Their gate heads sit right of the Activ under the replica column, and Metal2 straps take them to 0.30 x 0.48 um Metal3 pads under the Metal4 wordlines. The top of their Activ keeps pSD.d, 0.18 um, to the tie row's pSD, and a Metal1 strap at their left end ties the three source and drain strips to the tie row's Metal1. The earlier 6.00/0.13 um loads reached 3.3 um right of the well ties beside the replica column, and the tie row below row 0 was drawn out above them.
 
 ## Size
 The cell's features reach 0.105 um from each side, so mirrored neighbours keep the Activ, GatPoly, Metal1 and Metal2 spaces with no margin, and the track plan sets no width of its own. The width is set by the upper strip: bitline contact, access gate, node contact, pull-down gate and the shared vss contact on each side. The height is set by the two stacked cross-coupling gate contacts between the pull-downs and the pull-ups, by the 0.16 um vdd rail 0.18 um above the pull-up contact pads, which end in x for that reason, and by the pull-up gates' end caps, 0.18 um from the mirrored row's.
@@ -27,9 +29,9 @@ The cell's features reach 0.105 um from each side, so mirrored neighbours keep t
 |---|---|---|
 | Access devices | 0.30 / 0.13 um | 0.40 / 0.20 um |
 | Cell pitch | 3.07 x 3.53 um, 10.84 um2 | 2.81 x 3.435 um, 9.65 um2 |
-| Array bounding box, with ties and replica loads | 58.82 x 61.33 um, 3607 um2 | 54.59 x 59.90 um, 3270 um2 |
+| Array bounding box, with ties and replica loads | 58.82 x 61.33 um, 3607 um2 | 51.27 x 59.35 um, 3043 um2 |
 
-The array spans x from -1.40 to 53.19 um and y from -2.94 to 56.96 um. A gap of 0.1 um before the replica column keeps the Metal2 space between column 15's wordlines and the replica cell's wordline straps. The tie rows stay below row 0, between rows 7 and 8 and above row 15, and every NMOS lies within 14 um of one. `make rules` finds no LU.b or wide-line violation.
+The array spans x from -1.40 to 49.87 um and y from -2.39 to 56.96 um. With the replica loads under the array, the right edge is the NWell of the well ties beside the replica column. The bottom edge is the lower load's Activ, 0.55 um higher than the earlier loads' Metal3 pad, since the loads now start 0.18 um below the tie row's pSD instead of 0.70 um. The box is 3.32 um narrower and 0.55 um lower than with the six-cell column and its 6.00 um loads (54.59 x 59.90 um, 3270 um2), 227 um2 less. A gap of 0.1 um before the replica column keeps the Metal2 space between column 15's wordlines and the replica cell's wordline straps. The tie rows stay below row 0, between rows 7 and 8 and above row 15, and every NMOS lies within 14 um of one. `make rules` finds no LU.b or wide-line violation.
 
 ## Extracted couplings
 The figures come from the extracted array, `signoff extract signoff/squent_array.toml sq_array` (capacitance only, no corner). We summed all capacitors between each pair of nets of build/extracted/sq_array.spice. `signoff extract` stops at the previous layout, whose devices no longer match the schematic, so we ran Magic with the same extraction script on the GDS of commit d6c8643 for its figures.
@@ -42,24 +44,45 @@ The figures come from the extracted array, `signoff extract signoff/squent_array
 | a_bl to b_blb, a_blb to b_blb, a_bl to b_bl | 0.00, 0.00, 0.00 | 0.24, 0.32, 0.00 |
 | Same-port lines of neighbouring columns, largest | 0.79 (a_bl, b_blb) | 0.81 (b_bl8 to b_bl9) |
 | a_bl, a_blb, b_blb of neighbouring columns, largest | 0.79, 0.47, 0.79 | 0.74, 0.15, 0.71 |
-| a_rbl to a_rwl | 8.31 | 0.76 |
-| b_rbl to b_rwl | 7.85 | 0.47 |
-| a_rbl to b_rwl, b_rbl to a_rwl | 0.007, 0.012 | 0.006, 0.007 |
+| a_rbl to a_rwl | 8.31 | 0.64 |
+| b_rbl to b_rwl | 7.85 | 0.39 |
+| a_rbl to b_rwl, b_rbl to a_rwl | 0.007, 0.012 | 0.005, 0.005 |
 | a_rbl to a_bl15 | 0.79 | 0.59 |
-| a_rbl to b_rbl | 0.004 | 0.04 |
+| a_rbl to b_rbl | 0.004 | 0.03 |
 | a_bl to one row's a_wl | 0.13 | 0.09 |
 | a_wl to b_wl, one row | 9.43 | 8.66 |
 
-Besides their own replica wordline and a_bl15, the replica bitlines couple to nothing that switches: to no row wordline, and 0.07 fF to each replica cell's storage node, which stays low. The pair figures are the same in every column to 0.01 fF.
+Besides their own replica wordline and a_bl15, the replica bitlines couple to nothing that switches: to no row wordline, and 0.07 to 0.08 fF to each replica cell's storage node, which stays low. The pair figures are the same in every column to 0.01 fF.
 
 | Capacitance (fF) | a_bl | a_blb | b_bl | b_blb | a_rbl | b_rbl | a_rwl | b_rwl | a_wl | b_wl |
 |---|---|---|---|---|---|---|---|---|---|---|
-| To vss, column 2 or row 3 | 21.2 | 27.3 | 23.0 | 30.0 | 21.6 | 24.6 | 25.3 | 25.8 | 4.2 | 3.2 |
+| To vss, column 2 or row 3 | 21.2 | 27.3 | 23.0 | 30.0 | 21.8 | 24.7 | 25.1 | 25.4 | 4.2 | 3.2 |
 | To vss, over the columns | 16.0 to 21.3 | 27.3 to 27.4 | 23.0 | 30.0 | | | | | | |
-| Total wire capacitance | 27.2 | 30.5 | 26.9 | 34.7 | 25.9 | 26.5 | 29.1 | 28.9 | 19.1 | 19.6 |
+| Total wire capacitance | 27.2 | 30.5 | 26.9 | 34.7 | 26.0 | 26.6 | 28.3 | 28.0 | 19.1 | 19.6 |
 | Total, previous layout | 23.5 | 19.2 | 19.2 | 22.9 | 23.0 | 18.4 | 19.1 | 13.3 | 20.4 | 18.4 |
 
-a_bl has less capacitance to vss in columns 0, 7, 8 and 15, whose a_bl lies beside the array edge, the well tie column or the replica column. The bitlines carry 16 to 59% more wire capacitance than before. About 6 fF of it on each complement line comes from the Metal4 vss lines 0.27 um beside it, as the variant with those lines on the column edges showed (below). The 8.5 fF inside each pair, which lowered every read split by about a fifth, is gone. The macro's dV at SAE and access time need a pattern run on this extraction to tell the net effect.
+a_bl has less capacitance to vss in columns 0, 7, 8 and 15, whose a_bl lies beside the array edge, the well tie column or the replica column. The replica figures are those of the column with five cells on and the 8.80/0.20 um loads, and the rest are unchanged by it. The bitlines carry 16 to 59% more wire capacitance than before. About 6 fF of it on each complement line comes from the Metal4 vss lines 0.27 um beside it, as the variant with those lines on the column edges showed (below). The 8.5 fF inside each pair, which lowered every read split by about a fifth, is gone. The macro's dV at SAE and access time need a pattern run on this extraction to tell the net effect.
+
+### Five replica cells on
+One cell fewer on each replica wordline takes a sixth of the coupling to its replica bitline away, since each cell on adds the same share. The six-cell figures come from `signoff extract signoff/squent_array.toml sq_array` on an export of commit ceb7cad, whose layout matches its own schematic of six cells on and 6.00/0.13 um loads, and the five-cell figures from the same command on this layout.
+
+| Figure (fF), extracted array | Six cells on, 6.00/0.13 um loads | Five cells on, 8.80/0.20 um loads |
+|---|---|---|
+| a_rbl to a_rwl | 0.76 | 0.64 |
+| b_rbl to b_rwl | 0.47 | 0.39 |
+| a_rbl to b_rwl, b_rbl to a_rwl | 0.006, 0.007 | 0.005, 0.005 |
+| a_rwl to b_rwl | 0.68 | 0.62 |
+| a_rbl to a_bl15 | 0.59 | 0.59 |
+| a_rbl to b_rbl | 0.04 | 0.03 |
+| b_rbl to a_blb15, b_bl15 | 0.05, 0.01 | 0.05, 0.01 |
+| a_rbl, b_rbl to vdd | 1.63, 0.28 | 1.63, 0.28 |
+| a_rwl, b_rwl to vdd | 0.96, 1.47 | 0.81, 1.23 |
+| a_rbl, b_rbl to vss | 21.6, 24.6 | 21.8, 24.7 |
+| a_rwl, b_rwl to vss | 25.3, 25.8 | 25.1, 25.4 |
+| Total wire capacitance of a_rbl, b_rbl | 25.9, 26.5 | 26.0, 26.6 |
+| Total wire capacitance of a_rwl, b_rwl | 29.1, 28.9 | 28.3, 28.0 |
+
+The replica bitlines couple to nothing that switches by more than before. In row 5 the replica cell's wordline straps now sit on vss, so what each replica bitline loses to its wordline it mostly gains to vss. The replica wordlines lose 0.8 to 0.9 fF of wire with one bar fewer and the new load wiring, and gain the larger gates, which the extraction keeps as devices and not as wire capacitance.
 
 ## Sign-off
 `signoff run -j 2 signoff/squent_array.toml` ended SIGNOFF PASS: DRC clean with the kit's deck, LVS matched, 0 errors of array_read at all five corners on this extraction, and the planted fault (the cell in row 5, column 9 without its port A wordline contact) failed LVS as it should. It reports the array at 3269.9 um2.

@@ -85,7 +85,7 @@ One cell fewer on each replica wordline takes a sixth of the coupling to its rep
 The replica bitlines couple to nothing that switches by more than before. In row 5 the replica cell's wordline straps now sit on vss, so what each replica bitline loses to its wordline it mostly gains to vss. The replica wordlines lose 0.8 to 0.9 fF of wire with one bar fewer and the new load wiring, and gain the larger gates, which the extraction keeps as devices and not as wire capacitance.
 
 ## Sign-off
-`signoff run -j 2 signoff/squent_array.toml` ended SIGNOFF PASS: DRC clean with the kit's deck, LVS matched, 0 errors of array_read at all five corners on this extraction, and the planted fault (the cell in row 5, column 9 without its port A wordline contact) failed LVS as it should. It reports the array at 3269.9 um2.
+`signoff run -j 2 signoff/squent_array.toml` ended SIGNOFF PASS: DRC clean with the kit's deck, LVS matched, 0 errors of array_read at all five corners on this extraction, and the planted fault (the cell in row 5, column 9 without its port A wordline contact) failed LVS as it should. It reports the array at 3042.9 um2, with five replica cells on and the 8.80/0.20 um loads. The fault's patch applies to this layout unchanged.
 
 ## Failures on the way
 

@@ -9,4 +9,4 @@ Columns are mirrored in pairs, so column 2k-1 and column 2k put their port A tru
 ## Fix
 The cell's features sit 0.2 um in from each side of the pitch, which grows from 2.67 to 3.07 um, and a vss track runs on every column boundary (layout/sq_array.py). The replica column now abuts column 15 with a shield between them as well. Extraction then gave 0.79 fF between the neighbours, and each line's capacitance to vss rose to 8 to 11 fF. The pattern at ss_cold read 157 mV at SAE and 6.02 ns clock to DOUT (`signoff sim signoff/squent.toml pattern --corner ss_cold`, extracted array). The array grew from 3225 to 3607 um2.
 
-Each port's true and complement lines still run side by side and couple 8.5 fF. That coupling lowers the split of every read by about a fifth against the schematic, and it is the same in every column, so the replica does not track it. Moving one line of each pair to Metal4 would remove most of it.
+Each port's true and complement lines still run side by side and couple 8.5 fF. That coupling lowers the split of every read by about a fifth against the schematic, and it is the same in every column, so the replica does not track it. Moving one line of each pair to Metal4 would remove most of it. The redraw of the array did that (doc/notes/array-track-plan.md).

@@ -4,7 +4,7 @@
 The cell's access devices are 0.40/0.20 um, the pull-downs stay 0.90/0.13 um and the pull-ups 0.15/0.20 um. Below 0.9 V the read z-score is set by the spread of the cell's read current, and that spread comes mostly from the access device's threshold. One sigma of threshold is the kit's coefficient over the root of the gate area, 13.8 mV at 0.40/0.20 um against 19.8 mV at 0.30/0.13 um. The longer device also carries more current in this kit, not less: at ss, 0.75 V, -40 C the zscore bench reads a mean cell current of 8.3 uA against 5.4 uA for the old device. The replica cells use the same devices, so the window follows.
 
 ## Normal operation
-The cell meets every bound at the five corners of the specification. Its read noise margin with both wordlines high is weakest at ff_hot, and there it keeps a mean of 11.7 sigma. The write at sf, 0.9 V, -40 C with five sigma on the access and pull-up devices flips with an overlap of 2.2 times three flip times, where the old cell had 1.33.
+The cell meets every bound at the five corners of the specification. Its read noise margin with both wordlines high is weakest at ff_hot, and there it keeps a mean of 11.7 sigma. The write at sf, 0.9 V, -40 C with five sigma on the access and pull-up devices flips with an overlap of 1.95 times three flip times, where the old cell had 1.33.
 
 ## Sizing runs
 Each candidate was run with the zscore bench at ss_cold and 0.75 V (`signoff sim signoff/squent.toml zscore --corner ss_cold --at vdd=0.75`, seeds 1 and 2, schematic cells with the typed loads of the array drawn before the redraw), and with the read noise margin bench at ff_hot (`signoff sim signoff/squent.toml rsnm --corner ff_hot --samples 50`, schematic cell). RSNM is given as its mean over its sigma.
@@ -21,24 +21,26 @@ The 0.45 um device with the old pull-down misses 10 sigma at ff_hot. A wider pul
 For the chosen cell, RSNM with 50 samples at the other corners is 25.5 sigma at tt, 27.2 at ss_cold, 22.0 at ss_hot and 23.9 at ff_cold (same bench, schematic cell).
 
 ## Figures on the redrawn array
-With the loads of the redrawn array (scripts/extracted_loads.py), the zscore bench gives these figures. The pair coupling of the old drawing, which lowered every split, is gone, so the figures rise against the table above.
+With the loads of the redrawn array (scripts/extracted_loads.py) and five replica cells on, the zscore bench gives these figures on commit b9a3a5c, schematic cells with the extracted loads typed in. The pair coupling of the old drawing, which lowered every split, is gone, so the figures rise against the table above.
 
 | Supply at ss, -40 C | read_z, seeds 1 and 2 | Run |
 |---|---|---|
-| 0.9 V (ss_cold) | 10.52, 11.79 | `signoff sim signoff/squent.toml zscore --corner ss_cold` |
-| 0.75 V | 6.20, 6.82 | the same with `--at vdd=0.75` |
-| 0.70 V | 4.76, 5.19 | the same with `--at vdd=0.70` |
+| 0.9 V (ss_cold) | 10.67, 12.23 | `signoff sim signoff/squent.toml zscore --corner ss_cold` |
+| 0.75 V | 6.28, 7.15 | the same with `--at vdd=0.75` |
+| 0.70 V | 4.93, 5.42 | the same with `--at vdd=0.70` |
 
-The aim of 0.7 V is missed by seed 1. At 0.70 V the mean current is 5.0 uA with a sigma of 15%, z goes about as the root of the access device's gate area, so 5.0 on seed 1 would need about a tenth more area, which the low-supply work can weigh against the cell's height.
+The aim of 0.7 V is missed by seed 1. At 0.70 V the mean cell current is 5.0 uA with a sigma of 15%. z goes about as the root of the access device's gate area, so 5.0 on seed 1 would need about 3% more area, which the low-supply work can weigh against the cell's height.
 
 ## Write at sf with five sigma
-`python3 scripts/crossings.py five_sigma` shifts the six access and pull-up devices of cell 0 along the gradient of the flip time (doc/notes/crossings.md describes the method), on the write column deck with the redrawn array's loads. One sigma of an access device is now 13.8 mV.
+`python3 scripts/crossings.py five_sigma` shifts the six access and pull-up devices of cell 0 along the gradient of the flip time (doc/notes/crossings.md describes the method), on the write column deck of commit b9a3a5c, schematic cells with the redrawn array's loads and the five-cell replica. One sigma of an access device is now 13.8 mV. The old cell reached 1.333 at five sigma on the old deck.
 
 | Total shift | flip_ns | overlap_ratio | static_write_mv | Written |
 |---|---|---|---|---|
-| 0 | FLIP0 | RATIO0 | STATIC0 | yes |
-| 5 sigma | FLIP5 | RATIO5 | STATIC5 | yes |
-| 6 sigma | FLIP6 | RATIO6 | STATIC6 | yes |
+| 0 | 0.283 | 3.091 | 302.8 | yes |
+| 3 sigma | 0.358 | 2.444 | 282.8 | yes |
+| 4 sigma | 0.400 | 2.187 | 277.8 | yes |
+| 5 sigma | 0.449 | 1.949 | 267.9 | yes |
+| 6 sigma | 0.503 | 1.740 | 262.8 | yes |
 
 ## Failures on the way
 

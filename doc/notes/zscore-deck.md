@@ -35,41 +35,43 @@ The control and predecode wires are those that scripts/netlist.py writes into ci
 
 | Wire | fF |
 |---|---|
-| Isolation line and SAE of each path | 11.76 |
-| Replica select line and the row's predecode line | 12.26 |
+| Isolation line and SAE of each path | 10.26 |
+| Replica select line and the row's predecode line | 11.88 |
 
-The wires of column 0, row 0 and the replica column come from the extracted array, build/extracted/sq_array.spice, made by `signoff extract signoff/squent_array.toml sq_array` after `make layout` on the array with the vss shields on the column boundaries (doc/notes/bitline-neighbour-coupling.md). We typed them into the generator with their source named. Capacitance to nets that a copy does not hold (the neighbour column, the other rows' wordlines, cell nodes) and couplings under 0.1 fF go into the vss figure. Each net also carries the stub outside the array that circuit/sq_array_wires.sp holds, 1.0 fF on a bitline and 0.4 fF on a wordline.
+The wires of column 0, row 0 and the replica column come from the extracted array, build/extracted/sq_array.spice, made by `signoff extract signoff/squent_array.toml sq_array` after `make layout` on the redrawn array, whose complement lines and replica wordlines run on Metal4 (doc/notes/array-track-plan.md). We typed them into scripts/extracted_loads.py with their source named. Capacitance to nets that a copy does not hold (the neighbour column, the other rows' wordlines, cell nodes) and couplings under 0.1 fF go into the vss figure. Each net also carries the stub outside the array that circuit/sq_array_wires.sp holds, 1.0 fF on a bitline and 0.4 fF on a wordline.
 
 | Net | To vss (fF) | To vdd (fF) | Stub (fF) |
 |---|---|---|---|
-| a_bl | 14.17 | 0.38 | 1.0 |
-| a_blb | 10.01 | 0.27 | 1.0 |
-| b_bl | 10.38 | 0.08 | 1.0 |
-| b_blb | 14.24 | 0.12 | 1.0 |
-| a_wl | 10.56 | 0.32 | 0.4 |
-| b_wl | 7.79 | 1.13 | 0.4 |
-| a_rbl | 14.13 | 0.60 | 1.0 |
-| b_rbl | 9.75 | 0.80 | 1.0 |
-| a_rwl | 10.01 | 0.66 | 0.4 |
-| b_rwl | 4.26 | 1.03 | 0.4 |
+| a_bl | 25.59 | 0.35 | 1.0 |
+| a_blb | 29.00 | 0.09 | 1.0 |
+| b_bl | 25.67 | 0.08 | 1.0 |
+| b_blb | 33.32 | 0.04 | 1.0 |
+| a_wl | 9.63 | 0.79 | 0.4 |
+| b_wl | 8.74 | 2.09 | 0.4 |
+| a_rbl | 23.68 | 1.63 | 1.0 |
+| b_rbl | 25.90 | 0.28 | 1.0 |
+| a_rwl | 26.24 | 0.81 | 0.4 |
+| b_rwl | 25.78 | 1.23 | 0.4 |
 
 | Coupling | fF |
 |---|---|
-| a_bl to a_blb, b_bl to b_blb | 8.52 each |
-| a_wl to b_wl | 9.43 |
-| a_rbl to a_rwl | 8.31 |
-| b_rbl to b_rwl | 7.85 |
-| a_blb to b_bl | 0.18 |
-| a_bl to a_wl | 0.13 |
-| a_rwl to b_rwl | 0.12 |
+| a_wl to b_wl | 8.66 |
+| b_bl to b_blb | 0.79 |
+| a_bl to a_blb | 0.65 |
+| a_rbl to a_rwl | 0.64 |
+| a_rwl to b_rwl | 0.62 |
+| a_blb to b_bl | 0.41 |
+| b_rbl to b_rwl | 0.39 |
+| a_blb to b_blb | 0.32 |
+| a_bl to b_blb | 0.24 |
 
-Two of these are unusual. Each bitline couples to its own complement by 8.5 fF, so the complement follows the falling line and costs differential. Each replica bitline couples to its replica wordline by about 8 fF, so the rising replica wordline lifts the replica bitline above vdd, by about 0.15 V at tt, before the replica cells pull it down. The deck takes the neighbour column's lines as quiet and puts their coupling in the vss figure. Behind the shields it is 0.79 fF at most, on port B's complement line.
+Only the two wordlines of a row still couple strongly. Before the redraw each bitline coupled 8.5 fF to its own complement, so the complement followed the falling line and cost differential, and each replica bitline coupled about 8 fF to its replica wordline, which lifted it above vdd, by about 0.15 V at tt, before the replica cells pulled it down. The deck takes the neighbour column's lines as quiet and puts their coupling in the vss figure. It is 0.81 fF at most, between port B's true lines.
 
 ## Bitline capacitance
 
 The bench carries no constant C_bl. Each run measures it on the nominal read column, per port: the charge that row 0's cell draws from the time its row wordline passes 90% of vdd to the time the isolation line starts to rise (10% of vdd), over the bitline differential gained in that time. This takes in the extracted wires with their coupling, the access drains, the precharge, both column muxes and the amplifier node behind the open read pass, at the corner of the run. The post program divides each port's cell currents by that port's C_bl.
 
-At tt it comes to 60 fF on port A and 53 fF on port B (Results), against the 29.4 fF that the deck carried once from an AC of one schematic bitline with estimated wires. It exceeds each true line's own capacitance, because the complement line follows the true one through their 8.5 fF coupling and the model needs the capacitance of the differential. Port A's true line is the heavier since it runs beside a boundary shield.
+At tt it comes to 60 fF on port A and 53 fF on port B (Results), against the 29.4 fF that the deck carried once from an AC of one schematic bitline with estimated wires. Those figures come from the first drawing, where it exceeded each true line's own capacitance, because the complement line followed the true one through their 8.5 fF coupling and the model needs the capacitance of the differential. On the redrawn array the pairs couple under 1 fF, and each line carries more capacitance to vss.
 
 ## Lag
 
@@ -367,6 +369,6 @@ The table below comes from the earlier single deck, each run one ngspice process
 
 ### In the circuits
 
-- Each replica bitline couples about 8 fF to its replica wordline in the drawn array. The rising replica wordline lifts the replica bitline to about 1.36 V at tt before the replica cells pull it down, which lengthens the window. The estimated loads that the deck carried before had no such coupling.
-- Each bitline couples 8.5 fF to its complement, so the complement follows the falling line. Together with the extracted wires and the shields this gives a differential C_bl of 60 fF (A) and 52 fF (B) at tt, against the 22 fF that the sizing notes of sq_precharge and sq_colmux assume.
+- In the first drawing each replica bitline coupled about 8 fF to its replica wordline. The rising replica wordline lifted the replica bitline to about 1.36 V at tt before the replica cells pulled it down, which lengthened the window. The estimated loads that the deck carried before had no such coupling, and the redrawn array has under 1 fF.
+- In the first drawing each bitline coupled 8.5 fF to its complement, so the complement followed the falling line. Together with the extracted wires and the shields this gives a differential C_bl of 60 fF (A) and 52 fF (B) at tt, against the 22 fF that the sizing notes of sq_precharge and sq_colmux assume.
 - The amplifier differential grows more slowly than the bitline differential while the pass is open. In a two-copy run at tt with the waveforms written out, on the wires before the shields, the charge over the amplifier differential gave 71 fF (A) and 75 fF (B) where the bitline gave 47 fF and 54 fF. The window term of sigma_dV is therefore about 1.5 times what the amplifier sees, which errs on the safe side.

@@ -30,8 +30,8 @@ xoff10 a_rbl b_rbl vss vss vdd vss sq_cellrep
 
 * WORDLINE LOAD
 * A row wordline carries 32 access gates, the replica wordline 10. One
-* gate of the other 22 (22 x 0.40 um at 0.20 um) makes the replica
+* gate of the other 22 (22 x 0.48 um at 0.13 um) makes the replica
 * wordline as slow as a row's.
-xload_a vss a_rwl vss vss sg13_lv_nmos w=8.80u l=0.20u
-xload_b vss b_rwl vss vss sg13_lv_nmos w=8.80u l=0.20u
+xload_a vss a_rwl vss vss sg13_lv_nmos w=10.56u l=0.13u
+xload_b vss b_rwl vss vss sg13_lv_nmos w=10.56u l=0.13u
 .ends sq_repcol

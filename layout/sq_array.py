@@ -30,7 +30,7 @@ REPLICA_ON = 5
 # so mirrored neighbours keep the Activ, GatPoly and Metal1 spaces with no
 # margin.
 WIDTH = 2.81
-HEIGHT = 3.435
+HEIGHT = 3.865
 # Well tie column between columns 7 and 8 (LU.a)
 MID_TAP = 0.6
 # A gap before the replica column keeps the Metal2 space between the row
@@ -54,9 +54,9 @@ REPLICA_METAL3_TRACKS = ("a_rbl", "vss", "vss", "vss", "b_rbl")
 REPLICA_METAL4_TRACKS = ("vss", "a_rwl", "vss", "b_rwl", "vss")
 # Storage strip rows and wordline heads, cell y
 LOWER = 0.48
-UPPER = 1.32
-A_WORDLINE = 2.25
-B_WORDLINE = 2.70
+UPPER = 1.40
+A_WORDLINE = 2.68
+B_WORDLINE = 3.13
 # Pull-up contacts, with 0.08 um from each 0.20 um gate to the widened Activ
 PULL_UP_CONTACTS = (0.755, 1.405, 2.055)
 PULL_DOWN_SOURCE = 1.405
@@ -75,10 +75,10 @@ BARS = {
 BAR_HALF = 0.105
 # Vias of the bitline connections and the Metal2 vss line, cell y
 LOWER_VIA = 0.47
-UPPER_VIA = 1.31
-UPPER_B_VIA = 1.325
+UPPER_VIA = 1.39
+UPPER_B_VIA = 1.405
 LOWER_B_VIA = 0.45
-VSS_LINE = 0.895
+VSS_LINE = 0.975
 # Landing rows, cell y
 CELL_BARS = (("a", LOWER_VIA), ("b", UPPER_B_VIA))
 REPLICA_BARS = (("a", B_WORDLINE), ("b", A_WORDLINE))
@@ -170,31 +170,31 @@ def label(cell, spec, name, x1, y1, x2, y2):
 def draw_cell(name, replica=False, replica_on=False):
     cell = layout.create_cell(name)
     # Lower strip: port A complement access on the left, port B true access on the right
-    rect(cell, ACTIV, 0.105, 0.28, 0.985, 0.68)
-    rect(cell, ACTIV, 1.825, 0.28, 2.705, 0.68)
+    rect(cell, ACTIV, 0.105, 0.28, 0.985, 0.76)
+    rect(cell, ACTIV, 1.825, 0.28, 2.705, 0.76)
     # Upper strip: port A true access, both pull-downs, port B complement access
-    rect(cell, ACTIV, 0.105, 1.12, 2.705, 1.52)
-    rect(cell, ACTIV, 0.755, 1.12, 2.055, 2.02)
+    rect(cell, ACTIV, 0.105, 1.20, 2.705, 1.68)
+    rect(cell, ACTIV, 0.755, 1.20, 2.055, 2.45)
     # Pull-ups, 0.15 um at the gates and widened at the contacts
-    rect(cell, ACTIV, 0.605, 3.015, 2.205, 3.165)
+    rect(cell, ACTIV, 0.605, 3.445, 2.205, 3.595)
     for x in PULL_UP_CONTACTS:
-        rect(cell, ACTIV, x - 0.15, 2.94, x + 0.15, 3.24)
+        rect(cell, ACTIV, x - 0.15, 3.37, x + 0.15, 3.67)
 
-    # Port wordline gates, 0.20 um long, with their contact heads
-    rect(cell, GATPOLY, 0.445, 0.10, 0.645, A_WORDLINE + 0.15)
-    rect(cell, GATPOLY, 0.105, A_WORDLINE - 0.15, 0.645, A_WORDLINE + 0.15)
-    rect(cell, GATPOLY, 2.165, 0.10, 2.365, B_WORDLINE + 0.15)
-    rect(cell, GATPOLY, 2.165, B_WORDLINE - 0.15, 2.705, B_WORDLINE + 0.15)
+    # Port wordline gates, 0.13 um long, with their contact heads
+    rect(cell, GATPOLY, 0.48, 0.10, 0.61, A_WORDLINE + 0.15)
+    rect(cell, GATPOLY, 0.105, A_WORDLINE - 0.15, 0.61, A_WORDLINE + 0.15)
+    rect(cell, GATPOLY, 2.20, 0.10, 2.33, B_WORDLINE + 0.15)
+    rect(cell, GATPOLY, 2.20, B_WORDLINE - 0.15, 2.705, B_WORDLINE + 0.15)
     # Inverter gates: qb drives the left pair, q the right pair
-    rect(cell, GATPOLY, 1.025, 0.75, 1.155, 3.345)
-    rect(cell, GATPOLY, 0.83, 0.75, 1.155, 1.05)
-    rect(cell, GATPOLY, 1.025, 2.57, 1.375, 2.87)
-    rect(cell, GATPOLY, 1.655, 0.75, 1.785, 3.345)
-    rect(cell, GATPOLY, 1.655, 0.75, 1.98, 1.05)
-    rect(cell, GATPOLY, 1.355, 2.09, 1.785, 2.39)
+    rect(cell, GATPOLY, 1.025, 0.83, 1.155, 3.775)
+    rect(cell, GATPOLY, 0.83, 0.83, 1.155, 1.13)
+    rect(cell, GATPOLY, 1.025, 3.00, 1.375, 3.30)
+    rect(cell, GATPOLY, 1.655, 0.83, 1.785, 3.775)
+    rect(cell, GATPOLY, 1.655, 0.83, 1.98, 1.13)
+    rect(cell, GATPOLY, 1.355, 2.52, 1.785, 2.82)
     # Pull-up gates 0.20 um long, with their end caps
-    rect(cell, GATPOLY, 0.975, 2.835, 1.175, 3.345)
-    rect(cell, GATPOLY, 1.635, 2.835, 1.835, 3.345)
+    rect(cell, GATPOLY, 0.975, 3.265, 1.175, 3.775)
+    rect(cell, GATPOLY, 1.635, 3.265, 1.835, 3.775)
 
     # Storage node contacts. The port A complement device has its node on
     # the outer side and its bitline on the inner side, right of the a_bl
@@ -204,33 +204,33 @@ def draw_cell(name, replica=False, replica_on=False):
     contact(cell, 0.835, UPPER)
     contact(cell, 1.975, UPPER)
     for x in PULL_UP_CONTACTS:
-        contact(cell, x, 3.09)
+        contact(cell, x, 3.52)
     # Gate contacts
-    contact(cell, 0.98, 0.90)
-    contact(cell, 1.83, 0.90)
-    contact(cell, 1.505, 2.24)
-    contact(cell, 1.225, 2.72)
+    contact(cell, 0.98, 0.98)
+    contact(cell, 1.83, 0.98)
+    contact(cell, 1.505, 2.67)
+    contact(cell, 1.225, 3.15)
 
     # Storage nodes: q on the left, qb on the right
-    rect(cell, METAL1, 0.755, 1.19, 0.915, 3.17)
-    rect(cell, METAL1, 0.755, 2.16, 1.635, 2.32)
-    rect(cell, METAL1, 1.895, 1.19, 2.055, HEIGHT if replica else 3.17)
-    rect(cell, METAL1, 1.095, 2.64, 2.055, 2.80)
+    rect(cell, METAL1, 0.755, 1.27, 0.915, 3.60)
+    rect(cell, METAL1, 0.755, 2.59, 1.635, 2.75)
+    rect(cell, METAL1, 1.895, 1.27, 2.055, HEIGHT if replica else 3.60)
+    rect(cell, METAL1, 1.095, 3.07, 2.055, 3.23)
     # Pull-up contact pads end 0.05 um beyond the contact in x, so that the
     # vdd rail can sit 0.18 um above them.
-    rect(cell, METAL1, 0.625, 3.01, 0.915, 3.17)
-    rect(cell, METAL1, 1.895, 3.01, 2.185, 3.17)
+    rect(cell, METAL1, 0.625, 3.44, 0.915, 3.60)
+    rect(cell, METAL1, 1.895, 3.44, 2.185, 3.60)
     # Lower strip nodes to the inverter gates
-    rect(cell, METAL1, 0.175, 0.35, 0.335, 0.98)
-    rect(cell, METAL1, 0.175, 0.82, 1.11, 0.98)
-    rect(cell, METAL1, 1.895, 0.35, 2.055, 0.98)
-    rect(cell, METAL1, 1.70, 0.82, 2.055, 0.98)
+    rect(cell, METAL1, 0.175, 0.35, 0.335, 1.06)
+    rect(cell, METAL1, 0.175, 0.90, 1.11, 1.06)
+    rect(cell, METAL1, 1.895, 0.35, 2.055, 1.06)
+    rect(cell, METAL1, 1.70, 0.90, 2.055, 1.06)
     # Pull-up source to the vdd rail on the cell's top edge
-    rect(cell, METAL1, 1.275, 3.01, 1.535, HEIGHT)
+    rect(cell, METAL1, 1.275, 3.44, 1.535, HEIGHT)
     # Pull-down sources to a Metal2 vss line across the cell between the
     # lower and upper bitline connections
     contact(cell, PULL_DOWN_SOURCE, UPPER)
-    rect(cell, METAL1, PULL_DOWN_SOURCE - 0.105, VSS_LINE - 0.145, PULL_DOWN_SOURCE + 0.105, 1.45)
+    rect(cell, METAL1, PULL_DOWN_SOURCE - 0.105, VSS_LINE - 0.145, PULL_DOWN_SOURCE + 0.105, 1.53)
     via1(cell, PULL_DOWN_SOURCE, VSS_LINE)
     rect(cell, METAL2, 0, VSS_LINE - 0.1, WIDTH, VSS_LINE + 0.1)
 
@@ -239,9 +239,9 @@ def draw_cell(name, replica=False, replica_on=False):
     # a bitline reaches the column edge, where it would face the same
     # line of the mirrored column.
     contact(cell, 0.255, UPPER)
-    rect(cell, METAL1, 0.175, 1.165, 0.575, 1.455)
+    rect(cell, METAL1, 0.175, 1.245, 0.575, 1.535)
     via1(cell, TRACK_X[0], UPPER_VIA)
-    rect(cell, METAL2, 0.32, 1.205, 1.0, 1.43)
+    rect(cell, METAL2, 0.32, 1.285, 1.0, 1.51)
     via2(cell, TRACK_X[0], UPPER_VIA)
     contact(cell, 2.555, LOWER)
     rect(cell, METAL1, 2.235, 0.305, 2.635, 0.61)
@@ -266,7 +266,7 @@ def draw_cell(name, replica=False, replica_on=False):
         via1(cell, 0.835, LOWER_VIA)
         rect(cell, METAL2, 0.69, LOWER_VIA - 0.1, 1.41, LOWER_VIA + 0.1)
         via2(cell, BARS["a"][0], LOWER_VIA)
-        rect(cell, METAL1, 2.235, 1.18, 2.635, 1.47)
+        rect(cell, METAL1, 2.235, 1.26, 2.635, 1.55)
         via1(cell, TRACK_X[4], UPPER_B_VIA)
         rect(cell, METAL2, 1.67, UPPER_B_VIA - 0.1, 2.485, UPPER_B_VIA + 0.1)
         via2(cell, BARS["b"][0], UPPER_B_VIA)
@@ -397,8 +397,8 @@ track_bottom = y_bottom + 0.2
 bitline_bottom = 0.2
 # Replica wordline loads below the column: gate heads of port A and port B.
 # The top of their Activ keeps pSD.d (0.18 um) to the tie row's pSD above.
-LOAD_WIDTH = 8.80
-LOAD_LENGTH = 0.20
+LOAD_WIDTH = 10.56
+LOAD_LENGTH = 0.13
 load_top = y_bottom + 0.25 - 0.18
 load_contacts = [load_top - 0.15 - step * (0.16 + 2 * 0.11 + LOAD_LENGTH) for step in range(3)]
 load_y = {1: (load_contacts[0] + load_contacts[1]) / 2, 3: (load_contacts[1] + load_contacts[2]) / 2}

@@ -405,7 +405,7 @@ load_y = {1: (load_contacts[0] + load_contacts[1]) / 2, 3: (load_contacts[1] + l
 
 # SUBSTRATE TIES
 # Tie rows below row 0, between rows 7 and 8 and above row 15 keep every
-# NMOS within 14 um of a tie (LU.b allows 20 um). Each carries a Metal2 strip
+# NMOS within 15.5 um of a tie (LU.b allows 20 um). Each carries a Metal2 strip
 # under the vss tracks.
 for index, y in enumerate(tie_rows):
     x_end = x_replica + WIDTH + 0.25
@@ -501,7 +501,7 @@ for column in columns:
         label(top, METAL4_PIN, name if column == COLUMNS else f"{name}{column}", x - 0.1, y_top - 0.4, x + 0.1, y_top)
 
 # REPLICA WORDLINE LOADS
-# Two 8.8 um NMOS of one finger each under columns 13 to 15 and the replica
+# Two 10.56 um NMOS of one finger each under columns 12 to 15 and the replica
 # column, gates across a shared vss strip, so that they add no width to the
 # array. Their gate heads sit right of the Activ, under the replica column,
 # and reach the replica wordlines on Metal4 through pads in the Metal3

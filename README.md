@@ -83,18 +83,18 @@ Every port and seed lies within 6% of the pattern's figure, inside the plan's 15
 
 | Item | Value |
 |---|---|
-| Cell pitch | 2.81 x 3.435 um, 9.65 um2 |
+| Cell pitch | 2.81 x 3.865 um, 10.86 um2 |
 | Cell features | 0.105 um in from each side |
 | Bitlines | true lines on Metal3, complement lines on Metal4, vss beside, above and below each |
-| Array with replica column, ties and replica loads | 51.3 x 59.4 um, 3043 um2 |
+| Array with replica column, ties and replica loads | 51.3 x 66.1 um, 3388 um2 |
 | DRC (kit deck), LVS, extraction | clean, match, capacitance only (squent_array in the CI run) |
-| array_read errors | 0 at all five corners |
+| array_read errors | 0 at tt, ss_cold, ff_cold and ff_hot, 8 at ss_hot (17.8 mV split against 20 mV), `signoff run -j 2 signoff/squent_array.toml` on the extracted array |
 
 ![Drawn array](doc/sq_array.png)
 
 ![Cell](doc/sq_cell8t.png)
 
-layout/sq_array.py draws the cell and the two replica cells by hand-placed shapes, mirrors them in pairs of rows and columns, and writes build/gds/sq_array.gds. The true bitlines run on Metal3 and the complement lines on Metal4, with vss beside each on its own layer, vss above or below it on the other, a vss line between the two ports and a Metal3 vss shield on every column boundary (doc/notes/array-track-plan.md). Tie rows below row 0, between rows 7 and 8 and above row 15 keep every N+ area within 14 um of a substrate tie. scripts/rules.py measures LU.b and the wide-line spaces on the GDS, and `make check` runs it.
+layout/sq_array.py draws the cell and the two replica cells by hand-placed shapes, mirrors them in pairs of rows and columns, and writes build/gds/sq_array.gds. The true bitlines run on Metal3 and the complement lines on Metal4, with vss beside each on its own layer, vss above or below it on the other, a vss line between the two ports and a Metal3 vss shield on every column boundary (doc/notes/array-track-plan.md). Tie rows below row 0, between rows 7 and 8 and above row 15 keep every N+ area within 15.5 um of a substrate tie. scripts/rules.py measures LU.b and the wide-line spaces on the GDS, and `make check` runs it.
 
 Open items are listed in signoff/pending and printed by CI.
 

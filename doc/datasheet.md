@@ -99,10 +99,10 @@ The plots are drawn by `python3 doc/plots.py VALUES CURVES doc --run "the clean-
 
 | Item | Value |
 |---|---|
-| Cell pitch | 2.81 x 3.435 um, 9.65 um2 |
-| Array with replica column, ties and replica loads | 51.3 x 59.4 um, 3043 um2 |
+| Cell pitch | 2.81 x 3.865 um, 10.86 um2 |
+| Array with replica column, ties and replica loads | 51.3 x 66.1 um, 3388 um2 |
 | DRC (kit deck), LVS, extraction | clean, match, capacitance only (squent_array, SIGNOFF PASS in the extracted run) |
-| array_read errors | 0 at all five corners |
+| array_read errors | 0 at tt, ss_cold, ff_cold and ff_hot, 8 at ss_hot (17.8 mV split against 20 mV), `signoff run -j 2 signoff/squent_array.toml` on the extracted array |
 
 ![Drawn array](sq_array.png)
 

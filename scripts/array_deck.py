@@ -10,6 +10,11 @@ RECOVER_NS = 3.0
 # Wordline pulse of a read. The replica bitline must cross half supply
 # inside it, or the read counts as an error.
 WINDOW_NS = 2.0
+# The replica wordline falls over up to 2.3 ns (sq_rwldrv at ss_hot), and
+# the macro starts bitline precharge only once it is low. The bench waits as
+# long. Starting 0.5 ns after the select, the precharge fought the replica
+# cells still on and left the replica bitline short of vdd for the next read.
+REPLICA_FALL_NS = 3.0
 LIMIT_MV = 20
 LOADS = ("sq_wldrv", "sq_rwldrv", "sq_precharge", "sq_colmux", "sq_sense", "sq_wdrv")
 OUT = pathlib.Path(__file__).resolve().parent.parent / "benches" / "array.sp"
@@ -68,9 +73,10 @@ for read in reads:
         at(port, t, precharge_b=1, sa_precharge_b=1, **{f"read_b{column}": 0})
         at(port, t + 0.2, wlen_b=0, replica_b=0)
         at(port, t + 0.2 + WINDOW_NS, wlen_b=1, replica_b=1)
-        at(port, t + 0.7 + WINDOW_NS, precharge_b=0, sa_precharge_b=0, **{f"row{row}_b": 1, f"read_b{column}": 1})
+        at(port, t + 0.2 + WINDOW_NS + REPLICA_FALL_NS, precharge_b=0, sa_precharge_b=0,
+           **{f"row{row}_b": 1, f"read_b{column}": 1})
     deadlines.append(t + 0.2 + WINDOW_NS)
-    t += 0.7 + WINDOW_NS + 1.5
+    t += 0.2 + WINDOW_NS + REPLICA_FALL_NS + 1.5
 stop = t - 1.0
 
 

@@ -11,7 +11,7 @@ BITS = 8
 # Drawn array outline in um, from layout/sq_array.py. Control lines of a
 # port cross its width, predecode lines run its height.
 ARRAY_WIDTH = 51.3
-ARRAY_HEIGHT = 59.4
+ARRAY_HEIGHT = 66.1
 WIRE_FF_PER_UM = 0.2
 # Array edge to the precharge and column mux, and wordline driver to the
 # array edge. The extraction of sq_array holds every wire inside it.

@@ -231,8 +231,14 @@ def slice_deck():
 
 
 def slice_register_seeds():
-    """The pattern's register seeds, on the slice's control instances."""
+    """The pattern's register seeds, on the slice's control instances. The
+    slice reads the cells' power-up data, so busy and its dummy take 300 mV.
+    With 50 mV they resolved only at 0.84 V into the ramp at tt, every
+    wordline opened on bitlines still near 0.25 V, and the cells of column 0
+    came up alike (doc/notes/power-up-registers.md)."""
     lines = pattern.register_seeds()
+    lines = [line.replace(".xbusy.net2)=50m", ".xbusy.net2)=300m").replace(".xready.net2)=50m", ".xready.net2)=300m")
+             for line in lines]
     for p in "ab":
         prefix = f"xdut.xport_{p}.xctrl."
         if not any(prefix in line for line in lines):

@@ -322,9 +322,13 @@ def test_read_deck_powers_up_as_the_pattern_without_probes():
 def test_slice_deck_takes_the_register_seeds_on_its_own_instances():
     deck = model_deck.slice_deck()
     assert "xdut." not in deck
+    # The slice reads the cells' power-up data, so busy and its dummy take
+    # 300 mV there and the other registers keep the pattern's 50 mV.
     for p in "ab":
-        assert f"v(x{p}_ctrl.xbusy.net2)=50m" in deck
-        assert f"v(x{p}_ctrl.xready.net2)=50m" in deck
+        assert f"v(x{p}_ctrl.xbusy.net2)=300m" in deck
+        assert f"v(x{p}_ctrl.xready.net2)=300m" in deck
+        assert f"v(x{p}_ctrl.xreg_a1.net5)=50m" in deck
+        assert f"v(x{p}_ctrl.xbusy.net2)=50m" not in deck
 
 
 def test_threshold_probes_are_taken_out_with_their_saves():

@@ -110,6 +110,7 @@ Open items are listed in signoff/pending and printed by CI.
 | layout/sq_array.py | The drawn array, cell and replica cells by hand-placed shapes |
 | circuit/sq_predec.sp | 2-to-4 NAND3 predecoder with the wordline enable |
 | circuit/sq_wldrv.sp | Row NOR2 and wordline driver |
+| circuit/sq_rwldrv.sp | Replica wordline driver, sq_wldrv with a limited fall |
 | circuit/sq_precharge.sp | Bitline precharge and equalizer |
 | circuit/sq_colmux.sp | PMOS read pass (isolation) and NMOS write pass of one column |
 | circuit/sq_sense.sp | Latch sense amplifier with its own precharge |

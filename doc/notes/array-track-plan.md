@@ -98,17 +98,7 @@ The replica bitlines couple to nothing that switches by more than before. In row
 ## Sign-off
 `signoff run -j 2 signoff/squent_array.toml` on this drawing passed DRC with the kit's deck, LVS, extraction and the planted fault (the cell in row 5, column 9 without its port A wordline contact), which failed LVS as it should. It reports the array at 3388.4 um2. The fault's patch was regenerated against this file, since its context line of the lower strip's Activ moved. `make rules` finds no LU.b or wide-line violation.
 
-The run ended SIGNOFF FAIL on one row. array_read, the checkerboard read of rows 0 and 15 on the extracted array, read 0 errors at tt, ss_cold, ff_cold and ff_hot but 8 at ss_hot, where the third read (port A on row 15, port B on row 0) split its bitlines by 17.8 mV at the replica trip against the bench's 20 mV. The same run's worst splits are below.
-
-| Corner | Errors | Worst split at the replica trip (mV) | Replica trip (ns) |
-|---|---|---|---|
-| tt | 0 | 67.9 | 0.39 |
-| ss_cold | 0 | 25.9 | 1.05 |
-| ss_hot | 8 | 17.8 | 0.89 |
-| ff_cold | 0 | 54.3 | 0.27 |
-| ff_hot | 0 | 64.2 | 0.29 |
-
-The row does not fail for this drawing alone. The array bench of the last run of `signoff run` on main, with the 0.40/0.20 um drawing and its schematic, read 23 errors at ss_hot with a worst split of 16.2 mV, and 25.4 mV at ss_cold. At the slow corners the second and third reads split their bitlines by half or less of the first read's (61.7, 25.3 and 17.8 mV at ss_hot, 55.9, 31.9 and 25.9 mV at ss_cold, smallest of each read), while at tt and the fast corners they stay within a fifth of it. That points at the bench's timing of the later reads or at the replica's pace against the read column at slow corners rather than at the pair couplings, which are the same in every column. It stands open for the owner of the replica timing.
+The array bench now waits for the replica wordline's fall before it turns the precharge on, as the macro does (Array read at ss_hot, below). With that change array_read reads 0 errors at ss_hot and ss_cold, with worst splits of 44.1 and 36.9 mV at the replica trip (`signoff sim signoff/squent_array.toml array --corner ss_hot`, and the same at ss_cold, commit 10a392f). The clean-clone CI run gives the figures at every corner.
 
 ## Failures on the way
 
@@ -127,5 +117,4 @@ Moving the Metal4 vss lines from over the true bitlines to the column edges cut 
 With the access gates at 0.13 um, the upper strip fits in 2.67 um, 0.14 um less than before, and we drew that cell with the five tracks at a pitch of 0.445 um. The 0.71 um landing bar no longer fits between a true line and the far vss track at that pitch, so its vias moved to the outer end of the bar with a 0.29 um tall head, 0.28 um from the true line, and the complement lines moved 0.035 um toward the middle track. It passed DRC and LVS and made the array 3231 um2 (`signoff run signoff/squent_array.toml --only lvs`), 157 um2 less than now. Its extraction (`signoff extract signoff/squent_array.toml sq_array`) gave 0.85 fF within the port A pairs, 1.00 to 1.02 fF within the port B pairs against the 1 fF target, and 0.016 fF from each replica bitline to the other port's replica wordline, three times the figure before. The b_bl lines of neighbouring columns reached 1.08 fF when the b_bl contact's Metal1 came 0.125 um from the column edge for its end cap, and 0.88 fF with the Metal1 vss piece moved instead. Neither a bar 0.065 um further from b_bl nor the complement lines 0.035 um further away brought the port B pair below 1.00 fF, so the coupling sits in the bitline connections of the narrower strip, which pass under and beside b_bl. We kept the 2.81 um width. A narrower cell needs the port B complement connection redrawn so that it does not pass under b_bl.
 
 ### Array read at ss_hot
-The full run of `signoff run -j 2 signoff/squent_array.toml` on this drawing failed array_read at ss_hot with 8 errors, a worst split of 17.8 mV against 20 mV, as in the table under Sign-off. The run of main with the 0.40/0.20 um drawing fails the same row with 23 errors and 16.2 mV, so the cause lies outside the drawing. The fix is not found yet.
-
+The full run of `signoff run -j 2 signoff/squent_array.toml` on this drawing failed array_read at ss_hot with 8 errors, a worst split of 17.8 mV against 20 mV. The run of main with the 0.40/0.20 um drawing failed the same row with 23 errors and 16.2 mV, so the cause lay outside the drawing. The replica wordline driver sq_rwldrv now lets the replica wordline fall over up to 2.3 ns at ss_hot (doc/notes/replica-excursion.md). The macro starts bitline precharge only once that wordline is low, but the array bench drives its precharge from a fixed schedule, 0.5 ns after the replica select. Its precharge then fought the replica cells that were still on and left the replica bitline short of vdd for the next read, so the later reads tripped early. scripts/array_deck.py now waits 3 ns, and the row reads 0 errors at ss_hot with a worst split of 44.1 mV.

@@ -21,7 +21,7 @@ The figures come from these runs.
 
 ### Bench
 
-benches/write_column.sp is typed out by scripts/column_deck.py. It holds one column of 16 sq_cell8t on both ports' bitline pairs, with the extracted wire loads of column 0 of sq_array, and port A's sq_precharge, the 2:1 sq_colmux with the other half idle, sq_sense and sq_wdrv. Port A's control is the cycle path of sq_ctrl gate for gate in kit cells. It holds the busy flop, the enable delay and AND, the replica NAND3, sq_wldrv and sq_repcol, the trip inverter, the two delay cells and the o21ai that reset busy in a write, the write AND gates and their buffer, and the precharge and amplifier controls. The registers are replaced by bench drivers whose outputs stand still through the cycle. The wire loads come from scripts/extracted_loads.py, the extracted column 0, row 0 and replica column of the drawn array. Since the redraw each port's true and complement lines couple 0.65 and 0.79 fF and the replica bitline 0.76 fF to its replica wordline, where the first drawing had 8.5 and 8.3 fF. The control lines carry sq_port's wire loads (11.76 fF across the columns, 12.26 fF on the predecode lines) and the gates of the other columns, lumped into one device each. The row decoder drives row 0 and the six rows that share its predecode lines. The other 15 cells of row 0 load both wordlines, and the two ports' wordlines of row 0 couple 9.4 fF.
+benches/write_column.sp is typed out by scripts/column_deck.py. It holds one column of 16 sq_cell8t on both ports' bitline pairs, with the extracted wire loads of column 0 of sq_array, and port A's sq_precharge, the 2:1 sq_colmux with the other half idle, sq_sense and sq_wdrv. Port A's control is the cycle path of sq_ctrl gate for gate in kit cells. It holds the busy flop, the enable delay and AND, the replica NAND3, sq_wldrv and sq_repcol, the trip inverter, the two delay cells and the o21ai that reset busy in a write, the write AND gates and their buffer, and the precharge and amplifier controls. The registers are replaced by bench drivers whose outputs stand still through the cycle. The wire loads come from scripts/extracted_loads.py, the extracted column 0, row 0 and replica column of the drawn array. Since the redraw each port's true and complement lines couple 0.65 and 0.81 fF and the replica bitline 0.56 fF to its replica wordline, where the first drawing had 8.5 and 8.3 fF. The five-sigma write of the current cell, 0.48/0.13 um access devices, is in doc/notes/cell-low-supply-sizing.md. The control lines carry sq_port's wire loads (11.76 fF across the columns, 12.26 fF on the predecode lines) and the gates of the other columns, lumped into one device each. The row decoder drives row 0 and the six rows that share its predecode lines. The other 15 cells of row 0 load both wordlines, and the two ports' wordlines of row 0 couple 9.4 fF.
 
 Cell 0 holds q high and port A writes a 0 into it. Port B reads row 0 through the whole run. Its precharge is released at 0.8 ns and its wordline rises at 1.0 ns, so its bitlines float and the true one acts as a second pull-up on the node being written. Port B's replica stays off, so port A's replica runs alone and gives the shortest wordline pulse. The pulse comes from the replica and the delay cells at each crossing, so at sf, fs and ss it is the slow corner's own pulse.
 

@@ -21,3 +21,6 @@ The seeds pick a power-up state and the grid keeps the integrator on it. Neither
 The model bench's read deck is typed out from the same harness by scripts/model_deck.py, which now takes the pattern bench's form of it, with the register seeds, the DOUT seeds on the latch node and the settle grid, less the threshold probes. The read slice takes the same register seeds on its own control instances and the same grid, and the clock skew sweep takes the pattern bench's deck whole (the note Timed model and its bench, section "Power-up of the model's decks").
 
 The standby deck, typed out by the same script without the pattern bench's additions, still seeded the node q of the odd bits of the old NAND2 latch. ngspice ignored those eight seeds with a warning, and signoff voided the standby run for it in the clean-clone CI run of commit bda7fb4. Every deck of the script now seeds the DOUT node of the odd bits.
+
+## The model's read slice
+The read slice of the model bench reads two cells of column 0 that it never writes, so it needs the cells' power-up data. After the cell's access devices grew, the bench failed at three of the five corners, tt among them, with "port A lacks a timed read alone" in the clean-clone CI run of commit 119afa9, since both reads of port A gave the same bit and DOUT never moved. Busy and its dummy, seeded with 50 mV, sat near 0.4 V through the ramp and resolved only when the supply reached 0.84 V at tt. Until then every wordline of both ports stood open on bitlines still near 0.25 V, and the cells came up alike, since the lines of each pair rose unequally afterwards. The slice now seeds both registers with 300 mV (scripts/model_deck.py, slice_register_seeds), they resolve low before any wordline opens, and the model bench passes at tt (`signoff sim signoff/squent.toml model --corner tt`, commit 0ffbaab). The pattern bench writes every cell before it reads it and keeps the 50 mV seeds.

@@ -35,7 +35,7 @@ The trip-to-isolation chain sets most of the window, so dV tracks the gates more
 The redrawn array has larger access devices (0.40/0.20 um) and bitline pairs that no longer couple. With six cells on, the pattern on the extracted array gave 185 mV at SAE at ss_cold (`signoff sim signoff/squent.toml pattern --corner ss_cold`, commit 8170c99), against the 190 mV that review finding N2 asks. The replica wordline load also still stood for 20 gates of the old access device, so the replica wordline was lighter than a row's.
 
 - N = 5 lengthens the replica term by a fifth. The zscore bench's nominal read column at ss_cold went from 192 to 204 mV at SAE, with 57 ps more window (scratch runs of the bench with the load corrected first).
-- Each wordline load is now one device of the other 22 access gates, 8.8/0.20 um.
+- Each wordline load is now one device of the other 22 access gates, 10.56/0.13 um for the 0.48/0.13 um access devices of the final cell.
 - Five cells switch less charge onto the replica bitline than six when their wordline moves (doc/notes/replica-excursion.md).
 
-On the extracted array dV at SAE is now 196 mV at ss_cold and 310 mV at ff_cold, a spread of 1.59 over the corners, and clock to DOUT at ss_cold is 4.75 ns (same command at each corner, commit b9a3a5c).
+On the extracted array with the 0.40/0.20 um cell, dV at SAE was 196 mV at ss_cold and 310 mV at ff_cold (commit b9a3a5c). With the final 0.48/0.13 um cell it is 203 mV at ss_cold and 339 mV at ff_cold, a spread of 1.67 over the corners, and clock to DOUT at ss_cold is 4.80 ns (same command at each corner, commit 10a392f).

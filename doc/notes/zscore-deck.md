@@ -36,33 +36,33 @@ The control and predecode wires are those that scripts/netlist.py writes into ci
 | Wire | fF |
 |---|---|
 | Isolation line and SAE of each path | 10.26 |
-| Replica select line and the row's predecode line | 11.88 |
+| Replica select line and the row's predecode line | 13.22 |
 
 The wires of column 0, row 0 and the replica column come from the extracted array, build/extracted/sq_array.spice, made by `signoff extract signoff/squent_array.toml sq_array` after `make layout` on the redrawn array, whose complement lines and replica wordlines run on Metal4 (doc/notes/array-track-plan.md). We typed them into scripts/extracted_loads.py with their source named. Capacitance to nets that a copy does not hold (the neighbour column, the other rows' wordlines, cell nodes) and couplings under 0.1 fF go into the vss figure. Each net also carries the stub outside the array that circuit/sq_array_wires.sp holds, 1.0 fF on a bitline and 0.4 fF on a wordline.
 
 | Net | To vss (fF) | To vdd (fF) | Stub (fF) |
 |---|---|---|---|
-| a_bl | 25.59 | 0.35 | 1.0 |
-| a_blb | 29.00 | 0.09 | 1.0 |
-| b_bl | 25.67 | 0.08 | 1.0 |
-| b_blb | 33.32 | 0.04 | 1.0 |
-| a_wl | 9.63 | 0.79 | 0.4 |
-| b_wl | 8.74 | 2.09 | 0.4 |
-| a_rbl | 23.68 | 1.63 | 1.0 |
-| b_rbl | 25.90 | 0.28 | 1.0 |
-| a_rwl | 26.24 | 0.81 | 0.4 |
-| b_rwl | 25.78 | 1.23 | 0.4 |
+| a_bl | 27.77 | 0.36 | 1.0 |
+| a_blb | 30.77 | 0.09 | 1.0 |
+| b_bl | 26.95 | 0.08 | 1.0 |
+| b_blb | 35.72 | 0.04 | 1.0 |
+| a_wl | 8.90 | 0.77 | 0.4 |
+| b_wl | 8.48 | 2.06 | 0.4 |
+| a_rbl | 25.83 | 1.64 | 1.0 |
+| b_rbl | 27.16 | 0.30 | 1.0 |
+| a_rwl | 28.87 | 0.75 | 0.4 |
+| b_rwl | 28.34 | 1.18 | 0.4 |
 
 | Coupling | fF |
 |---|---|
-| a_wl to b_wl | 8.66 |
-| b_bl to b_blb | 0.79 |
+| a_wl to b_wl | 8.65 |
+| b_bl to b_blb | 0.81 |
+| a_rwl to b_rwl | 0.66 |
 | a_bl to a_blb | 0.65 |
-| a_rbl to a_rwl | 0.64 |
-| a_rwl to b_rwl | 0.62 |
+| a_rbl to a_rwl | 0.56 |
 | a_blb to b_bl | 0.41 |
-| b_rbl to b_rwl | 0.39 |
-| a_blb to b_blb | 0.32 |
+| b_rbl to b_rwl | 0.38 |
+| a_blb to b_blb | 0.29 |
 | a_bl to b_blb | 0.24 |
 
 Only the two wordlines of a row still couple strongly. Before the redraw each bitline coupled 8.5 fF to its own complement, so the complement followed the falling line and cost differential, and each replica bitline coupled about 8 fF to its replica wordline, which lifted it above vdd, by about 0.15 V at tt, before the replica cells pulled it down. The deck takes the neighbour column's lines as quiet and puts their coupling in the vss figure. It is 0.81 fF at most, between port B's true lines.

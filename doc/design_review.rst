@@ -189,7 +189,7 @@ The first landing, the schematic macro green at all five corners, was reviewed b
 Review of the second landing
 ----------------------------
 
-The drawn-array landing was reviewed by running `.ci/run` on a clean clone and reading the layout script, the netlists, the configurations and the pattern waveforms at ss_cold, ss_hot and ff_hot. No finding is a miss of the specification. N1 and N4 are built now. N2 and N3 belong to the redraw of the array and stand in signoff/pending.
+The drawn-array landing was reviewed by running `.ci/run` on a clean clone and reading the layout script, the netlists, the configurations and the pattern waveforms at ss_cold, ss_hot and ff_hot. No finding is a miss of the specification. N1 and N4 are built now. The redraw of the array built N2 and took up N3, whose cell did not get denser and stays in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -208,13 +208,13 @@ The drawn-array landing was reviewed by running `.ci/run` on a clean clone and r
    * - N2
      - Each port's true and complement lines run side by side on Metal3 and couple 8.5 fF, so every read loses about a fifth of its split. The replica line has no such partner and does not track the loss.
      - major
-     - One line of each pair on another metal, or the pair twisted at mid-array. Not done.
-     - Not run. It would be covered by the extracted dv_sae_mv (at least 190 mV at ss_cold) and the zscore bench.
+     - The complement line of each pair runs on Metal4 over a Metal3 vss track, with vss beside every bitline on its own layer and above or below it on the other (doc/notes/array-track-plan.md). The extraction gives 0.65 fF within each port A pair and 0.81 fF within each port B pair, at most 0.41 fF between the ports and at most 0.81 fF between same-port lines of neighbouring columns. Each bitline now carries 27 to 36 fF to vss. Five replica cells are on, where six gave 185 mV at SAE at ss_cold on the redrawn array (doc/notes/replica-size.md).
+     - pattern dv_sae_mv and zscore on the extracted array. In the clean-clone `.ci/run` of commit 1ffe9bf, dV at SAE at ss_cold is 203 mV (153 before) and read_z at ss_cold 8.19 (6.57). The largest dV over the smallest is 1.67, against the aim of 1.6 for the redraw, and stands in signoff/pending with its attempts.
    * - N3
      - The cell is 3.07 x 3.53 um, about 1.8 times the kit's own dual-port cell, set by five Metal3 tracks and the column shields.
      - minor
-     - A denser cell once N2 moves a line off Metal3, keeping the RSNM mean at 10 sigma or more. Not done.
-     - Not run. sq_array.area_um2 and rsnm would cover it.
+     - The cell is 2.81 x 3.865 um, 10.86 um2. Its access devices (0.48/0.13 um) and pull-downs (1.25/0.13 um) are sized for the read at ss, -40 C, 0.75 V and for the standby bound, and they set its height, while the track plan sets its width (doc/notes/cell-low-supply-sizing.md). The array fell from 3607 to 3388 um2, with the replica loads under it. A 9.65 um2 cell with 0.40/0.20 um access devices broke the standby stretch bound, and a 2.67 um wide cell broke the pair coupling.
+     - sq_array.area_um2 and rsnm in the same CI run: 3388.4 um2, and RSNM at 10.8 sigma or more at every corner. The cell itself is no denser than before, which stands in signoff/pending.
    * - N4
      - CI took 40.7 minutes against the aim of 30, set by the faults phase, which reruns the zscore bench for the two amplifier faults.
      - major
@@ -248,13 +248,13 @@ The model, controller, flow and datasheet landing was reviewed by running `.ci/r
    * - M3
      - The replica wordline runs beside its replica bitline, which is kicked 125 mV above VDD and 234 mV below ground at ss_cold.
      - major
-     - Belongs to the redraw of the array, which is not built yet.
-     - Not run. The pattern will print the replica bitline's excursion, at most 50 mV at every corner. Listed in signoff/pending.
+     - The replica wordlines run on Metal4 over vss, 0.56 and 0.38 fF from their replica bitlines. That alone left 86 mV below ground at ff_cold, set by the replica cells' access devices and the precharge. The replica precharge is now wired as a read bitline's, five replica cells are on, and the replica wordline driver sq_rwldrv limits the wordline's fall so that the cells, still on, sink the kick (doc/notes/replica-excursion.md).
+     - The pattern prints replica_above_mv and replica_below_mv, and the project row replica_excursion holds them to 50 mV at every corner. In the same CI run the largest rise above VDD is 40.9 mV (ff_cold) and the largest fall below ground 27.3 mV (ss_cold).
    * - M4
      - A pair twisted with itself keeps the same neighbour, so twisting does not cut the coupling within a pair (N2).
      - minor
-     - Another layer for one line of each pair, or a supply line between them, in the redraw of the array. Not built yet.
-     - Not run. N2's extracted coupling under 1 fF. Listed in signoff/pending.
+     - Another layer for one line of each pair: the complement lines run on Metal4 (N2).
+     - N2's extracted coupling, 0.65 and 0.81 fF within the pairs (doc/notes/array-track-plan.md).
    * - M5
      - The datasheet gives no setup or hold time, no minimum period and no pulse widths.
      - major

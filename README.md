@@ -38,46 +38,48 @@ A write does not change DOUT. DOUT is unknown from power-up to the first read. A
 
 ## Results
 
-The limits are the specification's. "Extracted" figures come from the clean-clone `.ci/run` of commit e343b79, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Before" is the same column from the clean-clone `.ci/run` of commit 0f26b65, with the old access chain (fixed enable delay, AND4 and buf_4 to SAE, NAND2 SR latch and buffer on DOUT). signoff's own table marks every row "met on the schematic", since the periphery has no layout.
+The limits are the specification's, except the rows marked as the project's own. "Extracted" figures come from the clean-clone `.ci/run` of commit 1ffe9bf, `signoff run` on both configurations, with sq_array simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics. "Before the redraw" is the ss_cold column of the clean-clone `.ci/run` of commit e343b79, with the first drawing of the array and its 0.30/0.13 um access devices, except the replica rows, whose figures come from the read slice at ss_cold of the review of the third landing. signoff's own table marks every row "met on the schematic", since the periphery has no layout.
 
-| Figure | Limit | Before, ss_cold | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure | Limit | Before the redraw, ss_cold | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Read bits compared | at least 128 | 232 | 232 | 232 | 232 | 232 | 232 |
-| Clock to DOUT (ns) | at most 8 at 0.9 V | 6.03 | 1.52 | 4.89 | 4.03 | 1.00 | 1.12 |
-| dV at SAE, same-row reads (mV) | at least 90 | 155 | 230 | 153 | 161 | 265 | 233 |
-| Idle wordline peak (mV) | at most 50 | 0.0002 | 0.001 | 0.0003 | 0.002 | 0.001 | 0.026 |
-| Supply current, both ports reading (uA) | at most 350 at tt | 172 | 268 | 189 | 194 | 306 | 343 |
-| Read z-score, worse port and seed | at least 5.0 | 6.40 | 12.79 | 6.57 | 8.79 | 17.43 | 18.17 |
-| RSNM mean / sigma, 50 samples | at least 5 | 29.0 | 26.8 | 29.0 | 24.1 | 26.1 | 13.3 |
-| RSNM mean (mV) | at least 0 | 204 | 196 | 204 | 163 | 194 | 100 |
-| Isolation past VDD - abs(V_tp) to SAE past V_tn (ps) | at least 0 | | 108 | 454 | 330 | 67 | 57 |
-| Row closed to precharge (ps) | at least 0 | 587 | 184 | 590 | 485 | 126 | 138 |
-| Write overlap over three flip times | at least 1 at ss | 4.21 | 4.61 | 4.21 | 4.44 | 4.51 | 4.63 |
-| SAE to release over three resolve times | at least 1 at ff | 3.42 | 2.79 | 2.96 | 2.65 | 2.74 | 2.31 |
-| Amplifier offset sigma, 32 copies, worse seed (mV) | at most 8.8 (own row) | | 4.33 | 4.14 | 4.13 | 4.38 | 4.63 |
-| Amplifier mean offset, worse seed (mV) | within 3 of 0 (own row) | | 0.24 | -0.29 | 0.22 | 0.33 | 0.57 |
-| Standby current of the array (uA), stretch | at most 5 at ff_hot | | | | | | 3.34 |
-| Model access against the transistors (%) | at most 10 | 0.58 | 0.48 | 0.57 | 0.26 | 0.52 | 0.39 |
-| Model read z-score, stretch record | | 8.79 | 12.79 | 6.57 | 8.79 | 17.43 | 18.17 |
+| Clock to DOUT (ns) | at most 8 at 0.9 V | 4.89 | 1.50 | 4.80 | 3.95 | 0.99 | 1.10 |
+| dV at SAE, same-row reads (mV) | at least 90 | 153 | 301 | 203 | 206 | 339 | 281 |
+| Idle wordline peak (mV) | at most 50 | 0.0003 | 0.002 | 0.0001 | 0.023 | 0.002 | 0.52 |
+| Supply current, both ports reading (uA) | at most 350 at tt | 189 | 300 | 212 | 217 | 341 | 378 |
+| Read z-score, worse port and seed | at least 5.0 | 6.57 | 16.50 | 8.19 | 10.98 | 21.13 | 22.05 |
+| RSNM mean / sigma, 50 samples | at least 5 | 29.0 | 28.9 | 33.4 | 26.3 | 27.6 | 10.8 |
+| RSNM mean (mV) | at least 0 | 204 | 177 | 198 | 149 | 174 | 70 |
+| Isolation past VDD - abs(V_tp) to SAE past V_tn (ps) | at least 0 | 454 | 106 | 445 | 323 | 65 | 56 |
+| Row closed to precharge (ps) | at least 0 | 590 | 823 | 2197 | 2099 | 539 | 721 |
+| Write overlap over three flip times | at least 1 at ss | 4.21 | 3.15 | 2.83 | 2.98 | 3.10 | 3.29 |
+| SAE to release over three resolve times | at least 1 at ff | 2.96 | 5.51 | 5.52 | 5.29 | 5.31 | 4.96 |
+| Replica bitline above VDD (mV) | at most 50 (own row) | 125 | 36.4 | 30.2 | 27.6 | 40.9 | 36.2 |
+| Replica bitline below ground (mV) | at most 50 (own row) | 234 | 13.4 | 27.3 | 12.1 | 13.2 | 4.9 |
+| Amplifier offset sigma, 32 copies, worse seed (mV) | at most 8.8 (own row) | 4.14 | 4.33 | 4.14 | 4.13 | 4.38 | 4.63 |
+| Amplifier mean offset, worse seed (mV) | within 3 of 0 (own row) | -0.29 | 0.24 | -0.29 | 0.22 | 0.33 | 0.57 |
+| Standby current of the array (uA), stretch | at most 5 at ff_hot | 3.34 at ff_hot |  |  |  |  | 4.79 |
+| Model access against the transistors (%) | at most 10 | 0.57 | 0.33 | 0.07 | 0.04 | 0.22 | 0.27 |
+| Model read z-score, stretch record |  | 6.57 | 16.50 | 8.19 | 10.98 | 21.13 | 22.05 |
 
-The clock to DOUT is judged at the slow corners, the supply current at tt and the write and release ratios at the corners named, and the other corners are printed for reference. The isolation-to-SAE figure now runs between the thresholds of the read pass and the tail at the corner of the run, read from two diode-connected probe devices in the pattern deck, where it ran between half-supply crossings before (doc/notes/access-chain.md). The access at ss_cold is 4.89 ns, 1.14 ns shorter than before but short of the 4.5 ns aim, which stands in signoff/pending. The supply current rose by 25 uA at tt for the larger DOUT gates and their mirror, and the release ratio fell with the heavier amplifier nodes. The largest dV over the smallest is 265/153 = 1.73, against the stretch bound of 2.0.
+The clock to DOUT is judged at the slow corners, the supply current at tt and the write and release ratios at the corners named, and the other corners are printed for reference. The redraw moved each complement line to Metal4, so the pairs no longer lose a fifth of their split to each other, and the cell's access devices are now 0.48/0.13 um for the read below 0.9 V. dV at SAE at ss_cold rose from 153 to 203 mV and read_z there from 6.57 to 8.19. The access at ss_cold is 4.80 ns, short of the 4.5 ns aim, which stands in signoff/pending. The supply current at tt rose by 32 uA with the larger cell current and the heavier bitlines. The row closes earlier before precharge and busy is released later, since precharge waits for the replica wordline, whose fall is now limited (doc/notes/replica-excursion.md). The largest dV over the smallest is 339/203 = 1.67, under the stretch bound of 2.0 but over the redraw's aim of 1.6, which stands in signoff/pending (doc/notes/cell-low-supply-sizing.md).
 
 The model's figures come from the model bench of the same run. It compares the model with a five-cycle read of the macro on the extracted array and takes its read margin from the zscore bench's own decks at seed 1, so its z equals the zscore bench's sample 1 (doc/notes/model.md). The self-test controller's bench around the model gave 0 failures and 0 unknown outputs after reset in 3202 cycles a run, and its flow a setup slack of 13.19 ns, a hold slack of 0.121 ns and no route violation at the slow and fast corners with a 5% derate (doc/notes/flow.md, doc/notes/self-test.md). The datasheet is doc/datasheet.md.
 
-In the standby bench of the CI run at ff_hot, array extracted, the array draws 3.34 uA out of its own ground and the whole macro 14.6 uA.
+In the standby bench of the CI run at ff_hot, array extracted, the array draws 4.79 uA out of its own ground and the whole macro 15.6 uA. The wider access devices and pull-downs leak more than the old ones (3.34 uA), and the stretch bound of 5 uA set how wide they could be (doc/notes/cell-low-supply-sizing.md).
 
 The z-score takes its moments from 24 copies each of cell current, sensing window and amplifier offset per run, two seeds per corner, and its lag and C_bl from a nominal read column (doc/notes/zscore-deck.md). Its mean dV against the pattern's dv_sae (same CI run):
 
 | Corner | Pattern dv_sae (mV) | zscore mean dV, port A, seeds 1 and 2 (mV) | port B (mV) | Largest gap between seeds | Lowest ratio to dv_sae | Highest ratio |
 |---|---|---|---|---|---|---|
-| tt | 230 | 232.9, 231.8 | 241.4, 235.1 | 2.7% | 1.01 | 1.05 |
-| ss_cold | 153 | 156.8, 157.6 | 159.4, 149.5 | 6.6% | 0.98 | 1.04 |
-| ss_hot | 161 | 163.4, 163.8 | 167.5, 160.0 | 4.7% | 0.99 | 1.04 |
-| ff_cold | 265 | 249.1, 248.3 | 259.2, 253.6 | 2.2% | 0.94 | 0.98 |
-| ff_hot | 233 | 232.4, 230.8 | 240.4, 235.8 | 2.0% | 0.99 | 1.03 |
+| tt | 301 | 326.0, 328.3 | 324.4, 318.5 | 1.8% | 1.06 | 1.09 |
+| ss_cold | 203 | 211.3, 217.3 | 211.3, 202.3 | 4.5% | 1.00 | 1.07 |
+| ss_hot | 206 | 224.0, 227.8 | 223.0, 215.9 | 3.3% | 1.05 | 1.11 |
+| ff_cold | 339 | 348.8, 351.9 | 346.6, 341.9 | 1.4% | 1.01 | 1.04 |
+| ff_hot | 281 | 300.0, 301.8 | 297.9, 294.5 | 1.1% | 1.05 | 1.07 |
 
-Every port and seed lies within 6% of the pattern's figure, inside the plan's 15%. The two seeds agree within 5% everywhere but on port B at ss_cold, 6.6%, where the two sets of 24 copies differ in mean current by 4.2%. That gap stands in signoff/pending.
+Every port and seed lies within 11% of the pattern's figure, inside the plan's 15%, and the two seeds agree within 5% at every corner and port.
 
 ### Drawn array
 
@@ -88,7 +90,9 @@ Every port and seed lies within 6% of the pattern's figure, inside the plan's 15
 | Bitlines | true lines on Metal3, complement lines on Metal4, vss beside, above and below each |
 | Array with replica column, ties and replica loads | 51.3 x 66.1 um, 3388 um2 |
 | DRC (kit deck), LVS, extraction | clean, match, capacitance only (squent_array in the CI run) |
-| array_read errors | 0 at tt, ss_cold, ff_cold and ff_hot, 8 at ss_hot (17.8 mV split against 20 mV), `signoff run -j 2 signoff/squent_array.toml` on the extracted array |
+| Coupling within a pair, extracted | 0.65 fF (port A), 0.81 fF (port B) |
+| Replica bitline to its replica wordline, extracted | 0.56 fF (port A), 0.38 fF (port B) |
+| array_read errors | 0 at every corner in the CI run, worst split at the replica trip 36.9 mV (ss_cold) |
 
 ![Drawn array](doc/sq_array.png)
 
@@ -161,7 +165,7 @@ make check        # the project's own tests and rule measures, then signoff run 
 
 ## CPU time
 
-The clean-clone `.ci/run` of commit e343b79 ran on this 8-core machine with no other work. It took 28.4 minutes of wall time and 185.0 core-minutes (183.2 user and 1.8 system, as `/usr/bin/time` reports the run and all it started), against the aim of 30 minutes and the bound of 200 core-minutes that the low-supply corners need. signoff's rows took 1244 s, set by the five pattern runs, and its faults 324 s. The clean-clone `.ci/run` of commit a30bb2b took 45.8 minutes and 254.3 core-minutes, and three levers account for the difference:
+The clean-clone `.ci/run` of commit 1ffe9bf ran on this 8-core machine with no other work. It took 25.6 minutes of wall time and 166.5 core-minutes (165.0 user and 1.4 system, as `/usr/bin/time` reports the run and all it started), against the aim of 30 minutes and the bound of 200 core-minutes that the low-supply corners need. signoff's rows took 1174 s, set by the five pattern runs, and its faults 272 s. The clean-clone `.ci/run` of commit e343b79, before the redraw of the array, took 28.4 minutes and 185.0 core-minutes. The clean-clone `.ci/run` of commit a30bb2b took 45.8 minutes and 254.3 core-minutes, and three levers account for most of the difference:
 
 | Change | Before | After |
 |---|---|---|
@@ -169,4 +173,4 @@ The clean-clone `.ci/run` of commit e343b79 ran on this 8-core machine with no o
 | zscore run | 3.2 core-minutes, one deck | about 1 core-minute, three decks at once |
 | model bench, a corner | 6.5 core-minutes with six copies | 5 to 7 core-minutes with the zscore decks at 24 copies |
 
-A pattern run at one corner takes 13 to 16 core-minutes, and the five of them are most of the rows phase. The run before, at commit bda7fb4, took 31.3 minutes and 204.9 core-minutes and failed on the zscore bench at ss_hot, which the nodesets of commit e343b79 mended. doc/notes/ci-time.md has the attempts.
+A pattern run at one corner takes 13 to 16 core-minutes, and the five of them are most of the rows phase. Two clean-clone runs of the redraw failed before this one. Commit 119afa9 took 29.9 minutes and 161.6 core-minutes and failed on the model bench's read slice at three corners and on the array bench at ss_hot (doc/notes/power-up-registers.md, doc/notes/array-track-plan.md). Commit a20f036 stopped in the tests, on the slice's new register seeds. doc/notes/ci-time.md has the attempts.

@@ -50,42 +50,44 @@ tACC is the clock-to-DOUT access of the table below, at most 8 ns at 0.9 V. Inpu
 
 ## Electrical characteristics
 
-"Extracted" figures come from the clean-clone `.ci/run` of commit e343b79 (`signoff run` on both configurations), where sq_array is simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics with estimated wire loads. "Before" is the ss_cold figure of the clean-clone `.ci/run` of commit 0f26b65, with the old access chain. Model figures come from the model bench of the extracted run. signoff's own table marks every transistor row "met on the schematic", since the periphery has no layout. The limits are the specification's, except the two amplifier offset rows, which are the project's own, and the limit column says where a row binds.
+"Extracted" figures come from the clean-clone `.ci/run` of commit 1ffe9bf (`signoff run` on both configurations), where sq_array is simulated from the extraction of its drawn layout (capacitance only) and the periphery from its schematics with estimated wire loads. "Before the redraw" is the ss_cold figure of the clean-clone `.ci/run` of commit e343b79, with the first drawing of the array and its 0.30/0.13 um access devices. Its replica rows come from the read slice at ss_cold of the review of the third landing. Model figures come from the model bench of the extracted run. signoff's own table marks every transistor row "met on the schematic", since the periphery has no layout. The limits are the specification's, except the amplifier offset and replica rows, which are the project's own, and the limit column says where a row binds.
 
-| Figure | Limit | Before, ss_cold | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Figure | Limit | Before the redraw, ss_cold | Extracted tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Pattern errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Read bits compared | at least 128 | 232 | 232 | 232 | 232 | 232 | 232 |
-| Clock to DOUT (ns) | at most 8 at 0.9 V | 6.03 | 1.52 | 4.89 | 4.03 | 1.00 | 1.12 |
-| dV at SAE, same-row reads (mV) | at least 90 | 155 | 230 | 153 | 161 | 265 | 233 |
-| Idle wordline peak (mV) | at most 50 | 0.0002 | 0.001 | 0.0003 | 0.002 | 0.001 | 0.026 |
-| Supply current, both ports reading (uA) | at most 350 at tt | 172 | 268 | 189 | 194 | 306 | 343 |
-| Read z-score, worse port and seed | at least 5.0 | 6.40 | 12.79 | 6.57 | 8.79 | 17.43 | 18.17 |
-| RSNM mean / sigma, 50 samples | at least 5 | 29.0 | 26.8 | 29.0 | 24.1 | 26.1 | 13.3 |
-| RSNM mean (mV) | at least 0 | 204 | 196 | 204 | 163 | 194 | 100 |
-| Isolation past VDD - abs(V_tp) to SAE past V_tn (ps) | at least 0 | | 108 | 454 | 330 | 67 | 57 |
-| Row closed to precharge (ps) | at least 0 | 587 | 184 | 590 | 485 | 126 | 138 |
-| Write overlap over three flip times | at least 1 at ss | 4.21 | 4.61 | 4.21 | 4.44 | 4.51 | 4.63 |
-| SAE to release over three resolve times | at least 1 at ff | 3.42 | 2.79 | 2.96 | 2.65 | 2.74 | 2.31 |
-| Amplifier offset sigma, 32 copies, worse seed (mV) | at most 8.8 (own row) | | 4.33 | 4.14 | 4.13 | 4.38 | 4.63 |
-| Amplifier mean offset, worse seed (mV) | within 3 of 0 (own row) | | 0.24 | -0.29 | 0.22 | 0.33 | 0.57 |
-| Standby current of the array (uA), stretch | at most 5 at ff_hot | | | | | | 3.34 |
-| Model access against the transistors (%) | at most 10 | 0.58 | 0.48 | 0.57 | 0.26 | 0.52 | 0.39 |
-| Model read z-score, stretch record | | 8.79 | 12.79 | 6.57 | 8.79 | 17.43 | 18.17 |
+| Clock to DOUT (ns) | at most 8 at 0.9 V | 4.89 | 1.50 | 4.80 | 3.95 | 0.99 | 1.10 |
+| dV at SAE, same-row reads (mV) | at least 90 | 153 | 301 | 203 | 206 | 339 | 281 |
+| Idle wordline peak (mV) | at most 50 | 0.0003 | 0.002 | 0.0001 | 0.023 | 0.002 | 0.52 |
+| Supply current, both ports reading (uA) | at most 350 at tt | 189 | 300 | 212 | 217 | 341 | 378 |
+| Read z-score, worse port and seed | at least 5.0 | 6.57 | 16.50 | 8.19 | 10.98 | 21.13 | 22.05 |
+| RSNM mean / sigma, 50 samples | at least 5 | 29.0 | 28.9 | 33.4 | 26.3 | 27.6 | 10.8 |
+| RSNM mean (mV) | at least 0 | 204 | 177 | 198 | 149 | 174 | 70 |
+| Isolation past VDD - abs(V_tp) to SAE past V_tn (ps) | at least 0 | 454 | 106 | 445 | 323 | 65 | 56 |
+| Row closed to precharge (ps) | at least 0 | 590 | 823 | 2197 | 2099 | 539 | 721 |
+| Write overlap over three flip times | at least 1 at ss | 4.21 | 3.15 | 2.83 | 2.98 | 3.10 | 3.29 |
+| SAE to release over three resolve times | at least 1 at ff | 2.96 | 5.51 | 5.52 | 5.29 | 5.31 | 4.96 |
+| Replica bitline above VDD (mV) | at most 50 (own row) | 125 | 36.4 | 30.2 | 27.6 | 40.9 | 36.2 |
+| Replica bitline below ground (mV) | at most 50 (own row) | 234 | 13.4 | 27.3 | 12.1 | 13.2 | 4.9 |
+| Amplifier offset sigma, 32 copies, worse seed (mV) | at most 8.8 (own row) | 4.14 | 4.33 | 4.14 | 4.13 | 4.38 | 4.63 |
+| Amplifier mean offset, worse seed (mV) | within 3 of 0 (own row) | -0.29 | 0.24 | -0.29 | 0.22 | 0.33 | 0.57 |
+| Standby current of the array (uA), stretch | at most 5 at ff_hot | 3.34 at ff_hot |  |  |  |  | 4.79 |
+| Model access against the transistors (%) | at most 10 | 0.57 | 0.33 | 0.07 | 0.04 | 0.22 | 0.27 |
+| Model read z-score, stretch record |  | 6.57 | 16.50 | 8.19 | 10.98 | 21.13 | 22.05 |
 
-The clock to DOUT binds at ss_cold and ss_hot, the supply current at tt, the write overlap at the slow corners and the release at the fast ones. The other corners are printed for reference. The largest dV over the smallest is 265/153 = 1.73 in the extracted run, against the stretch bound of 2.0. In the standby bench of the extracted run the array alone draws 3.34 uA at ff_hot when idle, and the whole macro 14.6 uA. The RSNM rows simulate one cell from its schematic.
+The clock to DOUT binds at ss_cold and ss_hot, the supply current at tt, the write overlap at the slow corners and the release at the fast ones. The other corners are printed for reference. The largest dV over the smallest is 339/203 = 1.67 in the extracted run, against the stretch bound of 2.0. In the standby bench of the extracted run the array alone draws 4.79 uA at ff_hot when idle, and the whole macro 15.6 uA. The replica rows give the largest rise of either replica bitline above VDD and its largest fall below ground. The RSNM rows simulate one cell from its schematic.
 
 The model's read z-score is the zscore bench's own z of seed 1, since the model takes r, t and the offset from the same decks. The two stand side by side below, with the model's failure probability per bit and its yield deficit of 256 bits, 1 - (1 - P_FAIL)^256, which is about 256 P_FAIL.
 
 | Corner | read_z, worse seed | Model z | Model P_FAIL per bit | Model 1 - yield of 256 bits |
 |---|---|---|---|---|
-| tt | 12.79 | 12.79 | 9.2e-38 | 2.3e-35 |
-| ss_cold | 6.57 | 6.57 | 2.5e-11 | 6.4e-9 |
-| ss_hot | 8.79 | 8.79 | 7.7e-19 | 2.0e-16 |
-| ff_cold | 17.43 | 17.43 | 2.4e-68 | 6.1e-66 |
-| ff_hot | 18.17 | 18.17 | 4.7e-74 | 1.2e-71 |
+| tt | 16.50 | 16.50 | 1.8e-61 | 4.5e-59 |
+| ss_cold | 8.19 | 8.19 | 1.3e-16 | 3.2e-14 |
+| ss_hot | 10.98 | 10.98 | 2.5e-28 | 6.3e-26 |
+| ff_cold | 21.13 | 21.13 | 2.0e-99 | 5.0e-97 |
+| ff_hot | 22.05 | 22.05 | 4.9e-108 | 1.3e-105 |
 
-The model's access comes from the model bench's five-cycle read, whose worst read at ss_cold takes 4.86 ns on the transistors. The pattern's 4.89 ns is the worst of its 21 cycles, skewed same-row reads among them.
+The model's access comes from the model bench's five-cycle read, whose worst read at ss_cold takes 4.80 ns on the transistors. The pattern's 4.80 ns is the worst of its 21 cycles, skewed same-row reads among them.
 
 ![Access and dV at SAE over the corners](access_dv.png)
 
@@ -93,7 +95,7 @@ The model's access comes from the model bench's five-cycle read, whose worst rea
 
 ![Butterfly of the read SNM at tt, both wordlines high](butterfly.png)
 
-The plots are drawn by `python3 doc/plots.py VALUES CURVES doc --run "the clean-clone CI run of commit e343b79"` from build/signoff/squent/spec/values.csv of that run and the rsnm curves of its tt sample 1.
+The plots are drawn by `python3 doc/plots.py VALUES CURVES doc --run "the clean-clone CI run of commit 1ffe9bf"` from build/signoff/squent/spec/values.csv of that run and the rsnm curves of its tt sample 1.
 
 ## Layout of the array
 
@@ -101,12 +103,28 @@ The plots are drawn by `python3 doc/plots.py VALUES CURVES doc --run "the clean-
 |---|---|
 | Cell pitch | 2.81 x 3.865 um, 10.86 um2 |
 | Array with replica column, ties and replica loads | 51.3 x 66.1 um, 3388 um2 |
-| DRC (kit deck), LVS, extraction | clean, match, capacitance only (squent_array, SIGNOFF PASS in the extracted run) |
-| array_read errors | 0 at tt, ss_cold, ff_cold and ff_hot, 8 at ss_hot (17.8 mV split against 20 mV), `signoff run -j 2 signoff/squent_array.toml` on the extracted array |
+| Cell devices | access 0.48/0.13 um, pull-down 1.25/0.13 um, pull-up 0.15/0.20 um |
+| Bitlines | true lines on Metal3, complement lines on Metal4, vss beside, above and below each |
+| Coupling within a pair, extracted | 0.65 fF (port A), 0.81 fF (port B) |
+| Replica bitline to its replica wordline, extracted | 0.56 fF (port A), 0.38 fF (port B) |
+| DRC (kit deck), LVS, extraction | clean, match, capacitance only (squent_array, SIGNOFF PASS in the CI run) |
+| array_read errors | 0 at every corner in the CI run |
+
+The couplings come from `signoff extract signoff/squent_array.toml sq_array` (doc/notes/array-track-plan.md).
 
 ![Drawn array](sq_array.png)
 
 The periphery is not drawn.
+
+## Read below 0.9 V
+
+The cell is sized so that the read holds a z-score of 5.0 at ss, -40 C, 0.75 V, where the spread of the cell current sets it. These are hand runs of the zscore bench outside CI, `signoff sim signoff/squent.toml zscore --corner ss_cold --at vdd=V`, on commit 0ffbaab, with schematic cells and the extracted loads of the array. They are not part of the sign-off, and the write below 0.9 V is not run.
+
+| Supply at ss, -40 C | read_z, seeds 1 and 2 |
+|---|---|
+| 0.9 V | 8.19, 9.59 |
+| 0.75 V | 5.06, 5.95 |
+| 0.70 V | 4.15, 4.84 |
 
 ## What changed from the single-port, fixed-supply scheme
 
@@ -137,7 +155,7 @@ rtl/sq_bist.sv tests the macro through both ports from one clock. For each of th
 
 A run takes 3202 clock cycles, 64.0 us at 50 MHz. The self-checking bench (benches/logic/) runs it around the model with a fault-free array and with nine faults in a wrapper around the model, each of which must be caught with its port and address: a stuck-at 0 and 1, a bit that cannot rise and one that cannot fall, a coupling fault whose victim lies below its aggressor, a fault seen only through port B's read path, bit 3 rising setting bit 4 of the same word, a cell flipped by both ports reading it in one cycle, and a write on one port corrupting the other port's read of the same row. The controller with solid backgrounds and no two-port element misses the last three.
 
-| Figure | Limit | Result (clean-clone CI run of commit e343b79) |
+| Figure | Limit | Result (clean-clone CI run of commit 1ffe9bf) |
 |---|---|---|
 | Logic bench failures | 0 | 0 |
 | Unknown controller outputs after reset | 0 | 0 |
@@ -156,7 +174,8 @@ These were not run or stay open. signoff/pending lists each.
 - The periphery is not drawn, so every transistor figure has a schematic periphery with estimated wire loads.
 - The model compares its access with the transistors on one five-cycle read at each corner, with aligned clocks. Skewed clocks and same-row reads are judged by the pattern bench, not by the model.
 - The controller's flow times the routed controller at the kit's 1.08 V slow corner, not at 0.9 V.
-- Clock to DOUT at ss_cold is 4.89 ns, short of the 4.5 ns that the access-chain work aimed at. A faster predecoder reached 4.35 ns but opened the row before the write driver had pulled the bitline, and cut the write overlap over three flip times from 4.2 to 1.34 at ss_cold, so it was left out (doc/notes/access-chain.md).
+- Clock to DOUT at ss_cold is 4.80 ns, short of the 4.5 ns that the access-chain work aimed at. A faster predecoder reached 4.35 ns but opened the row before the write driver had pulled the bitline, and cut the write overlap over three flip times from 4.2 to 1.34 at ss_cold, so it was left out (doc/notes/access-chain.md).
 - No setup or hold time, minimum clock period or pulse width is given. The benches change the inputs half a period ahead of the rising edge and run at 50 MHz with a 50% duty cycle.
-- The bitline pairs still couple 8.5 fF within each pair, and the replica wordline runs beside its replica bitline. The redraw of the array that removes both is not built.
-- Write assist to take VMIN below 0.9 V is not built, and nothing below 0.9 V is part of the sign-off.
+- The largest dV at SAE over the smallest is 1.67 across the corners, against the aim of 1.6 for the redraw of the array. Shorter access devices reached 1.59 but raised the array's standby current past its 5 uA stretch bound (doc/notes/cell-low-supply-sizing.md).
+- The cell is 10.86 um2, no denser than before the redraw, since the devices for the read at 0.75 V and the standby bound set its height. The array is 6% smaller.
+- Write assist to take VMIN below 0.9 V is not built, and nothing below 0.9 V is part of the sign-off. The cell is sized for the read at 0.75 V, recorded outside CI below.

@@ -81,3 +81,7 @@ The clean-clone `.ci/run` of commit bda7fb4, with every change above, took 31.3 
 | 7 | The offset bench bisects in nine steps instead of twelve, a step of 0.59 mV | A quarter less for the offset row and its two faults |
 
 The clean-clone `.ci/run` of commit e343b79, with attempt 7 and both repairs, ran on the idle machine and ended with status 0 and SIGNOFF PASS on both configurations. It took 28.4 minutes of wall time and 185.0 core-minutes (183.2 user and 1.8 system). signoff's rows took 1244 s and its faults 324 s. Both bounds hold, with about 1.6 minutes and 15 core-minutes to spare, which is not yet room for the low-supply corners' pattern runs. The pattern, at 13 to 16 core-minutes a corner, is now most of what is left.
+
+## Redrawn array
+
+The redraw adds no bench. The clean-clone `.ci/run` of commit 1ffe9bf ran on the idle machine and ended with status 0 and SIGNOFF PASS on both configurations. It took 25.6 minutes of wall time and 166.5 core-minutes (165.0 user and 1.4 system). The rows took 1174 s and the faults 272 s, against 1244 and 324 s for commit e343b79. The pattern runs cost about the same on the redrawn array, whose pairs no longer couple but whose lines carry more capacitance to vss.

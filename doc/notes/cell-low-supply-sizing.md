@@ -64,7 +64,7 @@ The old cell reached 1.333 at five sigma on the old deck.
 We first chose 0.40/0.20 um access devices with the old pull-down. They met every bound of the read and of the write, and the redrawn cell was 2.81 x 3.435 um, 9.65 um2. The clean-clone CI run of commit 119afa9 then printed 6.91 uA of array standby current at ff_hot against the 5 uA stretch bound, where the old cell drew 3.34 uA. The kit's NMOS at 0.20 um has a lower threshold than at 0.13 um. It carries more read current, 8.3 against 5.4 uA at ss, 0.75 V, -40 C, and it leaks three times as much per um when off. The access devices went back to 0.13 um, wider, with a wider pull-down, and the cell grew to 2.81 x 3.865 um.
 
 ### Largest over smallest dV at SAE
-With the 0.40/0.20 um devices the pattern on the extracted array gave 196 mV at ss_cold and 310 mV at ff_cold, a ratio of 1.59 against the aim of 1.6. With the 0.48/0.13 um devices it gives 203 and 339 mV, 1.67. The short device's current moves more between the corners than the gate delay from the replica trip to isolation, which sets most of the window. The replica's own part of dV cannot close the gap, since it follows the trip level and with it the supply, 1.32 V against 0.9 V, a ratio of 1.47. A replica of four cells would raise that part by a quarter at every corner and leave the ratio near 1.67, by the split of dV between the two parts. It stands in signoff/pending.
+With the 0.40/0.20 um devices the pattern on the extracted array gave 196 mV at ss_cold and 310 mV at ff_cold, a ratio of 1.59 against the aim of 1.6. With the 0.48/0.13 um devices it gives 203 and 339 mV, 1.67. The short device's current moves more between the corners than the gate delay from the replica trip to isolation, which sets most of the window. The replica's own part of dV cannot close the gap, since it follows the trip level and with it the supply, 1.32 V against 0.9 V, a ratio of 1.47. A replica of four cells would raise that part by a quarter at every corner and leave the ratio near 1.67, taking the replica part at about 80 mV at ss_cold from (C_rbl/C_bl)(V_trip/N), an estimate we did not simulate. It stands in signoff/pending.
 
 ### Offset bench below 0.9 V
 At 0.70 V the zscore bench stopped with "decision 7 ran to the end of the transient". Its offset deck takes every decision in one transient of 100 ns, and its cycle stretches with (1.2/VDD)^4, which outgrew 100 ns there. With a longer transient, 10 to 13 of the 24 copies failed the settle check, since the read pass settles the nodes more slowly than that factor allows. Both now take a further factor below 0.9 V, 1 at 0.9 V and above, so the corners of the specification run as before. At 0.70 V every copy then settles.

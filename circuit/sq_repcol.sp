@@ -5,8 +5,9 @@
 * Five cells pull each replica bitline, so it trips after about a fifth of
 * the bitline swing a read cell makes. Both ports' access devices share
 * each cell's pull-down, as in a row read on both ports. Six gave 185 mV at
-* SAE at ss_cold on the redrawn array, and five cells kick the replica
-* bitline beyond the rails less when their wordline moves.
+* SAE at ss_cold on the redrawn array with 0.40/0.20 um access devices, and
+* five cells kick the replica bitline beyond the rails less when their
+* wordline moves (doc/notes/replica-size.md).
 xon0  a_rbl b_rbl a_rwl b_rwl vdd vss sq_cellrep
 xon1  a_rbl b_rbl a_rwl b_rwl vdd vss sq_cellrep
 xon2  a_rbl b_rbl a_rwl b_rwl vdd vss sq_cellrep

@@ -13,10 +13,13 @@ xdrv_p  wl     row_b vdd vdd sg13_lv_pmos w=8.00u l=0.13u ng=2
 xdrv_n  wl     row_b fall vss sg13_lv_nmos w=3.00u l=0.13u
 
 * FALL LIMITER
-* Five access devices switch onto the replica bitline, and a fast fall
-* kicked it 70 mV below ground at ff_cold after it had discharged. The
-* limiter stretches the fall to 0.7 ns at ff_cold and 2.3 ns at ss_hot, so
-* the cells, still on, sink most of the kick. Only the bitline precharge
-* waits for this fall, and later is the safe side for it.
+* Five access devices switch onto the replica bitline, and with the plain
+* driver's fall of under 0.1 ns at ff_cold they kicked it about 70 mV below
+* ground after it had discharged (doc/notes/replica-excursion.md). 0.30/0.30
+* um stretches the fall to 0.65 ns at ff_cold and 2.25 ns at ss_hot, so the
+* cells, still on, sink most of the kick. Bitline precharge, and with it the
+* release of busy, waits for this fall, and later is the safe side for it.
+* The limiter's gate is on vdd, so the fall slows further as the supply
+* falls below 0.9 V.
 xlimit  fall   vdd   vss   vss sg13_lv_nmos w=0.30u l=0.30u
 .ends sq_rwldrv

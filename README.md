@@ -94,6 +94,8 @@ Every port and seed lies within 11% of the pattern's figure, inside the plan's 1
 | Replica bitline to its replica wordline, extracted | 0.56 fF (port A), 0.38 fF (port B) |
 | array_read errors | 0 at every corner in the CI run, worst split at the replica trip 36.9 mV (ss_cold) |
 
+The couplings come from the extracted array, `signoff extract signoff/squent_array.toml sq_array` on commit 10a392f, capacitance only (doc/notes/array-track-plan.md).
+
 ![Drawn array](doc/sq_array.png)
 
 ![Cell](doc/sq_cell8t.png)

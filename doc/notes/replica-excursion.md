@@ -40,7 +40,7 @@ The redraw took the replica wordlines off the Metal3 track beside the replica bi
 We took the line apart in a scratch deck of the replica path alone at ss_cold: sq_repcol with the extracted wire loads, the replica's row driver, precharge, column mux and amplifier node, and ideal edges on the select and precharge lines. It is not kept in the repository. The wire coupling gave 14 of the 75 mV below ground. The replica cells' access devices gave most of the rest, since six of them switch onto one line, and their wordline fell in 0.26 ns, faster than the on cells could sink the charge. The precharge added 25 mV above vdd when it turned off and 20 mV below ground when it turned on, because both of its devices and the whole equalizer sat on the replica bitline, twice the charge that a read bitline gets.
 
 ### Second, the changes above
-Five replica cells in place of six cut the access devices' charge by a sixth, and raised dV at SAE at ss_cold from 185 to 196 mV on the 0.40/0.20 um cell (doc/notes/replica-size.md). The replica precharge as a read bitline's halved its kicks. In the scratch deck at ss_cold, a limiter of 0.30/0.30 um gave a fall of 1.8 ns and 34 mV below ground, against 47 mV with the plain driver. 0.40/0.20 um gave 35 and 34 mV at ss_cold and ff_cold, and 0.30/0.30 um gave 27 mV at ff_cold, where the fall is fastest. We took 0.30/0.30 um. With all three the pattern gave 30.4 and 28.5 mV at ss_cold and 41.4 and 15.2 mV at ff_cold on the 0.40/0.20 um cell (commit b9a3a5c), and the 0.48/0.13 um cell gives the results above.
+Five replica cells in place of six cut the access devices' charge by a sixth, and raised dV at SAE at ss_cold from 185 to 196 mV on the 0.40/0.20 um cell (doc/notes/replica-size.md). The replica precharge as a read bitline's halved its kicks. In the scratch deck at ss_cold, a limiter of 0.30/0.30 um gave a fall of 1.8 ns and 34 mV below ground, against 47 mV with the plain driver. 0.40/0.20 um gave 35 and 34 mV at ss_cold and ff_cold, and 0.30/0.30 um gave 27 mV at ff_cold, where the fall is fastest. We took 0.30/0.30 um. The same scratch deck with the final cell (0.48/0.13 um access devices, 10.56 um wordline loads) gives falls of 0.65 ns at ff_cold, 0.95 ns at tt, 1.80 ns at ss_cold, 1.02 ns at ff_hot and 2.25 ns at ss_hot. With all three the pattern gave 30.4 and 28.5 mV at ss_cold and 41.4 and 15.2 mV at ff_cold on the 0.40/0.20 um cell (commit b9a3a5c), and the 0.48/0.13 um cell gives the results above.
 
 ## Effects elsewhere
 Bitline precharge waits for the replica wordline to fall, so it now starts later. The row is closed for longer before precharge, and busy is released later. The SAE release ratio rose from between 2.3 and 3.1 to between 5.0 and 5.5. The array bench, which drives its precharge from a fixed schedule, now waits for the replica wordline's fall as the macro does (doc/notes/array-track-plan.md). The rise of the replica wordline, which times the read, is unchanged.
